@@ -1,0 +1,308 @@
+"""ngspice runner used by every bench.
+
+One deck -> one run folder under build/ with the kit's .spiceinit beside it, the corner
+`.lib` lines added from a corner name, `ngspice -b`, and the vectors of every raw file the
+deck wrote returned as numpy arrays.  Every failure is an exception that names the deck and
+quotes ngspice's own error lines: nothing comes back as a silent NaN.
+"""
+from __future__ import annotations
+
+import dataclasses
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from .raw import RawPlot, read_raw
+
+REPO = Path(__file__).resolve().parents[3]
+BUILD = Path(os.environ.get("PADRIVER_BUILD", REPO / "build"))
+
+
+class SimError(RuntimeError):
+    """A simulation that did not produce a valid result."""
+
+    def __init__(self, msg: str, deck: Path | None = None, lines: list[str] | None = None):
+        self.deck = deck
+        self.lines = lines or []
+        text = msg
+        if deck is not None:
+            text += f"\n  deck: {deck}"
+        if self.lines:
+            text += "\n  ngspice said:\n    " + "\n    ".join(self.lines[:20])
+        super().__init__(text)
+
+
+class KitError(SimError):
+    """The process kit or the simulator is missing."""
+
+
+class ConvergenceError(SimError):
+    """Timestep too small, singular matrix, gmin/source stepping failed, ..."""
+
+
+class MissingVectorError(SimError, KeyError):
+    """A vector that the bench asked for is not in the results."""
+
+    __str__ = RuntimeError.__str__
+
+
+# --- kit -------------------------------------------------------------------------------
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set (export PDK_ROOT=/path/containing/ihp-sg13g2)")
+    return Path(root)
+
+
+def kit_dir() -> Path:
+    kit = pdk_root() / "ihp-sg13g2"
+    models = kit / "libs.tech" / "ngspice" / "models"
+    for f in ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib"):
+        if not (models / f).is_file():
+            raise KitError(f"IHP SG13G2 kit not found: {models / f} is missing (check PDK_ROOT)")
+    if not (kit / "libs.tech" / "ngspice" / ".spiceinit").is_file():
+        raise KitError(f"kit .spiceinit missing under {kit}/libs.tech/ngspice")
+    return kit
+
+
+def ngspice_bin() -> str:
+    exe = os.environ.get("NGSPICE", "ngspice")
+    path = shutil.which(exe)
+    if path is None:
+        raise KitError(f"ngspice executable '{exe}' not found on PATH")
+    return path
+
+
+# --- corners ---------------------------------------------------------------------------
+# MOS corner -> matching passive corner.  ff pairs with the best-case (low) R and C, ss with
+# the worst case; the skewed MOS corners keep typical passives.
+_PASSIVE = {"tt": "typ", "ff": "bcs", "ss": "wcs", "fs": "typ", "sf": "typ"}
+MOS_CORNERS = tuple(_PASSIVE)
+
+
+def corner_lines(corner: str, mismatch: bool = False, hv: bool = False) -> list[str]:
+    """The `.lib` lines for a corner name: 'tt', 'ff', 'ss', 'fs', 'sf' (optionally with
+    the kit's `_mismatch` sections for Monte Carlo).  'tt_stat' gives the process-statistics
+    sections."""
+    if corner == "tt_stat":
+        if mismatch:
+            raise ValueError("the kit cannot combine process statistics and mismatch")
+        libs = [("cornerMOSlv.lib", "mos_tt_stat"), ("cornerRES.lib", "res_typ_stat"),
+                ("cornerCAP.lib", "cap_typ_stat")]
+        if hv:
+            libs.insert(1, ("cornerMOShv.lib", "mos_tt_stat"))
+    else:
+        if corner not in _PASSIVE:
+            raise ValueError(f"unknown corner '{corner}' (use one of {', '.join(MOS_CORNERS)})")
+        sfx = "_mismatch" if mismatch else ""
+        p = _PASSIVE[corner]
+        libs = [("cornerMOSlv.lib", f"mos_{corner}{sfx}")]
+        if hv:
+            libs.append(("cornerMOShv.lib", f"mos_{corner}{sfx}"))
+        libs += [("cornerRES.lib", f"res_{p}{sfx}"), ("cornerCAP.lib", f"cap_{p}{sfx}")]
+    return [f".lib {f} {s}" for f, s in libs]
+
+
+# --- one run ---------------------------------------------------------------------------
+_FATAL = re.compile(
+    r"(timestep too small|singular matrix|no convergence|gmin stepping failed|"
+    r"source stepping failed|simulation\(s\) aborted|^\s*error|fatal|"
+    r"could not find|unknown subckt|unknown model|cannot open|can't find)",
+    re.IGNORECASE,
+)
+_CONVERGENCE = re.compile(r"(timestep too small|singular matrix|no convergence|stepping failed)",
+                          re.IGNORECASE)
+
+
+@dataclasses.dataclass
+class Job:
+    """One deck to run.  `body` is the circuit plus its .control block; the runner adds the
+    title, the corner .lib lines and `.end`.  The .control block writes raw files with
+    `write NAME.raw ...` (binary)."""
+
+    name: str
+    body: str
+    corner: str = "tt"
+    mismatch: bool = False
+    hv: bool = False
+    temp: float | None = None  # °C; None keeps the simulator default (27)
+    timeout: float = 600.0
+
+    def deck_text(self) -> str:
+        lines = [f"* {self.name} (corner {self.corner}{' mismatch' if self.mismatch else ''})"]
+        lines += corner_lines(self.corner, self.mismatch, self.hv)
+        if self.temp is not None:
+            lines.append(f".temp {self.temp:g}")
+        lines.append(self.body.strip())
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    def key(self) -> str:
+        return hashlib.sha256(self.deck_text().encode()).hexdigest()[:16]
+
+
+@dataclasses.dataclass
+class Result:
+    name: str
+    folder: Path
+    plots: dict[str, list[RawPlot]]  # raw file name -> its plots
+    log: str
+
+    def vec(self, name: str, raw: str | None = None, plot: int = -1) -> np.ndarray:
+        """A vector by name (case-insensitive) from one raw file (the only one when `raw`
+        is None) and one plot (the last one written by default)."""
+        if raw is None:
+            if len(self.plots) != 1:
+                raise MissingVectorError(
+                    f"{self.name}: give the raw file name, the deck wrote {sorted(self.plots)}",
+                    self.folder / "deck.cir")
+            raw = next(iter(self.plots))
+        if raw not in self.plots:
+            raise MissingVectorError(f"{self.name}: no raw file '{raw}' (have {sorted(self.plots)})",
+                                     self.folder / "deck.cir")
+        p = self.plots[raw][plot]
+        try:
+            return p[name]
+        except KeyError:
+            raise MissingVectorError(
+                f"{self.name}: vector '{name}' not in {raw} (have {', '.join(p.names)})",
+                self.folder / "deck.cir") from None
+
+
+def _prepare(job: Job, root: Path) -> Path:
+    kit = kit_dir()
+    folder = root / job.name
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    return folder
+
+
+def run(job: Job, root: Path | None = None, reuse: bool = False) -> Result:
+    """Run one deck.  With `reuse`, a folder whose deck is unchanged and completed earlier
+    is read back instead of simulated again."""
+    root = Path(root) if root is not None else BUILD / "sim"
+    exe = ngspice_bin()
+    folder = _prepare(job, root)
+    deck = folder / "deck.cir"
+    stamp = folder / "done.json"
+    key = job.key()
+    if reuse and stamp.is_file() and deck.is_file():
+        try:
+            if json.loads(stamp.read_text()).get("key") == key:
+                return _collect(job, folder, (folder / "ngspice.log").read_text())
+        except (SimError, ValueError, OSError):
+            pass  # fall through and simulate again
+    stamp.unlink(missing_ok=True)
+    for old in folder.glob("*.raw"):
+        old.unlink()
+    deck.write_text(job.deck_text())
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"  # the machine default may name another kit
+    env["PDK_ROOT"] = str(pdk_root())
+    try:
+        proc = subprocess.run([exe, "-b", deck.name], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=job.timeout)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{job.name}: ngspice did not finish within {job.timeout:g} s", deck)
+    log = proc.stdout + "\n" + proc.stderr
+    (folder / "ngspice.log").write_text(log)
+    bad = [ln.strip() for ln in log.splitlines() if _FATAL.search(ln)]
+    if bad:
+        cls = ConvergenceError if any(_CONVERGENCE.search(b) for b in bad) else SimError
+        raise cls(f"{job.name}: ngspice reported errors", deck, bad)
+    if proc.returncode != 0:
+        tail = [ln for ln in log.splitlines() if ln.strip()][-10:]
+        raise SimError(f"{job.name}: ngspice exited with status {proc.returncode}", deck, tail)
+    res = _collect(job, folder, log)
+    stamp.write_text(json.dumps({"key": key}))
+    return res
+
+
+def _collect(job: Job, folder: Path, log: str) -> Result:
+    raws = sorted(folder.glob("*.raw"))
+    if not raws:
+        raise SimError(f"{job.name}: the deck wrote no raw file", folder / "deck.cir")
+    plots = {}
+    for r in raws:
+        plots[r.name] = read_raw(r)
+        for p in plots[r.name]:
+            for n in p.names:
+                v = p[n]
+                if not np.all(np.isfinite(v)):
+                    raise SimError(f"{job.name}: vector '{n}' in {r.name} has non-finite values",
+                                   folder / "deck.cir")
+    return Result(job.name, folder, plots, log)
+
+
+# --- many runs -------------------------------------------------------------------------
+
+class SweepError(SimError):
+    """Some points of a sweep failed; `results` holds the ones that completed."""
+
+    def __init__(self, failures: dict[str, BaseException], results: dict[str, Result]):
+        self.failures = failures
+        self.results = results
+        msg = f"{len(failures)} of {len(failures) + len(results)} points failed:\n" + "\n".join(
+            f"  - {n}: {str(e).splitlines()[0]}" for n, e in sorted(failures.items()))
+        first = next(iter(failures.values()))
+        msg += "\nfirst failure in full:\n" + str(first)
+        super().__init__(msg)
+
+
+def _run_one(args):
+    job, root, reuse = args
+    return run(job, root, reuse)
+
+
+def default_workers() -> int:
+    env = os.environ.get("PADRIVER_JOBS")
+    return max(1, int(env)) if env else max(1, os.cpu_count() or 1)
+
+
+def run_many(jobs: list[Job], root: Path | None = None, workers: int | None = None,
+             progress: str | None = None, reuse: bool = False) -> dict[str, Result]:
+    """Run decks in parallel over the machine's cores.  Returns {job.name: Result}.  If any
+    deck fails, every other deck still runs and a SweepError lists the failures by name
+    (with the completed results attached)."""
+    names = [j.name for j in jobs]
+    if len(set(names)) != len(names):
+        raise ValueError("job names must be unique (each has its own run folder)")
+    kit_dir(), ngspice_bin()  # fail early and once on a missing kit or simulator
+    workers = workers or default_workers()
+    results: dict[str, Result] = {}
+    failures: dict[str, BaseException] = {}
+    bar = None
+    if progress:
+        from tqdm import tqdm
+        bar = tqdm(total=len(jobs), desc=progress, unit="run", mininterval=1.0)
+    if workers == 1 or len(jobs) == 1:
+        for j in jobs:
+            try:
+                results[j.name] = run(j, root, reuse)
+            except SimError as e:
+                failures[j.name] = e
+            if bar:
+                bar.update()
+    else:
+        with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as ex:
+            futs = {ex.submit(_run_one, (j, root, reuse)): j.name for j in jobs}
+            for f in as_completed(futs):
+                try:
+                    results[futs[f]] = f.result()
+                except SimError as e:
+                    failures[futs[f]] = e
+                if bar:
+                    bar.update()
+    if bar:
+        bar.close()
+    if failures:
+        raise SweepError(failures, results)
+    return results
