@@ -15,7 +15,6 @@ all: hand
 # The venv is (re)built whenever the pinned requirements change.
 $(VENV)/.stamp: requirements.txt pyproject.toml
 	@test -x $(PY) || $(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install -q --upgrade pip
 	$(PY) -m pip install -q -r requirements.txt
 	$(PY) -m pip install -q --no-deps -e .
 	@touch $@

@@ -109,15 +109,25 @@ def _check_f(f0):
         raise ValueError(f"f0 must be a finite frequency > 0, got {f0!r}")
 
 
-def kn_squared(net: TMN, f0: float, ltp):
-    """k^2 and n^2 that conjugate-match at f0, vectorised over LTP (may be unphysical)."""
-    w, zt, ar, c, b = _terms(net, f0)
-    ltp = np.asarray(ltp, dtype=float)
-    ai = zt.imag - w * ltp
+def kn2_core(w, zt, rtp, rts, zlp, ltp):
+    """The closed form on numpy arrays (broadcast): k^2, n^2 from w, Zt = conj(Zs_total),
+    RTP, RTS, ZL' and LTP."""
+    ar = np.real(zt) - rtp
+    ai = np.imag(zt) - w * ltp
+    c = rts + np.real(zlp)
+    b = np.imag(zlp)
     n2 = (-ai * c / ar - b) / (w * ltp)
     d = b + w * ltp * n2
     k2 = (ar * c - ai * d) / (w ** 2 * ltp ** 2 * n2)
     return k2, n2
+
+
+def kn_squared(net: TMN, f0: float, ltp):
+    """k^2 and n^2 that conjugate-match at f0, vectorised over LTP (may be unphysical)."""
+    _check_f(f0)
+    w = 2 * math.pi * f0
+    return kn2_core(w, np.conj(net.zs_total(f0)), net.rtp, net.rts, net.zl_prime(f0),
+                    np.asarray(ltp, dtype=float))
 
 
 def ltp_min(net: TMN, f0: float) -> float:
@@ -152,14 +162,16 @@ def solve_kn(net: TMN, f0: float, ltp: float) -> list[Solution]:
 
 # --- the network's response ------------------------------------------------------------
 
+def zin_core(w, rtp, ltp, k, n, rts, zlp):
+    """Zin = RTP + jwL1 + (wM)^2 / (RTS + jwL2 + ZL') on broadcast numpy arrays."""
+    return rtp + 1j * w * ltp + (w * k * n * ltp) ** 2 / (rts + 1j * w * n * n * ltp + zlp)
+
+
 def zin(net: TMN, f, ltp: float, k: float, n: float):
     """Impedance seen from the source node into RTP + the coupled inductors + load
     (CTP and Cx_src excluded: they are part of Zs_total)."""
     w = 2 * np.pi * np.asarray(f, dtype=float)
-    l2 = n * n * ltp
-    m = k * n * ltp
-    z2 = net.rts + 1j * w * l2 + net.zl_prime(f)
-    return net.rtp + 1j * w * ltp + (w * m) ** 2 / z2
+    return zin_core(w, net.rtp, ltp, k, n, net.rts, net.zl_prime(f))
 
 
 def gamma_s(net: TMN, f, ltp: float, k: float, n: float):
