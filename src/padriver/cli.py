@@ -99,7 +99,7 @@ def cmd_cascade(a):
 
 def cmd_check(a):
     from .spec.check import check_files
-    return check_files(a.results, table=a.table, json_out=a.json)
+    return check_files(a.results, table=a.table, json_out=a.json, benches=a.bench)
 
 
 def cmd_report_hand(a):
@@ -129,6 +129,8 @@ def build_parser():
     s = sub.add_parser("check", help="hold result files against the specification table")
     s.add_argument("results", nargs="+", help="result JSON files or folders")
     s.add_argument("--table", default=None, help="specification table (default spec/spec.json)")
+    s.add_argument("--bench", action="append", default=None,
+                   help="check only rows measured by this bench (repeatable)")
     s.add_argument("--json", action="store_true")
     s.set_defaults(func=cmd_check)
     s = sub.add_parser("report-hand", help="write the hand-analysis report with its plots")

@@ -1,0 +1,146 @@
+"""Hold bench result files against the specification table.
+
+For every row and every corner the row lists, the worst measured value over all result
+entries (min for a min-limit, max for a max-limit) is compared with the limit.  Exit status:
+0 all rows pass, 1 a row fails or has no measurement, 2 a malformed table or result file.
+"""
+from __future__ import annotations
+
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .table import Row, SpecError, load_table, valid_corner
+
+
+@dataclass
+class Entry:
+    value: float
+    where: str
+    source: str
+
+
+def _load_results(path: Path, rows: dict[str, Row]) -> tuple[str, list[tuple[str, str, Entry]]]:
+    src = str(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as e:
+        raise SpecError(f"{src}: cannot read ({e.strerror})") from None
+    except json.JSONDecodeError as e:
+        raise SpecError(f"{src}: not valid JSON (line {e.lineno}: {e.msg})") from None
+    if not isinstance(data, dict):
+        raise SpecError(f"{src}: a result file must be an object with 'bench' and 'results'")
+    for k in ("bench", "results"):
+        if k not in data:
+            raise SpecError(f"{src}: missing key '{k}'")
+    bench = data["bench"]
+    if not isinstance(bench, str) or not bench.strip():
+        raise SpecError(f"{src}: 'bench' must be a non-empty name")
+    # "sparams:<block>": the bench name, qualified by the block it ran on
+    if not isinstance(data["results"], list):
+        raise SpecError(f"{src}: 'results' must be a list")
+    out = []
+    for i, r in enumerate(data["results"]):
+        if not isinstance(r, dict):
+            raise SpecError(f"{src}: result {i} is not an object")
+        name = r.get("row")
+        label = f"row '{name}'" if isinstance(name, str) else f"result {i}"
+        for k in ("row", "corner", "value"):
+            if k not in r:
+                raise SpecError(f"{src}: {label}: missing key '{k}'")
+        if name not in rows:
+            raise SpecError(f"{src}: {label}: unknown row name (not in the specification table)")
+        row = rows[name]
+        if bench.split(":")[0] not in row.benches:
+            raise SpecError(f"{src}: {label}: bench '{bench}' does not measure this row "
+                            f"(table: {', '.join(row.benches)})")
+        corner = r["corner"]
+        if not valid_corner(corner):
+            raise SpecError(f"{src}: {label}: unknown corner {corner!r}")
+        v = r["value"]
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise SpecError(f"{src}: {label} at {corner}: value must be a finite number, got {v!r}")
+        where = r.get("where", "")
+        out.append((name, corner, Entry(float(v), where if isinstance(where, str) else str(where), src)))
+    return bench, out
+
+
+def _expand(paths: list[str]) -> list[Path]:
+    files = []
+    for p in map(Path, paths):
+        if p.is_dir():
+            found = sorted(p.glob("*.json"))
+            if not found:
+                raise SpecError(f"{p}: folder holds no *.json result file")
+            files += found
+        elif p.is_file():
+            files.append(p)
+        else:
+            raise SpecError(f"{p}: no such file or folder")
+    return files
+
+
+def evaluate(paths: list[str], table: str | None = None, benches=None) -> list[dict]:
+    """One record per (row, corner) to check; raises SpecError on malformed input."""
+    rows = load_table(table)
+    by_name = {r.name: r for r in rows}
+    measured: dict[tuple[str, str], list[Entry]] = {}
+    for f in _expand(paths):
+        _, entries = _load_results(f, by_name)
+        for name, corner, e in entries:
+            measured.setdefault((name, corner), []).append(e)
+    if benches is not None:
+        benches = set(benches)
+        known = {b for r in rows for b in r.benches}
+        unknown = sorted(benches - known)
+        if unknown:
+            raise SpecError(f"{table or 'spec table'}: no row is measured by bench(es) {', '.join(unknown)}")
+        rows = [r for r in rows if benches & set(r.benches)]
+    out = []
+    for r in rows:
+        for c in r.corners:
+            es = measured.get((r.name, c), [])
+            rec = {"row": r.name, "corner": c, "brief": r.brief, "limit": r.limit_text(),
+                   "kind": r.kind, "limit_value": r.limit, "unit": r.unit}
+            if not es:
+                rec.update(measured=None, margin=None, where="", status="MISSING")
+            else:
+                w = r.worst([e.value for e in es])
+                e = next(e for e in es if e.value == w)
+                rec.update(measured=w, margin=r.margin(w), where=e.where, source=e.source,
+                           status="PASS" if r.passes(w) else "FAIL")
+            out.append(rec)
+    return out
+
+
+def _table_text(recs: list[dict]) -> str:
+    head = ("row", "corner", "brief", "limit", "measured", "margin", "status")
+    lines = [head]
+    for r in recs:
+        m = "-" if r["measured"] is None else f"{r['measured']:.4g}"
+        g = "-" if r["margin"] is None else f"{r['margin']:+.3g}"
+        lines.append((r["row"], r["corner"], r["brief"] or "-", r["limit"], m, g, r["status"]))
+    wid = [max(len(l[i]) for l in lines) for i in range(len(head))]
+    return "\n".join("  ".join(c.ljust(w) for c, w in zip(l, wid)).rstrip() for l in lines)
+
+
+def check_files(paths: list[str], table: str | None = None, json_out: bool = False,
+                benches=None) -> int:
+    """Print the check table (or JSON) and return the exit status (0 pass, 1 fail/missing,
+    2 malformed input).  `benches` restricts the check to rows measured by those benches."""
+    try:
+        recs = evaluate(paths, table, benches)
+    except SpecError as e:
+        print(f"padriver check: error: {e}", file=sys.stderr)
+        return 2
+    bad = [r for r in recs if r["status"] != "PASS"]
+    if json_out:
+        print(json.dumps({"pass": not bad, "checks": recs}, indent=1))
+    else:
+        print(_table_text(recs))
+        n_fail = sum(r["status"] == "FAIL" for r in recs)
+        n_miss = sum(r["status"] == "MISSING" for r in recs)
+        print(f"{len(recs) - len(bad)} pass, {n_fail} fail, {n_miss} missing")
+    return 1 if bad else 0
