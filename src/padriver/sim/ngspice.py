@@ -88,6 +88,15 @@ _PASSIVE = {"tt": "typ", "ff": "bcs", "ss": "wcs", "fs": "typ", "sf": "typ"}
 MOS_CORNERS = tuple(_PASSIVE)
 
 
+def split_corner(name: str) -> tuple[str, float | None]:
+    """'ss@125C' -> ('ss', 125.0); 'tt' -> ('tt', None).  The spec table names its
+    temperature corners this way."""
+    m = re.fullmatch(r"([a-z_]+?)(?:@(-?\d+(?:\.\d+)?)C)?", name)
+    if not m:
+        raise ValueError(f"malformed corner name '{name}' (e.g. 'tt', 'ss@125C')")
+    return m.group(1), (float(m.group(2)) if m.group(2) is not None else None)
+
+
 def corner_lines(corner: str, mismatch: bool = False, hv: bool = False) -> list[str]:
     """The `.lib` lines for a corner name: 'tt', 'ff', 'ss', 'fs', 'sf' (optionally with
     the kit's `_mismatch` sections for Monte Carlo).  'tt_stat' gives the process-statistics
@@ -130,17 +139,21 @@ class Job:
 
     name: str
     body: str
-    corner: str = "tt"
+    corner: str = "tt"  # 'tt', 'ff', 'ss', 'fs', 'sf', 'tt_stat', optionally '@<T>C'
     mismatch: bool = False
     hv: bool = False
     temp: float | None = None  # °C; None keeps the simulator default (27)
     timeout: float = 600.0
 
     def deck_text(self) -> str:
+        corner, ctemp = split_corner(self.corner)
+        if ctemp is not None and self.temp is not None and ctemp != self.temp:
+            raise ValueError(f"{self.name}: corner {self.corner} contradicts temp={self.temp}")
+        temp = self.temp if self.temp is not None else ctemp
         lines = [f"* {self.name} (corner {self.corner}{' mismatch' if self.mismatch else ''})"]
-        lines += corner_lines(self.corner, self.mismatch, self.hv)
-        if self.temp is not None:
-            lines.append(f".temp {self.temp:g}")
+        lines += corner_lines(corner, self.mismatch, self.hv)
+        if temp is not None:
+            lines.append(f".temp {temp:g}")
         lines.append(self.body.strip())
         lines.append(".end")
         return "\n".join(lines) + "\n"
