@@ -17,7 +17,7 @@ def cli(*args, module=False):
 
 @pytest.mark.parametrize("module", [False, True])
 def test_tmn_json_solution_is_physical(module):
-    r = cli("tmn", *NET, "--ltp", "3e-9", "--json", module=module)
+    r = cli("tmn", *NET, "--ltp", "10e-9", "--json", module=module)
     assert r.returncode == 0, r.stderr
     sols = json.loads(r.stdout)["solutions"]
     assert sols and all(0 < s["k"] < 1 and s["n"] > 0 for s in sols)

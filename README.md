@@ -46,7 +46,7 @@ it is missing. Long-form benches are separate `make` targets listed by `make hel
 In the venv, `padriver …` or `python -m padriver …`; SI units throughout, `--json` for JSON:
 
 ```sh
-padriver tmn --f0 4e9 --ltp 3e-9 --rs 100 --cs 200e-15 --rl 50 --cl 0 --json
+padriver tmn --f0 4e9 --ltp 10e-9 --rs 100 --cs 200e-15 --rl 50 --cl 0 --json
 padriver tmn-min-ltp --f0 4e9 --rs 100 --cs 200e-15 --rl 50 --cl 0 --json
 padriver cascade --g1-db 10 --pae1 0.057 --g2-db 6 --pae2 0.30 --op1db1-dbm 5 --op1db2-dbm 12 --json
 padriver check reports/results/          # hold bench results against spec/spec.json
