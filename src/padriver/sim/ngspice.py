@@ -223,8 +223,12 @@ def run(job: Job, root: Path | None = None, reuse: bool = False) -> Result:
     try:
         proc = subprocess.run([exe, "-b", deck.name], cwd=folder, env=env, capture_output=True,
                               text=True, timeout=job.timeout)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{job.name}: ngspice did not finish within {job.timeout:g} s", deck)
+    except subprocess.TimeoutExpired as e:
+        part = "".join(x.decode(errors="replace") if isinstance(x, bytes) else (x or "")
+                       for x in (e.stdout, e.stderr))
+        (folder / "ngspice.log").write_text(part)
+        tail = [ln for ln in part.splitlines() if ln.strip()][-5:]
+        raise SimError(f"{job.name}: ngspice did not finish within {job.timeout:g} s", deck, tail)
     log = proc.stdout + "\n" + proc.stderr
     (folder / "ngspice.log").write_text(log)
     bad = [ln.strip() for ln in log.splitlines() if _FATAL.search(ln)]
