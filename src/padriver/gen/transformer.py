@@ -1,0 +1,277 @@
+"""Lumped transformer model: the only non-device element allowed in the signal chain.
+
+Why SPICE text and not Hdl21: Hdl21 has inductor primitives but no mutual-coupling (`K`)
+element, so a coupled-winding model cannot be expressed in it.  The subcircuits below are
+written as f-strings; every value is SI and printed with full precision.
+
+Model (all values differential, the convention of padriver.hand.tmn):
+    primary   p1 -- RTP -- LTP -- p2            (RTP in series with the winding)
+    secondary s1 -- RTS -- n^2 LTP -- s2
+    coupling  K = k (M = k n LTP); dots at p1 and s1
+    CTP, CTS  differential shunt capacitances, realised as 2*CTP from p1 and from p2 to
+              ground (2*CTS at s1, s2): the winding-to-substrate capacitance is physically
+              to ground, and two 2C capacitors to ground are C across the port for
+              differential signals.  Common-mode signals see 4C to ground.
+    CPS       optional primary-to-secondary (inter-winding) capacitance, CPS/2 at each end
+              (p1-s1 and p2-s2); 0 by default because the hand TMN does not carry it.
+
+RTP/RTS are fixed at the band centre, 4 GHz: DC resistance plus the skin-effect increase
+at 4 GHz (see `estimate_parasitics` and docs/transformer-parasitics.md).  At 2 GHz the
+model therefore overstates the loss and at 6 GHz understates it by the skin-effect ratio
+sqrt(f/4 GHz) on the AC part; the derating for substrate loss covers the 6 GHz side.
+
+Centre-tapped variant: the primary is two halves p1-ct and ct-p2 of inductance
+L_PH = LTP / (2 (1 + k12)) each, coupled to each other with k12 (aiding for differential
+current, as in padriver.hand.centretap), each coupled to the secondary with
+k_hs = k sqrt((1 + k12) / 2), so that the differential primary inductance is LTP and the
+primary-secondary mutual inductance is k n LTP exactly as in the two-winding model.
+"""
+from __future__ import annotations
+
+import dataclasses
+import math
+
+MU0 = 4e-7 * math.pi
+EPS0 = 8.8541878128e-12
+F_BAND_CENTRE = 4e9  # Hz: frequency at which RTP/RTS (skin effect) are evaluated
+
+# --- SG13G2 back-end facts (SG13G2_os_process_spec.pdf, Rev 1.2, tables 2.x / 2.16) -----
+RSH_TM2 = 11e-3  # ohm/sq, RSTM2 target (7.5 .. 14.5)
+RSH_TM1 = 18e-3  # ohm/sq, RSTM1 target (15 .. 21)
+T_TM2 = 3.0e-6  # m, TTM2
+T_TM1 = 2.0e-6  # m, TTM1
+EPS_R_OXIDE = 4.1  # homogeneous ILD (process spec fig. 1.1.2 remark)
+# Dielectric heights, field region (STI 400 nm, ILD0 640, M1 420, ILD1..4 540 each,
+# M2..M5 490 each, ILDTM1 850, TM1 2000, ILTM2 2800 nm)
+H_TM1_SUB = (400 + 640 + 420 + 4 * 540 + 4 * 490 + 850) * 1e-9  # bottom of TM1 above Si: 6.43 um
+H_TM2_SUB = H_TM1_SUB + T_TM1 + 2800e-9  # bottom of TM2 above Si: 11.23 um
+H_TM2_TM1 = 2800e-9  # ILTM2 (CATOPMET2 13 aF/um^2 = 4.1 eps0 / 2.8 um, check)
+
+# Mohan et al., "Simple accurate expressions for planar spiral inductances", JSSC 1999.
+_WHEELER = {"square": (2.34, 2.75), "octagon": (2.25, 3.55)}
+_CURRENT_SHEET = {"square": (1.27, 2.07, 0.18, 0.13), "octagon": (1.07, 2.29, 0.00, 0.19)}
+_PERIMETER_PER_DIAMETER = {"square": 4.0, "octagon": 8.0 * math.tan(math.pi / 8)}
+
+
+def skin_depth(rho: float, f: float) -> float:
+    """Skin depth [m] of a non-magnetic conductor of resistivity rho [ohm m] at f [Hz]."""
+    return math.sqrt(rho / (math.pi * f * MU0))
+
+
+def r_ac_factor(t: float, delta: float) -> float:
+    """R_ac / R_dc of a strip of thickness t with skin depth delta, current confined to one
+    skin depth below one face: t / (delta (1 - exp(-t / delta))).  Conservative (it ignores
+    the current on the other face); proximity effect is not included (covered by the
+    derating in estimate_parasitics)."""
+    return max(1.0, t / (delta * (1.0 - math.exp(-t / delta))))
+
+
+def spiral_inductance(turns: float, d_out: float, width: float, spacing: float,
+                      shape: str = "octagon", formula: str = "current_sheet") -> float:
+    """Self-inductance [H] of a planar spiral (Mohan 1999).  `turns` may be fractional."""
+    if shape not in _WHEELER:
+        raise ValueError(f"shape must be one of {sorted(_WHEELER)}, got {shape!r}")
+    d_in = d_out - 2 * turns * width - 2 * (turns - 1) * spacing
+    if d_in <= 0:
+        raise ValueError(f"geometry does not fit: inner diameter {d_in * 1e6:.1f} um <= 0")
+    d_avg = 0.5 * (d_out + d_in)
+    rho = (d_out - d_in) / (d_out + d_in)
+    if formula == "wheeler":
+        k1, k2 = _WHEELER[shape]
+        return k1 * MU0 * turns ** 2 * d_avg / (1 + k2 * rho)
+    if formula == "current_sheet":
+        c1, c2, c3, c4 = _CURRENT_SHEET[shape]
+        return MU0 * turns ** 2 * d_avg * c1 / 2 * (math.log(c2 / rho) + c3 * rho + c4 * rho ** 2)
+    raise ValueError(f"formula must be 'wheeler' or 'current_sheet', got {formula!r}")
+
+
+def _c_line_per_length(width: float, thick: float, height: float) -> float:
+    """Capacitance per length [F/m] of a strip over a ground plane, with fringing
+    (Sakurai & Tamaru 1983): eps (1.15 w/h + 2.80 (t/h)^0.222)."""
+    eps = EPS_R_OXIDE * EPS0
+    return eps * (1.15 * width / height + 2.80 * (thick / height) ** 0.222)
+
+
+@dataclasses.dataclass(frozen=True)
+class WindingGeometry:
+    """Stacked transformer: primary on TopMetal2, secondary on TopMetal1 directly below it,
+    same outer diameter and track pitch; SI units."""
+
+    turns_p: float = 1.0
+    turns_s: float = 2.0
+    d_out: float = 200e-6
+    width: float = 10e-6
+    spacing: float = 3e-6
+    shape: str = "octagon"
+    k: float = 0.75  # stacked windings: 0.7-0.85 reported; not from a closed form (assumed)
+    q_derate: float = 0.8  # substrate/proximity loss not modelled: Q multiplied by this
+
+    def __post_init__(self):
+        for name in ("turns_p", "turns_s", "d_out", "width", "spacing"):
+            v = getattr(self, name)
+            if not (math.isfinite(v) and v > 0):
+                raise ValueError(f"WindingGeometry.{name} must be > 0, got {v!r}")
+        if not 0 < self.k < 1:
+            raise ValueError(f"k must be in (0, 1), got {self.k!r}")
+        if not 0 < self.q_derate <= 1:
+            raise ValueError(f"q_derate must be in (0, 1], got {self.q_derate!r}")
+
+
+def _winding_length(turns: float, d_out: float, width: float, spacing: float, shape: str):
+    """Track length [m]: perimeter at each turn's centre line (partial last turn prorated)."""
+    per = _PERIMETER_PER_DIAMETER[shape]
+    length, left, i = 0.0, turns, 0
+    while left > 1e-12:
+        frac = min(1.0, left)
+        d_c = d_out - width - 2 * i * (width + spacing)
+        length += frac * per * d_c
+        left -= frac
+        i += 1
+    return length
+
+
+def estimate_parasitics(g: WindingGeometry, f_loss: float = F_BAND_CENTRE) -> dict:
+    """LTP, n, k, RTP, RTS, CTP, CTS, CPS of the stacked transformer `g` and its Q at
+    2, 4, 6 GHz.  Losses are fixed at `f_loss` (the model's RTP/RTS) and divided by
+    `q_derate` for the unmodelled substrate and proximity loss."""
+    lp = spiral_inductance(g.turns_p, g.d_out, g.width, g.spacing, g.shape)
+    ls = spiral_inductance(g.turns_s, g.d_out, g.width, g.spacing, g.shape)
+    n = math.sqrt(ls / lp)
+    len_p = _winding_length(g.turns_p, g.d_out, g.width, g.spacing, g.shape)
+    len_s = _winding_length(g.turns_s, g.d_out, g.width, g.spacing, g.shape)
+    rho_tm2, rho_tm1 = RSH_TM2 * T_TM2, RSH_TM1 * T_TM1
+    rdc_p = RSH_TM2 * len_p / g.width
+    rdc_s = RSH_TM1 * len_s / g.width
+
+    def r_at(f):
+        return (rdc_p * r_ac_factor(T_TM2, skin_depth(rho_tm2, f)) / g.q_derate,
+                rdc_s * r_ac_factor(T_TM1, skin_depth(rho_tm1, f)) / g.q_derate)
+
+    rtp, rts = r_at(f_loss)
+    # Capacitances.  The secondary (TM1) lies under the primary: the overlap gives the
+    # inter-winding C, the secondary sees the substrate, and the primary sees the substrate
+    # only through its fringe beyond the TM1 track (taken as the fringe term at TM2 height).
+    eps = EPS_R_OXIDE * EPS0
+    len_overlap = min(len_p, len_s)
+    cps = eps * g.width / H_TM2_TM1 * len_overlap * 1.2  # +20 % side fringe
+    c_s_gnd = _c_line_per_length(g.width, T_TM1, H_TM1_SUB) * len_s
+    c_p_gnd = eps * 2.80 * (T_TM2 / H_TM2_SUB) ** 0.222 * len_p
+    # Lumped pi split of the distributed winding-to-ground C: C_tot/2 at each terminal,
+    # i.e. C_tot/4 across the port for differential signals (model: 2*CTP per terminal).
+    # Conservative: with the linear antiphase voltage along the winding the stored energy
+    # corresponds to only C_tot/12 across the port.
+    ctp = c_p_gnd / 4
+    cts = c_s_gnd / 4
+    q = {}
+    for f in (2e9, 4e9, 6e9):
+        w = 2 * math.pi * f
+        rp, rs = r_at(f)
+        srf_factor_p = 1 - w ** 2 * lp * (ctp + cps / 4)
+        srf_factor_s = 1 - w ** 2 * ls * (cts + cps / 4)
+        q[f] = {"qp": w * lp / rp * srf_factor_p, "qs": w * ls / rs * srf_factor_s}
+    srf_p = 1 / (2 * math.pi * math.sqrt(lp * (ctp + cps / 4)))
+    return {"ltp": lp, "lts": ls, "n": n, "k": g.k, "rtp": rtp, "rts": rts, "ctp": ctp,
+            "cts": cts, "cps": cps, "rdc_p": rdc_p, "rdc_s": rdc_s, "len_p": len_p,
+            "len_s": len_s, "delta_tm2_4g": skin_depth(rho_tm2, 4e9),
+            "delta_tm1_4g": skin_depth(rho_tm1, 4e9), "srf_p": srf_p, "q": q,
+            "ltp_wheeler": spiral_inductance(g.turns_p, g.d_out, g.width, g.spacing, g.shape,
+                                             "wheeler")}
+
+
+# --- SPICE subcircuits -------------------------------------------------------------------
+
+def _check(name, v, lo=0.0, lo_open=False, hi=None):
+    v = float(v)
+    if not math.isfinite(v) or v < lo or (lo_open and v == lo) or (hi is not None and v >= hi):
+        raise ValueError(f"transformer: {name}={v!r} out of range")
+    return v
+
+
+def _f(x: float) -> str:
+    return f"{x:.9g}"
+
+
+def _shunts(lines, node, c, tag):
+    if c > 0:
+        lines.append(f"C{tag} {node} 0 {_f(c)}")
+
+
+def transformer_subckt(name: str, ltp: float, k: float, n: float, rtp: float = 0.0,
+                       ctp: float = 0.0, rts: float = 0.0, cts: float = 0.0,
+                       cps: float = 0.0) -> str:
+    """.SUBCKT name p1 p2 s1 s2 — two coupled windings with series loss and shunt C."""
+    ltp = _check("ltp", ltp, lo_open=True)
+    k = _check("k", k, lo_open=True, hi=1.0)
+    n = _check("n", n, lo_open=True)
+    rtp, ctp, rts, cts, cps = (_check(nm, v) for nm, v in
+                               (("rtp", rtp), ("ctp", ctp), ("rts", rts), ("cts", cts),
+                                ("cps", cps)))
+    lts = n * n * ltp
+    # A zero series R would leave the winding node without DC resistance in the
+    # pre-solution; 1 uohm is far below every RTP of interest.
+    lines = [f".SUBCKT {name} p1 p2 s1 s2",
+             f"* LTP={_f(ltp)} k={_f(k)} n={_f(n)} RTP={_f(rtp)} CTP={_f(ctp)} "
+             f"RTS={_f(rts)} CTS={_f(cts)} CPS={_f(cps)} (losses fixed at 4 GHz)",
+             f"RP p1 xp {_f(max(rtp, 1e-6))}",
+             f"LP xp p2 {_f(ltp)}",
+             f"RS s1 xs {_f(max(rts, 1e-6))}",
+             f"LS xs s2 {_f(lts)}",
+             f"KPS LP LS {_f(k)}"]
+    for node, c, tag in (("p1", 2 * ctp, "P1"), ("p2", 2 * ctp, "P2"),
+                         ("s1", 2 * cts, "S1"), ("s2", 2 * cts, "S2")):
+        _shunts(lines, node, c, tag)
+    if cps > 0:
+        lines += [f"CX1 p1 s1 {_f(cps / 2)}", f"CX2 p2 s2 {_f(cps / 2)}"]
+    lines.append(f".ENDS {name}")
+    return "\n".join(lines) + "\n"
+
+
+def transformer_ct_subckt(name: str, ltp: float, k: float, n: float, k12: float = 0.5,
+                          rtp: float = 0.0, ctp: float = 0.0, rts: float = 0.0,
+                          cts: float = 0.0, cps: float = 0.0) -> str:
+    """.SUBCKT name p1 p2 ct s1 s2 — primary split at the centre tap `ct` into two halves
+    coupled with k12; differential LTP and mutual k n LTP equal to transformer_subckt's."""
+    ltp = _check("ltp", ltp, lo_open=True)
+    k = _check("k", k, lo_open=True, hi=1.0)
+    n = _check("n", n, lo_open=True)
+    k12 = _check("k12", k12, hi=1.0)
+    rtp, ctp, rts, cts, cps = (_check(nm, v) for nm, v in
+                               (("rtp", rtp), ("ctp", ctp), ("rts", rts), ("cts", cts),
+                                ("cps", cps)))
+    lph = ltp / (2 * (1 + k12))
+    khs = k * math.sqrt((1 + k12) / 2)
+    if khs >= 1:
+        raise ValueError(f"transformer: half-to-secondary coupling {khs:.4f} >= 1 "
+                         f"(k={k}, k12={k12})")
+    lts = n * n * ltp
+    lines = [f".SUBCKT {name} p1 p2 ct s1 s2",
+             f"* LTP={_f(ltp)} k={_f(k)} n={_f(n)} k12={_f(k12)} L_PH={_f(lph)} "
+             f"k_hs={_f(khs)} RTP={_f(rtp)} CTP={_f(ctp)} RTS={_f(rts)} CTS={_f(cts)} "
+             f"CPS={_f(cps)} (losses fixed at 4 GHz)",
+             f"RPA p1 xa {_f(max(rtp / 2, 1e-6))}",
+             f"LPA xa ct {_f(lph)}",
+             f"RPB ct xb {_f(max(rtp / 2, 1e-6))}",
+             f"LPB xb p2 {_f(lph)}",
+             f"RS s1 xs {_f(max(rts, 1e-6))}",
+             f"LS xs s2 {_f(lts)}",
+             f"KAB LPA LPB {_f(k12)}",
+             f"KAS LPA LS {_f(khs)}",
+             f"KBS LPB LS {_f(khs)}"]
+    for node, c, tag in (("p1", 2 * ctp, "P1"), ("p2", 2 * ctp, "P2"),
+                         ("s1", 2 * cts, "S1"), ("s2", 2 * cts, "S2")):
+        _shunts(lines, node, c, tag)
+    if cps > 0:
+        lines += [f"CX1 p1 s1 {_f(cps / 2)}", f"CX2 p2 s2 {_f(cps / 2)}"]
+    lines.append(f".ENDS {name}")
+    return "\n".join(lines) + "\n"
+
+
+def transformer_from_geometry(name: str, g: WindingGeometry, centre_tap: bool = False,
+                              k12: float = 0.5, with_cps: bool = False) -> str:
+    """Subcircuit with the parasitics that `estimate_parasitics(g)` gives."""
+    e = estimate_parasitics(g)
+    kw = dict(ltp=e["ltp"], k=e["k"], n=e["n"], rtp=e["rtp"], ctp=e["ctp"], rts=e["rts"],
+              cts=e["cts"], cps=e["cps"] if with_cps else 0.0)
+    if centre_tap:
+        return transformer_ct_subckt(name, k12=k12, **kw)
+    return transformer_subckt(name, **kw)

@@ -1,0 +1,150 @@
+"""Lumped transformer model: ngspice AC of the subcircuits against the closed forms.
+
+Differential drive: +1 A AC into p1 and -1 A out of p2, secondary open (1 GOhm DC paths),
+so v(p1)-v(p2) is the differential Z11 and v(s1)-v(s2) the transfer Z21.
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+import pytest
+
+from padriver.gen.transformer import (F_BAND_CENTRE, WindingGeometry, estimate_parasitics,
+                                      r_ac_factor, skin_depth, spiral_inductance,
+                                      transformer_ct_subckt, transformer_from_geometry,
+                                      transformer_subckt)
+from padriver.sim.ngspice import BUILD, Job, run_many
+
+ROOT = BUILD / "transformer"
+FREQS = (2e9, 4e9, 6e9)
+
+
+def _bench(subckt: str, name: str, ct: bool) -> Job:
+    x = f"XT p1 p2 ct s1 s2 {name}" if ct else f"XT p1 p2 s1 s2 {name}"
+    body = f"""{subckt}
+{x}
+IP 0 p1 DC 0 AC 1
+IN p2 0 DC 0 AC 1
+RDP1 p1 0 1G
+RDP2 p2 0 1G
+RDS1 s1 0 1G
+RDS2 s2 0 1G
+{"RDCT ct 0 1G" if ct else ""}
+.control
+ac lin 3 2G 6G
+write ac.raw v(p1) v(p2) v(s1) v(s2)
+.endc
+"""
+    return Job(name, body)
+
+
+def _z_expected(f, e, with_c=True):
+    """Differential Z11 and Z21 of the model from two-port algebra (independent of SPICE)."""
+    w = 2 * np.pi * f
+    l1, l2 = e["ltp"], e["n"] ** 2 * e["ltp"]
+    m = e["k"] * math.sqrt(l1 * l2)
+    z11w, z22w, z12w = e["rtp"] + 1j * w * l1, e["rts"] + 1j * w * l2, 1j * w * m
+    if not (with_c and e["cts"] > 0):
+        zin, z21 = z11w, z12w
+    else:
+        zcts = 1 / (1j * w * e["cts"])
+        zin = z11w - z12w ** 2 / (z22w + zcts)
+        z21 = z12w * zcts / (z22w + zcts)
+    if with_c and e["ctp"] > 0:
+        zc = 1 / (1j * w * e["ctp"])
+        z21 = z21 * zc / (zin + zc)
+        zin = zin * zc / (zin + zc)
+    return zin, z21
+
+
+@pytest.fixture(scope="module")
+def sims():
+    g = WindingGeometry()
+    e = estimate_parasitics(g)
+    lossless_c = dict(ltp=e["ltp"], k=e["k"], n=e["n"], rtp=e["rtp"], rts=e["rts"])
+    jobs = [
+        _bench(transformer_subckt("xfmr_rl", **lossless_c), "xfmr_rl", ct=False),
+        _bench(transformer_from_geometry("xfmr_full", g), "xfmr_full", ct=False),
+        _bench(transformer_ct_subckt("xfmr_ct", k12=0.5, **lossless_c), "xfmr_ct", ct=True),
+    ]
+    return e, run_many(jobs, root=ROOT)
+
+
+def _z(res):
+    f = np.real(res.vec("frequency"))
+    return f, res.vec("v(p1)") - res.vec("v(p2)"), res.vec("v(s1)") - res.vec("v(s2)")
+
+
+def test_formulas_reference_values():
+    # Skin depth of TopMetal2 (rho = 11 mOhm/sq * 3 um) at 4 GHz: sqrt(rho/(pi f mu0)).
+    d = skin_depth(11e-3 * 3e-6, 4e9)
+    assert 1.40e-6 < d < 1.50e-6
+    assert r_ac_factor(3e-6, d) == pytest.approx(3 / (d * 1e6 * (1 - math.exp(-3e-6 / d))),
+                                                 rel=1e-9)
+    # Mohan 1999 current-sheet vs modified Wheeler agree within 10 % for a multi-turn spiral
+    a = spiral_inductance(3, 200e-6, 8e-6, 3e-6, "octagon", "current_sheet")
+    b = spiral_inductance(3, 200e-6, 8e-6, 3e-6, "octagon", "wheeler")
+    assert abs(a / b - 1) < 0.10
+    with pytest.raises(ValueError):
+        spiral_inductance(10, 100e-6, 10e-6, 3e-6)  # does not fit
+
+
+def test_l_k_q_match_formulas(sims):
+    e, res = sims
+    f, z11, z21 = _z(res["xfmr_rl"])
+    w = 2 * np.pi * f
+    # without capacitances: Z11 = RTP + jwLTP, Z21 = jw k n LTP exactly
+    np.testing.assert_allclose(np.imag(z11) / w, e["ltp"], rtol=1e-3)
+    np.testing.assert_allclose(np.real(z11), e["rtp"], rtol=1e-3)
+    np.testing.assert_allclose(np.imag(z21) / w / (e["n"] * e["ltp"]), e["k"], rtol=1e-3)
+    q_rl = np.imag(z11) / np.real(z11)
+    i4 = int(np.argmin(abs(f - F_BAND_CENTRE)))
+    assert q_rl[i4] == pytest.approx(2 * np.pi * 4e9 * e["ltp"] / e["rtp"], rel=1e-3)
+
+
+def test_full_model_against_two_port_algebra(sims):
+    e, res = sims
+    f, z11, z21 = _z(res["xfmr_full"])
+    z11_x, z21_x = _z_expected(f, e)
+    np.testing.assert_allclose(z11, z11_x, rtol=2e-3)
+    np.testing.assert_allclose(z21, z21_x, rtol=2e-3)
+    # Q with the shunt C at 4 GHz against the estimate's (1 - w^2 L C) corrected Q.  The
+    # estimate uses 4 GHz losses at each frequency only at 4 GHz, so compare there.
+    q = np.imag(z11) / np.real(z11)
+    i4 = int(np.argmin(abs(f - 4e9)))
+    assert q[i4] == pytest.approx(e["q"][4e9]["qp"], rel=0.10)
+    assert 3.0 < q[i4] < 20.0  # a physically plausible on-chip winding Q
+
+
+def test_centre_tap_variant_consistent(sims):
+    e, res = sims
+    f, z11, z21 = _z(res["xfmr_ct"])
+    w = 2 * np.pi * f
+    np.testing.assert_allclose(np.imag(z11) / w, e["ltp"], rtol=1e-3)
+    np.testing.assert_allclose(np.real(z11), e["rtp"], rtol=1e-3)
+    np.testing.assert_allclose(np.imag(z21) / w / (e["n"] * e["ltp"]), e["k"], rtol=1e-3)
+
+
+def test_rejects_bad_values():
+    with pytest.raises(ValueError):
+        transformer_subckt("x", ltp=1e-9, k=1.0, n=1)
+    with pytest.raises(ValueError):
+        transformer_subckt("x", ltp=-1e-9, k=0.7, n=1)
+    with pytest.raises(ValueError):
+        transformer_ct_subckt("x", ltp=1e-9, k=0.7, n=1, k12=1.0)
+
+
+@pytest.mark.parametrize("geom, ref", [
+    # docs/transformer-parasitics.md, reference geometries A and B
+    (WindingGeometry(), dict(ltp=0.482e-9, n=1.68, rtp=2.05, rts=4.76, ctp=11.9e-15,
+                             cts=42.0e-15, cps=98e-15, q4=5.8)),
+    (WindingGeometry(turns_p=2, turns_s=2, d_out=150e-6, width=8e-6, spacing=3e-6),
+     dict(ltp=0.973e-9, n=1.00, rtp=3.54, rts=4.41, ctp=16.5e-15, cts=28.3e-15, cps=108e-15,
+          q4=6.7)),
+])
+def test_doc_numbers_reproduced(geom, ref):
+    e = estimate_parasitics(geom)
+    for key in ("ltp", "n", "rtp", "rts", "ctp", "cts", "cps"):
+        assert e[key] == pytest.approx(ref[key], rel=0.01), key
+    assert e["q"][4e9]["qp"] == pytest.approx(ref["q4"], rel=0.01)

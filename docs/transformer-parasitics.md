@@ -1,0 +1,120 @@
+# Lumped transformer model and its parasitics
+
+The transformer is the one non-device element allowed in the signal chain.  It is a lumped
+model (`src/padriver/gen/transformer.py`): two coupled windings with series loss and shunt
+capacitance, with every parasitic derived from a stated winding geometry and the SG13G2
+back-end data.  `estimate_parasitics(WindingGeometry(...))` computes every number in this
+note; `tests/test_transformer_model.py` checks the formulas and runs the subcircuits in
+ngspice AC against them.
+
+## Model
+
+```
+p1 ─ RTP ─ LTP ─ p2        K = k  (M = k·n·LTP, dots at p1 and s1)
+s1 ─ RTS ─ n²LTP ─ s2
+2·CTP from p1 and from p2 to ground;  2·CTS from s1 and from s2 to ground
+optional CPS (primary–secondary): CPS/2 p1–s1 and CPS/2 p2–s2
+```
+
+* All values are differential, as in `padriver.hand.tmn` (CTP, CTS are the capacitances
+  *across* the ports).  They are realised as 2C from each terminal to ground because the
+  winding capacitance is physically to the substrate; two 2C in series are C across the
+  port, and common-mode signals see 4C to ground.
+* `transformer_subckt(name, ltp, k, n, rtp, ctp, rts, cts, cps=0)` → `.SUBCKT name p1 p2 s1 s2`.
+* `transformer_ct_subckt(..., k12=0.5)` → `.SUBCKT name p1 p2 ct s1 s2`: the primary split at
+  the centre tap into halves L_PH = LTP / (2(1+k12)), coupled with k12 (aiding for
+  differential current), each coupled to the secondary with k_hs = k·√((1+k12)/2).  Then the
+  differential inductance p1–p2 is 2·L_PH(1+k12) = LTP and the mutual inductance to the
+  secondary 2·k_hs·√(L_PH·n²LTP) = k·n·LTP, identical to the two-winding model (checked in
+  ngspice).  k12 = 0.5 is the thesis value (`padriver.hand.centretap`); it sets only the
+  common-mode (2nd-harmonic) inductance L_PH(1−k12).  RTP is split RTP/2 per half.
+* Hdl21 has no mutual-coupling element, so the subcircuits are SPICE text (f-strings).
+* **Loss is frequency-independent, fixed at 4 GHz (band centre)**: RTP = R_dc × skin factor
+  at 4 GHz ÷ Q derating.  Relative to a √f skin law, the model overstates the loss at 2 GHz
+  and understates it at 6 GHz (TopMetal2 skin factor 1.91 at 2 GHz, 2.37 at 4 GHz, 2.76 at 6 GHz);
+  the 0.8 derating covers that at 6 GHz.
+
+## Back-end data (SG13G2 process specification Rev 1.2, checked with `pdftotext -layout`)
+
+| quantity | value | source |
+|---|---|---|
+| TopMetal2 sheet resistance RSTM2 | 11 mΩ/□ (7.5–14.5) | table 2.x, RSTM2 |
+| TopMetal1 sheet resistance RSTM1 | 18 mΩ/□ (15–21) | RSTM1 |
+| TopMetal2 thickness TTM2 | 3000 nm | 2.16 |
+| TopMetal1 thickness TTM1 | 2000 nm | 2.16 |
+| TM2–TM1 isolator TILTM2 | 2800 nm | 2.16 |
+| TM1–Metal5 TILDTM1 | 850 nm | 2.16 |
+| M1…M5 thickness | 420, 4 × 490 nm | 2.16 |
+| ILD0 (M1–Activ), ILD1–4 | 640, 4 × 540 nm | 2.16 |
+| STI | 400 nm | 2.16 |
+| oxide ε_r | 4.1 (homogeneous ILD) | fig. 1.1.2 remark |
+| CATOPMET2 (TM2–TM1) | 13 aF/µm² (10–16) | 2.17 (= 4.1 ε0 / 2.8 µm, consistent) |
+| substrate resistivity | 50 Ω·cm | RSBLK |
+
+Resistivities: ρ_TM2 = 11 mΩ × 3 µm = 3.3·10⁻⁸ Ω·m, ρ_TM1 = 18 mΩ × 2 µm = 3.6·10⁻⁸ Ω·m
+(Al–Cu).  Heights above silicon in the field (bottom of the metal):
+TM1 = 0.40 + 0.64 + 0.42 + 4·0.54 + 4·0.49 + 0.85 = **6.43 µm**;
+TM2 = 6.43 + 2.0 + 2.8 = **11.23 µm**.
+
+## Formulas
+
+* Inductance: Mohan et al. (JSSC 1999) current-sheet expression
+  L = µ0 N² d_avg c1/2 · (ln(c2/ρ) + c3 ρ + c4 ρ²), octagon c = (1.07, 2.29, 0, 0.19),
+  d_avg = (d_out + d_in)/2, ρ = (d_out − d_in)/(d_out + d_in).  The modified Wheeler form
+  (K1 = 2.25, K2 = 3.55 for octagons) is computed as a cross-check (`ltp_wheeler`).  For a
+  single turn the current-sheet value (0.48 nH below) agrees with the circular-loop formula
+  µ0 R (ln(8R/a) − 2) ≈ 0.43 nH (R = 95 µm, a ≈ 0.22(w+t) = 2.9 µm) within 12 %.
+* Turns ratio n = √(L_s/L_p) (same footprint, different turn counts).
+* k is **not** computed: for windings stacked on TM2/TM1 with the same footprint,
+  published measurements give 0.7–0.85; the model takes k = 0.75 unless the layout is
+  simulated with an EM solver.
+* R_dc = R_sh · length / width; length = Σ perimeter at each turn's centre line
+  (octagon perimeter = 8 tan(π/8) d = 3.31 d).
+* Skin depth δ = √(ρ/(π f µ0)): **TM2 1.45 µm, TM1 1.51 µm at 4 GHz** (the quoted 1.3 µm is for
+  pure Al, ρ = 2.7·10⁻⁸).  R_ac/R_dc = t / (δ(1 − e^(−t/δ))) (Yue & Wong): 2.37 (TM2) and
+  1.80 (TM1) at 4 GHz.  This puts the current in one skin depth under one face — pessimistic
+  by itself — and leaves out proximity effect between turns; together with the unmodelled
+  substrate loss this is covered by a Q derating of 0.8 (RTP, RTS ÷ 0.8).
+* Capacitance to substrate: Sakurai–Tamaru strip over a ground plane,
+  C/ℓ = ε (1.15 w/h + 2.80 (t/h)^0.222).  The secondary (TM1) sits under the primary (TM2)
+  and shields it: the primary sees the substrate only through the fringe term at TM2
+  height.  The winding's distributed C_tot is lumped as C_tot/2 at each end, which is
+  C_tot/4 across the port → CTP = C_tot,p/4, CTS = C_tot,s/4.  (For the linear antiphase
+  voltage along a differentially driven winding the stored energy corresponds to C_tot/12:
+  the pi split is conservative by 3×.)
+* Inter-winding CPS = ε w ℓ_overlap / 2.8 µm × 1.2 (side fringe).  It is reported but **not in
+  the default subcircuit** (`cps=0`), because the hand matching (`hand/tmn.py`) has no CPS;
+  `transformer_from_geometry(..., with_cps=True)` includes it for checks near self-resonance.
+* Q = ωL/R(f) × (1 − ω² L C_shunt), with C_shunt = CTP + CPS/4 (primary).
+
+## Reference geometries
+
+Primary on TopMetal2, secondary on TopMetal1 directly below, octagonal, track width 10 µm
+(8 µm for B), spacing 3 µm.  Track widths are far inside the current-density limits
+(TM2 16 mA/µm, TM1 15 mA/µm).
+
+| | A: 1:2 turns, d_out 200 µm, w 10 µm | B: 2:2 turns, d_out 150 µm, w 8 µm |
+|---|---|---|
+| LTP (current sheet / Wheeler) | 0.482 / 0.453 nH | 0.973 / 0.978 nH |
+| L_s, n | 1.37 nH, 1.68 | 0.973 nH, 1.00 |
+| k (assumed) | 0.75 | 0.75 |
+| winding length p / s | 0.63 / 1.17 mm | 0.87 / 0.87 mm |
+| R_dc p / s | 0.69 / 2.11 Ω | 1.19 / 1.95 Ω |
+| **RTP / RTS at 4 GHz (derated)** | **2.05 / 4.76 Ω** | **3.54 / 4.41 Ω** |
+| **CTP / CTS** (differential) | **11.9 / 42.0 fF** | **16.5 / 28.3 fF** |
+| CPS (not in default model) | 98 fF | 108 fF |
+| primary SRF (L with CTP + CPS/4) | 38 GHz | 24 GHz |
+| Q primary at 2 / 4 / 6 GHz | 3.7 / 5.8 / 7.4 | 4.3 / 6.7 / 8.4 |
+| Q secondary at 2 / 4 / 6 GHz | 4.2 / 6.8 / 8.4 | 3.2 / 5.4 / 6.9 |
+
+These Q values (5–7 at band centre) are deliberately low next to published TM2 transformers
+(Q ≈ 10–15 at 5 GHz): the one-face skin model and the 0.8 derating stack.  A design that
+meets its specification with them has margin; the EM-simulated layout replaces them later.
+The ngspice check of reference A (differential drive, secondary open) gives Q = ωL/R at
+4 GHz within 0.1 % without capacitances and within 10 % of the (1 − ω²LC) estimate with them.
+
+## What is not in the model
+
+Substrate eddy/displacement loss (50 Ω·cm, 11 µm below TM2: derated instead), proximity
+effect (derated), frequency dependence of R (fixed at 4 GHz), the distributed nature of the
+winding (lumped pi, conservative for C), and k from geometry (assumed).
