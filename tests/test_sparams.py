@@ -163,7 +163,7 @@ def test_report_files_and_rows(tmp_path):
         assert (tmp_path / "rep" / fn).is_file(), fn
     rows = json.loads((tmp_path / "rep" / "pair_sparams_results.json").read_text())["results"]
     names = {(r["row"], r["corner"]) for r in rows}
-    for row in ("gain_ss", "s11_dd", "s22_dd", "stab_mu_dm", "stab_mu_cm"):
+    for row in ("gain_ss", "s11", "stab_mu_dm", "stab_mu_cm"):
         assert (row, "tt") in names and (row, "ss@125C") in names
     # the project's spec checker accepts the file (bench and row names match spec/spec.json)
     recs = check.evaluate([str(tmp_path / "rep" / "pair_sparams_results.json")])

@@ -115,7 +115,7 @@ def test_missing_row_exit_1(capsys):
     files = [p for p in PASS if "_sparams" not in p] + [str(CASES / "results_missing_sparams.json")]
     assert check_files(files) == 1
     miss = [l for l in capsys.readouterr().out.splitlines() if l.rstrip().endswith("MISSING")]
-    assert len(miss) == 1 and miss[0].startswith("s11_dd") and "ff@-40C" in miss[0]
+    assert len(miss) == 1 and miss[0].startswith("s11 ") and "ff@-40C" in miss[0]
 
 
 def test_partial_run_checked_against_its_benches_only(capsys):

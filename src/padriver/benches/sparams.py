@@ -310,7 +310,7 @@ def analyse(net: rf.Network, differential: bool = False, order: Sequence[int] = 
 
 SPEC_BENCH = "sparams"  # the bench name spec/spec.json gives these rows
 # rows written to the result file: (analysis key, row name in spec/spec.json)
-RESULT_ROWS = (("gain_ss_db", "gain_ss"), ("s11_db", "s11_dd"), ("s22_db", "s22_dd"),
+RESULT_ROWS = (("gain_ss_db", "gain_ss"), ("s11_db", "s11"),
                ("stability_mu_dm", "stab_mu_dm"), ("stability_mu_cm", "stab_mu_cm"))
 
 

@@ -72,7 +72,7 @@ Two boundary cases are exact and worth knowing when reading a curve:
 | figure | definition | band | row |
 |---|---|---|---|
 | gain | min of 20·log10\|S21\| (SE 2-port) or \|Sdd21\| (differential) | 2–6 GHz | `gain_ss` |
-| input match | max of \|S11\| or \|Sdd11\| in dB | 2–6 GHz | `s11_dd` |
+| input match | max of \|S11\| or \|Sdd11\| in dB | 2–6 GHz | `s11` |
 | output match | max of \|S22\| or \|Sdd22\| in dB | 2–6 GHz | `s22_dd` |
 | differential-mode stability | min μ of S (SE) or Sdd | 0.1–20 GHz | `stab_mu_dm` |
 | common-mode stability | min μ of Scc (differential blocks only) | 0.1–20 GHz | `stab_mu_cm` |

@@ -8,7 +8,7 @@ stack of the output stage.  Figures are per µm of gate width.  Checks of the fi
 saturation currents (4.31/5.26/3.43 mA per 10 µm) equal the kit's, and lie in the process
 specification's IDSN013 window (380–600 µA/µm); tests/test_spec.py asserts both.
 
-**Outcome: every figure of the brief is confirmed; no limit is revised.**  Rows were added
+**Outcome: every figure of the brief is confirmed; no limit of the brief is revised.  One added row was revised before the table was fixed (gamma_opt_out, below).**  Rows were added
 (return losses, Iq, bias-current spread, safe operating area, centre-tap HD2), each with its
 reason in the table.
 
@@ -46,7 +46,9 @@ assumed: low quiescent gm into Rdiff ≈ 90 Ω) − output-transformer IL ≈ 24
 Omitted: gate resistance, Cgd feedback, layout capacitance; they take part of the ~9 dB margin.
 One driver stage plus the output stage is enough.
 
-**s11_dd ≤ −10 dB, s22_dd ≤ −6 dB** — added (reasons in the table).
+**s11 ≤ −10 dB** — added (reason in the table).
+
+**gamma_opt_out ≤ −10 dB** — revised here from the first draft's |S22| ≤ −6 dB: a load-line-matched cascode output has |S22| near 0 dB by design (drains ≈ 12 kΩ per side against Ropt ≈ 110 Ω differential), and pulling it to −6 dB would take a shunt resistor that burns about a third of the output power.  The figure that sets Psat and PAE across the band is the mismatch between the load the output network presents and the load-pull Zopt; −10 dB follows the hand synthesis and its Bode–Fano check (reports/hand) and costs at most 0.46 dB.  S22 is still reported by the S-parameter bench, as information.
 
 **stab_mu_dm > 1, stab_mu_cm > 1 (0.1–20 GHz)** — the brief's "stability factor > 1"
 defined for a differential chain: mixed-mode S-parameters; the differential-mode two-port
