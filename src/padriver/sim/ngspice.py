@@ -219,6 +219,9 @@ def run(job: Job, root: Path | None = None, reuse: bool = False) -> Result:
     deck.write_text(job.deck_text())
     env = dict(os.environ)
     env["PDK"] = "ihp-sg13g2"  # the machine default may name another kit
+    # the OSDI models run OpenMP; libgomp's default spin-wait makes parallel ngspice runs
+    # starve each other (measured: parallel slower than serial), so let idle threads sleep
+    env.setdefault("OMP_WAIT_POLICY", "passive")
     env["PDK_ROOT"] = str(pdk_root())
     try:
         proc = subprocess.run([exe, "-b", deck.name], cwd=folder, env=env, capture_output=True,
