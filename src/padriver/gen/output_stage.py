@@ -8,17 +8,29 @@
      |                       |
     inp (gate p)            inn (gate n)        gates: Rbias (rppd) from vg to each gate
      |                       |                  Mcomp: lv pmos, gate on the NMOS gate,
-    Mcompp                  Mcompn              source/drain/bulk at vdd (AM-PM compensation)
+    Mcompp                  Mcompn              source/drain at vcomp, n-well at vdd
+     |                       |
+    vcomp = rppd divider vdd -> vss, decoupled by cap_cmim (AM-PM compensation node)
 
 Why a cascode: with the drain swinging to ~2·VDD the common-source device alone would see
 |VDS| ≈ 2 V ≥ BVDSS (2.0 V min).  The cascode gate sits at VDD, so the cascode sees
 VDS ≈ Vd,max − (VDD − VGS,cas) ≈ 1.3 V and VGD ≈ 0.8 V, and the CS device stays below VDD.
 
-Why the pmos: the NMOS gate capacitance rises as the gate swings up (channel forms, device
-enters saturation); an lv pmos whose gate is the NMOS gate and whose source/drain sit at VDD
-is inverted at the class-AB bias (VGS,p ≈ −0.75 V) and depletes as the gate rises, so its Cgg
-falls.  Sized to flatten C_in versus gate voltage, it cuts the AM-PM caused by the driver's
-source impedance working into a drive-dependent C_in.
+Why the pmos: the NMOS gate capacitance rises steeply as the gate swings from below
+threshold into inversion (115 fF at 0.3 V -> 233 fF at 0.6 V -> 270 fF at 0.9 V per side, with
+the cascode and a 55 Ω drain load), and the class-AB bias (~0.65 V) sits on the knee, so the
+effective C_in at the fundamental falls with drive.  An lv pmos whose gate is the NMOS gate
+has the opposite C-V: high when inverted (gate well below its source), low when depleted.
+Its source/drain sit at `v_comp` (0.925 V, below VDD) so that its inversion edge lies just
+below the NMOS bias: it adds capacitance on the gate's down-swing, where the NMOS loses it,
+so the fundamental (describing-function) C_in stays flat with drive: 8 % -> 1.1 % spread up
+to 0.45 V per side in the C-V model, 5.0 % -> 0.24 % measured up to OP1dB at 10 mA, 4 GHz
+(benches/ampm_bias.py picks v_comp and w_comp; reports/ampm).  The cost: +145 fF per side
+(242 -> 386 fF small-signal at 4 GHz) that the inter-stage match has to absorb.  With S/D at VDD the pmos edge sits above the bias and it does the
+opposite.  The n-well stays at VDD (≥ S/D: the well diode is reverse biased).  v_comp comes
+from an rppd divider off vdd (~100 µA) decoupled by cap_cmim; no port is added.  The pmos
+carries no DC current (source = drain).  v_comp >= VDD_NOM ties S/D straight to vdd (the
+earlier form, no divider).
 
 Gate bias: the class-AB point arrives on port `vg` (from the bias replica) and reaches each
 gate through its own rppd resistor (`r_bias`, ~ several kΩ, far above the gate reactance at
@@ -37,6 +49,7 @@ from ihp_hdl21.primitives import CAP_CMIM, LV_NMOS, LV_PMOS, RPPD
 RPPD_RSH = 260.0
 RPPD_RZ = 35e-6
 CMIM_CAREA = 1.5e-3  # F/m² (1.5 fF/µm²)
+VDD_NOM = 1.2  # supply the compensation divider is ratioed for
 
 
 def rppd_params(r: float, w: float = 0.5e-6) -> IhpResParams:
@@ -68,8 +81,13 @@ class OutputStageParams:
     wf = h.Param(dtype=float, desc="finger width (m)", default=2e-6)
     l = h.Param(dtype=float, desc="gate length (m)", default=0.13e-6)
     w_comp = h.Param(dtype=float, desc="compensation pmos width per side (m); 0 = none",
-                     default=48e-6)
+                     default=152e-6)
     l_comp = h.Param(dtype=float, desc="compensation pmos length (m)", default=0.13e-6)
+    v_comp = h.Param(dtype=float, desc="compensation pmos source/drain potential at VDD_NOM "
+                     "(V), from an rppd divider; >= VDD_NOM ties S/D to vdd", default=0.925)
+    r_comp = h.Param(dtype=float, desc="rppd divider vdd -> vcomp -> vss, total (Ω)",
+                     default=12e3)
+    c_comp = h.Param(dtype=float, desc="vcomp decoupling cap_cmim (F)", default=4e-12)
     r_bias = h.Param(dtype=float, desc="rppd gate-bias feed per side (Ω)", default=5e3)
     r_cas = h.Param(dtype=float, desc="rppd feed vcas -> cascode gates (Ω)", default=500.0)
     c_cas = h.Param(dtype=float, desc="cascode-gate decoupling cap_cmim (F)", default=4e-12)
@@ -95,9 +113,33 @@ def OutputStage(p: OutputStageParams) -> h.Module:
     m.rbn = RPPD(rppd_params(p.r_bias))(p=m.vg, n=m.inn, b=m.vss)
     if p.w_comp > 0:
         cp = mos_params(p.w_comp, p.wf, p.l_comp)
-        m.mcompp = LV_PMOS(cp)(d=m.vdd, g=m.inp, s=m.vdd, b=m.vdd)
-        m.mcompn = LV_PMOS(cp)(d=m.vdd, g=m.inn, s=m.vdd, b=m.vdd)
+        if comp_divided(p):
+            # source/drain node below VDD (see the module note); shared by both sides:
+            # their fundamental channel currents cancel, the cmim returns the rest
+            m.vcomp = h.Signal()
+            r_top, r_bot = comp_divider(p)
+            m.rcompt = RPPD(rppd_params(r_top))(p=m.vdd, n=m.vcomp, b=m.vss)
+            m.rcompb = RPPD(rppd_params(r_bot))(p=m.vcomp, n=m.vss, b=m.vss)
+            m.ccomp = CAP_CMIM(cmim_params(p.c_comp))(p=m.vcomp, n=m.vss)
+            sd = m.vcomp
+        else:
+            sd = m.vdd
+        m.mcompp = LV_PMOS(cp)(d=sd, g=m.inp, s=sd, b=m.vdd)
+        m.mcompn = LV_PMOS(cp)(d=sd, g=m.inn, s=sd, b=m.vdd)
     return m
+
+
+def comp_divided(p: OutputStageParams) -> bool:
+    """True when the compensation pmos S/D come from the divider (not tied to vdd)."""
+    return p.w_comp > 0 and p.v_comp < VDD_NOM
+
+
+def comp_divider(p: OutputStageParams) -> tuple[float, float]:
+    """(upper, lower) rppd values of the vcomp divider (Ω)."""
+    if not 0.0 < p.v_comp < VDD_NOM:
+        raise ValueError(f"v_comp {p.v_comp} V must lie in (0, {VDD_NOM}) V for a divider")
+    r_bot = p.r_comp * p.v_comp / VDD_NOM
+    return p.r_comp - r_bot, r_bot
 
 
 @dataclasses.dataclass(frozen=True)
@@ -120,8 +162,9 @@ def output_stage_devices(p: OutputStageParams) -> list[Terminals]:
         Terminals("mcasn", "nmos", "outn", "gcas", "midn"),
     ]
     if p.w_comp > 0:
-        devs += [Terminals("mcompp", "pmos", "vdd", "inp", "vdd"),
-                 Terminals("mcompn", "pmos", "vdd", "inn", "vdd")]
+        sd = "vcomp" if comp_divided(p) else "vdd"
+        devs += [Terminals("mcompp", "pmos", sd, "inp", sd),
+                 Terminals("mcompn", "pmos", sd, "inn", sd)]
     return devs
 
 
