@@ -1,6 +1,7 @@
 # ugwideband-padriver — top-level targets.
-#   make         hand-analysis report (matching synthesis, plots) -> reports/hand/
-#   make test    the test suite (what CI runs)
+#   make         everything, long forms: hand analysis, the chain and every bench -> reports/
+#   make test    the test suite (what CI runs: the short form of each bench)
+#   make help    the single targets
 SHELL := /bin/bash
 PYTHON ?= python3
 VENV   := .venv
@@ -9,8 +10,21 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 JOBS   ?= $(shell nproc)
 
-.PHONY: all hand test venv clean
-all: hand
+N      ?= 100
+
+.PHONY: all help hand dc loadpull ampm chain two-tone mc speedup test venv clean
+all: hand dc loadpull ampm chain two-tone mc
+
+help:
+	@echo "make hand      hand analysis: TMN synthesis, cascade, centre tap -> reports/hand"
+	@echo "make dc        bias core and replica over corners and temperature -> reports/bias"
+	@echo "make loadpull  stage load-pull at 2/4/6 GHz, tt/ff/ss, and power sweep -> reports/loadpull"
+	@echo "make ampm      C-V, C_in vs drive, AM-AM/AM-PM against bias -> reports/ampm"
+	@echo "make chain     the chain: DC, S-parameters, stability, large signal -> reports/chain"
+	@echo "make two-tone  IM3 against spacing and drive on the chain -> reports/two_tone"
+	@echo "make mc N=100  fixed-seed mismatch Monte Carlo, HD2 at the centre tap -> reports/mc"
+	@echo "make speedup   CI-short workload on 1 core and on all cores -> reports/mc/speedup.json"
+	@echo "make test      the test suite (CI)"
 
 # The venv is (re)built whenever the pinned requirements change.
 $(VENV)/.stamp: requirements.txt pyproject.toml
@@ -22,6 +36,28 @@ venv: $(VENV)/.stamp
 
 hand: venv
 	$(PY) -m padriver report-hand --out reports/hand
+
+dc: venv
+	$(PY) -m padriver.benches.dc_bias
+
+loadpull: venv
+	$(PY) -m padriver.benches.loadpull --long
+	$(PY) -m padriver.benches.power_sweep
+
+ampm: venv
+	$(PY) -m padriver.benches.ampm_bias --long
+
+chain: venv
+	$(PY) -m padriver.flows.chain_report
+
+two-tone: venv
+	$(PY) -m padriver.benches.two_tone --long --dut chain
+
+mc: venv
+	$(PY) -m padriver.benches.montecarlo --n $(N) --dut chain
+
+speedup: venv
+	$(PY) scripts/bench_speedup.py
 
 test: venv
 	$(PY) -m pytest -q

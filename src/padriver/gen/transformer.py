@@ -31,6 +31,8 @@ from __future__ import annotations
 import dataclasses
 import math
 
+import numpy as np
+
 MU0 = 4e-7 * math.pi
 EPS0 = 8.8541878128e-12
 F_BAND_CENTRE = 4e9  # Hz: frequency at which RTP/RTS (skin effect) are evaluated
@@ -58,12 +60,21 @@ def skin_depth(rho: float, f: float) -> float:
     return math.sqrt(rho / (math.pi * f * MU0))
 
 
-def r_ac_factor(t: float, delta: float) -> float:
-    """R_ac / R_dc of a strip of thickness t with skin depth delta, current confined to one
-    skin depth below one face: t / (delta (1 - exp(-t / delta))).  Conservative (it ignores
-    the current on the other face); proximity effect is not included (covered by the
-    derating in estimate_parasitics)."""
-    return max(1.0, t / (delta * (1.0 - math.exp(-t / delta))))
+def r_ac_factor(t: float, delta: float, faces: int = 1) -> float:
+    """R_ac / R_dc of a strip of thickness t with skin depth delta (Yue & Wong).
+
+    faces=1: the current flows in one skin depth under one face, t / (delta (1 - exp(-t /
+    delta))): a conductor whose other face is shielded, as each winding of a stacked pair is
+    (the facing surfaces carry opposite currents, and proximity pulls each winding's current
+    to the face towards the other winding).
+    faces=2: an isolated wide strip (w >> t) carrying its current near both faces,
+    t / (2 delta (1 - exp(-t / (2 delta)))).
+    Proximity between turns of one layer and substrate loss are not in either form (covered by
+    the derating in estimate_parasitics)."""
+    if faces not in (1, 2):
+        raise ValueError(f"faces must be 1 or 2, got {faces!r}")
+    d = faces * delta
+    return max(1.0, t / (d * (1.0 - math.exp(-t / d))))
 
 
 def spiral_inductance(turns: float, d_out: float, width: float, spacing: float,
@@ -92,10 +103,14 @@ def _c_line_per_length(width: float, thick: float, height: float) -> float:
     return eps * (1.15 * width / height + 2.80 * (thick / height) ** 0.222)
 
 
+_METAL = {"TM2": (RSH_TM2, T_TM2, H_TM2_SUB), "TM1": (RSH_TM1, T_TM1, H_TM1_SUB)}
+
+
 @dataclasses.dataclass(frozen=True)
 class WindingGeometry:
-    """Stacked transformer: primary on TopMetal2, secondary on TopMetal1 directly below it,
-    same outer diameter and track pitch; SI units."""
+    """Stacked transformer: one winding on TopMetal2, the other on TopMetal1 directly below
+    it, same outer diameter and track pitch; SI units.  `primary_metal` says which winding is
+    on top (TM2, the thicker and lower-resistance layer)."""
 
     turns_p: float = 1.0
     turns_s: float = 2.0
@@ -105,6 +120,7 @@ class WindingGeometry:
     shape: str = "octagon"
     k: float = 0.75  # stacked windings: 0.7-0.85 reported; not from a closed form (assumed)
     q_derate: float = 0.8  # substrate/proximity loss not modelled: Q multiplied by this
+    primary_metal: str = "TM2"  # "TM2": primary on top; "TM1": secondary on top
 
     def __post_init__(self):
         for name in ("turns_p", "turns_s", "d_out", "width", "spacing"):
@@ -115,6 +131,12 @@ class WindingGeometry:
             raise ValueError(f"k must be in (0, 1), got {self.k!r}")
         if not 0 < self.q_derate <= 1:
             raise ValueError(f"q_derate must be in (0, 1], got {self.q_derate!r}")
+        if self.primary_metal not in _METAL:
+            raise ValueError(f"primary_metal must be TM2 or TM1, got {self.primary_metal!r}")
+
+    @property
+    def secondary_metal(self) -> str:
+        return "TM1" if self.primary_metal == "TM2" else "TM2"
 
 
 def _winding_length(turns: float, d_out: float, width: float, spacing: float, shape: str):
@@ -130,6 +152,65 @@ def _winding_length(turns: float, d_out: float, width: float, spacing: float, sh
     return length
 
 
+def model_zin(f, ltp, k, n, rtp, ctp, rts, cts, cps, side: str = "p"):
+    """Differential impedance of one winding port of the lumped model (transformer_subckt:
+    2 CTP / 2 CTS from every terminal to ground, CPS/2 from p1 to s1 and from p2 to s2) with
+    the other winding floating: exact nodal analysis of the model, vectorised over f."""
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    s = 2j * np.pi * f
+    lts = n * n * ltp
+    m = k * n * ltp
+    # branch impedance matrix of the two windings and its inverse (branch admittance)
+    z = np.empty((len(f), 2, 2), complex)
+    z[:, 0, 0] = max(rtp, 1e-6) + s * ltp
+    z[:, 1, 1] = max(rts, 1e-6) + s * lts
+    z[:, 0, 1] = z[:, 1, 0] = s * m
+    yb = np.linalg.inv(z)
+    # nodes p1 p2 s1 s2; winding branches p1->p2 and s1->s2
+    a = np.array([[1, 0], [-1, 0], [0, 1], [0, -1]], float)
+    y = np.einsum("ij,fjk,lk->fil", a, yb, a)
+    for i, c in ((0, 2 * ctp), (1, 2 * ctp), (2, 2 * cts), (3, 2 * cts)):
+        y[:, i, i] += s * c
+    for i, j in ((0, 2), (1, 3)):
+        y[:, i, i] += s * cps / 2
+        y[:, j, j] += s * cps / 2
+        y[:, i, j] -= s * cps / 2
+        y[:, j, i] -= s * cps / 2
+    src = np.zeros(4)
+    if side == "p":
+        src[0], src[1] = 1.0, -1.0
+    else:
+        src[2], src[3] = 1.0, -1.0
+    v = np.linalg.solve(y, np.broadcast_to(src, (len(f), 4))[..., None])[..., 0]
+    return v @ src
+
+
+def model_srf(ltp, k, n, rtp, ctp, rts, cts, cps, side: str = "p", f_max: float = 100e9):
+    """First self-resonance [Hz] of one winding port of the lumped model (the other
+    floating): where Im Zin first turns capacitive; f_max if none below it."""
+    f = np.geomspace(0.5e9, f_max, 600)
+    x = np.imag(model_zin(f, ltp, k, n, rtp, ctp, rts, cts, cps, side))
+    neg = np.flatnonzero(x <= 0)
+    if len(neg) == 0:
+        return f_max
+    i = int(neg[0])
+    if i == 0:
+        return float(f[0])
+    # linear interpolation of the zero crossing
+    return float(f[i - 1] + (f[i] - f[i - 1]) * x[i - 1] / (x[i - 1] - x[i]))
+
+
+def _winding_r(rsh, t, length, partnered, width, f, derate):
+    """Series R of one winding at f: the length stacked against the other winding with the
+    one-face skin factor, the rest (turns with no partner above or below) with the two-face
+    factor of an isolated strip; divided by the Q derating."""
+    delta = skin_depth(rsh * t, f)
+    rdc = rsh * length / width
+    frac = min(1.0, partnered / length)
+    return rdc * (frac * r_ac_factor(t, delta, 1) + (1 - frac) * r_ac_factor(t, delta, 2)) \
+        / derate
+
+
 def estimate_parasitics(g: WindingGeometry, f_loss: float = F_BAND_CENTRE) -> dict:
     """LTP, n, k, RTP, RTS, CTP, CTS, CPS of the stacked transformer `g` and its Q at
     2, 4, 6 GHz.  Losses are fixed at `f_loss` (the model's RTP/RTS) and divided by
@@ -139,41 +220,58 @@ def estimate_parasitics(g: WindingGeometry, f_loss: float = F_BAND_CENTRE) -> di
     n = math.sqrt(ls / lp)
     len_p = _winding_length(g.turns_p, g.d_out, g.width, g.spacing, g.shape)
     len_s = _winding_length(g.turns_s, g.d_out, g.width, g.spacing, g.shape)
-    rho_tm2, rho_tm1 = RSH_TM2 * T_TM2, RSH_TM1 * T_TM1
-    rdc_p = RSH_TM2 * len_p / g.width
-    rdc_s = RSH_TM1 * len_s / g.width
+    # same outer diameter and pitch: turn i of one winding lies on turn i of the other
+    len_overlap = min(len_p, len_s)
+    rsh_p, t_p, h_p = _METAL[g.primary_metal]
+    rsh_s, t_s, h_s = _METAL[g.secondary_metal]
+    rdc_p = rsh_p * len_p / g.width
+    rdc_s = rsh_s * len_s / g.width
 
     def r_at(f):
-        return (rdc_p * r_ac_factor(T_TM2, skin_depth(rho_tm2, f)) / g.q_derate,
-                rdc_s * r_ac_factor(T_TM1, skin_depth(rho_tm1, f)) / g.q_derate)
+        return (_winding_r(rsh_p, t_p, len_p, len_overlap, g.width, f, g.q_derate),
+                _winding_r(rsh_s, t_s, len_s, len_overlap, g.width, f, g.q_derate))
 
     rtp, rts = r_at(f_loss)
-    # Capacitances.  The secondary (TM1) lies under the primary: the overlap gives the
-    # inter-winding C, the secondary sees the substrate, and the primary sees the substrate
-    # only through its fringe beyond the TM1 track (taken as the fringe term at TM2 height).
+    # Capacitances.  The lower winding (TM1) sees the substrate along its whole length; the
+    # upper one (TM2) is shielded by it where they overlap and sees the substrate there only
+    # through its fringe beyond the TM1 track (the fringe term at TM2 height); its turns
+    # with no partner below see the substrate as a full strip at TM2 height.
     eps = EPS_R_OXIDE * EPS0
-    len_overlap = min(len_p, len_s)
     cps = eps * g.width / H_TM2_TM1 * len_overlap * 1.2  # +20 % side fringe
-    c_s_gnd = _c_line_per_length(g.width, T_TM1, H_TM1_SUB) * len_s
-    c_p_gnd = eps * 2.80 * (T_TM2 / H_TM2_SUB) ** 0.222 * len_p
-    # Lumped pi split of the distributed winding-to-ground C: C_tot/2 at each terminal,
-    # i.e. C_tot/4 across the port for differential signals (model: 2*CTP per terminal).
-    # Conservative: with the linear antiphase voltage along the winding the stored energy
-    # corresponds to only C_tot/12 across the port.
-    ctp = c_p_gnd / 4
-    cts = c_s_gnd / 4
+
+    def c_gnd(length, top, thick, height):
+        if not top:
+            return _c_line_per_length(g.width, thick, height) * length
+        fringe = eps * 2.80 * (thick / height) ** 0.222
+        return fringe * len_overlap + _c_line_per_length(g.width, thick, height) * \
+            (length - len_overlap)
+
+    c_p_gnd = c_gnd(len_p, g.primary_metal == "TM2", t_p, h_p)
+    c_s_gnd = c_gnd(len_s, g.primary_metal == "TM1", t_s, h_s)
+    # Lumping of the distributed winding-to-ground C_tot: the model puts 2 CTP from each
+    # terminal to ground.  CTP = C_tot/6 stores the distributed energy exactly when the
+    # winding is driven single-ended (voltage 0..V along it: C_tot/3 at the live end) and
+    # twice the energy when it is driven differentially (linear antiphase voltage: C_tot/12
+    # across the port): never below the distributed value.
+    ctp = c_p_gnd / 6
+    cts = c_s_gnd / 6
+    # self-resonances of the lumped model itself (each winding driven differentially, the
+    # other floating; CPS as the subcircuit places it), and the winding Q below them
+    srf_p = model_srf(lp, g.k, n, rtp, ctp, rts, cts, cps, "p")
+    srf_s = model_srf(lp, g.k, n, rtp, ctp, rts, cts, cps, "s")
     q = {}
     for f in (2e9, 4e9, 6e9):
         w = 2 * math.pi * f
         rp, rs = r_at(f)
-        srf_factor_p = 1 - w ** 2 * lp * (ctp + cps / 4)
-        srf_factor_s = 1 - w ** 2 * ls * (cts + cps / 4)
-        q[f] = {"qp": w * lp / rp * srf_factor_p, "qs": w * ls / rs * srf_factor_s}
-    srf_p = 1 / (2 * math.pi * math.sqrt(lp * (ctp + cps / 4)))
+        q[f] = {"qp": w * lp / rp * (1 - (f / srf_p) ** 2),
+                "qs": w * ls / rs * (1 - (f / srf_s) ** 2)}
     return {"ltp": lp, "lts": ls, "n": n, "k": g.k, "rtp": rtp, "rts": rts, "ctp": ctp,
             "cts": cts, "cps": cps, "rdc_p": rdc_p, "rdc_s": rdc_s, "len_p": len_p,
-            "len_s": len_s, "delta_tm2_4g": skin_depth(rho_tm2, 4e9),
-            "delta_tm1_4g": skin_depth(rho_tm1, 4e9), "srf_p": srf_p, "q": q,
+            "len_s": len_s, "len_overlap": len_overlap,
+            "metal_p": g.primary_metal, "metal_s": g.secondary_metal,
+            "delta_tm2_4g": skin_depth(RSH_TM2 * T_TM2, 4e9),
+            "delta_tm1_4g": skin_depth(RSH_TM1 * T_TM1, 4e9), "srf_p": srf_p, "srf_s": srf_s,
+            "q": q,
             "ltp_wheeler": spiral_inductance(g.turns_p, g.d_out, g.width, g.spacing, g.shape,
                                              "wheeler")}
 

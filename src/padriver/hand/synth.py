@@ -303,7 +303,8 @@ def _refine(x, evaluate, start):
     def cost(p):
         f0_, ltp_, cxs_, cxl_, lx_ = unpack(p)
         worst, _, _ = evaluate(f0_, cxs_, cxl_, lx_, np.array([ltp_]))
-        return float(worst[0]) if np.isfinite(worst[0]) else 10.0
+        # an unphysical point must cost more than any penalised physical one
+        return float(worst[0]) if np.isfinite(worst[0]) else 1e9
 
     r = minimize(cost, p0, method="Nelder-Mead",
                  options={"xatol": 1e-4, "fatol": 1e-6, "maxiter": 3000})
