@@ -189,3 +189,11 @@ def test_device_figures_match_the_kit(tmp_path):
         e = d["estimates"][c]
         assert e["stage_gain_6GHz_dB"] > 10
         assert 0 < e["pae_chain"] < e["output"]["drain_eff_classB"]
+
+
+def test_corner_restriction(capsys):
+    files = [str(CASES / "results_pass_dc.json")]
+    assert check_files(files, benches=["dc"], corners=["tt", "ff@-40C"]) == 0
+    out = capsys.readouterr().out
+    assert "ff@-40C" in out and "ss@125C" not in out
+    assert check_files(files, benches=["dc"], corners=["nonesuch"]) == 2

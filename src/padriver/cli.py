@@ -99,7 +99,8 @@ def cmd_cascade(a):
 
 def cmd_check(a):
     from .spec.check import check_files
-    return check_files(a.results, table=a.table, json_out=a.json, benches=a.bench)
+    return check_files(a.results, table=a.table, json_out=a.json, benches=a.bench,
+                       corners=a.corner)
 
 
 def cmd_report_hand(a):
@@ -131,6 +132,8 @@ def build_parser():
     s.add_argument("--table", default=None, help="specification table (default spec/spec.json)")
     s.add_argument("--bench", action="append", default=None,
                    help="check only rows measured by this bench (repeatable)")
+    s.add_argument("--corner", action="append", default=None,
+                   help="check only at this corner (repeatable; e.g. CI's short set)")
     s.add_argument("--json", action="store_true")
     s.set_defaults(func=cmd_check)
     s = sub.add_parser("report-hand", help="write the hand-analysis report with its plots")

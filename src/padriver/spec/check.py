@@ -82,8 +82,10 @@ def _expand(paths: list[str]) -> list[Path]:
     return files
 
 
-def evaluate(paths: list[str], table: str | None = None, benches=None) -> list[dict]:
-    """One record per (row, corner) to check; raises SpecError on malformed input."""
+def evaluate(paths: list[str], table: str | None = None, benches=None, corners=None) -> list[dict]:
+    """One record per (row, corner) to check; raises SpecError on malformed input.
+    `corners` restricts the check to those of each row's corners (CI runs the short forms at
+    tt and the extreme corners only)."""
     rows = load_table(table)
     by_name = {r.name: r for r in rows}
     measured: dict[tuple[str, str], list[Entry]] = {}
@@ -98,9 +100,17 @@ def evaluate(paths: list[str], table: str | None = None, benches=None) -> list[d
         if unknown:
             raise SpecError(f"{table or 'spec table'}: no row is measured by bench(es) {', '.join(unknown)}")
         rows = [r for r in rows if benches & set(r.benches)]
+    if corners is not None:
+        corners = set(corners)
+        known = {c for r in rows for c in r.corners}
+        unknown = sorted(corners - known)
+        if unknown:
+            raise SpecError(f"{table or 'spec table'}: no row is checked at corner(s) {', '.join(unknown)}")
     out = []
     for r in rows:
         for c in r.corners:
+            if corners is not None and c not in corners:
+                continue
             es = measured.get((r.name, c), [])
             rec = {"row": r.name, "corner": c, "brief": r.brief, "limit": r.limit_text(),
                    "kind": r.kind, "limit_value": r.limit, "unit": r.unit}
@@ -127,11 +137,11 @@ def _table_text(recs: list[dict]) -> str:
 
 
 def check_files(paths: list[str], table: str | None = None, json_out: bool = False,
-                benches=None) -> int:
+                benches=None, corners=None) -> int:
     """Print the check table (or JSON) and return the exit status (0 pass, 1 fail/missing,
     2 malformed input).  `benches` restricts the check to rows measured by those benches."""
     try:
-        recs = evaluate(paths, table, benches)
+        recs = evaluate(paths, table, benches, corners)
     except SpecError as e:
         print(f"padriver check: error: {e}", file=sys.stderr)
         return 2
