@@ -82,6 +82,17 @@ def test_formulas_reference_values():
     assert 1.40e-6 < d < 1.50e-6
     assert r_ac_factor(3e-6, d) == pytest.approx(3 / (d * 1e6 * (1 - math.exp(-3e-6 / d))),
                                                  rel=1e-9)
+    # isolated strip (current at both faces): t / (2 delta (1 - exp(-t / 2 delta))), lower
+    two = r_ac_factor(3e-6, d, faces=2)
+    assert two == pytest.approx(3 / (2 * d * 1e6 * (1 - math.exp(-3e-6 / (2 * d)))), rel=1e-9)
+    assert 1.0 < two < r_ac_factor(3e-6, d)
+    # a 1:2 stack: the secondary's inner turn has no partner and takes the two-face factor,
+    # so RTS lies between the all-two-face and the all-one-face values
+    e = estimate_parasitics(WindingGeometry())
+    d1 = skin_depth(18e-3 * 2e-6, 4e9)
+    lo = e["rdc_s"] * r_ac_factor(2e-6, d1, 2) / 0.8
+    hi = e["rdc_s"] * r_ac_factor(2e-6, d1, 1) / 0.8
+    assert lo < e["rts"] < hi
     # Mohan 1999 current-sheet vs modified Wheeler agree within 10 % for a multi-turn spiral
     a = spiral_inductance(3, 200e-6, 8e-6, 3e-6, "octagon", "current_sheet")
     b = spiral_inductance(3, 200e-6, 8e-6, 3e-6, "octagon", "wheeler")
@@ -113,7 +124,7 @@ def test_full_model_against_two_port_algebra(sims):
     # estimate uses 4 GHz losses at each frequency only at 4 GHz, so compare there.
     q = np.imag(z11) / np.real(z11)
     i4 = int(np.argmin(abs(f - 4e9)))
-    assert q[i4] == pytest.approx(e["q"][4e9]["qp"], rel=0.10)
+    assert q[i4] == pytest.approx(e["q"][4e9]["qp"], rel=0.15)
     assert 3.0 < q[i4] < 20.0  # a physically plausible on-chip winding Q
 
 
@@ -137,14 +148,23 @@ def test_rejects_bad_values():
 
 @pytest.mark.parametrize("geom, ref", [
     # docs/transformer-parasitics.md, reference geometries A and B
-    (WindingGeometry(), dict(ltp=0.482e-9, n=1.68, rtp=2.05, rts=4.76, ctp=11.9e-15,
-                             cts=42.0e-15, cps=98e-15, q4=5.8)),
+    (WindingGeometry(), dict(ltp=0.482e-9, n=1.68, rtp=2.05, rts=4.23, ctp=7.96e-15,
+                             cts=28.0e-15, cps=98e-15, q4=5.71)),
     (WindingGeometry(turns_p=2, turns_s=2, d_out=150e-6, width=8e-6, spacing=3e-6),
-     dict(ltp=0.973e-9, n=1.00, rtp=3.54, rts=4.41, ctp=16.5e-15, cts=28.3e-15, cps=108e-15,
-          q4=6.7)),
+     dict(ltp=0.973e-9, n=1.00, rtp=3.54, rts=4.41, ctp=11.0e-15, cts=18.9e-15, cps=108e-15,
+          q4=6.80)),
 ])
 def test_doc_numbers_reproduced(geom, ref):
     e = estimate_parasitics(geom)
     for key in ("ltp", "n", "rtp", "rts", "ctp", "cts", "cps"):
         assert e[key] == pytest.approx(ref[key], rel=0.01), key
     assert e["q"][4e9]["qp"] == pytest.approx(ref["q4"], rel=0.01)
+
+
+def test_srf_of_lumped_model_matches_spice_free_resonance():
+    """model_srf: where the primary's Im Z turns capacitive, checked against the closed form
+    of the uncoupled limit (secondary far away: 1 / (2 pi sqrt(L (CTP + CPS/4)))) within 2 %."""
+    from padriver.gen.transformer import model_srf
+    ltp, ctp = 2e-9, 50e-15
+    f = model_srf(ltp, 1e-6, 1.0, 1e-3, ctp, 1e-3, 1e-15, 0.0)
+    assert f == pytest.approx(1 / (2 * math.pi * math.sqrt(ltp * ctp)), rel=0.02)

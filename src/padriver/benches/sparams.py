@@ -382,7 +382,7 @@ def _plot(block, folder, out, gain_band, stab_band):
     axs[0].set_title(f"{block}: gain{mode}")
     axs[1].set_title(f"{block}: input/output match{mode}")
     fig.tight_layout()
-    fig.savefig(folder / f"{block}_sparams.png", dpi=110)
+    fig.savefig(folder / f"{block}_sparams.png", dpi=100)
     plt.close(fig)
 
     fig, ax = plt.subplots(figsize=(7, 4.5))
@@ -402,5 +402,5 @@ def _plot(block, folder, out, gain_band, stab_band):
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(folder / f"{block}_stability.png", dpi=110)
+    fig.savefig(folder / f"{block}_stability.png", dpi=100)
     plt.close(fig)

@@ -152,21 +152,18 @@ def _winding_length(turns: float, d_out: float, width: float, spacing: float, sh
     return length
 
 
-def model_zin(f, ltp, k, n, rtp, ctp, rts, cts, cps, side: str = "p"):
-    """Differential impedance of one winding port of the lumped model (transformer_subckt:
-    2 CTP / 2 CTS from every terminal to ground, CPS/2 from p1 to s1 and from p2 to s2) with
-    the other winding floating: exact nodal analysis of the model, vectorised over f."""
+def model_y(f, ltp, k, n, rtp, ctp, rts, cts, cps) -> np.ndarray:
+    """Nodal admittance matrix [f, 4, 4] of the lumped model (transformer_subckt) over its
+    terminals p1 p2 s1 s2 (ground is the reference): winding branches p1->p2 and s1->s2 with
+    RTP/RTS and the coupled inductances, 2 CTP / 2 CTS from every terminal to ground, CPS/2
+    from p1 to s1 and from p2 to s2."""
     f = np.atleast_1d(np.asarray(f, dtype=float))
     s = 2j * np.pi * f
-    lts = n * n * ltp
-    m = k * n * ltp
-    # branch impedance matrix of the two windings and its inverse (branch admittance)
     z = np.empty((len(f), 2, 2), complex)
     z[:, 0, 0] = max(rtp, 1e-6) + s * ltp
-    z[:, 1, 1] = max(rts, 1e-6) + s * lts
-    z[:, 0, 1] = z[:, 1, 0] = s * m
+    z[:, 1, 1] = max(rts, 1e-6) + s * n * n * ltp
+    z[:, 0, 1] = z[:, 1, 0] = s * k * n * ltp
     yb = np.linalg.inv(z)
-    # nodes p1 p2 s1 s2; winding branches p1->p2 and s1->s2
     a = np.array([[1, 0], [-1, 0], [0, 1], [0, -1]], float)
     y = np.einsum("ij,fjk,lk->fil", a, yb, a)
     for i, c in ((0, 2 * ctp), (1, 2 * ctp), (2, 2 * cts), (3, 2 * cts)):
@@ -176,19 +173,22 @@ def model_zin(f, ltp, k, n, rtp, ctp, rts, cts, cps, side: str = "p"):
         y[:, j, j] += s * cps / 2
         y[:, i, j] -= s * cps / 2
         y[:, j, i] -= s * cps / 2
-    src = np.zeros(4)
-    if side == "p":
-        src[0], src[1] = 1.0, -1.0
-    else:
-        src[2], src[3] = 1.0, -1.0
-    v = np.linalg.solve(y, np.broadcast_to(src, (len(f), 4))[..., None])[..., 0]
+    return y
+
+
+def model_zin(f, ltp, k, n, rtp, ctp, rts, cts, cps, side: str = "p"):
+    """Differential impedance of one winding port of the lumped model with the other winding
+    floating (exact nodal analysis of the model, vectorised over f)."""
+    y = model_y(f, ltp, k, n, rtp, ctp, rts, cts, cps)
+    src = np.array([1.0, -1.0, 0, 0]) if side == "p" else np.array([0, 0, 1.0, -1.0])
+    v = np.linalg.solve(y, np.broadcast_to(src, y.shape[:2])[..., None])[..., 0]
     return v @ src
 
 
 def model_srf(ltp, k, n, rtp, ctp, rts, cts, cps, side: str = "p", f_max: float = 100e9):
     """First self-resonance [Hz] of one winding port of the lumped model (the other
     floating): where Im Zin first turns capacitive; f_max if none below it."""
-    f = np.geomspace(0.5e9, f_max, 600)
+    f = np.geomspace(0.5e9, f_max, 240)
     x = np.imag(model_zin(f, ltp, k, n, rtp, ctp, rts, cts, cps, side))
     neg = np.flatnonzero(x <= 0)
     if len(neg) == 0:

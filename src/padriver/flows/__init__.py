@@ -1,0 +1,1 @@
+"""Flows: runs of several benches that write a report folder."""

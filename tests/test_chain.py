@@ -1,0 +1,48 @@
+"""The assembled chain: short form of padriver.flows.chain_report (tt, ss@125C, ff@-40C:
+DC op, S-parameters/stability of pa_chain and pa_core, gamma_opt_out of pa_outnet).  Every row
+the short form measures must pass the checker: this test fails while the design fails a
+row (intended)."""
+from __future__ import annotations
+
+import pytest
+
+from padriver.flows import chain_report
+from padriver.benches.sparams import _subckt_pins
+from padriver.gen import chain as ch
+from padriver.sim.ngspice import BUILD
+
+
+@pytest.fixture(scope="module")
+def report():
+    return chain_report.run(short=True, out=BUILD / "chain" / "test_short",
+                            large_signal=False)
+
+
+def test_top_ports_and_no_ideal_source():
+    text = ch.chain_netlist()
+    assert _subckt_pins(text, ch.SUBCKT) == list(ch.PORTS)
+    # no V/I/E/F/G/H/B element anywhere in the generated chain netlist
+    bad = [ln for ln in text.splitlines() if ln.strip() and ln.lstrip()[0].upper() in "VIEFGHB"]
+    assert not bad, bad[:5]
+
+
+def test_quiescent_tracks_replica(report):
+    for r in report["dc"]:
+        assert 0.85 * ch.IQ_OUT * 1e3 < r["iq_out_ma"] < 1.10 * ch.IQ_OUT * 1e3, r
+        assert 0.85 * ch.IQ_DRV * 1e3 < r["iq_drv_ma"] < 1.10 * ch.IQ_DRV * 1e3, r
+
+
+def test_no_s22_row_and_gamma_opt_measured(report):
+    rows = {r["row"] for r in report["checks"]}
+    assert "s22_dd" not in rows and "s22" not in rows
+    assert "gamma_opt_out" in rows
+
+
+@pytest.mark.parametrize("row", ["vdd", "idd_q", "iref_variation", "stab_mu_dm", "stab_mu_cm",
+                                 "gain_ss", "s11", "gamma_opt_out"])
+def test_checker_passes(report, row):
+    recs = [r for r in report["checks"] if r["row"] == row]
+    assert {r["corner"] for r in recs} == set(chain_report.cb.SHORT_CORNERS)
+    bad = [f"{r['corner']}: {r['measured']} vs {r['limit']} ({r['status']})" for r in recs
+           if r["status"] != "PASS"]
+    assert not bad, bad

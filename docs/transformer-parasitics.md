@@ -71,21 +71,37 @@ TM2 = 6.43 + 2.0 + 2.8 = **11.23 µm**.
 * R_dc = R_sh · length / width; length = Σ perimeter at each turn's centre line
   (octagon perimeter = 8 tan(π/8) d = 3.31 d).
 * Skin depth δ = √(ρ/(π f µ0)): **TM2 1.45 µm, TM1 1.51 µm at 4 GHz** (the quoted 1.3 µm is for
-  pure Al, ρ = 2.7·10⁻⁸).  R_ac/R_dc = t / (δ(1 − e^(−t/δ))) (Yue & Wong): 2.37 (TM2) and
-  1.80 (TM1) at 4 GHz.  This puts the current in one skin depth under one face — pessimistic
-  by itself — and leaves out proximity effect between turns; together with the unmodelled
-  substrate loss this is covered by a Q derating of 0.8 (RTP, RTS ÷ 0.8).
+  pure Al, ρ = 2.7·10⁻⁸).  Two Yue–Wong forms (`r_ac_factor(t, δ, faces)`):
+  one face, t / (δ(1 − e^(−t/δ))) (2.37 TM2, 1.80 TM1 at 4 GHz), the bound for a conductor
+  whose other face is shielded; two faces, t / (2δ(1 − e^(−t/2δ))), an isolated wide strip
+  (w ≫ t) carrying its current near both faces.  **Which applies:** along the length where
+  the two windings are stacked (turn i of one over turn i of the other, same pitch) the
+  facing surfaces carry opposite currents (the secondary current opposes the primary's) and
+  proximity pulls each winding's current to the face towards the other winding: **one face,
+  for both windings** there.  Turns with no partner above or below (the extra turns of the
+  winding with more turns) are isolated strips: **two faces**.  The magnetising current,
+  which is not cancelled and would spread over both faces, is ignored in favour of the
+  one-face bound (conservative).  On top of that, RTP and RTS are divided by 0.8 for
+  substrate loss and turn-to-turn proximity in one layer.
+* Either winding may be on TopMetal2 (`WindingGeometry.primary_metal`): the network search
+  puts the lossier winding on the thicker layer when that gives the higher worst Q.
 * Capacitance to substrate: Sakurai–Tamaru strip over a ground plane,
   C/ℓ = ε (1.15 w/h + 2.80 (t/h)^0.222).  The secondary (TM1) sits under the primary (TM2)
   and shields it: the primary sees the substrate only through the fringe term at TM2
-  height.  The winding's distributed C_tot is lumped as C_tot/2 at each end, which is
-  C_tot/4 across the port → CTP = C_tot,p/4, CTS = C_tot,s/4.  (For the linear antiphase
-  voltage along a differentially driven winding the stored energy corresponds to C_tot/12:
-  the pi split is conservative by 3×.)
+  height; where the top winding has turns with no partner below, those see the substrate
+  as a full strip at TM2 height.  Lumping: the model puts 2·CTP from each terminal to
+  ground; **CTP = C_tot/6** stores exactly the distributed energy when the winding is driven
+  single-ended (voltage 0…V along it: C_tot/3 at the live end) and twice the distributed
+  energy when it is driven differentially (C_tot/12 across the port).  It is never below
+  the distributed value.  (The earlier C_tot/4 was 3× above it for differential drive and
+  capped every winding that can match 2 GHz below a 10 GHz self-resonance.)
 * Inter-winding CPS = ε w ℓ_overlap / 2.8 µm × 1.2 (side fringe).  It is reported but **not in
   the default subcircuit** (`cps=0`), because the hand matching (`hand/tmn.py`) has no CPS;
   `transformer_from_geometry(..., with_cps=True)` includes it for checks near self-resonance.
-* Q = ωL/R(f) × (1 − ω² L C_shunt), with C_shunt = CTP + CPS/4 (primary).
+* Self-resonance: `model_srf`, the first frequency where the differential impedance of
+  one winding of the *lumped model itself* (`model_y`: the nodal matrix of exactly what the
+  subcircuit contains, CPS/2 at each end included, the other winding floating) turns
+  capacitive; both windings (srf_p, srf_s).  Q = ωL/R(f) × (1 − (f/SRF)²).
 
 ## Reference geometries
 
@@ -100,12 +116,12 @@ Primary on TopMetal2, secondary on TopMetal1 directly below, octagonal, track wi
 | k (assumed) | 0.75 | 0.75 |
 | winding length p / s | 0.63 / 1.17 mm | 0.87 / 0.87 mm |
 | R_dc p / s | 0.69 / 2.11 Ω | 1.19 / 1.95 Ω |
-| **RTP / RTS at 4 GHz (derated)** | **2.05 / 4.76 Ω** | **3.54 / 4.41 Ω** |
-| **CTP / CTS** (differential) | **11.9 / 42.0 fF** | **16.5 / 28.3 fF** |
+| **RTP / RTS at 4 GHz (derated)** | **2.05 / 4.23 Ω** (inner secondary turn: two faces) | **3.54 / 4.41 Ω** |
+| **CTP / CTS** (differential) | **7.96 / 28.0 fF** | **11.0 / 18.9 fF** |
 | CPS (not in default model) | 98 fF | 108 fF |
-| primary SRF (L with CTP + CPS/4) | 38 GHz | 24 GHz |
-| Q primary at 2 / 4 / 6 GHz | 3.7 / 5.8 / 7.4 | 4.3 / 6.7 / 8.4 |
-| Q secondary at 2 / 4 / 6 GHz | 4.2 / 6.8 / 8.4 | 3.2 / 5.4 / 6.9 |
+| SRF p / s (lumped model, `model_srf`) | 22.3 / 22.2 GHz | 31.3 / 31.2 GHz |
+| Q primary at 2 / 4 / 6 GHz | 3.6 / 5.7 / 7.1 | 4.3 / 6.8 / 8.6 |
+| Q secondary at 2 / 4 / 6 GHz | 4.6 / 7.9 / 10.3 | 3.2 / 5.5 / 7.2 |
 
 These Q values (5–7 at band centre) are deliberately low next to published TM2 transformers
 (Q ≈ 10–15 at 5 GHz): the one-face skin model and the 0.8 derating stack.  A design that
