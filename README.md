@@ -13,13 +13,27 @@ parasitics are justified from the kit's documents (`docs/transformer-parasitics.
 ## Two commands (fresh machine of this kind; nothing installed by hand)
 
 ```sh
-make          # main job: builds .venv if missing, synthesises the matching networks and
-              # writes the hand-analysis report with its plots to reports/hand/
+make          # main job: builds .venv if missing, then the hand analysis (matching synthesis,
+              # cascade, centre tap) and the long form of every bench -> reports/
 make test     # the test suite (what CI runs: `.ci/run` calls exactly this)
 ```
 
 Both create the project venv (`.venv`, Python 3.11, versions pinned in `requirements.txt`) when
-it is missing. Long-form benches are separate `make` targets listed by `make help`.
+it is missing. `make help` lists the single targets (`make hand` for the hand analysis alone,
+`make chain`, `make mc N=200`, ...). Benches run in parallel over all cores
+(`PADRIVER_JOBS=N` to limit them) with a progress bar; completed runs are kept under `build/`.
+
+## Reports
+| folder | what |
+|---|---|
+| `reports/hand/` | TMN equations on the thesis's example, output-network synthesis against the Bode–Fano bound, cascade and centre-tap figures |
+| `reports/bias/` | bias core and replica over tt/ff/ss and −40…125 °C, start-up from supply ramps |
+| `reports/loadpull/` | load-pull contours of the output stage and driver at 2/4/6 GHz, Zopt per corner, output-stage power sweep |
+| `reports/ampm/` | C–V of the compensation, C_in against drive, AM-AM/AM-PM against bias with and without the compensation PMOS |
+| `reports/chain/` | the chain: the spec table per corner with margins, S-parameters, stability, DC, large signal |
+| `reports/two_tone/`, `reports/mc/` | IM3 against spacing and drive; mismatch Monte Carlo (HD2 at the centre tap) and the sweep speed-up |
+
+Every bench writes result files that `padriver check` holds against `spec/spec.json`.
 
 ## Machine tools used
 - ngspice 45 (batch `ngspice -b`), with the kit's PSP103 OSDI models loaded by its `.spiceinit`
