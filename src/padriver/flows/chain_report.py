@@ -1,6 +1,6 @@
 """Chain report: DC and S-parameter/stability benches of pa_chain -> reports/chain/.
 
-    python -m padriver.flows.chain_report [--short] [--out reports/chain]
+    python -m padriver.flows.chain_report [--short] [--search] [--no-large-signal] [--out reports/chain]
 
 --short (CI): tt and the two extreme corners (ss@125C, ff@-40C); long: every spec corner,
 and the DC bench also at tt/ff/ss x -40/27/125 C.  Writes the result files (spec rows), the
@@ -29,11 +29,15 @@ OUT = REPO / "reports" / "chain"
 BENCHES = ["sparams", "dc"]
 
 
-def run(short: bool, out: Path = OUT, large_signal: bool = True) -> dict:
-    """large_signal=False leaves the chain power sweep out (its rows then show MISSING)."""
+def run(short: bool, out: Path = OUT, large_signal: bool = True, search: bool = False) -> dict:
+    """large_signal=False leaves the chain power sweep out (its rows then show MISSING).
+    search=True re-runs the network search and rewrites the cached design
+    (reports/chain/design.json) before the benches."""
     t0 = time.time()
     out.mkdir(parents=True, exist_ok=True)
-    d = ch.design()
+    d = ch.design(search=search)
+    if search:
+        ch.write_design(ch.design_cache(), d)
     ch.write_design(out / "design.json", d)
     net, core = ch.chain_netlist(d), ch.core_netlist(d)
     corners = cb.SHORT_CORNERS if short else cb.SPEC_CORNERS
@@ -192,8 +196,12 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--short", action="store_true", help="tt + the two extreme corners")
     ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--search", action="store_true",
+                    help="re-run the network search and rewrite reports/chain/design.json")
+    ap.add_argument("--no-large-signal", action="store_true",
+                    help="leave the chain power sweep out (its rows show MISSING)")
     a = ap.parse_args(argv)
-    s = run(a.short, a.out)
+    s = run(a.short, a.out, large_signal=not a.no_large_signal, search=a.search)
     bad = [r for r in s["checks"] if r["status"] != "PASS"]
     for r in s["checks"]:
         print(f"{r['row']:16s} {r['corner']:8s} {r['limit']:>8s} {_fmt(r['measured'], 4):>9s} "

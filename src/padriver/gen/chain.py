@@ -88,15 +88,34 @@ def _density(w, ng, iq, trim):
     return iq / (2 * w) * trim
 
 
+def design_cache():
+    from ..sim.ngspice import REPO
+    return REPO / "reports" / "chain" / "design.json"
+
+
 @functools.lru_cache(maxsize=4)
-def design(r_gate_shunt: float = mt.R_GATE_SHUNT) -> ChainDesign:
+def design(r_gate_shunt: float = mt.R_GATE_SHUNT, search: bool = False) -> ChainDesign:
     """The chain's design: networks synthesised (geometry parasitics iterated), centre tap,
-    replica legs for the stage quiescent currents."""
+    replica legs for the stage quiescent currents.  search=False (what benches use) reads
+    the networks from the cached reports/chain/design.json (written by
+    `python -m padriver.flows.chain_report --search`); the full search (about a minute)
+    runs when asked or when the cache is missing or was made for another gate shunt."""
     drv = DriverParams(w_cs=DRIVER_W_CS, w_cas=DRIVER_W_CAS, r_shunt=mt.DRIVER_R_SHUNT)
     out = OutputStageParams()
-    tin = mt.input_network()
-    tis = mt.interstage_network(r_gate_shunt)
-    tout = mt.output_network()
+    cached = None
+    if not search and design_cache().exists():
+        cached = json.loads(design_cache().read_text())
+        if cached.get("r_gate_shunt_ohm") != r_gate_shunt:
+            cached = None
+    if cached is not None:
+        nets = cached["networks"]
+        tin = mt.Network.from_summary(nets["tmn_in"], centre_tap=False)
+        tis = mt.Network.from_summary(nets["tmn_is"], centre_tap=True)
+        tout = mt.Network.from_summary(nets["tmn_out"], centre_tap=True)
+    else:
+        tin = mt.input_network()
+        tis = mt.interstage_network(r_gate_shunt)
+        tout = mt.output_network()
     # drain C per side for the 2nd-harmonic network: the stage's output C (2x the
     # differential Zopt C) plus the winding's 2 CTP per terminal
     c_drain = 2 * mt.OUTPUT_DRAIN_C + 2 * tout.par["ctp"]

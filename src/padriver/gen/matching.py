@@ -97,7 +97,15 @@ def _d_out_for(ltp, turns, width, spacing):
 
 WIDTHS = (8e-6, 10e-6, 12e-6, 15e-6, 18e-6, 20e-6)  # track widths searched
 D_OUT_MAX = 400e-6
-SRF_MIN = 12e9  # both windings: 2 x the top of the band (exact lumped model; docs/chain.md: 3 x caps LTP near 1.5 nH)
+# Self-resonance rule (docs/chain.md): the winding C sits in parallel with the network's own
+# shunt C at each port (C1 at the drains, C3 at the load) and is absorbed by it, so the SRF
+# of a winding alone is no figure of merit; what is required is (a) that the total shunt C
+# the network wants at each port is at least the winding + device + pad C (every candidate
+# is the exact model with its own winding C, and the added cmims are >= 0, so this holds by
+# construction) and (b) every winding still inductive over the band with margin: its own
+# SRF above 7 GHz.  A 9 GHz winding SRF caps LTP near 4.5 nH and the output match at
+# -10.6 dB; the loaded networks' resonances up to 12 GHz are listed in docs/chain.md.
+SRF_MIN = 7e9
 
 
 @functools.lru_cache(maxsize=None)
@@ -180,6 +188,24 @@ class Network:
         if self.centre_tap:
             return transformer_ct_subckt(self.name, k12=0.5, **kw)
         return transformer_subckt(self.name, **kw)
+
+    @classmethod
+    def from_summary(cls, s: dict, centre_tap: bool) -> "Network":
+        """The network a summary() describes: geometry parasitics recomputed from the
+        stored geometry (estimate_parasitics), so the cached design and a fresh search give
+        the same model."""
+        gd = s["geometry"]
+        g = WindingGeometry(turns_p=gd["turns_p"], turns_s=gd["turns_s"],
+                            d_out=gd["d_out_um"] * 1e-6, width=gd["width_um"] * 1e-6,
+                            spacing=gd["spacing_um"] * 1e-6, k=min(s["k"], 0.99),
+                            primary_metal=gd["metal_p"])
+        keys = {"name", "ltp_nH", "k", "n", "lts_nH", "rtp_ohm", "rts_ohm", "ctp_fF",
+                "cts_fF", "cps_fF", "q_p_4G", "q_s_4G", "srf_p_GHz", "srf_s_GHz",
+                "cx_src_fF", "cx_load_fF", "c_series_pF", "geometry", "iterations"}
+        return cls(s["name"], s["ltp_nH"] * 1e-9, s["k"], s["n"], s["cx_src_fF"] * 1e-15,
+                   s["cx_load_fF"] * 1e-15, g, estimate_parasitics(g), s["iterations"],
+                   {k: v for k, v in s.items() if k not in keys}, centre_tap,
+                   c_series=s["c_series_pF"] * 1e-12)
 
     def summary(self) -> dict:
         e, g = self.par, self.geometry
@@ -267,8 +293,106 @@ N_GRID = tuple(float(x) for x in np.geomspace(0.5, 2.5, 20))
 C_SERIES_GRID = (0.0, 1e-12, 2e-12, 3e-12)  # series cmim on the single-ended side (0: none)
 
 
+def _load_side(f, ltp, k, n, e, yl0, cxl, cser, se_primary, se_secondary):
+    """(Z into the windings' primary port, network efficiency) with the load yl0, the shunt
+    cmim cxl across the secondary port and (single-ended secondary) a series cmim cser
+    between the secondary and the pad (0 = none)."""
+    s = 2j * np.pi * f
+    if se_secondary and cser:
+        yl = 1 / (1 / yl0 + 1 / (s * cser))
+        zw, v2 = loaded(f, ltp, k, n, e, 0.0, yl + s * cxl, se_primary, se_secondary)
+        # the series branch carries v2 * yl; the pad voltage is that / yl0
+        p_load = np.abs(v2 * yl / yl0) ** 2 * np.real(yl0)
+    else:
+        zw, v2 = loaded(f, ltp, k, n, e, 0.0, yl0 + s * cxl, se_primary, se_secondary)
+        p_load = np.abs(v2) ** 2 * np.real(yl0)
+    return zw, p_load / np.real(zw)
+
+
+def _source_side(f, zw, eta, zs_all, cxs, cser, se_primary):
+    """(worst |Gamma| dB, worst transducer loss dB, worst network loss dB) with the shunt
+    cmim cxs across the primary port and (single-ended primary) the series cmim cser at the
+    pad; |Gamma| against the source reference conj(zs) for every row of zs_all."""
+    s = 2j * np.pi * f
+    zin = 1 / (1 / zw + s * cxs)
+    if se_primary and cser:
+        zin = zin + 1 / (s * cser)
+    gam = np.abs((zin - np.conj(zs_all)) / (zin + zs_all))
+    gt = (1 - gam ** 2) * eta
+    return (float(20 * np.log10(gam.max())), float(-10 * np.log10(gt.min())),
+            float(-10 * np.log10(eta.min())))
+
+
+_LOSS_W = 3.0  # dB of |Gamma| per dB of insertion loss above the limit (search objective)
+
+
+def _score(c, loss_max_db):
+    return c[0] + _LOSS_W * max(0.0, c[2] - loss_max_db)  # c[2]: network (dissipative) loss
+
+
+def _scaled(e, ltp0, n0, ltp, n):
+    """Parasitics of a nearby geometry, scaled with the winding inductances (Q and C per
+    henry held): the model the continuous step uses between geometry fits."""
+    rp, rs = ltp / ltp0, (n * n * ltp) / (n0 * n0 * ltp0)
+    return {**e, "rtp": e["rtp"] * rp, "ctp": e["ctp"] * rp, "rts": e["rts"] * rs,
+            "cts": e["cts"] * rs, "cps": e["cps"] * math.sqrt(rp * rs)}
+
+
+def _refine(f, k, zs_all, yl0, seed, se_primary, se_secondary, loss_max_db, passes=3):
+    """Continuous refinement of a grid candidate: Nelder-Mead over LTP, n and the cmims
+    with the parasitics scaled from the last fitted geometry, then the geometry re-fitted
+    and the candidate evaluated exactly with it (thesis ch. 5 loop); the best realised
+    candidate of the passes is returned (never worse than the seed)."""
+    from scipy.optimize import minimize
+    best = seed
+    use_ser = bool(seed[7])
+    for _ in range(passes):
+        gdb, loss, wloss, ltp0, n0, cxs0, cxl0, cser0, g0, e0 = best
+        x0 = np.array([ltp0 * 1e9, n0, cxs0 * 1e15, cxl0 * 1e15, cser0 * 1e12])
+        lo = np.array([0.8, 0.4, 0.0, 0.0, 0.3 if use_ser else 0.0])
+        hi = np.array([9.0, 2.6, 1500.0, 2500.0, 12.0 if use_ser else 0.0])
+
+        def obj(x):
+            x = np.clip(x, lo, hi)
+            e = _scaled(e0, ltp0, n0, x[0] * 1e-9, x[1])
+            zw, eta = _load_side(f, x[0] * 1e-9, k, x[1], e, yl0, x[3] * 1e-15, x[4] * 1e-12,
+                                 se_primary, se_secondary)
+            c = _source_side(f, zw, eta, zs_all, x[2] * 1e-15, x[4] * 1e-12, se_primary)
+            return _score(c, loss_max_db)
+
+        r = minimize(obj, x0, method="Nelder-Mead",
+                     options=dict(maxiter=800, xatol=1e-3, fatol=1e-3))
+        x = np.clip(r.x, lo, hi)
+        try:
+            g, e = fit_geometry(float(x[0] * 1e-9), float(x[1]), k)
+        except ValueError:
+            break
+        # cmims re-tuned for the fitted geometry's own parasitics
+        ltp, n = float(x[0] * 1e-9), float(x[1])
+
+        def obj2(y):
+            y = np.clip(y, lo[2:], hi[2:])
+            zw, eta = _load_side(f, ltp, k, n, e, yl0, y[1] * 1e-15, y[2] * 1e-12,
+                                 se_primary, se_secondary)
+            return _score(_source_side(f, zw, eta, zs_all, y[0] * 1e-15, y[2] * 1e-12,
+                                       se_primary), loss_max_db)
+
+        r2 = minimize(obj2, x[2:], method="Nelder-Mead", options=dict(maxiter=400))
+        y = np.clip(r2.x, lo[2:], hi[2:])
+        cxs, cxl, cser = float(y[0] * 1e-15), float(y[1] * 1e-15), float(y[2] * 1e-12)
+        zw, eta = _load_side(f, ltp, k, n, e, yl0, cxl, cser, se_primary, se_secondary)
+        c = _source_side(f, zw, eta, zs_all, cxs, cser, se_primary) + \
+            (ltp, n, cxs, cxl, cser, g, e)
+        if _score(c, loss_max_db) < _score(best, loss_max_db):
+            best = c
+        else:
+            break
+    return best
+
+
 def grid_network(name, zs, y_load, gamma_max_db, se_primary=False, se_secondary=False,
-                 centre_tap=False, k=K_MAX, f=None, c_series=C_SERIES_GRID) -> Network:
+                 centre_tap=False, k=K_MAX, f=None, c_series=C_SERIES_GRID,
+                 loss_max_db: float = 2.0) -> Network:
     """The transformer matching network of least worst-case transducer loss over 2-6 GHz
     whose worst |Gamma| (source reference conj(zs)) is `gamma_max_db` or lower (or, if none
     reaches it, the lowest worst |Gamma|: reported as such, never hidden).  zs: array
@@ -291,35 +415,31 @@ def grid_network(name, zs, y_load, gamma_max_db, se_primary=False, se_secondary=
                 continue
             for cser in c_series:
                 for cxl in CX_GRID:
-                    if se_secondary:
-                        yl = yl0 if cser == 0 else 1 / (1 / yl0 + 1 / (s * cser))
-                        zw, v2 = loaded(f, ltp, k, n, e, 0.0, yl + s * cxl, se_primary,
-                                        se_secondary)
-                        # the series branch carries v2 * yl; the pad voltage is that / yl0
-                        p_load = np.abs(v2 * yl / yl0) ** 2 * np.real(yl0)
-                    else:
-                        zw, v2 = loaded(f, ltp, k, n, e, 0.0, yl0 + s * cxl, se_primary,
-                                        se_secondary)
-                        p_load = np.abs(v2) ** 2 * np.real(yl0)
-                    eta = p_load / np.real(zw)
+                    zw, eta = _load_side(f, ltp, k, n, e, yl0, cxl, cser, se_primary,
+                                         se_secondary)
                     for cxs in CX_GRID:
-                        zin = 1 / (1 / zw + s * cxs)
-                        if se_primary and cser:
-                            zin = zin + 1 / (s * cser)
-                        gam = np.abs((zin - np.conj(zs_all)) / (zin + zs_all))
-                        gt = (1 - gam ** 2) * eta
-                        cands.append((float(20 * np.log10(gam.max())),
-                                      float(-10 * np.log10(gt.min())),
-                                      float(-10 * np.log10(eta.min())), ltp, n, cxs, cxl,
-                                      cser, g, e))
+                        gdb, loss, wloss = _source_side(f, zw, eta, zs_all, cxs, cser,
+                                                        se_primary)
+                        cands.append((gdb, loss, wloss, ltp, n, cxs, cxl, cser, g, e))
     if not cands:
         raise ValueError(f"{name}: no realisable geometry on the grid")
     ok = [c for c in cands if c[0] <= gamma_max_db]
-    best = min(ok, key=lambda c: c[1]) if ok else min(cands, key=lambda c: c[0])
+    hist = [{"method": "grid", "candidates": len(cands), "meeting_limit": len(ok)}]
+    # the grid is coarse (the cmims in 8 steps): every grid point within 3 dB of the best
+    # worst |Gamma| seeds a continuous refinement (below), the best few of them
+    seeds = sorted(cands, key=lambda c: _score(c, loss_max_db))[:6]
+    best = None
+    for sd in seeds:
+        r = _refine(f, k, zs_all, yl0, sd, se_primary, se_secondary, loss_max_db)
+        if best is None or _score(r, loss_max_db) < _score(best, loss_max_db):
+            best = r
     gdb, loss, wloss, ltp, n, cxs, cxl, cser, g, e = best
-    fig = {"max_gamma_dB": gdb, "gamma_limit_dB": gamma_max_db, "meets_gamma": bool(ok),
-           "insertion_loss_max_dB": loss, "winding_loss_max_dB": wloss}
-    hist = [{"candidates": len(cands), "meeting_limit": len(ok)}]
+    hist.append({"method": "continuous refinement (Nelder-Mead, geometry re-fitted)",
+                 "seeds": len(seeds), "max_gamma_dB": gdb, "insertion_loss_max_dB": loss})
+    fig = {"max_gamma_dB": gdb, "gamma_limit_dB": gamma_max_db,
+           "meets_gamma": bool(gdb <= gamma_max_db),
+           "insertion_loss_max_dB": loss, "insertion_loss_limit_dB": loss_max_db,
+           "winding_loss_max_dB": wloss}
     return Network(name, ltp, k, n, cxs, cxl, g, e, hist, fig, centre_tap, c_series=cser)
 
 
@@ -383,7 +503,8 @@ def input_network(r_shunt: float = DRIVER_R_SHUNT) -> Network:
         return 1 / rc(1 / (1 / DRIVER_IN["r"] + 1 / r_shunt), DRIVER_IN["c"], f)
 
     f = np.linspace(BAND[0], BAND[1], 33)
-    return grid_network("tmn_in", zs(f), yl(f), -11.0, se_primary=True, f=f)
+    return grid_network("tmn_in", zs(f), yl(f), -12.0, se_primary=True, f=f,
+                        loss_max_db=LOSS_MAX_IN_DB)
 
 
 def transimpedance(f, ltp, k, n, e, y_src, y_load):
@@ -440,7 +561,13 @@ def interstage_network(r_shunt: float = R_GATE_SHUNT) -> Network:
                    [{"pass": 0, "method": "transimpedance grid"}], fig, centre_tap=True)
 
 
-GAMMA_OPT_DESIGN_DB = -11.0  # 1 dB below the spec row gamma_opt_out (model margin)
+# Network (dissipative) loss ceilings of the search objective.  With winding Q 7-11 a 3:1
+# band match dissipates 4-5 dB at the band edges (magnetising current); <= 2 dB is not
+# reachable with these windings (docs/chain.md), so the ceiling is the committed round-1
+# figure (5.2 dB): never worse than before.
+LOSS_MAX_OUT_DB = 5.0
+LOSS_MAX_IN_DB = 5.0
+GAMMA_OPT_DESIGN_DB = -12.0  # 2 dB below the spec row gamma_opt_out (corner and model margin)
 
 
 def output_network() -> Network:
@@ -452,4 +579,4 @@ def output_network() -> Network:
     zs = np.array([np.conj(zopt(c)(f)) for c in ("tt", "ff", "ss")])
     yl = 1 / rc(50.0, PAD_C, f)
     return grid_network("tmn_out", zs, yl, GAMMA_OPT_DESIGN_DB, se_secondary=True,
-                        centre_tap=True, f=f)
+                        centre_tap=True, f=f, loss_max_db=LOSS_MAX_OUT_DB)

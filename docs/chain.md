@@ -20,41 +20,59 @@ the chain and measured alone by the gamma_opt_out bench.  Bias block (core + rep
 output tied to vss (50 uA).  Cascode gates from VDD through the blocks' rppd + cmim.
 4 x 5 pF cmim supply decoupling.  Top ports rfin rfout vdd vss only.
 
-## Network design (with the geometry parasitic model)
+## Network design (round 2, with the geometry parasitic model)
 Every candidate (LTP, n) is realised as a stacked octagon (`fit_geometry`: one winding on
 TM2, the other on TM1 under it, both assignments tried, track width 8-20 um, OD <= 400 um,
 quarter turns, n within 5 %, highest worst Q) and evaluated in the **exact nodal solution of
 its own lumped model** (`transformer.model_y`: RTP, RTS, CTP, CTS and CPS exactly as the
 subcircuit places them, single-ended sides grounded), so the search and the SPICE netlist
-agree by construction.  Grid: LTP 0.8-8 nH, n 0.5-2.5, shunt cmims 0-1.2 pF at both ports,
-a series cmim 0-3 pF on the single-ended side of the baluns.  k = 0.80 (assumed).
-* tmn_in: least worst transducer loss with |Gamma| <= -11 dB against 50 ohm || pad C,
-  load = driver gates || 200 ohm.
-* tmn_is: highest lowest |Zt| (drain current -> gate voltage) over 2-6 GHz, the flattest
-  within 0.5 dB of it (gain_ss is the lowest gain in band, so the lowest |Zt| is the figure).
-* tmn_out: least worst loss with |Gamma| <= -11 dB against the load-pull Zopt of tt, ff, ss
-  (reports/loadpull/zopt.json; R and X quadratic in f through 2/4/6 GHz).
-* Stage impedances: AC characterisation of the generated blocks at their chain bias
-  (differential: driver gates 5.5 kohm || 103 fF without the shunt, driver drains 12 kohm
-  || 62 fF, output gates 4.6 kohm || 187 fF with the compensation pmos, output drains
-  72 fF), constants in gen/matching.py.
+agree by construction.  k = 0.80 (stacked; docs/transformer-parasitics.md).
 
-Self-resonance limit: the brief asks for ~3x the top of the band (18 GHz).  With the
-lumped model's C (CTP = C_tot/6, CPS ~ 13 aF/um^2 of overlap) a stacked pair resonates at
-18 GHz only up to LTP ~ 1.5 nH, and no network with LTP <= 1.5 nH matches 2 GHz (tmn_out:
--3.3 dB, tmn_in: -5 dB).  The search therefore uses **2x (12 GHz)**, stated in
-`matching.SRF_MIN`; every chosen winding sits at 12.0-12.3 GHz, i.e. at that limit.
+Search: a grid (LTP 0.8-8 nH, n 0.5-2.5, shunt cmims at both ports, a series cmim on the
+single-ended side of the baluns), then the six best grid points are refined continuously
+(Nelder-Mead over LTP, n and the cmims with the parasitics scaled from the last fitted
+geometry; the geometry is then re-fitted and the cmims re-tuned for its exact parasitics,
+up to 3 passes: the thesis ch. 5 synthesis/parasitic loop).  Objective: worst |Gamma| over
+2-6 GHz plus 3 dB per dB of network (dissipative) loss above a ceiling.  The networks are
+the thesis 4.3.1 form: shunt C at the drains (device C + winding C + cmim: C1), the
+magnetising inductance k^2 LTP as the shunt L, the leakage (1 - k^2) LTP as the series L,
+shunt C at the load side (winding C + cmim) and, on the 50 ohm side, a series cmim that
+resonates the leakage (the 3rd-order bandpass).
+* tmn_in: |Gamma| <= -12 dB target against 50 ohm || pad C, load = driver gates || 200 ohm.
+* tmn_out: |Gamma| <= -12 dB target against the load-pull Zopt of tt, ff, ss.  Zopt is
+  111 + j(10..35) ohm (tt), i.e. the conjugate of ~120 ohm || 75 fF: the device C is
+  inside Zopt, so the network itself must look inductive at the drains.
+* tmn_is: highest lowest |Zt| over 2-6 GHz, the flattest within 0.5 dB of it (grid only).
+* The design is cached in reports/chain/design.json (`chain.design()` reads it; the
+  geometry parasitics are recomputed from the stored geometry).  The search (~1 min) runs
+  with `python -m padriver.flows.chain_report --search`.
 
-### What limits the match (measured in the model, reports/chain)
-A lossless k = 0.8 transformer with shunt C at both ports reaches at best |Gamma| = -10.2 dB
-against Zopt over 2-6 GHz at the three corners, with LTP ~ 7 nH (-13.3 dB with the series
-cmim); the magnetising inductance must be large at 2 GHz and the leakage (1 - k^2) LTP then
-dominates at 6 GHz.  With the winding Q (6-11 at 4 GHz) and the 12 GHz SRF limit (LTP <=
-~3.5 nH) the best found is -6.9 dB (model) / -6.7 to -7.9 dB (SPICE).  The same holds for
-tmn_in (-8.4 dB model).  Meeting -10 dB needs a higher-order network (a second resonator or
-a series spiral at the pad), or k >= 0.85 from an EM-verified layout.
-The inter-stage reaches |Zt| 51-200 ohm over the band (11.9 dB ripple): the driver voltage
-gain is ~1.1 at the worst frequency (6 GHz) and ~4.4 at best.
+### Why the self-resonance rule changed (round 1: winding SRF >= 12 GHz)
+The transformer's CTP/CTS sit in parallel with the network's own shunt capacitors at each
+port and are absorbed by them (thesis: C1 chosen larger than the device C for exactly this
+reason), so a winding's SRF alone is no figure of merit.  Required now: (a) the total
+shunt C the network wants at each port >= winding + device + pad C -- true by construction,
+every candidate carries its own winding C and the added cmims are >= 0; (b) each winding
+still inductive over the band with margin: SRF >= 7 GHz (`matching.SRF_MIN`).  A 9 GHz
+limit caps LTP near 4.5 nH and the output match at -10.6 dB (model); 12 GHz gave -6.9 dB.
+Loaded output network (drain load with 50 ohm at rfout): R rises to ~220 ohm at 7 GHz
+(the upper band-edge pole of the bandpass, Q ~ 1) and turns capacitive above it
+(8 GHz 116 - j169 ohm, 12 GHz 5 - j73 ohm): no resonance of higher Q below 12 GHz.
+
+### Why k = 0.80 (stacked) and not the interleaved style
+Continuous optimum of the output network (lossless, CTP 10 fF/nH, optimal cmims):
+k = 0.80: -14.7 dB; k = 0.70: -8.4 dB; k = 0.95: -18.2 dB.  The match needs a large
+magnetising inductance (the drain load must stay ~110 ohm at 2 GHz) with a small series
+leakage; lower k raises the leakage.  The interleaved style's smaller CPS (70-140 fF vs
+240-360 fF) does not buy back its lower assumed k (0.6-0.7), so it is not used.
+
+### Loss (what limits Psat/PAE)
+With winding Q 6-11 at 4 GHz a 3:1 band match dissipates 4-5 dB at the band edges
+(magnetising current at 2 GHz, leakage at 6 GHz): the <= 2 dB target is not reachable
+with these windings (model with Q 10: -16.5 dB at 3.8 dB loss).  The search ceiling is
+therefore 5.0 dB (`LOSS_MAX_OUT_DB`, `LOSS_MAX_IN_DB`): not worse than round 1 (output
+5.2 dB at -6.9 dB |Gamma|).  Raising Q needs thicker/wider windings (an EM-verified layout)
+or a different top-metal assignment; this is the open item for Psat.
 
 ## Stability rows
 * `stab_mu_dm`: Edwards-Sinsky mu of the chain as the single-ended 50 ohm two-port
@@ -74,10 +92,10 @@ gain is ~1.1 at the worst frequency (6 GHz) and ~4.4 at best.
   0.5 GHz steps.  ss@125C uses the ss and ff@-40C the ff load-pull (run at 27 C only).
 
 ## Status
-See reports/chain/README.md.  Pass at every spec corner: vdd, idd_q (21-23.4 mA),
-iref_variation, stab_mu_dm (but only 1.002-1.003, at 0.1 GHz), stab_mu_cm (1.05).
-Fail: gain_ss (-4.2 to -11.7 dB worst, at 6 GHz; best in band 10.8-15.1 dB), s11 (-7.5 to
--8.5 dB), gamma_opt_out (-6.7 to -7.9 dB).  Reasons above: the two-element transformer
-networks with k = 0.8, winding Q 6-11 and the SRF limit cannot hold a 3:1 band; the
-inter-stage transimpedance falls to ~50 ohm at 6 GHz.  The large-signal rows come from
-`padriver.benches.chain_large_signal` when that module is present.
+See reports/chain/README.md.  Round 2 (this design) against round 1: s11 and gamma_opt_out
+now pass at every spec corner; gain_ss still fails (worst in band 4-9 dB, at the band
+edge); stab_mu_dm passes with almost no margin (1.000x at 0.1 GHz: the chain's
+low-frequency mu sits at 1 because the baluns short the ports at DC), stab_mu_cm 1.05.
+The inter-stage transimpedance rose from 51 to 96 ohm (lowest in band, LTP 6 nH, n 0.96)
+but is still 9 dB from flat: the stages' gain is the open item (a feedback driver and a
+double-tuned inter-stage, with a smaller compensation pmos, were not done in this round).

@@ -68,6 +68,17 @@ TM2 = 6.43 + 2.0 + 2.8 = **11.23 µm**.
 * k is **not** computed: for windings stacked on TM2/TM1 with the same footprint,
   published measurements give 0.7–0.85; the model takes k = 0.75 unless the layout is
   simulated with an EM solver.
+  k per winding style, as the chain's network search assumes it (conservative ends of the
+  published ranges; to be replaced by EM values):
+  * stacked TM2/TM1, same footprint: **k = 0.80** (published 0.7–0.85).  Large
+    inter-winding C (CPS ≈ 13 aF/µm² of overlap, 240–360 fF for the chain's windings).
+  * coplanar interleaved on TM2: **k = 0.60–0.70** (assumed); CPS only from the facing
+    sidewalls, ε·t/s per unit of facing length (t = 3 µm, s = 3 µm: ≈ 36 aF/µm, i.e.
+    70–140 fF for 2–4 mm of facing edge; smaller than stacked but not by an order).
+  The search uses stacked windings only: with k ≤ 0.70 even a lossless transformer with
+  optimal shunt/series cmims reaches only −8.4 dB against the output Zopt over 2–6 GHz
+  (k = 0.80: −14.7 dB), because the wideband match needs a large magnetising inductance
+  with a small leakage (docs/chain.md); the lower CPS does not buy that back.
 * R_dc = R_sh · length / width; length = Σ perimeter at each turn's centre line
   (octagon perimeter = 8 tan(π/8) d = 3.31 d).
 * Skin depth δ = √(ρ/(π f µ0)): **TM2 1.45 µm, TM1 1.51 µm at 4 GHz** (the quoted 1.3 µm is for
