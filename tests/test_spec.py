@@ -197,3 +197,28 @@ def test_corner_restriction(capsys):
     out = capsys.readouterr().out
     assert "ff@-40C" in out and "ss@125C" not in out
     assert check_files(files, benches=["dc"], corners=["nonesuch"]) == 2
+
+
+def test_open_failures_listed_rows_do_not_gate_but_others_do(capsys, tmp_path):
+    opened = str(CASES / "open_failures_gain.json")
+    fail = [str(CASES / "results_fail_pin_sweep.json")]
+    # a failing row that is not listed still fails the check
+    assert check_files(fail, benches=["pin_sweep"], open_failures=opened) == 1
+    capsys.readouterr()
+    # a listed row that fails is shown as an open failure and does not gate
+    low = tmp_path / "results_low_gain.json"
+    src = json.loads((CASES / "results_pass_sparams.json").read_text())
+    for r in src["results"]:
+        if r["row"] == "gain_ss":
+            r["value"] = 9.0
+    low.write_text(json.dumps(src))
+    assert check_files([str(low)], benches=["sparams"], open_failures=opened) == 0
+    assert "FAIL (open)" in capsys.readouterr().out
+    # a listed row that now passes everywhere makes the list stale: an error
+    assert check_files([str(CASES / "results_pass_sparams.json")], benches=["sparams"],
+                       open_failures=opened) == 1
+    assert "listed open" in capsys.readouterr().out
+    # an unknown row in the list is malformed input
+    bad = tmp_path / "open.json"
+    bad.write_text('{"rows": {"no_such_row": "x"}}')
+    assert check_files([str(low)], benches=["sparams"], open_failures=str(bad)) == 2

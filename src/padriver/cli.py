@@ -100,7 +100,7 @@ def cmd_cascade(a):
 def cmd_check(a):
     from .spec.check import check_files
     return check_files(a.results, table=a.table, json_out=a.json, benches=a.bench,
-                       corners=a.corner)
+                       corners=a.corner, open_failures=a.open_failures)
 
 
 def cmd_report_hand(a):
@@ -134,6 +134,8 @@ def build_parser():
                    help="check only rows measured by this bench (repeatable)")
     s.add_argument("--corner", action="append", default=None,
                    help="check only at this corner (repeatable; e.g. CI's short set)")
+    s.add_argument("--open-failures", default=None,
+                   help="list of rows the design does not meet yet (spec/open_failures.json)")
     s.add_argument("--json", action="store_true")
     s.set_defaults(func=cmd_check)
     s = sub.add_parser("report-hand", help="write the hand-analysis report with its plots")

@@ -3,6 +3,12 @@
 For every row and every corner the row lists, the worst measured value over all result
 entries (min for a min-limit, max for a max-limit) is compared with the limit.  Exit status:
 0 all rows pass, 1 a row fails or has no measurement, 2 a malformed table or result file.
+
+Open failures: a design that does not yet meet a row is recorded in spec/open_failures.json
+(row -> the reason, with the measured figure and what limits it).  With `open_failures`, such
+a row's FAIL is printed as "FAIL (open)" and does not set the exit status, but a listed row
+that now passes everywhere is an error ("listed open, passes": the list is stale), and every
+other failing or missing row still fails the check.  The limit itself never changes.
 """
 from __future__ import annotations
 
@@ -71,9 +77,11 @@ def _expand(paths: list[str]) -> list[Path]:
     files = []
     for p in map(Path, paths):
         if p.is_dir():
-            found = sorted(p.glob("*.json"))
+            # result files are named results*.json / *_results*.json; other JSON in a
+            # report folder (designs, summaries) is not a result file
+            found = sorted(p.glob("*results*.json"))
             if not found:
-                raise SpecError(f"{p}: folder holds no *.json result file")
+                raise SpecError(f"{p}: folder holds no *results*.json result file")
             files += found
         elif p.is_file():
             files.append(p)
@@ -136,21 +144,58 @@ def _table_text(recs: list[dict]) -> str:
     return "\n".join("  ".join(c.ljust(w) for c, w in zip(l, wid)).rstrip() for l in lines)
 
 
+def load_open_failures(path: str | Path) -> dict[str, str]:
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as e:
+        raise SpecError(f"{path}: cannot read the open-failure list ({e})") from None
+    rows = data.get("rows") if isinstance(data, dict) else None
+    if not isinstance(rows, dict) or not all(
+            isinstance(k, str) and isinstance(v, str) and v.strip() for k, v in rows.items()):
+        raise SpecError(f"{path}: expected {{\"rows\": {{row: reason, ...}}}} with a reason per row")
+    return rows
+
+
+def _apply_open(recs: list[dict], open_rows: dict[str, str], table) -> None:
+    names = {r.name for r in load_table(table)}
+    for name in open_rows:
+        if name not in names:
+            raise SpecError(f"open-failure list: unknown row '{name}'")
+    for name in open_rows:
+        mine = [r for r in recs if r["row"] == name]
+        if not mine:
+            continue
+        if all(r["status"] == "PASS" for r in mine):
+            for r in mine:
+                r["status"] = "PASS (listed open: remove it from the list)"
+        for r in mine:
+            if r["status"] == "FAIL":
+                r["status"] = "FAIL (open)"
+
+
 def check_files(paths: list[str], table: str | None = None, json_out: bool = False,
-                benches=None, corners=None) -> int:
+                benches=None, corners=None, open_failures: str | None = None) -> int:
     """Print the check table (or JSON) and return the exit status (0 pass, 1 fail/missing,
     2 malformed input).  `benches` restricts the check to rows measured by those benches."""
     try:
         recs = evaluate(paths, table, benches, corners)
+        if open_failures is not None:
+            _apply_open(recs, load_open_failures(open_failures), table)
     except SpecError as e:
         print(f"padriver check: error: {e}", file=sys.stderr)
         return 2
-    bad = [r for r in recs if r["status"] != "PASS"]
+    bad = [r for r in recs if r["status"] not in ("PASS", "FAIL (open)")]
     if json_out:
         print(json.dumps({"pass": not bad, "checks": recs}, indent=1))
     else:
         print(_table_text(recs))
-        n_fail = sum(r["status"] == "FAIL" for r in recs)
+        n_pass = sum(r["status"] == "PASS" for r in recs)
+        n_open = sum(r["status"] == "FAIL (open)" for r in recs)
+        n_fail = sum(r["status"].startswith("FAIL") for r in recs) - n_open
         n_miss = sum(r["status"] == "MISSING" for r in recs)
-        print(f"{len(recs) - len(bad)} pass, {n_fail} fail, {n_miss} missing")
+        n_stale = sum(r["status"].startswith("PASS (listed") for r in recs)
+        print(f"{n_pass} pass, {n_fail} fail, {n_miss} missing"
+              + (f", {n_open} fail (open)" if n_open else "")
+              + (f", {n_stale} listed open but passing" if n_stale else ""))
     return 1 if bad else 0
