@@ -175,3 +175,20 @@ def test_reuse_of_completed_run(tmp_path, monkeypatch):
     monkeypatch.setattr(ng.subprocess, "run", _REAL_SUBPROCESS_RUN)
     changed = run(Job("divider", DIVIDER.format(v=2.0)), root=tmp_path, reuse=True)
     assert changed.vec("v(b)")[0] == pytest.approx(1.0)
+
+
+def test_recovered_singular_matrix_warning_is_not_an_error(tmp_path):
+    """A node reached only through capacitors makes ngspice warn "singular matrix" on its
+    first Newton attempt and its gmin/source stepping; the transient-op fallback then
+    converges and the results are valid."""
+    body = """V1 a 0 1
+R1 a b 1k
+C1 b c 1p
+C2 c 0 1p
+.control
+op
+write op.raw v(b)
+.endc"""
+    r = run(Job("capnode", body), root=tmp_path)
+    assert "singular matrix" in r.log.lower()
+    assert r.vec("v(b)", "op.raw")[0] == pytest.approx(1.0)

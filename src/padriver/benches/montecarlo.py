@@ -309,7 +309,7 @@ def chain_dut(ct_node: str = "ct", root: Path | None = None) -> McDut:
     if set(ports) != {"rfin", "rfout", "vdd", "vss"}:
         raise McError(f"--dut chain: expected ports rfin rfout vdd vss, chain has {ports}", [])
     conn = {"rfin": "inp", "rfout": "rfo", "vdd": "vdd", "vss": "0"}
-    node = ct_node if "." in ct_node else f"xdut.{ct_node}"
+    node = ct_node if ct_node.startswith("xdut.") else f"xdut.{ct_node}"
     net = [f"xdut {' '.join(conn[p] for p in ports)} {chain.SUBCKT}", "rlo rfo 0 50"]
     return McDut(name="chain", text=chain.chain_netlist(), netlist="\n".join(net),
                  bias={"vdd": VDD}, in_bias=0.0, load_p="rfo", load_n="0", r_load=50.0,
@@ -460,7 +460,8 @@ def make_dut(kind: str, ct_node: str | None = None, root: Path | None = None) ->
     if kind == "output_stage":
         return output_stage_dut(root=root)
     if kind == "chain":
-        return chain_dut(ct_node or "ct", root=root)
+        from padriver.gen.chain import CT_NODE
+        return chain_dut(ct_node or CT_NODE, root=root)
     raise ValueError(f"unknown DUT '{kind}' (use one of {', '.join(DUTS)})")
 
 
@@ -549,8 +550,8 @@ def main(argv=None) -> int:
     ap.add_argument("--seed", type=int, default=BASE_SEED, help="base seed (sample i: seed+i)")
     ap.add_argument("--dut", choices=DUTS, default="output_stage")
     ap.add_argument("--ct-node", default=None,
-                    help="centre-tap net inside the chain instance (--dut chain; default 'ct' as "
-                         "named in gen/chain.py)")
+                    help="centre-tap net inside the chain instance (--dut chain; default: gen.chain.CT_NODE,"
+                         " below the pa_chain instance)")
     ap.add_argument("--no-mismatch", action="store_true",
                     help="nominal models (mos_tt): every sample must be identical")
     ap.add_argument("--fresh", action="store_true", help="simulate every sample again")

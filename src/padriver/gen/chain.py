@@ -38,6 +38,10 @@ from .output_stage import OutputStageParams, cmim_params, output_stage, output_s
 SUBCKT = "pa_chain"
 CORE = "pa_core"
 PORTS = ("rfin", "rfout", "vdd", "vss")
+# the output transformer's centre tap, as a net path below a pa_chain instance (xxout: the
+# pa_outnet instance m.xout, which Hdl21 netlists with an x prefix; ct: its centre-tap
+# net) -- where the HD2 Monte Carlo probes
+CT_NODE = "xxout.ct"
 CORE_PORTS = ("inp", "inn", "outp", "outn", "vdd", "vss")
 
 # quiescent currents the replicas are sized for (both sides of each stage)

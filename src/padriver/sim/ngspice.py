@@ -127,6 +127,8 @@ _FATAL = re.compile(
     r"could not find|unknown subckt|unknown model|cannot open|can't find)",
     re.IGNORECASE,
 )
+_STEPPING = re.compile(r"^\s*warning:.*stepping failed", re.IGNORECASE)
+_RECOVERABLE = re.compile(r"\s*warning:\s*singular matrix", re.IGNORECASE)
 _CONVERGENCE = re.compile(r"(timestep too small|singular matrix|no convergence|stepping failed)",
                           re.IGNORECASE)
 
@@ -234,10 +236,19 @@ def run(job: Job, root: Path | None = None, reuse: bool = False) -> Result:
         raise SimError(f"{job.name}: ngspice did not finish within {job.timeout:g} s", deck, tail)
     log = proc.stdout + "\n" + proc.stderr
     (folder / "ngspice.log").write_text(log)
-    bad = [ln.strip() for ln in log.splitlines() if _FATAL.search(ln)]
+    # "Warning: singular matrix" alone is the first Newton attempt failing: ngspice then
+    # steps gmin/sources, and a real failure ends in "stepping failed" / "timestep too small"
+    # Likewise failed gmin/source stepping is recovered when the transient-op fallback then
+    # finishes successfully (the operating point is valid).
+    recovered_op = "transient op finished successfully" in log.lower()
+    bad = [ln.strip() for ln in log.splitlines()
+           if _FATAL.search(ln) and not _RECOVERABLE.match(ln)
+           and not (recovered_op and _STEPPING.search(ln))]
     if bad:
-        cls = ConvergenceError if any(_CONVERGENCE.search(b) for b in bad) else SimError
-        raise cls(f"{job.name}: ngspice reported errors", deck, bad)
+        # quote the warnings too: they say where the matrix went singular
+        said = [ln.strip() for ln in log.splitlines() if _FATAL.search(ln)]
+        cls = ConvergenceError if any(_CONVERGENCE.search(b) for b in said) else SimError
+        raise cls(f"{job.name}: ngspice reported errors", deck, said)
     if proc.returncode != 0:
         tail = [ln for ln in log.splitlines() if ln.strip()][-10:]
         raise SimError(f"{job.name}: ngspice exited with status {proc.returncode}", deck, tail)
