@@ -591,6 +591,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="two-tone IM3 bench -> reports/two_tone")
     ap.add_argument("--long", action="store_true",
                     help="2/4/6 GHz and spacings down to 10 MHz (records up to 100 ns)")
+    ap.add_argument("--short", action="store_true",
+                    help="CI form: one spacing (200 MHz) and a coarser single-tone sweep")
     ap.add_argument("--dut", choices=("output_stage", "chain", "cubic"), default="output_stage")
     ap.add_argument("--corners", default="tt")
     ap.add_argument("--out", type=Path, default=REPORTS)
@@ -607,14 +609,17 @@ def _main(a) -> int:
     import time
     t0 = time.time()
     freqs = (2e9, 4e9, 6e9) if a.long else (4e9,)
-    spacings = (10e6, 20e6, 50e6, 100e6, 200e6, 400e6) if a.long else (20e6, 100e6, 200e6, 400e6)
+    if a.long and a.short:
+        raise TwoToneError("--long and --short exclude each other")
+    spacings = ((10e6, 20e6, 50e6, 100e6, 200e6, 400e6) if a.long
+                else (200e6,) if a.short else (20e6, 100e6, 200e6, 400e6))
     if a.dut == "output_stage":
         makers = {f: output_stage_for_corner(f) for f in freqs}
         st_pins = np.arange(-12.0, 3.1, 1.5)
     elif a.dut == "chain":
         mk = chain_for_corner()
         makers = {f: mk for f in freqs}
-        st_pins = np.arange(-40.0, 0.1, 2.0)
+        st_pins = np.arange(-40.0, 0.1, 4.0 if a.short else 2.0)
     else:
         makers = {f: (lambda c: cubic_dut()) for f in freqs}
         st_pins = np.arange(-20.0, 10.1, 1.5)

@@ -1,0 +1,47 @@
+"""CI's spec gate: the short form of the chain-level benches that pytest does not run, then
+the whole specification table held against every result at CI's corners.
+
+`make test` runs pytest first; its chain tests leave their result files in
+build/chain/test_short (DC, S-parameters, stability, gamma_opt_out) and
+build/chain_ls/test_short (power sweep, PAE, AM-PM, SOA).  This flow adds the two-tone IM3
+(short form) and the 30-sample fixed-seed mismatch Monte Carlo on the chain, then prints the
+table: row, corner, brief figure, limit, measured value, margin.  Any failing or missing row
+fails the gate, except rows listed in spec/open_failures.json (shown as "FAIL (open)"; a listed
+row that passes is an error, so the list cannot go stale).
+"""
+from __future__ import annotations
+
+import sys
+
+from ..benches import montecarlo, two_tone
+from ..benches.chain_benches import SHORT_CORNERS
+from ..sim.ngspice import BUILD
+from ..spec.check import check_files
+from ..spec.open import OPEN_FAILURES
+
+CI = BUILD / "ci"
+FROM_PYTEST = (BUILD / "chain" / "test_short", BUILD / "chain_ls" / "test_short")
+MC_SAMPLES = 30
+
+
+def main() -> int:
+    missing = [str(p) for p in FROM_PYTEST if not p.is_dir()]
+    if missing:
+        print(f"ci_check: error: no results from the pytest chain benches in {', '.join(missing)}"
+              " (run pytest first: make test)", file=sys.stderr)
+        return 2
+    rc = two_tone.main(["--short", "--dut", "chain", "--corners", ",".join(SHORT_CORNERS),
+                        "--out", str(CI / "two_tone")])
+    if rc:
+        return rc
+    rc = montecarlo.main(["--n", str(MC_SAMPLES), "--dut", "chain", "--out", str(CI / "mc"),
+                          "--root", str(CI / "mc_sim")])
+    if rc:  # the bench itself failed (a sample did not simulate): not a spec verdict
+        return rc
+    print("\n== specification table, CI corners ==")
+    return check_files([*map(str, FROM_PYTEST), str(CI / "two_tone"), str(CI / "mc")],
+                       corners=[*SHORT_CORNERS, "tt_mc"], open_failures=str(OPEN_FAILURES))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
