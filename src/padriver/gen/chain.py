@@ -42,7 +42,7 @@ CORE_PORTS = ("inp", "inn", "outp", "outn", "vdd", "vss")
 
 # quiescent currents the replicas are sized for (both sides of each stage)
 IQ_OUT = 10e-3  # A, output stage (reports/loadpull: Zopt measured at this Iq)
-IQ_DRV = 12.8e-3  # A, driver (128 um per side at 0.05 mA/um: gm ~ 44 mS per side)
+IQ_DRV = 18e-3  # A, driver (128 um per side at 0.07 mA/um)
 DRIVER_W_CS = 128e-6  # m per side
 DRIVER_W_CAS = 192e-6  # m per side (1.5 x, as the output stage)
 # replica density correction: the replica's VDS = VGS (~0.65 V) is close to, but not the
