@@ -516,6 +516,11 @@ def transimpedance(f, ltp, k, n, e, y_src, y_load):
 
 
 RIPPLE_MAX_DB = 3.0
+# Gain of the rest of the chain (input balun, driver gm, output stage, output balun) falls
+# by this much from 2 to 6 GHz (measured: chain S21 less 20 log |Zt|, tt, round 2); the
+# inter-stage is shaped against it (linear in f) so that the chain's lowest in-band gain,
+# not the transimpedance's, is the figure maximised.
+REST_TILT_DB = 3.7
 CX_GRID_IS = (0.0, 100e-15, 200e-15, 350e-15, 500e-15, 700e-15, 1e-12)
 
 
@@ -525,12 +530,13 @@ def interstage_network(r_shunt: float = R_GATE_SHUNT) -> Network:
     The driver is a cascode: a current source of high output resistance, so the figure
     to shape is the transimpedance from drain current to gate voltage, not a power match.
     Search: LTP, n on a grid (geometry parasitics for each), the added cmims, maximising
-    the lowest |Zt| over 2-6 GHz with its ripple below RIPPLE_MAX_DB."""
+    the lowest chain-referred |Zt| (|Zt| x REST_TILT_DB slope) over 2-6 GHz with its ripple below RIPPLE_MAX_DB."""
     f = np.linspace(BAND[0], BAND[1], 33)
     s = 2j * np.pi * f
     k = K_MAX
     y1 = 1 / DRIVER_OUT["r"] + s * DRIVER_OUT["c"]
     y2 = 1 / OUTPUT_IN["r"] + 1 / r_shunt + s * OUTPUT_IN["c"]
+    w_rest = 10 ** (-REST_TILT_DB * (f - BAND[0]) / (BAND[1] - BAND[0]) / 20)
     cands = []
     for ltp in np.geomspace(0.4e-9, 6e-9, 22):
         for n in np.geomspace(0.5, 2.0, 18):
@@ -541,19 +547,21 @@ def interstage_network(r_shunt: float = R_GATE_SHUNT) -> Network:
             for cxs in CX_GRID_IS:
                 for cxl in CX_GRID_IS:
                     zt = np.abs(transimpedance(f, ltp, k, n, e, y1 + s * cxs, y2 + s * cxl))
-                    ripple = float(20 * np.log10(zt.max() / zt.min()))
-                    cands.append((float(zt.min()), ltp, n, cxs, cxl, g, e, ripple,
-                                  float(zt.max())))
+                    zc = zt * w_rest  # chain-referred: what the gain_ss row sees
+                    ripple = float(20 * np.log10(zc.max() / zc.min()))
+                    cands.append((float(zc.min()), ltp, n, cxs, cxl, g, e, ripple,
+                                  float(zt.max()), float(zt.min())))
     if not cands:
         raise ValueError("tmn_is: no realisable geometry on the grid")
-    # the chain's gain_ss row is the lowest gain over the band: maximise the lowest |Zt|;
+    # the chain's gain_ss row is the lowest gain over the band: maximise the lowest chain-referred |Zt|;
     # among candidates within 0.5 dB of that optimum take the flattest
     top = max(c[0] for c in cands)
     near = [c for c in cands if c[0] >= top * 10 ** (-0.5 / 20)]
     best = min(near, key=lambda c: c[7])
     ok = [c for c in cands if c[7] <= RIPPLE_MAX_DB]
-    zmin, ltp, n, cxs, cxl, g, e, ripple, zmax = best
+    zc_min, ltp, n, cxs, cxl, g, e, ripple, zmax, zmin = best
     fig = {"transimpedance_min_ohm": float(zmin), "transimpedance_max_ohm": float(zmax),
+           "chain_referred_min_ohm": float(zc_min), "rest_tilt_dB": REST_TILT_DB,
            "ripple_dB": float(ripple), "ripple_limit_dB": RIPPLE_MAX_DB,
            "meets_ripple": bool(ok), "r_gate_shunt_ohm": r_shunt,
            "insertion_loss_max_dB": None}
