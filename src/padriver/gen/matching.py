@@ -48,7 +48,9 @@ PAD_C = 40e-15  # 50 ohm pad + ESD capacitance (planning value, as in the hand r
 # Device-side impedances, differential, from the AC characterisation of the generated
 # blocks at their chain bias (tt 27 C, 4 GHz; benches.chain_benches.stage_y, checked against
 # these numbers by tests/test_chain.py so that a change of a block shows up)
-DRIVER_IN = dict(r=5.5e3, c=103e-15)  # gates, without the gate-to-gate shunt (r_bias feeds)
+DRIVER_IN = dict(r=5.5e3, c=103e-15)  # gates, without the gate-to-gate shunt (r_bias feeds);
+# value for a 128 um driver: the cached tmn_in was searched with it and keeps s11 at
+# -11.5...-12 dB with the 256 um driver (measured, chain report)
 DRIVER_OUT = dict(r=12e3, c=62e-15)  # cascode drains
 OUTPUT_IN = dict(r=4.6e3, c=187e-15)  # gates incl. the AM-PM compensation pmos
 OUTPUT_DRAIN_C = 72e-15  # output-stage cascode drains (differential), for the centre tap
@@ -517,10 +519,11 @@ def transimpedance(f, ltp, k, n, e, y_src, y_load):
 
 RIPPLE_MAX_DB = 3.0
 # Gain of the rest of the chain (input balun, driver gm, output stage, output balun) falls
-# by this much from 2 to 6 GHz (measured: chain S21 less 20 log |Zt|, tt, round 2); the
+# by about this much from 2 to 6 GHz (chain S21 less 20 log |Zt|, tt: 3.8 dB with the 128 um
+# driver; 5.5 dB maximises the chain's lowest gain with the 256 um driver, measured); the
 # inter-stage is shaped against it (linear in f) so that the chain's lowest in-band gain,
 # not the transimpedance's, is the figure maximised.
-REST_TILT_DB = 3.7
+REST_TILT_DB = 5.5
 CX_GRID_IS = (0.0, 100e-15, 200e-15, 350e-15, 500e-15, 700e-15, 1e-12)
 
 
