@@ -101,7 +101,7 @@ def design(r_gate_shunt: float = mt.R_GATE_SHUNT, search: bool = False) -> Chain
     `python -m padriver.flows.chain_report --search`); the full search (about a minute)
     runs when asked or when the cache is missing or was made for another gate shunt."""
     drv = DriverParams(w_cs=DRIVER_W_CS, w_cas=DRIVER_W_CAS, r_shunt=mt.DRIVER_R_SHUNT)
-    out = OutputStageParams()
+    out = OutputStageParams(w_comp=100e-6)
     cached = None
     if not search and design_cache().exists():
         cached = json.loads(design_cache().read_text())

@@ -52,7 +52,8 @@ DRIVER_IN = dict(r=5.5e3, c=103e-15)  # gates, without the gate-to-gate shunt (r
 # value for a 128 um driver: the cached tmn_in was searched with it and keeps s11 at
 # -11.5...-12 dB with the 256 um driver (measured, chain report)
 DRIVER_OUT = dict(r=12e3, c=62e-15)  # cascode drains
-OUTPUT_IN = dict(r=4.6e3, c=187e-15)  # gates incl. the AM-PM compensation pmos
+OUTPUT_IN = dict(r=4.6e3, c=163e-15)  # gates incl. the AM-PM compensation pmos (187 fF with
+# 152 um; its 145 fF/side share scaled to the 100 um pmos)
 OUTPUT_DRAIN_C = 72e-15  # output-stage cascode drains (differential), for the centre tap
 DRIVER_R_SHUNT = 200.0  # driver gate-to-gate rppd: the input resistance the balun matches
 R_GATE_SHUNT = 600.0  # rppd across the output-stage gates (differential)
