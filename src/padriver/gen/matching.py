@@ -56,7 +56,7 @@ OUTPUT_IN = dict(r=4.6e3, c=163e-15)  # gates incl. the AM-PM compensation pmos 
 # 152 um; its 145 fF/side share scaled to the 100 um pmos)
 OUTPUT_DRAIN_C = 72e-15  # output-stage cascode drains (differential), for the centre tap
 DRIVER_R_SHUNT = 200.0  # driver gate-to-gate rppd: the input resistance the balun matches
-R_GATE_SHUNT = 600.0  # rppd across the output-stage gates (differential)
+R_GATE_SHUNT = 400.0  # rppd across the output-stage gates (differential)
 ZOPT_CORNER = {"tt": "tt", "ff": "ff", "ss": "ss", "ss@125C": "ss", "ff@-40C": "ff"}
 
 
