@@ -92,10 +92,20 @@ or a different top-metal assignment; this is the open item for Psat.
   0.5 GHz steps.  ss@125C uses the ss and ff@-40C the ff load-pull (run at 27 C only).
 
 ## Status
-See reports/chain/README.md.  Round 2 (this design) against round 1: s11 and gamma_opt_out
-now pass at every spec corner; gain_ss still fails (worst in band 4-9 dB, at the band
-edge); stab_mu_dm passes with almost no margin (1.000x at 0.1 GHz: the chain's
-low-frequency mu sits at 1 because the baluns short the ports at DC), stab_mu_cm 1.05.
-The inter-stage transimpedance rose from 51 to 96 ohm (lowest in band, LTP 6 nH, n 0.96)
-but is still 9 dB from flat: the stages' gain is the open item (a feedback driver and a
-double-tuned inter-stage, with a smaller compensation pmos, were not done in this round).
+Round 3 (short form: tt, ss@125C, ff@-40C; reports/chain/README.md is still the round-2 full
+run).  Changes: driver 256 um per side at 18 mA (was 128 um, 12.8 mA); the inter-stage search
+maximises the chain-referred transimpedance (|Zt| weighted by the rest of the chain's
+5.5 dB roll-off from 2 to 6 GHz, REST_TILT_DB) instead of |Zt| itself; AM-PM compensation
+pmos 100 um per side (was 152 um).  gain_ss worst 12.3 / 9.6 / 13.8 dB (was 7.4 / 4.3 / 9.3),
+band edges now balanced (2 and 6 GHz within 0.3 dB at tt), in-band peak 19.5 dB at 4 GHz;
+s11 -11.8 / -11.5 / -12.0 dB; gamma_opt_out unchanged; stab_mu_cm 1.05; AM-PM 2.3 / 0.7 /
+3.4 deg; every SOA row passes (the round-2 output-gate overdrive failures are gone); idd_q
+26.3-27.7 mA.  Psat 5.7-6.5 dBm and PAE 5.4-7.0 % still fail: Psat is set by the output
+network (about 10.6 dBm at the drains for a 1.6 V differential swing into Zopt, less its
+4.4 dB loss), so the output-network loss is the open item for Psat/PAE.  The lowest in-band
+|Zt| is held at 2 GHz by the magnetising reactance of a realisable inter-stage winding
+(about 75 ohm at 5 nH), so the last 3-5 dB of gain needs more than this inter-stage.
+Tried and not kept: output-gate shunt 600 ohm with the 100 um pmos (+0.7 dB, but the driver
+cascode drain reaches 2.17 V > 2 V under overdrive at tt); driver input shunt 250/300 ohm
+(balun loss 5.4 dB, s11 fails at 2 GHz with 300 ohm); a lower output-network loss ceiling
+(3.5 dB: its best match only reaches -10.2 dB gamma in the model).
