@@ -59,8 +59,11 @@ mc: venv
 speedup: venv
 	$(PY) scripts/bench_speedup.py
 
+# pytest (unit tests and the short form of every bench), then the spec gate: the chain's
+# two-tone and 30-sample Monte Carlo short forms and the whole table at CI's corners
 test: venv
 	$(PY) -m pytest -q
+	$(PY) -m padriver.flows.ci_check
 
 clean:
 	rm -rf build
