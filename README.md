@@ -35,6 +35,14 @@ it is missing. `make help` lists the single targets (`make hand` for the hand an
 
 Every bench writes result files that `padriver check` holds against `spec/spec.json`.
 
+## Status of the design
+`make test` ends with the spec gate (`python -m padriver.flows.ci_check`): the whole table at
+CI's corners (tt, ss@125C, ff@-40C, and the Monte Carlo), each row with the brief's figure, the
+limit, the measured value and the margin. Rows the chain does not meet yet are listed, with the
+measured figure and what limits it, in `spec/open_failures.json`; they print as `FAIL (open)`.
+Every other row must pass, and a listed row that starts passing fails the gate until it is
+removed from the list. Limits are never moved to pass.
+
 ## Machine tools used
 - ngspice 45 (batch `ngspice -b`), with the kit's PSP103 OSDI models loaded by its `.spiceinit`
 - KLayout 0.30, the kit's `run_drc.py` / `run_lvs.py` (later releases), OpenVAF, xschem
