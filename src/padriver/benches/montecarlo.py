@@ -410,7 +410,8 @@ def reduce_hd2(res: Result, dut: McDut, amp: float, amp_sat: float | None, f: fl
 
 # --- drive level from the bench's own compression ------------------------------------------
 
-SWEEP_PIN = tuple(float(x) for x in np.arange(-16.0, 10.01, 2.0))
+# wide enough for the output stage alone (G ~ 10 dB) and the whole chain (G ~ 20 dB)
+SWEEP_PIN = tuple(float(x) for x in np.arange(-30.0, 10.01, 2.0))
 BACKOFF_DB = 6.0  # spec hd2_ct: total output 6 dB below OP1dB
 SAT_OVER_IP1DB = 6.0  # the 'Psat' drive: 6 dB above the input 1-dB point
 
@@ -432,7 +433,7 @@ def drive_level(dut: McDut, root: Path | None = None, f: float = F0,
     ip1, op1 = fft.p1db(pin, pout - pin)
     target = op1 - backoff_db
     if not (pout[0] < target < pout[-1]) or np.any(np.diff(pout) <= 0):
-        raise ValueError(f"{dut.name}: Pout {pout[0]:.2f}..{pout[-1]:.2f} dBm does not bracket "
+        raise McError(f"{dut.name}: Pout {pout[0]:.2f}..{pout[-1]:.2f} dBm does not bracket "
                          f"the target {target:.2f} dBm monotonically")
     pin_drive = float(np.interp(target, pout, pin))
     return {"op1db_dbm": op1, "ip1db_dbm": ip1, "g0_db": float(np.mean((pout - pin)[:3])),
