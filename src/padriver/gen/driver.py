@@ -11,9 +11,9 @@ resistive input (and so the input match of the chain) and keeps K > 1 at low fre
 where the gate would otherwise see only the reactive transformer secondary.
 """
 import hdl21 as h
-from ihp_hdl21.primitives import CAP_CMIM, LV_NMOS, RPPD
+from ihp_hdl21.primitives import RPPD
 
-from .output_stage import Terminals, cmim_params, mos_params, rppd_params
+from .output_stage import Terminals, add_cascode_pair, rppd_params
 
 
 @h.paramclass
@@ -34,19 +34,7 @@ def Driver(p: DriverParams) -> h.Module:
     m = h.Module(name="pa_driver")
     for name in PORTS:
         setattr(m, name, h.Port())
-    m.midp = h.Signal()
-    m.midn = h.Signal()
-    m.gcas = h.Signal()
-    cs = mos_params(p.w_cs, p.wf, p.l)
-    cas = mos_params(p.w_cas, p.wf, p.l)
-    m.mcsp = LV_NMOS(cs)(d=m.midp, g=m.inp, s=m.vss, b=m.vss)
-    m.mcsn = LV_NMOS(cs)(d=m.midn, g=m.inn, s=m.vss, b=m.vss)
-    m.mcasp = LV_NMOS(cas)(d=m.outp, g=m.gcas, s=m.midp, b=m.vss)
-    m.mcasn = LV_NMOS(cas)(d=m.outn, g=m.gcas, s=m.midn, b=m.vss)
-    m.rcas = RPPD(rppd_params(p.r_cas, 2e-6))(p=m.vcas, n=m.gcas, b=m.vss)
-    m.ccas = CAP_CMIM(cmim_params(p.c_cas))(p=m.gcas, n=m.vss)
-    m.rbp = RPPD(rppd_params(p.r_bias))(p=m.vg_drv, n=m.inp, b=m.vss)
-    m.rbn = RPPD(rppd_params(p.r_bias))(p=m.vg_drv, n=m.inn, b=m.vss)
+    add_cascode_pair(m, p, m.vg_drv)
     if p.r_shunt > 0:
         m.rsh = RPPD(rppd_params(p.r_shunt, 2e-6))(p=m.inp, n=m.inn, b=m.vss)
     return m

@@ -74,6 +74,26 @@ def mos_params(w: float, wf: float, l: float) -> IhpMosParams:
     return IhpMosParams(w=ng * wf, l=l, ng=ng)
 
 
+def add_cascode_pair(m: h.Module, p, vg) -> None:
+    """The differential cascode core the driver and the output stage share: common-source
+    pair (inp/inn) + cascode pair (outp/outn), cascode gates from `vcas` through rppd and
+    decoupled by cap_cmim, gate bias from `vg` through an rppd per side.  `p` carries w_cs,
+    w_cas, wf, l, r_cas, c_cas, r_bias; `m` has the ports inp inn outp outn vss vcas."""
+    m.midp = h.Signal()  # CS drain / cascode source, side p
+    m.midn = h.Signal()
+    m.gcas = h.Signal()  # cascode gates (local, decoupled)
+    cs = mos_params(p.w_cs, p.wf, p.l)
+    cas = mos_params(p.w_cas, p.wf, p.l)
+    m.mcsp = LV_NMOS(cs)(d=m.midp, g=m.inp, s=m.vss, b=m.vss)
+    m.mcsn = LV_NMOS(cs)(d=m.midn, g=m.inn, s=m.vss, b=m.vss)
+    m.mcasp = LV_NMOS(cas)(d=m.outp, g=m.gcas, s=m.midp, b=m.vss)
+    m.mcasn = LV_NMOS(cas)(d=m.outn, g=m.gcas, s=m.midn, b=m.vss)
+    m.rcas = RPPD(rppd_params(p.r_cas, 2e-6))(p=m.vcas, n=m.gcas, b=m.vss)
+    m.ccas = CAP_CMIM(cmim_params(p.c_cas))(p=m.gcas, n=m.vss)
+    m.rbp = RPPD(rppd_params(p.r_bias))(p=vg, n=m.inp, b=m.vss)
+    m.rbn = RPPD(rppd_params(p.r_bias))(p=vg, n=m.inn, b=m.vss)
+
+
 @h.paramclass
 class OutputStageParams:
     w_cs = h.Param(dtype=float, desc="common-source nmos total width (m)", default=150e-6)
@@ -98,19 +118,7 @@ def OutputStage(p: OutputStageParams) -> h.Module:
     m = h.Module(name="pa_output_stage")
     for name in ("inp", "inn", "outp", "outn", "vdd", "vss", "vg", "vcas"):
         setattr(m, name, h.Port())
-    m.midp = h.Signal()  # CS drain / cascode source, side p
-    m.midn = h.Signal()
-    m.gcas = h.Signal()  # cascode gates (local, decoupled)
-    cs = mos_params(p.w_cs, p.wf, p.l)
-    cas = mos_params(p.w_cas, p.wf, p.l)
-    m.mcsp = LV_NMOS(cs)(d=m.midp, g=m.inp, s=m.vss, b=m.vss)
-    m.mcsn = LV_NMOS(cs)(d=m.midn, g=m.inn, s=m.vss, b=m.vss)
-    m.mcasp = LV_NMOS(cas)(d=m.outp, g=m.gcas, s=m.midp, b=m.vss)
-    m.mcasn = LV_NMOS(cas)(d=m.outn, g=m.gcas, s=m.midn, b=m.vss)
-    m.rcas = RPPD(rppd_params(p.r_cas, 2e-6))(p=m.vcas, n=m.gcas, b=m.vss)
-    m.ccas = CAP_CMIM(cmim_params(p.c_cas))(p=m.gcas, n=m.vss)
-    m.rbp = RPPD(rppd_params(p.r_bias))(p=m.vg, n=m.inp, b=m.vss)
-    m.rbn = RPPD(rppd_params(p.r_bias))(p=m.vg, n=m.inn, b=m.vss)
+    add_cascode_pair(m, p, m.vg)
     if p.w_comp > 0:
         cp = mos_params(p.w_comp, p.wf, p.l_comp)
         if comp_divided(p):
