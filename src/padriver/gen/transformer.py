@@ -315,6 +315,12 @@ def transformer_subckt(name: str, ltp: float, k: float, n: float, rtp: float = 0
              f"RS s1 xs {_f(max(rts, 1e-6))}",
              f"LS xs s2 {_f(lts)}",
              f"KPS LP LS {_f(k)}"]
+    return _close(lines, name, ctp, cts, cps)
+
+
+def _close(lines: list[str], name: str, ctp: float, cts: float, cps: float) -> str:
+    """Winding capacitances (2C from each terminal to ground, CPS/2 between facing ends)
+    and the .ENDS line, common to both subcircuit forms."""
     for node, c, tag in (("p1", 2 * ctp, "P1"), ("p2", 2 * ctp, "P2"),
                          ("s1", 2 * cts, "S1"), ("s2", 2 * cts, "S2")):
         _shunts(lines, node, c, tag)
@@ -355,13 +361,7 @@ def transformer_ct_subckt(name: str, ltp: float, k: float, n: float, k12: float 
              f"KAB LPA LPB {_f(k12)}",
              f"KAS LPA LS {_f(khs)}",
              f"KBS LPB LS {_f(khs)}"]
-    for node, c, tag in (("p1", 2 * ctp, "P1"), ("p2", 2 * ctp, "P2"),
-                         ("s1", 2 * cts, "S1"), ("s2", 2 * cts, "S2")):
-        _shunts(lines, node, c, tag)
-    if cps > 0:
-        lines += [f"CX1 p1 s1 {_f(cps / 2)}", f"CX2 p2 s2 {_f(cps / 2)}"]
-    lines.append(f".ENDS {name}")
-    return "\n".join(lines) + "\n"
+    return _close(lines, name, ctp, cts, cps)
 
 
 def transformer_from_geometry(name: str, g: WindingGeometry, centre_tap: bool = False,
