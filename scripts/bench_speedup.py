@@ -24,6 +24,8 @@ import sys
 import time
 from pathlib import Path
 
+from padriver.sim.ngspice import usable_cores
+
 REPO = Path(__file__).resolve().parents[1]
 OUT = REPO / "reports" / "mc" / "speedup.json"
 
@@ -64,7 +66,7 @@ def run_mode(jobs: int, n: int, extra_env: dict) -> dict:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+    ap.add_argument("--jobs", type=int, default=usable_cores(),
                     help="parallel workers of the fast mode (default: all cores)")
     ap.add_argument("--n", type=int, default=30, help="Monte Carlo samples")
     ap.add_argument("--worker", type=Path, help=argparse.SUPPRESS)
@@ -74,7 +76,7 @@ def main(argv=None) -> int:
         return 0
     rec = {"workload": f"MC HD2 {a.n} samples (+ drive-level sweep) and output-stage "
                        "load-pull short grid (3x3 loads, 2/4/6 GHz), fresh run folders",
-           "cores": os.cpu_count(), "variants": []}
+           "cores": usable_cores(), "variants": []}
     for label, extra in (("inherited environment", {}),
                          ("OMP_WAIT_POLICY=passive", {"OMP_WAIT_POLICY": "passive"})):
         load0 = os.getloadavg()

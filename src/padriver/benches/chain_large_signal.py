@@ -54,7 +54,7 @@ from typing import Sequence
 import numpy as np
 
 from ..gen import chain as ch
-from ..sim.ngspice import BUILD, REPO, Job, default_workers, run_many
+from ..sim.ngspice import BUILD, REPO, Job, default_workers, run_many, usable_cores
 from ..spec.results import result, write_results
 from . import fft, soa
 
@@ -560,7 +560,7 @@ def run(short: bool, out: Path = OUT, reuse: bool = False, netlist: str | None =
     elapsed = time.time() - t0
     summary = {"short": short, "corners": list(corners), "freqs_ghz": [f / 1e9 for f in freqs],
                "settings": dataclasses.asdict(s), "runs": sum(len(c.points) for c in curves),
-               "seconds": round(elapsed, 1), "cores": os.cpu_count(), "workers": default_workers(),
+               "seconds": round(elapsed, 1), "cores": usable_cores(), "workers": default_workers(),
                "soa_devices": [dataclasses.asdict(d) for d in devs], "figures": figs,
                "soa_peaks": peaks}
     (out / "summary.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")

@@ -22,7 +22,7 @@ import numpy as np
 from ..benches import chain_benches as cb
 from ..benches import sparams as sp
 from ..gen import chain as ch
-from ..sim.ngspice import BUILD, REPO, default_workers
+from ..sim.ngspice import BUILD, REPO, default_workers, usable_cores
 from ..spec.check import evaluate
 
 OUT = REPO / "reports" / "chain"
@@ -69,7 +69,7 @@ def run(short: bool, out: Path = OUT, large_signal: bool = True, search: bool = 
     recs = [r for r in recs if r["corner"] in corners]
     elapsed = time.time() - t0
     summary = {"short": short, "corners": list(corners), "seconds": elapsed,
-               "cores": os.cpu_count(), "workers": default_workers(), "checks": recs,
+               "cores": usable_cores(), "workers": default_workers(), "checks": recs,
                "dc": dc, "large_signal": large["note"],
                "gain_ss_max_db": {c: a["worst"]["gain_ss_max_db"][0] for c, a in chain_an.items()},
                "s22_max_db": {c: a["worst"]["s22_db"][0] for c, a in chain_an.items()}}

@@ -295,7 +295,15 @@ def _run_one(args):
 
 def default_workers() -> int:
     env = os.environ.get("PADRIVER_JOBS")
-    return max(1, int(env)) if env else max(1, os.cpu_count() or 1)
+    return max(1, int(env)) if env else usable_cores()
+
+
+def usable_cores() -> int:
+    """The cores this process may run on (taskset / container limits), not the machine's."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:  # no affinity call on this platform
+        return max(1, os.cpu_count() or 1)
 
 
 def run_many(jobs: list[Job], root: Path | None = None, workers: int | None = None,
