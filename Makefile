@@ -12,15 +12,16 @@ JOBS   ?= $(shell nproc)
 
 N      ?= 100
 
-.PHONY: all help hand dc loadpull ampm chain two-tone mc speedup test venv clean
-all: hand dc loadpull ampm chain two-tone mc
+.PHONY: all help hand dc loadpull ampm chain harmonic two-tone mc speedup test venv clean
+all: hand dc loadpull ampm chain harmonic two-tone mc
 
 help:
 	@echo "make hand      hand analysis: TMN synthesis, cascade, centre tap -> reports/hand"
 	@echo "make dc        bias core and replica over corners and temperature -> reports/bias"
 	@echo "make loadpull  stage load-pull at 2/4/6 GHz, tt/ff/ss, and power sweep -> reports/loadpull"
-	@echo "make ampm      C-V, C_in vs drive, AM-AM/AM-PM against bias -> reports/ampm"
+	@echo "make ampm      C-V, C_in vs drive, AM-AM/AM-PM against bias (stage and chain) -> reports/ampm"
 	@echo "make chain     the chain: DC, S-parameters, stability, large signal -> reports/chain"
+	@echo "make harmonic  chain Psat/PAE with and without the 2nd-harmonic termination -> reports/harmonic_termination"
 	@echo "make two-tone  IM3 against spacing and drive on the chain -> reports/two_tone"
 	@echo "make mc N=100  fixed-seed mismatch Monte Carlo, HD2 at the centre tap -> reports/mc"
 	@echo "make speedup   CI-short workload on 1 core and on all cores -> reports/mc/speedup.json"
@@ -46,6 +47,10 @@ loadpull: venv
 
 ampm: venv
 	$(PY) -m padriver.benches.ampm_bias --long
+	$(PY) -m padriver.benches.chain_ampm --long
+
+harmonic: venv
+	$(PY) -m padriver.benches.harmonic_termination --long
 
 chain: venv
 	$(PY) -m padriver.flows.chain_report

@@ -70,3 +70,29 @@ def test_cached_design_matches_its_model():
         gdb, _, _ = mt._source_side(f, zw, eta, zs, n.cx_src, n.c_series, sp)
         assert abs(gdb - n.figures["max_gamma_dB"]) < 0.05, (n.name, gdb)
         assert gdb <= -11.0, (n.name, gdb)
+
+
+def test_without_termination_variant_only_unties_the_tap():
+    """The harmonic-termination bench's reference differs from the chain only at the tap:
+    no Ltap trace, no Ctap, the tap strapped to vdd."""
+    d = ch.design()
+    a, b = ch.chain_netlist(d), ch.chain_netlist(ch.without_termination(d))
+    assert "LTAP" in a and "LTAP" not in b
+    assert "RTAP ct vdd" in b
+    assert "xctap" in a and "xctap" not in b
+    removed = set(a.splitlines()) - set(b.splitlines())
+    assert all("tap" in ln.lower() or "cap_cmim" in ln or "w=" in ln or ln.startswith("+ ct")
+               for ln in removed), removed
+
+
+def test_output_bias_variants():
+    """AM-PM against bias: the replica is resized for the asked current, the pmos removed
+    on request, and the designed point gives the designed netlist back."""
+    d = ch.design()
+    assert ch.chain_netlist(ch.with_output_bias(d, iq_out=ch.IQ_OUT)) == ch.chain_netlist(d)
+    lo = ch.with_output_bias(d, iq_out=0.5 * ch.IQ_OUT)
+    assert lo.leg_out != d.leg_out and lo.leg_drv == d.leg_drv
+    nc = ch.with_output_bias(d, w_comp=0.0)
+    assert nc.out.w_comp == 0 and d.out.w_comp > 0
+    assert ch.chain_netlist(nc) != ch.chain_netlist(d)
+    assert lo.tis is d.tis and nc.tout is d.tout

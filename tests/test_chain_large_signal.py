@@ -22,7 +22,9 @@ ROWS = ("vdd", "psat", "psat_minus_op1db", "pae_peak", "am_pm", "soa_vgs_n", "so
 
 @pytest.fixture(scope="module")
 def checks():
-    rows = cls.run(short=True, out=OUT)
+    # reuse=True: the runs stay under build/chain_ls/sim/<netlist key>, where the CI gate's
+    # harmonic-termination and AM-PM benches read back the designed chain's identical decks
+    rows = cls.run(short=True, out=OUT, reuse=True)
     assert rows
     recs, _ = cls.check(OUT, cls.SHORT_CORNERS)
     return recs

@@ -417,7 +417,8 @@ SAT_OVER_IP1DB = 6.0  # the 'Psat' drive: 6 dB above the input 1-dB point
 
 
 def drive_level(dut: McDut, root: Path | None = None, f: float = F0,
-                pins: Sequence[float] = SWEEP_PIN, backoff_db: float = BACKOFF_DB) -> dict:
+                pins: Sequence[float] = SWEEP_PIN, backoff_db: float = BACKOFF_DB,
+                periods: int = 40) -> dict:
     """Nominal (tt, no mismatch) power sweep of the bench: OP1dB, and the available input
     power at which Pout = OP1dB − backoff (interpolated on the measured Pout(Pin))."""
     root = Path(root) if root is not None else BUILD_MC / "sim"
@@ -425,17 +426,21 @@ def drive_level(dut: McDut, root: Path | None = None, f: float = F0,
     for p in pins:
         a = amp_for_pin(p, dut.single_ended)
         jobs[f"drive_{dut.name}_pin{p:+.1f}".replace("+", "p").replace("-", "m")] = (p, a)
-    res = run_many([Job(n, hd2_body(dut, a, None, f)) for n, (p, a) in jobs.items()],
+    res = run_many([Job(n, hd2_body(dut, a, None, f, periods)) for n, (p, a) in jobs.items()],
                    root=root, progress=f"power sweep {dut.name}", reuse=True)
     pin = np.array([p for p, _ in jobs.values()])
     pout = np.array([reduce_hd2(res[n], dut, a, None, f)["pout_dbm"]
                      for n, (_, a) in jobs.items()])
     ip1, op1 = fft.p1db(pin, pout - pin)
     target = op1 - backoff_db
-    if not (pout[0] < target < pout[-1]) or np.any(np.diff(pout) <= 0):
+    # monotonic where the drive is interpolated (up to the first sample above the target);
+    # deep in saturation Pout may dip by hundredths of a dB, which does not matter here
+    above = np.flatnonzero(pout > target)
+    if not (pout[0] < target) or len(above) == 0 or np.any(np.diff(pout[:above[0] + 1]) <= 0):
         raise McError(f"{dut.name}: Pout {pout[0]:.2f}..{pout[-1]:.2f} dBm does not bracket "
-                         f"the target {target:.2f} dBm monotonically")
-    pin_drive = float(np.interp(target, pout, pin))
+                      f"the target {target:.2f} dBm monotonically (Pout: "
+                      f"{', '.join(f'{p:.2f}' for p in pout)})", [])
+    pin_drive = float(np.interp(target, pout[:above[0] + 1], pin[:above[0] + 1]))
     return {"op1db_dbm": op1, "ip1db_dbm": ip1, "g0_db": float(np.mean((pout - pin)[:3])),
             "psat_sweep_dbm": float(np.max(pout)), "pout_target_dbm": target,
             "pin_drive_dbm": pin_drive, "pin_sat_dbm": ip1 + SAT_OVER_IP1DB,
@@ -471,7 +476,7 @@ def hd2_mc(dut: McDut, n: int, base_seed: int = BASE_SEED, mismatch: bool = True
            drive: dict | None = None, sat: bool = True, periods: int = 40) -> tuple[McRun, dict]:
     """Monte Carlo of the centre-tap HD2 bench; returns the run and the drive record."""
     root = Path(root) if root is not None else BUILD_MC / "sim"
-    drive = drive or drive_level(dut, root)
+    drive = drive or drive_level(dut, root, periods=periods)
     amp = amp_for_pin(drive["pin_drive_dbm"], dut.single_ended)
     amp_sat = amp_for_pin(drive["pin_sat_dbm"], dut.single_ended) if sat else None
     tag = f"hd2_{dut.name}" + ("" if mismatch else "_nomm")
@@ -555,6 +560,9 @@ def main(argv=None) -> int:
                          " below the pa_chain instance)")
     ap.add_argument("--no-mismatch", action="store_true",
                     help="nominal models (mos_tt): every sample must be identical")
+    ap.add_argument("--periods", type=int, default=40,
+                    help="transient length in RF periods (a chain with a slow bias settling "
+                         "needs more: the bench checks the last two windows agree)")
     ap.add_argument("--fresh", action="store_true", help="simulate every sample again")
     ap.add_argument("--out", type=Path, default=REPORTS)
     ap.add_argument("--root", type=Path, default=None, help="run folders (default build/mc/sim)")
@@ -563,7 +571,7 @@ def main(argv=None) -> int:
     try:
         dut = make_dut(a.dut, a.ct_node, a.root)
         mcr, drive = hd2_mc(dut, a.n, a.seed, mismatch=not a.no_mismatch, root=a.root,
-                            reuse=not a.fresh)
+                            reuse=not a.fresh, periods=a.periods)
     except McError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

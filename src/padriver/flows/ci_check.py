@@ -4,8 +4,10 @@ the whole specification table held against every result at CI's corners.
 `make test` runs pytest first; its chain tests leave their result files in
 build/chain/test_short (DC, S-parameters, stability, gamma_opt_out) and
 build/chain_ls/test_short (power sweep, PAE, AM-PM, SOA).  This flow adds the two-tone IM3
-(short form) and the 30-sample fixed-seed mismatch Monte Carlo on the chain, then prints the
-table: row, corner, brief figure, limit, measured value, margin.  Any failing or missing row
+(short form), the 30-sample fixed-seed mismatch Monte Carlo on the chain, the with/without
+2nd-harmonic termination comparison and the chain AM-AM/AM-PM against bias (both short
+forms; they read back the power-sweep runs pytest left for the designed chain), then prints
+the table: row, corner, brief figure, limit, measured value, margin.  Any failing or missing row
 fails the gate, except rows listed in spec/open_failures.json (shown as "FAIL (open)"; a listed
 row that passes is an error, so the list cannot go stale).
 """
@@ -13,7 +15,7 @@ from __future__ import annotations
 
 import sys
 
-from ..benches import montecarlo, two_tone
+from ..benches import chain_ampm, harmonic_termination, montecarlo, two_tone
 from ..benches.chain_benches import SHORT_CORNERS
 from ..sim.ngspice import BUILD
 from ..spec.check import check_files
@@ -37,6 +39,13 @@ def main() -> int:
     rc = montecarlo.main(["--n", str(MC_SAMPLES), "--dut", "chain", "--out", str(CI / "mc"),
                           "--root", str(CI / "mc_sim")])
     if rc:  # the bench itself failed (a sample did not simulate): not a spec verdict
+        return rc
+    # no spec rows of their own: a failed or unsettled simulation raises and fails the gate
+    rc = harmonic_termination.main(["--out", str(CI / "harmonic_termination")])
+    if rc:
+        return rc
+    rc = chain_ampm.main(["--out", str(CI / "ampm")])
+    if rc:
         return rc
     print("\n== specification table, CI corners ==")
     return check_files([*map(str, FROM_PYTEST), str(CI / "two_tone"), str(CI / "mc")],

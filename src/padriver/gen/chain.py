@@ -67,7 +67,7 @@ class ChainDesign:
     tin: mt.Network
     tis: mt.Network
     tout: mt.Network
-    tap: mt.CentreTap
+    tap: mt.CentreTap | None  # None only in without_termination()
     r_gate_shunt: float
     bias: BiasParams
     leg_out: object
@@ -79,10 +79,11 @@ class ChainDesign:
                 "output_stage": {"w_cs_um": self.out.w_cs * 1e6, "w_cas_um": self.out.w_cas * 1e6,
                                  "w_comp_um": self.out.w_comp * 1e6},
                 "networks": {n.name: n.summary() for n in (self.tin, self.tis, self.tout)},
-                "centre_tap": {"l_tap_nH": self.tap.l_tap * 1e9, "r_tap_ohm": self.tap.r_tap,
-                               "c_tap_pF": self.tap.c_tap * 1e12,
-                               "fraction_4_12GHz_in_target": self.tap.fraction_in_target,
-                               "parallel_resonances_GHz": [r / 1e9 for r in self.tap.resonances]},
+                "centre_tap": None if self.tap is None else {
+                    "l_tap_nH": self.tap.l_tap * 1e9, "r_tap_ohm": self.tap.r_tap,
+                    "c_tap_pF": self.tap.c_tap * 1e12,
+                    "fraction_4_12GHz_in_target": self.tap.fraction_in_target,
+                    "parallel_resonances_GHz": [r / 1e9 for r in self.tap.resonances]},
                 "r_gate_shunt_ohm": self.r_gate_shunt,
                 "replica": {"out": dataclasses.asdict(self.leg_out),
                             "drv": dataclasses.asdict(self.leg_drv)}}
@@ -125,15 +126,38 @@ def design(r_gate_shunt: float = mt.R_GATE_SHUNT, search: bool = False) -> Chain
     c_drain = 2 * mt.OUTPUT_DRAIN_C + 2 * tout.par["ctp"]
     r_out = float(np.real(mt.zopt("tt")(4e9))) / 2
     tap = mt.design_centre_tap(tout, c_drain, r_out)
+    bias, leg_out, leg_drv = _bias(drv, out, IQ_OUT)
+    return ChainDesign(drv, out, tin, tis, tout, tap, r_gate_shunt, bias, leg_out, leg_drv)
+
+
+def _bias(drv: DriverParams, out: OutputStageParams, iq_out: float):
+    """Bias block and replica legs for the stages' quiescent currents."""
     ng_out = round(out.w_cs / out.wf)
     ng_drv = round(drv.w_cs / drv.wf)
     leg_out = replica_for(out.w_cs, out.l, ng_out,
-                          target_density=_density(out.w_cs, ng_out, IQ_OUT, DENSITY_TRIM_OUT))
+                          target_density=_density(out.w_cs, ng_out, iq_out, DENSITY_TRIM_OUT))
     leg_drv = replica_for(drv.w_cs, drv.l, ng_drv,
                           target_density=_density(drv.w_cs, ng_drv, IQ_DRV, DENSITY_TRIM_DRV))
     core = BiasCoreParams()
-    bias = BiasParams(core=core, replica=replica_params(leg_drv, leg_out, core))
-    return ChainDesign(drv, out, tin, tis, tout, tap, r_gate_shunt, bias, leg_out, leg_drv)
+    return BiasParams(core=core, replica=replica_params(leg_drv, leg_out, core)), leg_out, leg_drv
+
+
+def with_output_bias(d: ChainDesign, iq_out: float | None = None,
+                     w_comp: float | None = None) -> ChainDesign:
+    """The same chain with the output stage's replica set for another quiescent current
+    (the class-AB point) and/or another compensation pmos width (0: none) -- the AM-PM
+    against bias bench's variants; networks unchanged."""
+    out = d.out if w_comp is None else dataclasses.replace(d.out, w_comp=w_comp)
+    if iq_out is None:
+        return dataclasses.replace(d, out=out)
+    bias, leg_out, leg_drv = _bias(d.drv, out, iq_out)
+    return dataclasses.replace(d, out=out, bias=bias, leg_out=leg_out, leg_drv=leg_drv)
+
+
+def without_termination(d: ChainDesign) -> ChainDesign:
+    """The same chain with the output centre tap tied straight to vdd: no Ltap trace, no
+    Ctap (the harmonic-termination bench's reference; never a signed-off design)."""
+    return dataclasses.replace(d, tap=None)
 
 
 def _ext(name, ports):
@@ -196,7 +220,8 @@ def outnet_module(d: ChainDesign) -> h.Module:
         m.cxout_s = _cmim(n.cx_src)(p=m.op, n=m.on)
     if n.cx_load > 0:
         m.cxout_l = _cmim(n.cx_load)(p=sec, n=m.vss)
-    m.ctap = _cmim(d.tap.c_tap)(p=m.ct, n=m.vss)
+    if d.tap is not None:  # None: tap tied straight to vdd, no Ctap (comparison variant)
+        m.ctap = _cmim(d.tap.c_tap)(p=m.ct, n=m.vss)
     return m
 
 

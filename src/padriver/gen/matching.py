@@ -481,18 +481,28 @@ def design_centre_tap(net: Network, c_drain: float, r_out: float,
     return CentreTap(lt, rt, cap, frac, res)
 
 
-def output_transformer_subckt(net: Network, tap: CentreTap, name: str = "tmn_out") -> str:
+# "Tap tied straight to the supply" (no 2nd-harmonic termination): the comparison bench's
+# chain variant only.  A milliohm strap stands for the direct connection (a SPICE subcircuit
+# cannot merge two of its ports without an element).
+R_TAP_STRAIGHT = 1e-3
+
+
+def output_transformer_subckt(net: Network, tap: CentreTap | None, name: str = "tmn_out") -> str:
     """Output transformer with its centre-tap trace: .SUBCKT name p1 p2 ct vdd s1 s2
-    (ct is the tap node, where Ctap connects; the trace Ltap + Rtap runs from ct to vdd)."""
+    (ct is the tap node, where Ctap connects; the trace Ltap + Rtap runs from ct to vdd).
+    tap=None: the tap tied straight to vdd (R_TAP_STRAIGHT), the conventional connection
+    the harmonic-termination bench compares against."""
     inner = net.subckt().replace(f".SUBCKT {net.name} ", f".SUBCKT {name}_core ") \
         .replace(f".ENDS {net.name}", f".ENDS {name}_core")
-    return inner + "\n".join([
-        f".SUBCKT {name} p1 p2 ct vdd s1 s2",
-        f"* centre-tap trace: Ltap={tap.l_tap:.6g} H with Rtap={tap.r_tap:.6g} ohm",
-        f"X1 p1 p2 ct s1 s2 {name}_core",
-        f"RTAP ct xt {tap.r_tap:.9g}",
-        f"LTAP xt vdd {tap.l_tap:.9g}",
-        f".ENDS {name}", ""])
+    if tap is None:
+        trace = ["* centre tap tied straight to vdd (no 2nd-harmonic termination)",
+                 f"RTAP ct vdd {R_TAP_STRAIGHT:g}"]
+    else:
+        trace = [f"* centre-tap trace: Ltap={tap.l_tap:.6g} H with Rtap={tap.r_tap:.6g} ohm",
+                 f"RTAP ct xt {tap.r_tap:.9g}", f"LTAP xt vdd {tap.l_tap:.9g}"]
+    return inner + "\n".join([f".SUBCKT {name} p1 p2 ct vdd s1 s2", trace[0],
+                              f"X1 p1 p2 ct s1 s2 {name}_core", *trace[1:],
+                              f".ENDS {name}", ""])
 
 
 # --- the three networks --------------------------------------------------------------------
