@@ -29,7 +29,8 @@ it is missing. `make help` lists the single targets (`make hand` for the hand an
 | `reports/hand/` | TMN equations on the thesis's example, output-network synthesis against the Bode–Fano bound, cascade and centre-tap figures |
 | `reports/bias/` | bias core and replica over tt/ff/ss and −40…125 °C, start-up from supply ramps |
 | `reports/loadpull/` | load-pull contours of the output stage and driver at 2/4/6 GHz, Zopt per corner, output-stage power sweep |
-| `reports/ampm/` | C–V of the compensation, C_in against drive, AM-AM/AM-PM against bias with and without the compensation PMOS |
+| `reports/ampm/` | C–V of the compensation, C_in against drive, AM-AM/AM-PM against bias with and without the compensation PMOS (output stage: `ampm*`; whole chain: `chain_ampm*`) |
+| `reports/harmonic_termination/` | the chain's Psat and PAE over the band with the designed centre-tap termination and with the tap tied straight to VDD |
 | `reports/chain/` | the chain: the spec table per corner with margins, S-parameters, stability, DC, large signal |
 | `reports/two_tone/`, `reports/mc/` | IM3 against spacing and drive; mismatch Monte Carlo (HD2 at the centre tap) and the sweep speed-up |
 
@@ -42,6 +43,11 @@ limit, the measured value and the margin. Rows the chain does not meet yet are l
 measured figure and what limits it, in `spec/open_failures.json`; they print as `FAIL (open)`.
 Every other row must pass, and a listed row that starts passing fails the gate until it is
 removed from the list. Limits are never moved to pass.
+
+CI time: `.ci/run` on a fresh clone, pinned to 2 cores (`taskset -c 6,7`; the benches take
+their worker count from the cores the process may use), took 755 s (12.6 min, venv build
+included) before the harmonic-termination and chain AM-PM benches joined the gate; the figure
+with them is in `reports/ci_time.md`.
 
 ## Machine tools used
 - ngspice 45 (batch `ngspice -b`), with the kit's PSP103 OSDI models loaded by its `.spiceinit`
@@ -56,7 +62,8 @@ removed from the list. Limits are never moved to pass.
 | `src/padriver/hand/` | hand analysis as code: transformer matching (TMN) equations, synthesis, Bode–Fano bound, cascade formulas, centre-tap relations |
 | `src/padriver/sim/` | the ngspice runner (run folders, corners, parallel sweeps, raw reader, loud failures) |
 | `src/padriver/gen/` | Hdl21 generators of the blocks and the transformer model |
-| `src/padriver/benches/` | benches: DC, S-parameters/stability, load-pull, power sweep, SOA |
+| `src/padriver/benches/` | benches: DC, S-parameters/stability, load-pull, power sweep, SOA, AM-PM, two-tone, harmonic termination, Monte Carlo |
+| `src/padriver/flows/` | the chain report and CI's spec gate |
 | `src/padriver/spec/` | specification table loader and checker |
 | `spec/` | the fixed specification table (`spec.json`) and its review (`REVIEW.md`) |
 | `docs/` | derivations and model justifications |

@@ -109,3 +109,42 @@ Tried and not kept: output-gate shunt 600 ohm with the 100 um pmos (+0.7 dB, but
 cascode drain reaches 2.17 V > 2 V under overdrive at tt); driver input shunt 250/300 ohm
 (balun loss 5.4 dB, s11 fails at 2 GHz with 300 ohm); a lower output-network loss ceiling
 (3.5 dB: its best match only reaches -10.2 dB gamma in the model).
+
+## Second-harmonic termination: measured with and without
+`benches/harmonic_termination.py` sweeps the chain twice through the power-sweep bench: with
+the designed tap (Ltap 0.5 nH + 2.5 ohm trace to VDD, Ctap 0.78 pF cmim to vss) and with the
+tap tied straight to VDD (`chain.without_termination`).  Short form (tt / ss@125C / ff@-40C,
+reports/harmonic_termination):
+
+| f | dPsat (dB) | dPAE (points) |
+|---|---|---|
+| 2 GHz | -1.28 / -1.27 / -1.04 | -2.68 / -1.37 / -2.53 |
+| 4 GHz | +0.59 / +0.69 / +0.95 | +1.22 / +1.14 / +1.34 |
+| 6 GHz | -0.06 / +0.42 / -0.32 | +0.74 / +1.00 / +0.37 |
+
+(The thesis reports +1.9 dB and +7.5 points for its own stage and band; for comparison only.)
+The termination helps where it was tuned (2f = 8 GHz) and costs at 2 GHz: at 4 GHz
+Ltap (0.5 nH, with VDD as AC ground) is inductive and in series with LCM, so the drains' 2f
+load is larger and inductive there, outside the thesis region; with the tap on VDD it is the
+drain C against LCM alone.  The tap search (`design_centre_tap`) maximises the fraction of
+4-12 GHz in the region (39.5 %), which does not weight the band's low end where the chain has
+the most Psat to lose.  The same tap is what sets hd2_ct (open_failures.json): Ltap || Ctap
+resonates near 8 GHz, so the tap node carries the pair's common-mode 2f current at a high
+impedance.  A tap made low-impedance at 8 GHz (Ctap 6.7 pF through its own series-resonant
+trace) was built and measured: hd2_ct -37.6 dBc, but the drains' 2f load then falls out of the
+region (2.5 % of 4-12 GHz), OP1dB drops 1.9 dB and soa_vgs_n / soa_vds_n fail at ff@-40C; not
+kept.  The way out is to stop the 2f current at the drains (series L-C traps at 2f per drain,
+absorbed into the tmn_out synthesis), not at the tap.
+
+## AM-PM of the whole chain against bias
+`benches/chain_ampm.py`: the output stage's replica set for several quiescent currents, each
+with and without the compensation pmos (`chain.with_output_bias`), through the chain power
+sweep.  Short form, 4 GHz, AM-PM up to IP1dB (tt / ss@125C / ff@-40C):
+
+| output Iq | with pmos (deg) | without (deg) |
+|---|---|---|
+| 7 mA | 2.96 / 2.23 / 2.75 | 4.94 / 4.00 / 4.84 |
+| 10 mA (designed) | 1.09 / 0.51 / 0.56 | 2.38 / 1.43 / 2.16 |
+
+The compensation halves the chain's AM-PM at both currents, and the gain and OP1dB it costs
+are 0.1-0.3 dB.  Every figure is well inside the 10 deg row.
