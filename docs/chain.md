@@ -146,5 +146,5 @@ sweep.  Short form, 4 GHz, AM-PM up to IP1dB (tt / ss@125C / ff@-40C):
 | 7 mA | 2.96 / 2.23 / 2.75 | 4.94 / 4.00 / 4.84 |
 | 10 mA (designed) | 1.09 / 0.51 / 0.56 | 2.38 / 1.43 / 2.16 |
 
-The compensation halves the chain's AM-PM at both currents, and the gain and OP1dB it costs
-are 0.1-0.3 dB.  Every figure is well inside the 10 deg row.
+The compensation halves the chain's AM-PM at both currents; small-signal gain moves by at
+most 0.33 dB either way and OP1dB is 0.25-0.65 dB higher with it.  Every figure is well inside the 10 deg row.
