@@ -41,6 +41,7 @@ from ..sim.ngspice import BUILD, Job, run_many
 from . import fft
 from . import loadpull as lp
 from . import power_sweep as ps
+from .plots import save_png
 
 REPORTS = Path(__file__).resolve().parents[3] / "reports" / "ampm"
 ROOT = BUILD / "ampm" / "sim"
@@ -61,18 +62,6 @@ PIN_LONG = np.arange(-20.0, 12.01, 2.0)  # 4 mA expands by ~2 dB: drive far to r
 IQS_SHORT = (7e-3, 10e-3)
 FREQS_SHORT = (4e9,)
 PIN_SHORT = np.array([-20.0, -16.0, -12.0, -6.0, -2.0, 1.0, 4.0, 7.0])
-
-
-def save_png(fig, path: Path, dpi: int = 90) -> Path:
-    """PNG with a 256-colour palette: line plots lose nothing and stay ~3x smaller."""
-    import io
-
-    from PIL import Image
-    buf = io.BytesIO()
-    fig.savefig(buf, format="png", dpi=dpi)
-    buf.seek(0)
-    Image.open(buf).convert("RGB").quantize(256).save(path, optimize=True)
-    return Path(path)
 
 
 # --- 1. small-signal C-V -----------------------------------------------------------------
@@ -243,7 +232,6 @@ def plot_cv(cv: CV, pick: dict, path: Path) -> Path:
     a2.grid(alpha=0.3)
     fig.tight_layout()
     save_png(fig, path)
-    plt.close(fig)
     return path
 
 
@@ -374,7 +362,6 @@ def plot_ampm(curves: dict, path: Path, cin_path: Path) -> None:
                  "(line style: variant)", fontsize=10)
     fig.tight_layout()
     save_png(fig, path)
-    plt.close(fig)
 
     fig, axs = plt.subplots(1, len(freqs), figsize=(4.2 * len(freqs), 3.6), squeeze=False)
     for (vname, iq), cs in curves.items():
@@ -392,7 +379,6 @@ def plot_ampm(curves: dict, path: Path, cin_path: Path) -> None:
     axs[0][0].legend(fontsize=6)
     fig.tight_layout()
     save_png(fig, cin_path)
-    plt.close(fig)
 
 
 # --- the run -------------------------------------------------------------------------------

@@ -29,12 +29,11 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 from ..gen import chain as ch
 from ..sim.ngspice import REPO, default_workers, usable_cores
 from ..spec.table import load_table
 from . import chain_large_signal as cls
+from .plots import save_png
 
 OUT = REPO / "reports" / "ampm"
 SHORT = dict(corners=("tt", "ss@125C", "ff@-40C"), freqs=(4e9,), iqs=(7e-3, 10e-3))
@@ -106,7 +105,6 @@ def plot(curves: dict, path: Path, short: bool) -> Path:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    from .ampm_bias import save_png
     cols = sorted({(k[2], k[3]) for k in curves}, key=lambda x: (x[1], x[0]))
     iqs = sorted({k[1] for k in curves})
     cmap = plt.get_cmap("viridis")
@@ -135,9 +133,7 @@ def plot(curves: dict, path: Path, short: bool) -> Path:
                  f"(solid) and without (dashed) the compensation pmos ({'short' if short else 'long'} "
                  "form)", fontsize=9)
     fig.tight_layout()
-    save_png(fig, path)
-    plt.close(fig)
-    return path
+    return save_png(fig, path)
 
 
 def main(argv=None) -> int:

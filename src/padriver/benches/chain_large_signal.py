@@ -57,6 +57,7 @@ from ..gen import chain as ch
 from ..sim.ngspice import BUILD, REPO, Job, default_workers, run_many, usable_cores
 from ..spec.results import result, write_results
 from . import fft, soa
+from .plots import save_png
 
 BENCH = "pin_sweep:chain"
 OUT = REPO / "reports" / "chain_ls"
@@ -524,18 +525,8 @@ def plot(curves: Sequence[Curve], figs: Sequence[dict], path: Path, title: str) 
     axs[0][0].legend(fontsize=6)
     fig.suptitle(title, fontsize=9)
     fig.tight_layout()
-    fig.savefig(path, dpi=72)
-    plt.close(fig)
-    _palette(path)
-    return path
-
-
-def _palette(path: Path, colours: int = 64):
-    """Re-save a line plot with a small palette: the long form's 15 panels stay ~100 kB."""
-    from PIL import Image
-    with Image.open(path) as im:
-        q = im.convert("RGB").quantize(colours, dither=Image.Dither.NONE)
-    q.save(path, optimize=True)
+    # 64 colours: the long form's 15 panels stay ~100 kB
+    return save_png(fig, path, dpi=72, colours=64)
 
 
 def run(short: bool, out: Path = OUT, reuse: bool = False, netlist: str | None = None,

@@ -38,6 +38,7 @@ import numpy as np
 from ..gen import chain as ch
 from ..sim.ngspice import REPO, default_workers, usable_cores
 from . import chain_large_signal as cls
+from .plots import save_png
 
 OUT = REPO / "reports" / "harmonic_termination"
 SHORT_CORNERS = ("tt", "ss@125C", "ff@-40C")
@@ -123,9 +124,7 @@ def plot(rows: list[dict], path: Path, short: bool) -> Path:
     fig.suptitle("pa_chain: 2nd-harmonic termination at the output centre tap against the tap "
                  f"tied straight to vdd ({'short' if short else 'long'} form)", fontsize=9)
     fig.tight_layout()
-    fig.savefig(path, dpi=72)
-    plt.close(fig)
-    return path
+    return save_png(fig, path, dpi=72)
 
 
 def _readme(out: Path, s: dict):

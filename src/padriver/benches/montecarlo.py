@@ -58,6 +58,7 @@ import numpy as np
 
 from ..sim.ngspice import BUILD, REPO, Job, Result, SimError, SweepError, run_many
 from . import fft
+from .plots import save_png
 
 REPORTS = REPO / "reports" / "mc"
 BUILD_MC = BUILD / "mc"
@@ -144,11 +145,7 @@ class McRun:
         fig.suptitle(f"{title} (N={len(self.samples)}, seeds {self.base_seed}.."
                      f"{self.base_seed + len(self.samples) - 1}; dashed: μ ± 3σ)", fontsize=9)
         fig.tight_layout()
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        fig.savefig(path, dpi=90)
-        plt.close(fig)
-        return path
+        return save_png(fig, path)
 
 
 def run_mc(tag: str, body: str, reduce: Callable[[Result], dict], n: int,

@@ -22,6 +22,7 @@ import numpy as np
 
 from . import fft
 from . import loadpull as lp
+from .plots import save_png
 
 
 @dataclasses.dataclass
@@ -134,11 +135,7 @@ def plot_curves(sets: dict[str, Sequence[Curve]], path: Path, title: str) -> Pat
     axs[2][0].legend(fontsize=7)
     fig.suptitle(title)
     fig.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=100)
-    plt.close(fig)
-    return path
+    return save_png(fig, path, dpi=100)
 
 
 def main(argv=None) -> int:

@@ -64,6 +64,7 @@ import numpy as np
 from ..sim.ngspice import BUILD, Job, run_many
 from . import fft, soa
 from . import loadpull as lp
+from .plots import save_png
 
 REPO = Path(__file__).resolve().parents[3]
 REPORTS = REPO / "reports" / "two_tone"
@@ -553,11 +554,7 @@ def plot(meas: Sequence[dict], path: Path, title: str) -> Path:
         a.legend(fontsize=6)
     fig.suptitle(title, fontsize=10)
     fig.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=90)
-    plt.close(fig)
-    return path
+    return save_png(fig, path)
 
 
 def spec_rows(meas: Sequence[dict]) -> list[dict]:
@@ -594,7 +591,8 @@ def main(argv=None) -> int:
     ap.add_argument("--short", action="store_true",
                     help="CI form: one spacing (200 MHz) and a coarser single-tone sweep")
     ap.add_argument("--dut", choices=("output_stage", "chain", "cubic"), default="output_stage")
-    ap.add_argument("--corners", default="tt")
+    ap.add_argument("--corners", default=None,
+                    help="comma-separated (default: tt, ff, ss with --long, else tt)")
     ap.add_argument("--out", type=Path, default=REPORTS)
     a = ap.parse_args(argv)
     try:
@@ -623,8 +621,9 @@ def _main(a) -> int:
     else:
         makers = {f: (lambda c: cubic_dut()) for f in freqs}
         st_pins = np.arange(-20.0, 10.1, 1.5)
+    corners = a.corners or ("tt,ff,ss" if a.long else "tt")
     meas = []
-    for c in a.corners.split(","):
+    for c in corners.split(","):
         for f in freqs:
             meas.append(measure(makers[f], f, c, spacings=spacings, st_pins=st_pins))
     name = a.dut
