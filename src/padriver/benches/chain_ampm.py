@@ -2,7 +2,7 @@
 without the pmos gate-capacitance compensation.
 
 Variants (chain.with_output_bias; networks, driver and bias core unchanged): the output
-stage's replica set for each quiescent current in `iqs` (the gate bias the replica turns
+stage's replica set for each quiescent current of the form (fractions of chain.IQ_OUT) (the gate bias the replica turns
 the bias-core current into), each with the designed compensation pmos and with it removed
 (w_comp = 0), so that the compensation's effect on the chain is measured, not assumed.
 Every variant goes through the chain power sweep (chain_large_signal: 50 ohm source and
@@ -13,8 +13,8 @@ measured on the designed chain by the power-sweep bench; this bench is its sensi
 
     python -m padriver.benches.chain_ampm [--long] [--out reports/ampm]
 
-Short form (CI): 4 GHz at tt, ss@125C and ff@-40C, 7 and 10 mA, both variants.
-Long form (`make ampm`): 2, 4, 6 GHz at tt, ff, ss, 5 / 7 / 10 / 14 mA, both variants.
+Short form (CI): 4 GHz at tt, ss@125C and ff@-40C, 0.7 and 1.0 x the designed current, both
+variants.  Long form (`make ampm`): 2, 4, 6 GHz at tt, ff, ss, 0.5 / 0.7 / 1.0 / 1.4 x, both.
 Results: chain_ampm.{json,csv,png} in the output folder.  Runs are kept per netlist under
 build/chain_ls/sim and read back when the deck is unchanged (the designed chain's decks are
 those of the power-sweep bench).
@@ -36,8 +36,10 @@ from . import chain_large_signal as cls
 from .plots import save_png
 
 OUT = REPO / "reports" / "ampm"
-SHORT = dict(corners=("tt", "ss@125C", "ff@-40C"), freqs=(4e9,), iqs=(7e-3, 10e-3))
-LONG = dict(corners=("tt", "ff", "ss"), freqs=(2e9, 4e9, 6e9), iqs=(5e-3, 7e-3, 10e-3, 14e-3))
+# output-stage quiescent currents as fractions of the designed one (chain.IQ_OUT): the
+# designed point is always among them, deeper class AB below it, towards class A above
+SHORT = dict(corners=("tt", "ss@125C", "ff@-40C"), freqs=(4e9,), iq_rel=(0.7, 1.0))
+LONG = dict(corners=("tt", "ff", "ss"), freqs=(2e9, 4e9, 6e9), iq_rel=(0.5, 0.7, 1.0, 1.4))
 
 
 def ampm_limit() -> float:
@@ -65,7 +67,8 @@ def run(short: bool, out: Path = OUT) -> dict:
     d = ch.design()
     limit = ampm_limit()
     recs, curves = [], {}
-    vs = variants(d, form["iqs"])
+    iqs = [r * ch.IQ_OUT for r in form["iq_rel"]]
+    vs = variants(d, iqs)
     for i, ((vname, iq), dv) in enumerate(vs.items()):
         print(f"chain AM-PM: variant {i + 1}/{len(vs)}: {vname}, output stage {iq * 1e3:g} mA",
               flush=True)
@@ -81,7 +84,7 @@ def run(short: bool, out: Path = OUT) -> dict:
     plot(curves, out / "chain_ampm.png", short)
     summary = {"short": short, "corners": list(form["corners"]),
                "freqs_ghz": [f / 1e9 for f in form["freqs"]],
-               "iqs_ma": [i * 1e3 for i in form["iqs"]], "settings": dataclasses.asdict(s),
+               "iqs_ma": [i * 1e3 for i in iqs], "settings": dataclasses.asdict(s),
                "figures": recs, "seconds": round(time.time() - t0, 1),
                "cores": usable_cores(), "workers": default_workers()}
     (out / "chain_ampm.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
