@@ -4,12 +4,13 @@ without the pmos gate-capacitance compensation.
 Variants (chain.with_output_bias; networks, driver and bias core unchanged): the output
 stage's replica set for each quiescent current of the form (fractions of chain.IQ_OUT; the
 replica turns the bias-core current into the matching gate bias), each with the designed
-compensation pmos and with it removed (w_comp = 0), so that the compensation's effect on
-the chain is measured, not assumed.  Every variant goes through the chain power sweep (chain_large_signal: 50 ohm source and
-load, coherent FFT of the settled transient, drive IP1dB - 20 dB .. IP1dB + 10 dB); AM-PM =
-phase of the rfout fundamental against the source, relative to the lowest drive; the
-figure held against the am_pm row's limit is max |AM-PM| up to IP1dB (the row itself is
-measured on the designed chain by the power-sweep bench; this bench is its sensitivity).
+compensation pmos and with it removed (w_comp = 0), so that the compensation's effect on the
+chain is measured, not assumed. Every variant goes through the chain power sweep
+(chain_large_signal: 50 ohm source and load, coherent FFT of the settled transient, drive
+IP1dB - 20 dB .. IP1dB + 10 dB); AM-PM = phase of the rfout fundamental against the source,
+relative to the lowest drive; the figure held against the am_pm row's limit is max |AM-PM|
+up to IP1dB (the row itself is measured on the designed chain by the power-sweep bench; this
+bench is its sensitivity).
 
     python -m padriver.benches.chain_ampm [--long] [--out reports/ampm]
 
