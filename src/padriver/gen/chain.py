@@ -54,6 +54,8 @@ DRIVER_W_CAS = 192e-6  # m per side (kept: its drain C loads the inter-stage)
 # and folded in here so the stage runs at IQ at tt (docs/chain.md).
 DENSITY_TRIM_OUT = 1.0
 DENSITY_TRIM_DRV = 1.0
+# how flows/tap_select.py marks the centre tap it chose in the design cache
+TAP_MEASURED = "chain power sweep"
 C_DECOUPLE = 20e-12  # F, on-chip vdd decoupling (cmim, 4 x 5 pF)
 
 
@@ -83,7 +85,8 @@ class ChainDesign:
                     "l_tap_nH": self.tap.l_tap * 1e9, "r_tap_ohm": self.tap.r_tap,
                     "c_tap_pF": self.tap.c_tap * 1e12,
                     "fraction_4_12GHz_in_target": self.tap.fraction_in_target,
-                    "parallel_resonances_GHz": [r / 1e9 for r in self.tap.resonances]},
+                    "parallel_resonances_GHz": [r / 1e9 for r in self.tap.resonances],
+                    "selected_by": self.tap.selected_by},
                 "r_gate_shunt_ohm": self.r_gate_shunt,
                 "replica": {"out": dataclasses.asdict(self.leg_out),
                             "drv": dataclasses.asdict(self.leg_drv)}}
@@ -126,6 +129,11 @@ def design(r_gate_shunt: float = mt.R_GATE_SHUNT, search: bool = False) -> Chain
     c_drain = 2 * mt.OUTPUT_DRAIN_C + 2 * tout.par["ctp"]
     r_out = float(np.real(mt.zopt("tt")(4e9))) / 2
     tap = mt.design_centre_tap(tout, c_drain, r_out)
+    sel = (cached or {}).get("centre_tap") or {}
+    if sel.get("selected_by", "").startswith(TAP_MEASURED):
+        # the tap flows/tap_select.py chose on the measured chain (kept with the networks)
+        tap = mt.centre_tap(tout, c_drain, r_out, sel["l_tap_nH"] * 1e-9,
+                            sel["c_tap_pF"] * 1e-12, sel["selected_by"])
     bias, leg_out, leg_drv = _bias(drv, out, IQ_OUT)
     return ChainDesign(drv, out, tin, tis, tout, tap, r_gate_shunt, bias, leg_out, leg_drv)
 

@@ -455,30 +455,41 @@ class CentreTap:
     c_tap: float  # F, cap_cmim from the tap to vss
     fraction_in_target: float  # of 4-12 GHz
     resonances: tuple
+    selected_by: str = "hand model: largest fraction of 4-12 GHz in the target region"
 
 
 L_TAP_Q = 10.0  # trace Q at 8 GHz for its series R (TM2 strap; conservative)
+BAND2 = (4e9, 12e9)  # 2nd-harmonic band of the 2-6 GHz fundamental
 
 
-def design_centre_tap(net: Network, c_drain: float, r_out: float,
-                      band2=(4e9, 12e9)) -> CentreTap:
-    """Ltap/Ctap that keep the common-mode load per drain in the thesis target region over
-    the 2nd-harmonic band: grid over a short trace (0.05-0.5 nH) and a cmim (0.2-8 pF)."""
+def centre_tap(net: Network, c_drain: float, r_out: float, l_tap: float, c_tap: float,
+               selected_by: str | None = None) -> CentreTap:
+    """The tap (Ltap trace with its series R at L_TAP_Q, Ctap) with its hand-model figures:
+    fraction of BAND2 where the per-drain 2nd-harmonic load is in the thesis region, and the
+    parallel resonances."""
     l_ph = net.ltp / (2 * 1.5)  # k12 = 0.5
-    f = np.linspace(band2[0], band2[1], 81)
+    f = np.linspace(BAND2[0], BAND2[1], 81)
+    rt = 2 * math.pi * 8e9 * l_tap / L_TAP_Q
+    z = ct.z2nd(f, l_ph, 0.5, c_drain, l_tap, c_tap, rt, net.par["rtp"] / 2)
+    frac = float(np.mean(ct.in_target(z, r_out)))
+    res = ct.parallel_resonances(ct.l_cm(l_ph, 0.5), c_drain, l_tap, c_tap)
+    kw = {} if selected_by is None else {"selected_by": selected_by}
+    return CentreTap(l_tap, rt, c_tap, frac, res, **kw)
+
+
+def design_centre_tap(net: Network, c_drain: float, r_out: float) -> CentreTap:
+    """Ltap/Ctap that keep the common-mode load per drain in the thesis target region over
+    the 2nd-harmonic band: grid over a short trace (0.05-0.5 nH) and a cmim (0.2-8 pF).
+    The starting point only: flows/tap_select.py picks the tap by the measured chain."""
     best = None
     for lt in np.geomspace(0.05e-9, 0.5e-9, 12):
-        rt = 2 * math.pi * 8e9 * lt / L_TAP_Q
         for cap in np.geomspace(0.2e-12, 8e-12, 20):
-            z = ct.z2nd(f, l_ph, 0.5, c_drain, lt, cap, rt, net.par["rtp"] / 2)
-            frac = float(np.mean(ct.in_target(z, r_out)))
+            t = centre_tap(net, c_drain, r_out, float(lt), float(cap))
             # prefer the smaller capacitor among equals (area)
-            key = (round(frac, 3), -cap)
+            key = (round(t.fraction_in_target, 3), -cap)
             if best is None or key > best[0]:
-                best = (key, lt, rt, cap, frac)
-    _, lt, rt, cap, frac = best
-    res = ct.parallel_resonances(ct.l_cm(l_ph, 0.5), c_drain, lt, cap)
-    return CentreTap(lt, rt, cap, frac, res)
+                best = (key, t)
+    return best[1]
 
 
 # "Tap tied straight to the supply" (no 2nd-harmonic termination): the comparison bench's

@@ -1,0 +1,102 @@
+"""Choose the output centre tap (Ltap trace, Ctap cmim) on the measured chain.
+
+Why: the hand model's figure for the tap (fraction of 4-12 GHz where the drains' 2nd-harmonic
+load sits in the thesis target region, matching.design_centre_tap) did not predict the
+chain's large-signal result: the harmonic-termination bench measured its tap (0.5 nH,
+0.78 pF) 1.0-1.3 dB below the tap tied straight to VDD at 2 GHz.  So the tap is chosen like
+a load-pull optimum: a grid of (Ltap, Ctap) -- the hand model's pick among them -- each
+through the chain power sweep (chain_large_signal, short settings) at tt and 2, 4, 6 GHz;
+the figure maximised is the spec's: the lowest Psat over the band, then the lowest peak PAE.
+The pick is written into the design cache (reports/chain/design.json, centre_tap, marked
+"chain power sweep ...") where chain.design() reads it; `chain_report --search` rewrites the
+cache with the hand-model tap, so run this flow after a search.
+
+    python -m padriver.flows.tap_select [--dry-run]
+
+Results: reports/chain/tap_select.{json,csv}.  A failed or unsettled run fails the flow.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import dataclasses
+import json
+import sys
+import time
+
+from ..benches import chain_large_signal as cls
+from ..gen import chain as ch
+from ..gen import matching as mt
+from ..sim.ngspice import REPO, default_workers
+
+OUT = REPO / "reports" / "chain"
+L_GRID = (0.15e-9, 0.3e-9, 0.5e-9)  # H: TM2 trace from a short strap to ~0.5 nH
+C_GRID = (0.8e-12, 2e-12, 5e-12)  # F: cmim, 0.5-7.5k um^2
+FREQS = (2e9, 4e9, 6e9)
+CORNER = "tt"
+
+
+def candidates(d: ch.ChainDesign) -> dict[str, mt.CentreTap]:
+    """The grid plus the hand model's own pick (design_centre_tap)."""
+    c_drain = 2 * mt.OUTPUT_DRAIN_C + 2 * d.tout.par["ctp"]
+    r_out = float(mt.zopt("tt")(4e9).real) / 2
+    out = {"hand": mt.design_centre_tap(d.tout, c_drain, r_out)}
+    for lt in L_GRID:
+        for c in C_GRID:
+            out[f"L{lt * 1e9:g}n_C{c * 1e12:g}p"] = mt.centre_tap(d.tout, c_drain, r_out, lt, c)
+    return out
+
+
+def run(dry_run: bool = False) -> dict:
+    t0 = time.time()
+    d = ch.design()
+    cands = candidates(d)
+    recs = []
+    for i, (name, tap) in enumerate(cands.items()):
+        print(f"tap {i + 1}/{len(cands)}: {name} (Ltap {tap.l_tap * 1e9:.3g} nH, Ctap "
+              f"{tap.c_tap * 1e12:.3g} pF)", flush=True)
+        dv = dataclasses.replace(d, tap=tap)
+        cs, _ = cls.sweep([CORNER], FREQS, cls.SHORT, netlist=ch.chain_netlist(dv),
+                          devices=ch.chain_devices(dv), reuse=True)
+        figs = [cls.figures(c) for c in cs]
+        recs.append({"name": name, "l_tap_nH": tap.l_tap * 1e9, "c_tap_pF": tap.c_tap * 1e12,
+                     "fraction_in_target": tap.fraction_in_target,
+                     "psat_min_dbm": min(f["psat_dbm"] for f in figs),
+                     "pae_min_pct": min(f["pae_peak_pct"] for f in figs),
+                     **{f"psat_{f['f_ghz']:g}GHz_dbm": f["psat_dbm"] for f in figs},
+                     **{f"pae_{f['f_ghz']:g}GHz_pct": f["pae_peak_pct"] for f in figs}})
+    # Psat to 0.1 dB (the short sweep's 3 dB drive grid resolves no finer), then PAE
+    best = max(recs, key=lambda r: (round(r["psat_min_dbm"], 1), r["pae_min_pct"]))
+    why = (f"{ch.TAP_MEASURED} (flows/tap_select.py): highest lowest Psat over "
+           f"{', '.join(f'{f / 1e9:g}' for f in FREQS)} GHz at {CORNER}, "
+           f"{best['psat_min_dbm']:.2f} dBm (hand-model tap {recs[0]['psat_min_dbm']:.2f} dBm)")
+    tap = dataclasses.replace(cands[best["name"]], selected_by=why)
+    summary = {"corner": CORNER, "freqs_ghz": [f / 1e9 for f in FREQS], "candidates": recs,
+               "chosen": best["name"], "selected_by": why, "seconds": round(time.time() - t0, 1),
+               "workers": default_workers()}
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "tap_select.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
+    with open(OUT / "tap_select.csv", "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=list(recs[0]))
+        w.writeheader()
+        w.writerows(recs)
+    if not dry_run:
+        ch.write_design(ch.design_cache(), dataclasses.replace(d, tap=tap))
+        ch.design.cache_clear()
+    return summary
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--dry-run", action="store_true", help="measure, but leave the cache as is")
+    a = ap.parse_args(argv)
+    s = run(a.dry_run)
+    for r in s["candidates"]:
+        print(f"{r['name']:14s} Psat min {r['psat_min_dbm']:6.2f} dBm  PAE min "
+              f"{r['pae_min_pct']:5.2f} %  (target-region fraction {r['fraction_in_target']:.2f})")
+    print(f"chosen: {s['chosen']} -- {s['selected_by']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
