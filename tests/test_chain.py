@@ -96,3 +96,28 @@ def test_output_bias_variants():
     assert nc.out.w_comp == 0 and d.out.w_comp > 0
     assert ch.chain_netlist(nc) != ch.chain_netlist(d)
     assert lo.tis is d.tis and nc.tout is d.tout
+
+
+def test_measured_tap_is_read_from_the_cache(tmp_path, monkeypatch):
+    """A tap that flows/tap_select.py chose (marked in the cache) is what design() builds;
+    an unmarked cache entry leaves the hand model's tap."""
+    import dataclasses
+    import json
+    d = ch.design()
+    src = json.loads(ch.design_cache().read_text())
+    src["centre_tap"] = {**(src.get("centre_tap") or {}), "l_tap_nH": 0.2, "c_tap_pF": 3.0,
+                         "selected_by": ch.TAP_MEASURED + " (test)"}
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(src))
+    monkeypatch.setattr(ch, "design_cache", lambda: path)
+    ch.design.cache_clear()
+    try:
+        t = ch.design().tap
+        assert abs(t.l_tap - 0.2e-9) < 1e-15 and abs(t.c_tap - 3e-12) < 1e-18
+        assert t.selected_by.startswith(ch.TAP_MEASURED)
+        src["centre_tap"]["selected_by"] = "something else"
+        path.write_text(json.dumps(src))
+        ch.design.cache_clear()
+        assert dataclasses.astuple(ch.design().tap)[:3] == dataclasses.astuple(d.tap)[:3]
+    finally:
+        ch.design.cache_clear()
