@@ -29,6 +29,7 @@ from typing import Callable, Sequence
 
 import numpy as np
 
+from ..gen.chain import IQ_OUT
 from ..gen.netlist import spice
 from ..sim.ngspice import BUILD, Job, run_many
 from . import fft, soa
@@ -57,9 +58,9 @@ class Dut:
 
 
 def output_stage_dut(p=None, vg: float = 0.64, vcas: float = VDD) -> Dut:
-    from ..gen.output_stage import OutputStageParams, PORTS, SUBCKT, output_stage, \
-        output_stage_devices
-    p = p or OutputStageParams()
+    from ..gen.chain import output_stage_params
+    from ..gen.output_stage import PORTS, SUBCKT, output_stage, output_stage_devices
+    p = p or output_stage_params()  # default: the chain's output stage
     ports = {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn", "vdd": "vdd",
              "vss": "0", "vg": "vg", "vcas": "vdd" if vcas == VDD else "vcas"}
     assert tuple(ports) == PORTS
@@ -340,10 +341,12 @@ def write_json(path: Path, data) -> Path:
 # --- the output-stage load-pull run ------------------------------------------------------
 
 REPORTS = Path(__file__).resolve().parents[3] / "reports" / "loadpull"
-IQ_OUTPUT = 10e-3  # quiescent current of the output stage (both sides), set by the replica
-AMP_OUTPUT = 0.7  # per-side source amplitude: Pin,av = 3.9 dBm, ~3 dB into compression
-GRID_SHORT = ([60.0, 95.0, 140.0], [-20.0, 20.0, 60.0])
-GRID_LONG = ([45.0, 65.0, 95.0, 135.0, 190.0], [-40.0, -10.0, 20.0, 50.0, 80.0])
+IQ_OUTPUT = IQ_OUT  # quiescent current of the output stage (both sides), set by the replica
+# per-side source amplitude: Pin,av = 6.9 dBm, ~3 dB into compression of the 300 um stage
+# (its gate C is twice the 150 um stage's, so 0.7 V left it near OP1dB)
+AMP_OUTPUT = 1.0
+GRID_SHORT = ([35.0, 60.0, 95.0], [-20.0, 15.0, 50.0])
+GRID_LONG = ([30.0, 42.0, 58.0, 80.0, 110.0], [-30.0, -5.0, 20.0, 45.0, 70.0])
 FREQS = (2e9, 4e9, 6e9)
 IQ_DRIVER = 4e-3
 AMP_DRIVER = 0.5
@@ -376,11 +379,13 @@ def driver_for_corner(p=None, iq: float = IQ_DRIVER, root: Path | None = None):
 
 def run_loadpull(make, stage: str, freqs=FREQS, corners=("tt",), grid_rx=GRID_SHORT,
                  amp: float = AMP_OUTPUT, root: Path | None = None, out: Path = REPORTS,
-                 plots: bool = True) -> list[dict]:
+                 plots: bool = True, periods: int = 40) -> list[dict]:
     """Load-pull of one stage over frequencies and corners; returns the zopt records and
-    writes a Smith-chart PNG per frequency and corner."""
+    writes a Smith-chart PNG per frequency and corner.  40 periods: the low-R, high-X loads
+    of the 300 um stage's grid settle more slowly than 30 allow."""
     cases = [(c, f, z, amp) for c in corners for f in freqs for z in grid(*grid_rx)]
-    pts = run_points(make, cases, f"lp_{stage}", root=root, progress=f"load-pull {stage}")
+    pts = run_points(make, cases, f"lp_{stage}", root=root, periods=periods,
+                     progress=f"load-pull {stage}")
     recs = []
     for c in corners:
         for f in freqs:

@@ -45,10 +45,16 @@ CT_NODE = "xxout.ct"
 CORE_PORTS = ("inp", "inn", "outp", "outn", "vdd", "vss")
 
 # quiescent currents the replicas are sized for (both sides of each stage)
-IQ_OUT = 10e-3  # A, output stage (reports/loadpull: Zopt measured at this Iq)
-IQ_DRV = 18e-3  # A, driver (256 um per side at 35 uA/um: gm/Id higher than at 128 um)
+IQ_OUT = 12e-3  # A, output stage (reports/loadpull: Zopt measured at this Iq)
+IQ_DRV = 16e-3  # A, driver (256 um per side; 18 mA left idd_q at 30.2 mA at ff@-40C with the 12 mA output stage)
 DRIVER_W_CS = 256e-6  # m per side (gain at 2 GHz +2 dB over 128 um; 6 GHz saturates)
 DRIVER_W_CAS = 192e-6  # m per side (kept: its drain C loads the inter-stage)
+# output stage per side: twice the round-3 150/224 um so that its Zopt falls from ~111 to
+# ~60 ohm differential (+3 dB drain power for the same swing, and a lower transformation
+# ratio for the output network); compensation pmos scaled with the CS width (2/3)
+OUT_W_CS = 300e-6
+OUT_W_CAS = 448e-6
+OUT_W_COMP = 200e-6
 # replica density correction: the replica's VDS = VGS (~0.65 V) is close to, but not the
 # same as, the CS device's VDS under its cascode; measured by the chain DC bench at tt 27 C
 # and folded in here so the stage runs at IQ at tt (docs/chain.md).
@@ -88,6 +94,11 @@ class ChainDesign:
                             "drv": dataclasses.asdict(self.leg_drv)}}
 
 
+def output_stage_params() -> OutputStageParams:
+    """The chain's output stage (the load-pull characterises exactly this one)."""
+    return OutputStageParams(w_cs=OUT_W_CS, w_cas=OUT_W_CAS, w_comp=OUT_W_COMP)
+
+
 def _density(w, ng, iq, trim):
     return iq / (2 * w) * trim
 
@@ -105,7 +116,7 @@ def design(r_gate_shunt: float = mt.R_GATE_SHUNT, search: bool = False) -> Chain
     `python -m padriver.flows.chain_report --search`); the full search (about a minute)
     runs when asked or when the cache is missing or was made for another gate shunt."""
     drv = DriverParams(w_cs=DRIVER_W_CS, w_cas=DRIVER_W_CAS, r_shunt=mt.DRIVER_R_SHUNT)
-    out = OutputStageParams(w_comp=100e-6)
+    out = output_stage_params()
     cached = None
     if not search and design_cache().exists():
         cached = json.loads(design_cache().read_text())

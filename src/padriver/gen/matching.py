@@ -52,9 +52,11 @@ DRIVER_IN = dict(r=5.5e3, c=103e-15)  # gates, without the gate-to-gate shunt (r
 # value for a 128 um driver: the cached tmn_in was searched with it and keeps s11 at
 # -11.5...-12 dB with the 256 um driver (measured, chain report)
 DRIVER_OUT = dict(r=12e3, c=62e-15)  # cascode drains
-OUTPUT_IN = dict(r=4.6e3, c=163e-15)  # gates incl. the AM-PM compensation pmos (187 fF with
-# 152 um; its 145 fF/side share scaled to the 100 um pmos)
-OUTPUT_DRAIN_C = 72e-15  # output-stage cascode drains (differential), for the centre tap
+OUTPUT_IN = dict(r=2.1e3, c=324e-15)  # gates incl. the AM-PM compensation pmos: 300 um CS,
+# 200 um pmos (AC of the stage at its 12 mA bias with a 60 ohm drain load, tt 4 GHz; the
+# 150 um stage with its 100 um pmos measured 3.9 k / 166 fF the same way)
+OUTPUT_DRAIN_C = 144e-15  # output-stage cascode drains (differential), for the centre tap:
+# 72 fF measured for the 224 um cascode, scaled with its width (448 um)
 DRIVER_R_SHUNT = 200.0  # driver gate-to-gate rppd: the input resistance the balun matches
 R_GATE_SHUNT = 400.0  # rppd across the output-stage gates (differential)
 ZOPT_CORNER = {"tt": "tt", "ff": "ff", "ss": "ss", "ss@125C": "ss", "ff@-40C": "ff"}
@@ -525,6 +527,12 @@ RIPPLE_MAX_DB = 3.0
 # inter-stage is shaped against it (linear in f) so that the chain's lowest in-band gain,
 # not the transimpedance's, is the figure maximised.
 REST_TILT_DB = 5.5
+# Lowest inter-stage turns ratio (gates / drains).  Below 1 the driver drains swing more
+# than the output gates they drive: with the 300 um output stage the search picked n = 0.82
+# and at the top of the drive sweep (IP1dB + 10 dB) the driver cascode saw VDS 2.1-2.6 V
+# (> BVDSS 2.0 V) at 2 GHz.  With n >= 1 the drain swing is at most the gate swing, which
+# the output stage's own VGS rows already bound.
+N_MIN_IS = 1.0
 CX_GRID_IS = (0.0, 100e-15, 200e-15, 350e-15, 500e-15, 700e-15, 1e-12)
 
 
@@ -543,7 +551,7 @@ def interstage_network(r_shunt: float = R_GATE_SHUNT) -> Network:
     w_rest = 10 ** (-REST_TILT_DB * (f - BAND[0]) / (BAND[1] - BAND[0]) / 20)
     cands = []
     for ltp in np.geomspace(0.4e-9, 6e-9, 22):
-        for n in np.geomspace(0.5, 2.0, 18):
+        for n in np.geomspace(N_MIN_IS, 2.0, 18):
             try:
                 g, e = fit_geometry(ltp, n, k)
             except ValueError:
@@ -575,9 +583,11 @@ def interstage_network(r_shunt: float = R_GATE_SHUNT) -> Network:
 
 # Network (dissipative) loss ceilings of the search objective.  With winding Q 7-11 a 3:1
 # band match dissipates 4-5 dB at the band edges (magnetising current); <= 2 dB is not
-# reachable with these windings (docs/chain.md), so the ceiling is the committed round-1
-# figure (5.2 dB): never worse than before.
-LOSS_MAX_OUT_DB = 5.0
+# reachable with these windings (docs/chain.md).  Input: the committed round-1 figure
+# (5.2 dB), never worse than before.  Output: with the 300 um stage (Zopt ~50-65 ohm) the
+# match has margin (-15.4 dB at a 5 dB ceiling), so the ceiling trades it for loss: 3.0 dB
+# gives -13.4 dB at 2.8 dB winding loss (2.7 dB: -12.1 dB, too close to the design target).
+LOSS_MAX_OUT_DB = 3.0
 LOSS_MAX_IN_DB = 5.0
 GAMMA_OPT_DESIGN_DB = -12.0  # 2 dB below the spec row gamma_opt_out (corner and model margin)
 
