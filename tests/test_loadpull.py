@@ -19,4 +19,4 @@ def test_zopt_interior_and_power():
     assert pout >= POUT_FLOOR_DBM, f"Pout at Zopt {pout:.2f} dBm < {POUT_FLOOR_DBM}"
     assert best.pae >= PAE_FLOOR, f"PAE at Zopt {best.pae:.3f} < {PAE_FLOOR}"
     # the refined optimum stays between the grid lines around the best point
-    assert 60 <= o["z_fit"].real <= 140 and -20 <= o["z_fit"].imag <= 60
+    assert 35 <= o["z_fit"].real <= 95 and -20 <= o["z_fit"].imag <= 50

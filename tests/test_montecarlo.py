@@ -3,6 +3,7 @@ zero spread without mismatch, failing samples named, and the HD2 figure against 
 import numpy as np
 import pytest
 
+from padriver.benches import loadpull as lp
 from padriver.benches import montecarlo as mc
 from padriver.sim.ngspice import BUILD
 
@@ -83,7 +84,8 @@ def test_hd2_bench_reproducible_and_within_limit(dut):
     # a balanced pair's differential HD2 is far below the tap's common-mode HD2
     assert st["hd2_load_dbc"]["max"] < st["hd2_ct_dbc"]["min"]
     assert 7.0 < st["gain_db"]["mean"] < 14.0
-    assert 8.0 < st["iq_ma"]["mean"] < 12.0  # the 10 mA quiescent point
+    iq_ma = lp.IQ_OUTPUT * 1e3  # the quiescent point the bias is set for
+    assert 0.8 * iq_ma < st["iq_ma"]["mean"] < 1.2 * iq_ma
 
 
 def test_hd2_bench_no_mismatch_zero_spread(dut):

@@ -173,8 +173,13 @@ def job_name(tag: str, corner: str, f: float, z: complex, amp: float) -> str:
             .replace("+", "p").replace("-", "m"))
 
 
+# periods per load-pull point: the low-R, high-X loads of the 300 um stage's grid settle more
+# slowly than 30 allow
+PERIODS = 40
+
+
 def run_points(dut_for_corner: Callable[[str], Dut], cases: Sequence[tuple], tag: str,
-               root: Path | None = None, periods: int = 30, window: int = 6, ppp: int = 40,
+               root: Path | None = None, periods: int = PERIODS, window: int = 6, ppp: int = 40,
                progress: str | None = None) -> list[Point]:
     """Run (corner, f, z, amp) cases in parallel; every failing case raises (SweepError)."""
     root = Path(root) if root else BUILD / "loadpull" / "sim"
@@ -379,10 +384,9 @@ def driver_for_corner(p=None, iq: float = IQ_DRIVER, root: Path | None = None):
 
 def run_loadpull(make, stage: str, freqs=FREQS, corners=("tt",), grid_rx=GRID_SHORT,
                  amp: float = AMP_OUTPUT, root: Path | None = None, out: Path = REPORTS,
-                 plots: bool = True, periods: int = 40) -> list[dict]:
+                 plots: bool = True, periods: int = PERIODS) -> list[dict]:
     """Load-pull of one stage over frequencies and corners; returns the zopt records and
-    writes a Smith-chart PNG per frequency and corner.  40 periods: the low-R, high-X loads
-    of the 300 um stage's grid settle more slowly than 30 allow."""
+    writes a Smith-chart PNG per frequency and corner."""
     cases = [(c, f, z, amp) for c in corners for f in freqs for z in grid(*grid_rx)]
     pts = run_points(make, cases, f"lp_{stage}", root=root, periods=periods,
                      progress=f"load-pull {stage}")

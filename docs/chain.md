@@ -11,7 +11,8 @@ driver gates; optional series cmim at the pad) -> driver (128/192 um per side, 1
 at 0.05 mA/um, gm ~ 44 mS per side; gate-to-gate rppd 200 ohm: the input resistance the
 balun matches, and K) -> inter-stage transformer (primary centre tap at VDD feeds the
 driver drains) -> 400 ohm rppd across the output gates
--> output stage (150/224 um, unchanged) -> output transformer (primary centre tap through a
+-> output stage (300/448 um per side at 12 mA since round 4; compensation pmos 200 um)
+-> output transformer (primary centre tap through a
 trace Ltap + Rtap to VDD, Ctap cmim to vss; optional series cmim to the pad) -> rfout.
 The output network is its own module `pa_outnet` (op on rfout vdd vss), instantiated by
 the chain and measured alone by the gamma_opt_out bench.  Bias block (core + replicas) inside
@@ -70,7 +71,7 @@ leakage; lower k raises the leakage.  The interleaved style's smaller CPS (70-14
 With winding Q 6-11 at 4 GHz a 3:1 band match dissipates 4-5 dB at the band edges
 (magnetising current at 2 GHz, leakage at 6 GHz): the <= 2 dB target is not reachable
 with these windings (model with Q 10: -16.5 dB at 3.8 dB loss).  The search ceiling is
-therefore 5.0 dB (`LOSS_MAX_OUT_DB`, `LOSS_MAX_IN_DB`): not worse than round 1 (output
+therefore 5.0 dB (`LOSS_MAX_IN_DB`; `LOSS_MAX_OUT_DB` was 5.0 dB too until round 4, which lowered it to 3.0 dB for the 50-65 ohm Zopt, see Status): not worse than round 1 (output
 5.2 dB at -6.9 dB |Gamma|).  Raising Q needs thicker/wider windings (an EM-verified layout)
 or a different top-metal assignment; this is the open item for Psat.
 
@@ -92,6 +93,77 @@ or a different top-metal assignment; this is the open item for Psat.
   0.5 GHz steps.  ss@125C uses the ss and ff@-40C the ff load-pull (run at 27 C only).
 
 ## Status
+Round 4 (short form: tt, ss@125C, ff@-40C; commit "Output stage 300/448 um ...").
+Changes: output stage 300/448 um per side at 12 mA (was 150/224 um at 10 mA), compensation
+pmos 200 um (2/3 of the CS width, as before); load-pull (`benches/loadpull.py`, now on the
+chain's own output stage, Pin,av 6.9 dBm, grid moved down to 30-110 ohm) gives Zopt
+52-64 ohm (tt), 47-62 (ff), 60-67 (ss) differential and 15.1-16.4 dBm at the drains (was
+111 ohm, 12.3-12.8 dBm).  Output network re-synthesised for it at a 3.0 dB loss ceiling
+(`LOSS_MAX_OUT_DB`): 2.5:4 turns, 15 um tracks, Q 10.4 / 10.9 at 4 GHz, winding loss
+2.8 dB (was 4.4 dB), model |Gamma| -13.4 dB.  Inter-stage turns ratio held >= 1
+(`N_MIN_IS`), driver 16 mA (was 18).
+
+| row (tt / ss@125C / ff@-40C) | round 3 | round 4 |
+|---|---|---|
+| psat (dBm, >= 10) | 6.24 / 5.66 / 6.45 | **10.57** / 9.60 / **10.77** |
+| pae_peak (%, >= 15) | 6.7 / 5.4 / 7.0 | 11.2 / 7.8 / 13.0 |
+| psat_minus_op1db (dB, <= 3) | 3.18 / 3.67 / 3.40 | 3.08 / 4.05 / **2.85** |
+| gain_ss (dB, >= 15) | 12.33 / 9.58 / 13.81 | 9.82 / 6.83 / 11.67 |
+| s11 (dB) | -11.8 / -11.5 / -12.0 | -12.2 / -11.8 / -12.5 |
+| gamma_opt_out (dB) | -12.6 / -10.9 / -12.1 | -12.0 / -11.0 / -14.2 |
+| idd_q (mA, <= 30) | 26.7 / 26.3 / 27.7 | 27.5 / 27.1 / 28.4 |
+| soa_vds_n (V, <= 2) | 1.93 / 1.67 / 1.77 | 1.96 / 1.68 / 1.88 |
+| soa_vgs_n (V, <= 1.65) | 1.63 / 1.45 / 1.53 | 1.55 / 1.46 / 1.51 |
+| am_pm (deg) | 2.3 / 0.7 / 3.4 | 3.2 / 3.6 / 2.3 |
+
+stab_mu_dm 1.001, stab_mu_cm 1.10, every SOA row passes.  Psat now passes at tt and ff@-40C;
+at ss@125C it is 0.4 dB short.  The price is gain: the 300 um stage has about 2 dB less
+voltage gain into its lower Zopt (AC, 60 ohm load: 1.7 vs 2.2) and twice the gate C
+(324 vs 166 fF differential) on the inter-stage.  The stage-side constants in
+`gen/matching.py` are re-measured (AC of the generated block at its bias, tt, 60 ohm load).
+
+Why the inter-stage turns ratio is held >= 1: with the 300 um stage the free search chose
+n = 0.82 at LTP 6 nH, the driver drains then swing more than the output gates and at the top
+of the drive sweep (IP1dB + 10 dB, 2 GHz) the driver cascode saw VDS 2.14 / 2.09 / 2.33 V
+(> BVDSS 2.0 V); 18 mA driver current also put idd_q at 30.2 mA at ff@-40C.
+
+Tried in round 4 and not kept (all measured with the short form):
+* Gain recovery (input balun at a 3.5 dB loss ceiling against the re-measured 256 um driver
+  input, 2.2 k || 222 fF; 100 um compensation pmos; REST_TILT_DB 4; a drain-impedance cap
+  |Zd(2 GHz)| <= 80 ohm on the inter-stage): gain_ss 11.7 / 9.1 / 13.2 dB, pae 11.8 / 8.2 /
+  13.2 %, psat 10.5 / 9.4 / 10.9 dBm, but the driver cascode VDS reached 2.035 V at tt.  The
+  same with a 70 ohm cap: 2.09 V at ff@-40C; gate shunt 350 ohm: 2.03 V at tt; 300 ohm:
+  2.20 V at ff@-40C; driver cascode 256 um: VDS passes (1.95 V) but the output CS VGS reaches
+  1.72-1.76 V; 224 um with 350 ohm: VDS 2.09 V and VGS 1.67 V.  The peak stresses sit at the
+  top of the drive sweep, whose 3 dB grid moves with IP1dB, so they do not follow the small-
+  signal drain impedance; every gain step so far has pushed either the driver cascode VDS
+  or the output gate VGS past its limit at 10 dB overdrive.  A clamp on the driver's drain
+  swing (or a driver that saturates softly) is needed before the gain can come back.
+* 100 um compensation pmos alone (gate C 278 fF): gain +0.6 dB in small signal, but psat /
+  pae fell (10.2 / 9.1 / 10.9 dBm, 10.2 / 6.4 / 12.3 %) and VGS 1.67 V at tt.
+* Output loss ceiling 2.7 dB: model |Gamma| -12.1 dB (no margin to the -12 dB target).
+* Driver at 15 mA: the sweep top rises with the lower gain and the driver cascode VDS
+  reached 2.41 V at tt.
+
+### Winding geometry: what limits Q
+For the output transformer the search's binding constraint is the 7 GHz self-resonance rule
+(`SRF_MIN`, which includes the stacked windings' inter-winding CPS of 200-500 fF), not the
+track width (<= 20 um) or the outer diameter (<= 400 um): at LTP 3.06 nH, n 1.41 the best
+geometries are w 8 um: Q 6.8 / 7.7, SRF 7.1 GHz; w 10 um: 6.8 / 12.2, 7.4 GHz; w 12 um
+and wider only with SRF 6.1-6.3 GHz (Q 7.8 / 8.5), i.e. self-resonant near the top of the
+band.  The lower-ratio network of round 4 reaches Q ~10.4 / 10.9 with 2.5 turns of 15 um.
+The 3 um turn spacing is legal inside an inductor (IND) region: TM2.bR (5 um between lines
+wider than 5 um over 50 um of parallel run) is not checked there (SG13G2 layout rules
+5.25).  No parasitic assumption was changed (one-face skin bound and 0.8 derating kept).
+
+Centre-tap HD2 (Monte Carlo, 30 samples, chain): -8.1 dBc mean + 3 sigma (round 3: -11.1 dBc):
+the 300 um pair's common-mode 2nd-harmonic current is twice as large.
+Two-tone IM3 (chain short form, 4 GHz, OP1dB - 6 dB, both tone spacings): worst -39.5 / -37.5 / -39.1 dBc
+(tt / ss@125C / ff@-40C) against <= -25 dBc.
+Not re-measured in round 4: the standalone output-stage reports
+(reports/ampm, reports/loadpull/power_sweep_output_stage.*), which still describe the
+150 um stage.
+
 Round 3 (short form: tt, ss@125C, ff@-40C; reports/chain/README.md is still the round-2 full
 run).  Changes: driver 256 um per side at 18 mA (was 128 um, 12.8 mA); the inter-stage search
 maximises the chain-referred transimpedance (|Zt| weighted by the rest of the chain's
