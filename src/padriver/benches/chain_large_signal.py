@@ -71,7 +71,8 @@ SHORT_FREQS = (2e9, 6e9)
 LONG_FREQS = (2e9, 3e9, 4e9, 5e9, 6e9)
 BELOW_P1 = 20.0  # dB: the sweep starts at least this far below IP1dB (am_pm condition)
 ABOVE_P1 = 10.0  # dB: and ends at least this far above it (psat condition)
-SETTLE_DOUBLINGS = 2  # a point not settled after 4x the settling time fails
+SETTLE_DOUBLINGS = 3  # a point not settled after 8x the settling time fails (with the 300 um
+# output stage one 4 GHz deep-drive point still moved 0.3 % between windows at 4x)
 PIN_MAX = 30.0  # dBm: the sweep never drives harder; a chain not compressed by then fails
 
 

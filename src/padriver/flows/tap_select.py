@@ -13,7 +13,8 @@ cache with the hand-model tap, so run this flow after a search.
 
     python -m padriver.flows.tap_select [--dry-run]
 
-Results: reports/chain/tap_select.{json,csv}.  A failed or unsettled run fails the flow.
+Results: reports/chain/tap_select.{json,csv}.  A candidate whose driven chain never reaches a
+steady state is rejected and listed; any other failed run fails the flow.
 """
 from __future__ import annotations
 
@@ -25,6 +26,7 @@ import sys
 import time
 
 from ..benches import chain_large_signal as cls
+from ..benches import fft
 from ..gen import chain as ch
 from ..gen import matching as mt
 from ..sim.ngspice import REPO, default_workers
@@ -51,27 +53,37 @@ def run(dry_run: bool = False) -> dict:
     t0 = time.time()
     d = ch.design()
     cands = candidates(d)
-    recs = []
+    recs, rejected = [], []
     for i, (name, tap) in enumerate(cands.items()):
         print(f"tap {i + 1}/{len(cands)}: {name} (Ltap {tap.l_tap * 1e9:.3g} nH, Ctap "
               f"{tap.c_tap * 1e12:.3g} pF)", flush=True)
         dv = dataclasses.replace(d, tap=tap)
-        cs, _ = cls.sweep([CORNER], FREQS, cls.SHORT, netlist=ch.chain_netlist(dv),
-                          devices=ch.chain_devices(dv), reuse=True)
+        rec = {"name": name, "l_tap_nH": tap.l_tap * 1e9, "c_tap_pF": tap.c_tap * 1e12,
+               "fraction_in_target": tap.fraction_in_target}
+        try:
+            cs, _ = cls.sweep([CORNER], FREQS, cls.SHORT, netlist=ch.chain_netlist(dv),
+                              devices=ch.chain_devices(dv), reuse=True)
+        except fft.NotSettledError as e:
+            # a tap under which the driven chain never reaches a steady state is no candidate
+            # (recorded, not dropped); every other failure stops the flow
+            print(f"  rejected: {e}", flush=True)
+            rejected.append({**rec, "rejected": str(e)})
+            continue
         figs = [cls.figures(c) for c in cs]
-        recs.append({"name": name, "l_tap_nH": tap.l_tap * 1e9, "c_tap_pF": tap.c_tap * 1e12,
-                     "fraction_in_target": tap.fraction_in_target,
-                     "psat_min_dbm": min(f["psat_dbm"] for f in figs),
+        recs.append({**rec, "psat_min_dbm": min(f["psat_dbm"] for f in figs),
                      "pae_min_pct": min(f["pae_peak_pct"] for f in figs),
                      **{f"psat_{f['f_ghz']:g}GHz_dbm": f["psat_dbm"] for f in figs},
                      **{f"pae_{f['f_ghz']:g}GHz_pct": f["pae_peak_pct"] for f in figs}})
     # Psat to 0.1 dB (the short sweep's 3 dB drive grid resolves no finer), then PAE
+    if not recs or recs[0]["name"] != "hand":
+        raise RuntimeError("tap_select: the hand-model tap itself did not settle; no reference")
     best = max(recs, key=lambda r: (round(r["psat_min_dbm"], 1), r["pae_min_pct"]))
     why = (f"{ch.TAP_MEASURED} (flows/tap_select.py): highest lowest Psat over "
            f"{', '.join(f'{f / 1e9:g}' for f in FREQS)} GHz at {CORNER}, "
            f"{best['psat_min_dbm']:.2f} dBm (hand-model tap {recs[0]['psat_min_dbm']:.2f} dBm)")
     tap = dataclasses.replace(cands[best["name"]], selected_by=why)
     summary = {"corner": CORNER, "freqs_ghz": [f / 1e9 for f in FREQS], "candidates": recs,
+               "rejected": rejected,
                "chosen": best["name"], "selected_by": why, "seconds": round(time.time() - t0, 1),
                "workers": default_workers()}
     OUT.mkdir(parents=True, exist_ok=True)
@@ -94,6 +106,8 @@ def main(argv=None) -> int:
     for r in s["candidates"]:
         print(f"{r['name']:14s} Psat min {r['psat_min_dbm']:6.2f} dBm  PAE min "
               f"{r['pae_min_pct']:5.2f} %  (target-region fraction {r['fraction_in_target']:.2f})")
+    for r in s["rejected"]:
+        print(f"{r['name']:14s} rejected: {r['rejected']}")
     print(f"chosen: {s['chosen']} -- {s['selected_by']}")
     return 0
 
