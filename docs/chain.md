@@ -7,19 +7,18 @@ Report: `python -m padriver.flows.chain_report [--short]` -> `reports/chain/READ
 
 ## Structure
 rfin -> input balun (TM2/TM1 stacked, SE 50 ohm primary, floating secondary across the
-driver gates; optional series cmim at the pad) -> driver (128/192 um per side, 12.8 mA
-at 0.05 mA/um, gm ~ 44 mS per side; gate-to-gate rppd 200 ohm: the input resistance the
-balun matches, and K) -> inter-stage transformer (primary centre tap at VDD feeds the
-driver drains) -> 400 ohm rppd across the output gates
--> output stage (300/448 um per side at 12 mA since round 4; compensation pmos 200 um)
--> output transformer (primary centre tap through a
-trace Ltap + Rtap to VDD, Ctap cmim to vss; optional series cmim to the pad) -> rfout.
-The output network is its own module `pa_outnet` (op on rfout vdd vss), instantiated by
-the chain and measured alone by the gamma_opt_out bench.  Bias block (core + replicas) inside
-`pa_core`; replica densities are derived from the stage quiescent currents
-(10 mA output, 12.8 mA driver: 33.3 and 50 A/m) with `replica_for`; bias core `iref`
-output tied to vss (50 uA).  Cascode gates from VDD through the blocks' rppd + cmim.
-4 x 5 pF cmim supply decoupling.  Top ports rfin rfout vdd vss only.
+driver gates; optional series cmim at the pad) -> driver (cascode, 256/192 um per side at
+16 mA; gate-to-gate rppd 200 ohm: the input resistance the balun matches, and K) ->
+inter-stage transformer (primary centre tap at VDD feeds the driver drains) -> 400 ohm rppd
+across the output gates -> output stage (cascode, 300/448 um per side at 12 mA;
+compensation pmos 200 um per side) -> output transformer (primary centre tap through a trace
+Ltap + Rtap to VDD, Ctap cmim to vss; optional series cmim to the pad) -> rfout.  The output
+network is its own module `pa_outnet` (op on rfout vdd vss), instantiated by the chain and
+measured alone by the gamma_opt_out bench.  Bias block (core + replicas) inside `pa_core`;
+replica densities are derived from the stage quiescent currents (`IQ_OUT`, `IQ_DRV` in
+gen/chain.py) with `replica_for`; bias core `iref` output tied to vss (50 uA).  Cascode
+gates from VDD through the blocks' rppd + cmim.  4 x 5 pF cmim supply decoupling.  Top
+ports rfin rfout vdd vss only.
 
 ## Network design (round 2, with the geometry parasitic model)
 Every candidate (LTP, n) is realised as a stacked octagon (`fit_geometry`: one winding on
@@ -182,11 +181,26 @@ cascode drain reaches 2.17 V > 2 V under overdrive at tt); driver input shunt 25
 (balun loss 5.4 dB, s11 fails at 2 GHz with 300 ohm); a lower output-network loss ceiling
 (3.5 dB: its best match only reaches -10.2 dB gamma in the model).
 
+## Centre tap chosen on the measured chain
+`flows/tap_select.py` (round 4).  The hand model's figure for the tap (fraction of 4-12 GHz
+where the drains' 2nd-harmonic load is in the thesis region, `design_centre_tap`) did not
+predict the large-signal result: on the 150 um stage its tap (0.5 nH, 0.78 pF) lost
+1.0-1.3 dB of Psat at 2 GHz against the tap tied straight to VDD (below).  So the tap is now
+chosen like a load-pull optimum: the hand-model pick and a 3 x 3 grid (Ltap 0.15 / 0.3 /
+0.5 nH, Ctap 0.8 / 2 / 5 pF) through the chain power sweep at tt, 2 / 4 / 6 GHz; the figure
+maximised is the spec's (lowest Psat over the band, then lowest peak PAE).  For the 300 um
+stage (reports/chain/tap_select.csv): hand-model tap (0.5 nH, 1.39 pF) 10.57 dBm / 11.2 %;
+chosen 0.5 nH, 2 pF: 10.96 dBm / 11.3 %; the worst candidate 9.90 dBm / 8.6 %.  One
+candidate (0.3 nH, 2 pF) was rejected: at 4 GHz and 9 dBm drive its supply current never
+settled (the last two windows differ by the same 0.28 % after 160 and 320 ns, a persistent
+modulation rather than a slow transient).  The pick is stored in reports/chain/design.json;
+`chain_report --search` writes the hand-model tap back, so tap_select runs after a search.
+
 ## Second-harmonic termination: measured with and without
 `benches/harmonic_termination.py` sweeps the chain twice through the power-sweep bench: with
-the designed tap (Ltap 0.5 nH + 2.5 ohm trace to VDD, Ctap 0.78 pF cmim to vss) and with the
-tap tied straight to VDD (`chain.without_termination`).  Short form (tt / ss@125C / ff@-40C,
-reports/harmonic_termination):
+the designed tap and with the tap tied straight to VDD (`chain.without_termination`).
+Round 3 (150 um stage, hand-model tap: Ltap 0.5 nH + 2.5 ohm trace to VDD, Ctap 0.78 pF),
+short form (tt / ss@125C / ff@-40C):
 
 | f | dPsat (dB) | dPAE (points) |
 |---|---|---|
