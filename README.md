@@ -80,3 +80,8 @@ padriver tmn-min-ltp --f0 4e9 --rs 100 --cs 200e-15 --rl 50 --cl 0 --json
 padriver cascade --g1-db 10 --pae1 0.057 --g2-db 6 --pae2 0.30 --op1db1-dbm 5 --op1db2-dbm 12 --json
 padriver check reports/results/          # hold bench results against spec/spec.json
 ```
+
+Design steps whose result is committed (reports/chain/design.json) rather than re-run by
+`make`: `python -m padriver.flows.chain_report --search` re-synthesises the three matching
+networks; `python -m padriver.flows.tap_select` then re-chooses the output centre tap on the
+measured chain (docs/chain.md).
