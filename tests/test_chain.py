@@ -118,6 +118,8 @@ def test_measured_tap_is_read_from_the_cache(tmp_path, monkeypatch):
         src["centre_tap"]["selected_by"] = "something else"
         path.write_text(json.dumps(src))
         ch.design.cache_clear()
-        assert dataclasses.astuple(ch.design().tap)[:3] == dataclasses.astuple(d.tap)[:3]
+        from padriver.flows.tap_select import candidates
+        hand = candidates(d)["hand"]
+        assert dataclasses.astuple(ch.design().tap)[:3] == dataclasses.astuple(hand)[:3]
     finally:
         ch.design.cache_clear()

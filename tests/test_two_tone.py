@@ -66,7 +66,7 @@ def test_cubic_backoff_pipeline():
 def test_output_stage_im3_short():
     """Output stage at tt into its 4 GHz Zopt, 200 MHz spacing."""
     m = tt.measure(tt.output_stage_for_corner(4e9, root=ROOT), 4e9, df_ref=200e6,
-                   st_pins=np.arange(-12.0, 3.1, 1.5), drive_offsets=(-1.5, 0.0, 1.5),
+                   st_pins=np.arange(-12.0, 9.1, 1.5), drive_offsets=(-1.5, 0.0, 1.5),
                    root=ROOT, progress=False)
     op1 = m["single_tone"]["op1db_dbm"]
     # the same bench topology as the power sweep: its OP1dB at 4 GHz must agree

@@ -67,7 +67,9 @@ RS = RL = 50.0
 RAMP = 4  # periods of raised-cosine start
 SPEC_CORNERS = ("tt", "ff", "ss", "ss@125C", "ff@-40C")
 SHORT_CORNERS = ("tt", "ss@125C", "ff@-40C")
-SHORT_FREQS = (2e9, 6e9)
+# 4 GHz as well as the band edges: the chain's gain peaks mid-band, and so do the output
+# gates' peak voltages at the top of the drive sweep (the SOA rows' worst case)
+SHORT_FREQS = (2e9, 4e9, 6e9)
 LONG_FREQS = (2e9, 3e9, 4e9, 5e9, 6e9)
 BELOW_P1 = 20.0  # dB: the sweep starts at least this far below IP1dB (am_pm condition)
 ABOVE_P1 = 10.0  # dB: and ends at least this far above it (psat condition)

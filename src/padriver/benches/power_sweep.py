@@ -145,7 +145,7 @@ def main(argv=None) -> int:
     import json
     import time
 
-    from ..gen.output_stage import OutputStageParams
+    from ..gen.chain import output_stage_params
     ap = argparse.ArgumentParser(description=main.__doc__)
     ap.add_argument("--corners", default="tt")
     a = ap.parse_args(argv)
@@ -157,9 +157,9 @@ def main(argv=None) -> int:
         raise RuntimeError(f"zopt.json lacks tt output-stage records for {lp.FREQS}")
     pin = np.arange(-12.0, 9.01, 1.5)
     corners = tuple(a.corners.split(","))
-    base = OutputStageParams()
+    base = output_stage_params()  # the chain's output stage, as the load-pull
     variants = {f"pmos comp {base.w_comp * 1e6:.0f} um": base,
-                "no comp": OutputStageParams(w_comp=0.0)}
+                "no comp": dataclasses.replace(base, w_comp=0.0)}
     sets, figs = {}, []
     for name, p in variants.items():
         tag = "ps_comp" if p.w_comp > 0 else "ps_nocomp"

@@ -613,7 +613,8 @@ def _main(a) -> int:
                 else (200e6,) if a.short else (20e6, 100e6, 200e6, 400e6))
     if a.dut == "output_stage":
         makers = {f: output_stage_for_corner(f) for f in freqs}
-        st_pins = np.arange(-12.0, 3.1, 1.5)
+        # up to 9 dBm: the 300 um stage compresses ~3 dB later than the 150 um one did
+        st_pins = np.arange(-12.0, 9.1, 1.5)
     elif a.dut == "chain":
         mk = chain_for_corner()
         makers = {f: mk for f in freqs}
