@@ -188,13 +188,29 @@ predict the large-signal result: on the 150 um stage its tap (0.5 nH, 0.78 pF) l
 1.0-1.3 dB of Psat at 2 GHz against the tap tied straight to VDD (below).  So the tap is now
 chosen like a load-pull optimum: the hand-model pick and a 3 x 3 grid (Ltap 0.15 / 0.3 /
 0.5 nH, Ctap 0.8 / 2 / 5 pF) through the chain power sweep at tt, 2 / 4 / 6 GHz; the figure
-maximised is the spec's (lowest Psat over the band, then lowest peak PAE).  For the 300 um
-stage (reports/chain/tap_select.csv): hand-model tap (0.5 nH, 1.39 pF) 10.57 dBm / 11.2 %;
-chosen 0.5 nH, 2 pF: 10.96 dBm / 11.3 %; the worst candidate 9.90 dBm / 8.6 %.  One
-candidate (0.3 nH, 2 pF) was rejected: at 4 GHz and 9 dBm drive its supply current never
-settled (the last two windows differ by the same 0.28 % after 160 and 320 ns, a persistent
-modulation rather than a slow transient).  The pick is stored in reports/chain/design.json;
-`chain_report --search` writes the hand-model tap back, so tap_select runs after a search.
+maximised is the spec's (lowest Psat over the band, then lowest peak PAE), among the
+candidates that are nowhere worse on the SOA rows than the hand-model tap at CI's corners
+(checked in rank order).  For the 300 um stage (reports/chain/tap_select.csv): hand-model tap
+(0.5 nH, 1.39 pF) 10.57 dBm / 11.2 %; the best by Psat, 0.5 nH / 2 pF (10.96 dBm / 11.3 %),
+and the next two (0.15 nH with 2 or 5 pF) all raise the peak gate or driver-cascode voltages
+at 10 dB overdrive (output CS VGS 2.16 V against 2.00 V at ff@-40C, driver cascode VDS
+2.14-2.42 V), so the hand-model tap is kept.  One candidate (0.3 nH, 2 pF) was rejected: at
+4 GHz and 9 dBm drive its supply current never settled (the last two windows differ by the
+same 0.28 % after 160 and 320 ns, a persistent modulation rather than a slow transient).
+The pick is stored in reports/chain/design.json; `chain_report --search` writes the
+hand-model tap back, so tap_select runs after a search.
+
+## Gate overstress at 4 GHz overdrive (open)
+The CI short form of the power sweep ran 2 and 6 GHz only; with 4 GHz added (where the
+chain's gain peaks) the 300 um design breaks the oxide rows at the top of the sweep
+(IP1dB + 10 dB): output CS VGS 2.18 / 2.11 / 2.00 V, VGD 2.06 / 1.98 / 1.89 V and the
+compensation pmos |VGS| 1.77 / 1.66 / 1.67 V (tt / ss@125C / ff@-40C), against 1.65 V.  The
+150 um stage reached 1.65 V there (tt, short form).  Cause: the bigger stage moved IP1dB up
+by ~12 dB, so the sweep's top drives the driver into hard saturation and its full drain
+swing reaches the output gates through the n >= 1 inter-stage.  A step-down inter-stage
+(n = 0.82) pushed the driver cascode VDS past 2 V instead (round 4 above), so the fix needs
+a swing limit of its own (driver supply/cascode headroom or a gate clamp of kit devices).
+Listed in spec/open_failures.json with these figures.
 
 ## Second-harmonic termination: measured with and without
 `benches/harmonic_termination.py` sweeps the chain twice through the power-sweep bench: with
