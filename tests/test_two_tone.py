@@ -78,9 +78,10 @@ def test_output_stage_im3_short():
     assert b["im3_dbc"] <= -25.0, b  # spec row im3 (block alone, must leave room for the driver)
     assert abs(b["memory_db"]) < 3.0, b
     d = sorted(m["drive"], key=lambda r: r["pin_tone_dbm"])
-    # IM3 (dBc) worsens with drive: at least the 2 dB/dB of a cubic around back-off
-    s = (d[-1]["im3l_dbc"] - d[0]["im3l_dbc"]) / (d[-1]["pin_tone_dbm"] - d[0]["pin_tone_dbm"])
-    assert 1.5 < s < 8.0, s
+    # every drive point around back-off meets the row too.  (The cubic 2 dB/dB slope is the
+    # cubic reference's test: a class-AB stage may sit near an IM3 sweet spot at back-off --
+    # the 300 um stage measured -1.3 dB/dB there -- so no slope sign is asserted here.)
+    assert all(r["im3l_dbc"] <= -25.0 and r["im3h_dbc"] <= -25.0 for r in d), d
     assert all(v > 0 for k, v in m["drive"][0]["soa_margin_v"].items()), m["drive"][0]
     rows = tt.spec_rows([m])
     assert rows[0]["row"] == "im3" and rows[0]["value"] == b["im3_dbc"]

@@ -618,7 +618,8 @@ def _main(a) -> int:
     elif a.dut == "chain":
         mk = chain_for_corner()
         makers = {f: mk for f in freqs}
-        st_pins = np.arange(-40.0, 0.1, 4.0 if a.short else 2.0)
+        # to +16 dBm: the 300 um output stage put the chain's IP1dB near 0..+6 dBm
+        st_pins = np.arange(-40.0, 16.1, 4.0 if a.short else 2.0)
     else:
         makers = {f: (lambda c: cubic_dut()) for f in freqs}
         st_pins = np.arange(-20.0, 10.1, 1.5)
