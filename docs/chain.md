@@ -224,7 +224,18 @@ short form (tt / ss@125C / ff@-40C):
 | 4 GHz | +0.59 / +0.69 / +0.95 | +1.22 / +1.14 / +1.34 |
 | 6 GHz | -0.06 / +0.42 / -0.32 | +0.74 / +1.00 / +0.37 |
 
+Round 4 (300 um stage, hand-model tap 0.5 nH / 1.39 pF; the committed short report):
+
+| f | dPsat (dB) | dPAE (points) |
+|---|---|---|
+| 2 GHz | -2.78 / -2.39 / -2.53 | -7.71 / -4.04 / -8.13 |
+| 4 GHz | +1.17 / +1.12 / +0.98 | +3.25 / +2.10 / +3.27 |
+| 6 GHz | +0.57 / +1.22 / -0.29 | +2.81 / +2.94 / +2.17 |
+
 (The thesis reports +1.9 dB and +7.5 points for its own stage and band; for comparison only.)
+With the tap tied to VDD the chain reaches 13.3 / 12.0 / 13.7 dBm and 18.9 / 11.9 / 21.7 % at
+2 GHz, against 10.6 / 9.6 / 11.1 dBm with the termination: the low band is where the tap
+network costs most, and its lowest-Psat point moves from 6 GHz (straight) to 2 GHz.
 The termination helps where it was tuned (2f = 8 GHz) and costs at 2 GHz: at 4 GHz
 Ltap (0.5 nH, with VDD as AC ground) is inductive and in series with LCM, so the drains' 2f
 load is larger and inductive there, outside the thesis region; with the tap on VDD it is the
@@ -249,4 +260,16 @@ sweep.  Short form, 4 GHz, AM-PM up to IP1dB (tt / ss@125C / ff@-40C):
 | 10 mA (designed) | 1.09 / 0.51 / 0.56 | 2.38 / 1.43 / 2.16 |
 
 The compensation halves the chain's AM-PM at both currents; small-signal gain moves by at
-most 0.33 dB either way and OP1dB is 0.25-0.65 dB higher with it.  Every figure is well inside the 10 deg row.
+most 0.33 dB either way and OP1dB is 0.25-0.65 dB higher with it.
+
+Round 4 (300 um stage, 200 um pmos; the committed short report), 4 GHz:
+
+| output Iq | with pmos (deg) | without (deg) | G0 with / without (dB, tt) |
+|---|---|---|---|
+| 8.4 mA | 3.14 / 1.81 / 4.37 | 4.66 / 3.69 / 5.33 | 14.2 / 17.2 |
+| 12 mA (designed) | 0.75 / 0.38 / 1.54 | 2.99 / 2.28 / 3.65 | 16.0 / 18.9 |
+
+The pmos still cuts AM-PM 2-4x, but on the 300 um stage it costs 2.8-3.0 dB of small-signal
+gain at 4 GHz (its 200 um of gate C on the inter-stage), the largest single item in the
+gain_ss shortfall: a smaller pmos, or one whose C the inter-stage absorbs, is the next gain
+step to try (the 100 um pmos alone was measured in round 4: +0.6 dB gain, lower Psat).  Every figure is well inside the 10 deg row.
