@@ -44,10 +44,9 @@ measured figure and what limits it, in `spec/open_failures.json`; they print as 
 Every other row must pass, and a listed row that starts passing fails the gate until it is
 removed from the list. Limits are never moved to pass.
 
-CI time: `.ci/run` on a fresh clone, pinned to 2 cores (`taskset -c 6,7`; the benches take
-their worker count from the cores the process may use), took 755 s (12.6 min, venv build
-included) before the harmonic-termination and chain AM-PM benches joined the gate; the figure
-with them is in `reports/ci_time.md`.
+CI time: `.ci/run` on a fresh clone pinned to 2 cores (`taskset -c 6,7`; the benches take
+their worker count from the cores the process may use) took 1638 s (27.3 min, venv build
+included) with the whole gate; `reports/ci_time.md` has each measured run.
 
 ## Machine tools used
 - ngspice 45 (batch `ngspice -b`), with the kit's PSP103 OSDI models loaded by its `.spiceinit`
