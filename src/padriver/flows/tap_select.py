@@ -44,8 +44,7 @@ SOA_CORNERS = cls.SHORT_CORNERS  # where the tap may cost no SOA margin: CI's co
 
 def candidates(d: ch.ChainDesign) -> dict[str, mt.CentreTap]:
     """The grid plus the hand model's own pick (design_centre_tap)."""
-    c_drain = 2 * mt.OUTPUT_DRAIN_C + 2 * d.tout.par["ctp"]
-    r_out = float(mt.zopt("tt")(4e9).real) / 2
+    c_drain, r_out = ch.tap_loads(d.tout)
     out = {"hand": mt.design_centre_tap(d.tout, c_drain, r_out)}
     for lt in L_GRID:
         for c in C_GRID:

@@ -135,18 +135,25 @@ def design(r_gate_shunt: float = mt.R_GATE_SHUNT, search: bool = False) -> Chain
         tin = mt.input_network()
         tis = mt.interstage_network(r_gate_shunt)
         tout = mt.output_network()
-    # drain C per side for the 2nd-harmonic network: the stage's output C (2x the
-    # differential Zopt C) plus the winding's 2 CTP per terminal
-    c_drain = 2 * mt.OUTPUT_DRAIN_C + 2 * tout.par["ctp"]
-    r_out = float(np.real(mt.zopt("tt")(4e9))) / 2
-    tap = mt.design_centre_tap(tout, c_drain, r_out)
+    c_drain, r_out = tap_loads(tout)
     sel = (cached or {}).get("centre_tap") or {}
     if sel.get("selected_by", "").startswith(TAP_MEASURED):
         # the tap flows/tap_select.py chose on the measured chain (kept with the networks)
         tap = mt.centre_tap(tout, c_drain, r_out, sel["l_tap_nH"] * 1e-9,
                             sel["c_tap_pF"] * 1e-12, sel["selected_by"])
+    else:
+        tap = mt.design_centre_tap(tout, c_drain, r_out)
     bias, leg_out, leg_drv = _bias(drv, out, IQ_OUT)
     return ChainDesign(drv, out, tin, tis, tout, tap, r_gate_shunt, bias, leg_out, leg_drv)
+
+
+def tap_loads(tout: mt.Network) -> tuple[float, float]:
+    """What the centre-tap network is designed against: the drain C per side (the stage's
+    output C, 2x the differential Zopt C, plus the winding's 2 CTP per terminal) and the
+    optimum fundamental load resistance per drain (tt Zopt at 4 GHz)."""
+    c_drain = 2 * mt.OUTPUT_DRAIN_C + 2 * tout.par["ctp"]
+    r_out = float(np.real(mt.zopt("tt")(4e9))) / 2
+    return c_drain, r_out
 
 
 def _bias(drv: DriverParams, out: OutputStageParams, iq_out: float):
