@@ -73,8 +73,7 @@ def run(short: bool, out: Path = OUT) -> dict:
     for i, ((vname, iq), dv) in enumerate(vs.items()):
         print(f"chain AM-PM: variant {i + 1}/{len(vs)}: {vname}, output stage {iq * 1e3:g} mA",
               flush=True)
-        cs, _ = cls.sweep(form["corners"], form["freqs"], s, netlist=ch.chain_netlist(dv),
-                          devices=ch.chain_devices(dv), reuse=True)
+        cs = cls.sweep_design(dv, form["corners"], form["freqs"], s)
         for c in cs:
             fg = cls.figures(c)
             fg.update({"variant": vname, "iq_out_ma": iq * 1e3, "w_comp_um": dv.out.w_comp * 1e6,

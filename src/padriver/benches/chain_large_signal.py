@@ -400,6 +400,15 @@ def sweep(corners: Sequence[str], freqs: Sequence[float], s: Settings, root: Pat
     return [Curve(c, f, pts[(c, f)]) for c in corners for f in freqs], devs
 
 
+def sweep_design(d: ch.ChainDesign, corners: Sequence[str], freqs: Sequence[float],
+                 s: Settings) -> list[Curve]:
+    """`sweep` of a chain design variant, its runs kept per netlist (reuse): the benches
+    that compare variants read back the designed chain's runs instead of re-simulating."""
+    curves, _ = sweep(corners, freqs, s, netlist=ch.chain_netlist(d),
+                      devices=ch.chain_devices(d), reuse=True)
+    return curves
+
+
 def _run_settled(cases, netlist, devs, s: Settings, root, reuse, label):
     """Run (corner, f, pin) points; a point whose last two windows still differ is run
     again with the settling time doubled (at most SETTLE_DOUBLINGS times), so that the

@@ -63,8 +63,7 @@ def run(short: bool, out: Path = OUT) -> dict:
     figs: dict[str, list[dict]] = {}
     for v, dv in designs.items():
         print(f"harmonic termination: {v} centre tap", flush=True)
-        curves, _ = cls.sweep(corners, freqs, s, netlist=ch.chain_netlist(dv),
-                              devices=ch.chain_devices(dv), reuse=True)
+        curves = cls.sweep_design(dv, corners, freqs, s)
         figs[v] = [cls.figures(c) for c in curves]
     rows = []
     for a, b in zip(figs["designed"], figs["straight"]):

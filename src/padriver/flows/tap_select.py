@@ -63,8 +63,7 @@ def soa_limits() -> dict[str, float]:
 def soa_peaks(dv: ch.ChainDesign) -> dict[tuple[str, str], dict]:
     """{(corner, row): {value, where}} of the SOA rows in the chain power sweep at
     SOA_CORNERS, FREQS."""
-    cs, _ = cls.sweep(SOA_CORNERS, FREQS, cls.SHORT, netlist=ch.chain_netlist(dv),
-                      devices=ch.chain_devices(dv), reuse=True)
+    cs = cls.sweep_design(dv, SOA_CORNERS, FREQS, cls.SHORT)
     lim = soa_limits()
     return {(c, row): v for c, rows in cls.soa_peaks(cs).items() for row, v in rows.items()
             if row in lim}
@@ -94,8 +93,7 @@ def run(dry_run: bool = False) -> dict:
         rec = {"name": name, "l_tap_nH": tap.l_tap * 1e9, "c_tap_pF": tap.c_tap * 1e12,
                "fraction_in_target": tap.fraction_in_target}
         try:
-            cs, _ = cls.sweep([CORNER], FREQS, cls.SHORT, netlist=ch.chain_netlist(dv),
-                              devices=ch.chain_devices(dv), reuse=True)
+            cs = cls.sweep_design(dv, [CORNER], FREQS, cls.SHORT)
         except fft.NotSettledError as e:
             # a tap under which the driven chain never reaches a steady state is no candidate
             # (recorded, not dropped); every other failure stops the flow
