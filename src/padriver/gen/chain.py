@@ -113,25 +113,28 @@ def design_cache():
 
 
 @functools.lru_cache(maxsize=4)
-def design(r_gate_shunt: float = mt.R_GATE_SHUNT, search: bool = False) -> ChainDesign:
+def design(search: bool = False) -> ChainDesign:
     """The chain's design: networks synthesised (geometry parasitics iterated), centre tap,
     replica legs for the stage quiescent currents.  search=False (what benches use) reads
-    the networks from the cached reports/chain/design.json (written by
-    `python -m padriver.flows.chain_report --search`); the full search (about a minute)
-    runs when asked or when the cache is missing or was made for another gate shunt."""
-    drv = DriverParams(w_cs=DRIVER_W_CS, w_cas=DRIVER_W_CAS, r_shunt=mt.DRIVER_R_SHUNT)
+    the networks and the two gate shunts from the cached reports/chain/design.json (written
+    by `python -m padriver.flows.chain_report --search`, refined on the simulated chain by
+    `python -m padriver.flows.joint_match --write`); the full search (about a minute) runs
+    when asked or when the cache is missing."""
     out = output_stage_params()
     cached = None
     if not search and design_cache().exists():
         cached = json.loads(design_cache().read_text())
-        if cached.get("r_gate_shunt_ohm") != r_gate_shunt:
-            cached = None
     if cached is not None:
+        r_gate_shunt = float(cached["r_gate_shunt_ohm"])
+        drv = DriverParams(w_cs=DRIVER_W_CS, w_cas=DRIVER_W_CAS,
+                           r_shunt=float(cached["driver"]["r_shunt_ohm"]))
         nets = cached["networks"]
         tin = mt.Network.from_summary(nets["tmn_in"], centre_tap=False)
         tis = mt.Network.from_summary(nets["tmn_is"], centre_tap=True)
         tout = mt.Network.from_summary(nets["tmn_out"], centre_tap=True)
     else:
+        r_gate_shunt = mt.R_GATE_SHUNT
+        drv = DriverParams(w_cs=DRIVER_W_CS, w_cas=DRIVER_W_CAS, r_shunt=mt.DRIVER_R_SHUNT)
         tin = mt.input_network()
         tis = mt.interstage_network(r_gate_shunt)
         tout = mt.output_network()

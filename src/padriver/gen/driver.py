@@ -6,6 +6,14 @@ scaled down to drive the output stage's gate capacitance (~300 fF per side) thro
 inter-stage transformer, and without the compensation pmos.  The cascode is kept because
 the transformer-loaded drains swing above VDD here too.
 
+Input limiter: antiparallel stacks of `clamp_n` diode-connected nmos (gate on drain) from
+gate to gate.  At the top of the drive sweep (the input 1-dB point + 10 dB) the driver gates
+would swing by more than a volt per side and the saturated driver would then swing the
+output gates past the oxide limit; the stacks start to conduct at about clamp_n x 0.45 V
+differential, which bounds the driver's drive (and so the output gates' swing) while they
+draw next to nothing at the drive levels the chain needs (sub-threshold at half of that).
+Each stack's inner nodes sit at the gate bias by symmetry (no DC path is needed).
+
 Stabilisation: an rppd resistor from gate to gate (`r_shunt`, differential) sets a
 resistive input (and so the input match of the chain) and keeps K > 1 at low frequencies
 where the gate would otherwise see only the reactive transformer secondary.
@@ -13,7 +21,9 @@ where the gate would otherwise see only the reactive transformer secondary.
 import hdl21 as h
 from ihp_hdl21.primitives import RPPD
 
-from .output_stage import Terminals, add_cascode_pair, rppd_params
+from ihp_hdl21.primitives import LV_NMOS
+
+from .output_stage import Terminals, add_cascode_pair, mos_params, rppd_params
 
 
 @h.paramclass
@@ -27,6 +37,10 @@ class DriverParams:
                       default=400.0)
     r_cas = h.Param(dtype=float, desc="rppd feed vcas -> cascode gates (Ω)", default=500.0)
     c_cas = h.Param(dtype=float, desc="cascode-gate decoupling cap_cmim (F)", default=2e-12)
+    clamp_n = h.Param(dtype=int, desc="diode-connected nmos per limiter stack; 0 = none",
+                      default=0)
+    clamp_w = h.Param(dtype=float, desc="limiter nmos width each (m)", default=20e-6)
+    clamp_l = h.Param(dtype=float, desc="limiter nmos length (m)", default=0.13e-6)
 
 
 @h.generator
@@ -37,7 +51,24 @@ def Driver(p: DriverParams) -> h.Module:
     add_cascode_pair(m, p, m.vg_drv)
     if p.r_shunt > 0:
         m.rsh = RPPD(rppd_params(p.r_shunt, 2e-6))(p=m.inp, n=m.inn, b=m.vss)
+    for tag, a, b in clamp_stacks(p):
+        # one diode-connected nmos per hop of the stack from a to b
+        nodes = [a] + [f"cl{tag}{k}" for k in range(1, p.clamp_n)] + [b]
+        for k in range(p.clamp_n):
+            for nd in nodes[k:k + 2]:
+                if not hasattr(m, nd):
+                    setattr(m, nd, h.Signal())
+            na, nb = getattr(m, nodes[k]), getattr(m, nodes[k + 1])
+            setattr(m, f"mcl{tag}{k}", LV_NMOS(mos_params(p.clamp_w, p.wf, p.clamp_l))(
+                d=na, g=na, s=nb, b=m.vss))
     return m
+
+
+def clamp_stacks(p: DriverParams):
+    """(tag, from, to) of the limiter's two antiparallel stacks (none when clamp_n = 0)."""
+    if p.clamp_n < 0:
+        raise ValueError(f"clamp_n {p.clamp_n} < 0")
+    return [] if p.clamp_n == 0 else [("a", "inp", "inn"), ("b", "inn", "inp")]
 
 
 SUBCKT = "pa_driver"
@@ -51,9 +82,15 @@ def driver(p: DriverParams | None = None, name: str = SUBCKT) -> h.Module:
 
 
 def driver_devices(p: DriverParams | None = None) -> list[Terminals]:
-    return [
+    p = p or DriverParams()
+    out = [
         Terminals("mcsp", "nmos", "midp", "inp", "vss"),
         Terminals("mcsn", "nmos", "midn", "inn", "vss"),
         Terminals("mcasp", "nmos", "outp", "gcas", "midp"),
         Terminals("mcasn", "nmos", "outn", "gcas", "midn"),
     ]
+    for tag, a, b in clamp_stacks(p):
+        nodes = [a] + [f"cl{tag}{k}" for k in range(1, p.clamp_n)] + [b]
+        out += [Terminals(f"mcl{tag}{k}", "nmos", nodes[k], nodes[k], nodes[k + 1])
+                for k in range(p.clamp_n)]
+    return out

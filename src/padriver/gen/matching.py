@@ -602,6 +602,44 @@ def interstage_network(r_shunt: float = R_GATE_SHUNT) -> Network:
                    [{"pass": 0, "method": "transimpedance grid"}], fig, centre_tap=True)
 
 
+
+# --- networks at given values (the chain-level refinement, flows/joint_match.py) -----------
+
+def input_network_at(ltp: float, n: float, cx_src: float, cx_load: float, c_series: float,
+                     r_shunt: float = DRIVER_R_SHUNT) -> Network:
+    """tmn_in at the given LTP, n and cmims, realised as its fitted geometry (ValueError if
+    none), with the model figures of input_network (|Gamma| against 50 ohm || pad C, loss)
+    against the planning driver input."""
+    g, e = fit_geometry(ltp, n, K_MAX)
+    f = np.linspace(BAND[0], BAND[1], 33)
+    yl = 1 / rc(1 / (1 / DRIVER_IN["r"] + 1 / r_shunt), DRIVER_IN["c"], f)
+    zw, eta = _load_side(f, ltp, K_MAX, n, e, yl, cx_load, c_series, True, False)
+    gdb, loss, wloss = _source_side(f, zw, eta, np.atleast_2d(rc(50.0, PAD_C, f)), cx_src,
+                                    c_series, True)
+    fig = {"max_gamma_dB": gdb, "gamma_limit_dB": -12.0, "meets_gamma": bool(gdb <= -12.0),
+           "insertion_loss_max_dB": loss, "insertion_loss_limit_dB": LOSS_MAX_IN_DB,
+           "winding_loss_max_dB": wloss}
+    hist = [{"method": "chain-level refinement (flows/joint_match.py)"}]
+    return Network("tmn_in", ltp, K_MAX, n, cx_src, cx_load, g, e, hist, fig, False,
+                   c_series=c_series)
+
+
+def interstage_network_at(ltp: float, n: float, cx_src: float, cx_load: float,
+                          r_shunt: float = R_GATE_SHUNT) -> Network:
+    """tmn_is at the given LTP, n and cmims, realised as its fitted geometry (ValueError if
+    none), with the transimpedance figures of interstage_network."""
+    g, e = fit_geometry(ltp, n, K_MAX)
+    f = np.linspace(BAND[0], BAND[1], 33)
+    s = 2j * np.pi * f
+    y1 = 1 / DRIVER_OUT["r"] + s * (DRIVER_OUT["c"] + cx_src)
+    y2 = 1 / OUTPUT_IN["r"] + 1 / r_shunt + s * (OUTPUT_IN["c"] + cx_load)
+    zt = np.abs(transimpedance(f, ltp, K_MAX, n, e, y1, y2))
+    fig = {"transimpedance_min_ohm": float(zt.min()), "transimpedance_max_ohm": float(zt.max()),
+           "ripple_dB": float(20 * np.log10(zt.max() / zt.min())), "r_gate_shunt_ohm": r_shunt,
+           "insertion_loss_max_dB": None}
+    hist = [{"method": "chain-level refinement (flows/joint_match.py)"}]
+    return Network("tmn_is", ltp, K_MAX, n, cx_src, cx_load, g, e, hist, fig, centre_tap=True)
+
 # Network (dissipative) loss ceilings of the search objective.  With winding Q 7-11 a 3:1
 # band match dissipates 4-5 dB at the band edges (magnetising current); <= 2 dB is not
 # reachable with these windings (docs/chain.md).  Input: the committed round-1 figure
