@@ -55,13 +55,15 @@ def test_checker_passes(report, row):
 def test_cached_design_matches_its_model():
     """The cached design (reports/chain/design.json) re-evaluated in the exact lumped model
     with the parasitics recomputed from its stored geometry gives the stored worst |Gamma|
-    of both baluns, and that figure meets the -10 dB rows with model margin."""
+    of both baluns; the output network's figure meets the -10 dB row with model margin (the
+    input balun is refined on the simulated chain, flows/joint_match.py, whose s11 row the
+    report test holds)."""
     import numpy as np
     from padriver.gen import matching as mt
     d = ch.design()
     f = np.linspace(mt.BAND[0], mt.BAND[1], 33)
     zs_in = np.atleast_2d(mt.rc(50.0, mt.PAD_C, f))
-    yl_in = 1 / mt.rc(1 / (1 / mt.DRIVER_IN["r"] + 1 / mt.DRIVER_R_SHUNT), mt.DRIVER_IN["c"], f)
+    yl_in = 1 / mt.rc(1 / (1 / mt.DRIVER_IN["r"] + 1 / d.drv.r_shunt), mt.DRIVER_IN["c"], f)
     zs_out = np.array([np.conj(mt.zopt(c)(f)) for c in ("tt", "ff", "ss")])
     yl_out = 1 / mt.rc(50.0, mt.PAD_C, f)
     for n, zs, yl, sp, ss in ((d.tin, zs_in, yl_in, True, False),
@@ -69,7 +71,7 @@ def test_cached_design_matches_its_model():
         zw, eta = mt._load_side(f, n.ltp, n.k, n.n, n.par, yl, n.cx_load, n.c_series, sp, ss)
         gdb, _, _ = mt._source_side(f, zw, eta, zs, n.cx_src, n.c_series, sp)
         assert abs(gdb - n.figures["max_gamma_dB"]) < 0.05, (n.name, gdb)
-        assert gdb <= -11.0, (n.name, gdb)
+    assert gdb <= -11.0, (d.tout.name, gdb)
 
 
 def test_without_termination_variant_only_unties_the_tap():

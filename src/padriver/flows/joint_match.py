@@ -48,13 +48,18 @@ S11_MAX_DB = -11.5  # 1.5 dB inside the s11 row (corner spread seen: 0.5 dB)
 S11_W = 3.0
 RIPPLE_DB = 4.0
 RIPPLE_W = 0.3
+# Output-gate swing per driver-drain swing (differential small-signal voltage ratio of the
+# inter-stage).  At the top of the drive sweep (IP1dB + 10 dB) the driver is saturated and
+# its drains swing about 1.4 V per side at every frequency, so this ratio sets the output
+# gates' peak VGS there: measured VGS = 0.6 V + ~1.0 V x ratio (round 4: 1.48 -> 2.18 V,
+# 0.88 -> 1.66 V; refined networks: 1.24 -> 1.78 V).  0.95 keeps it near 1.55-1.6 V.
+RATIO_MAX = 0.95
+RATIO_W = 3.0  # per dB above
 # Flatness of the voltage gain from the driver gates to the output gates (driver + inter-
-# stage, differential): the drive the output gates see at the top of the drive sweep is the
-# (clamped) driver-gate swing times this gain, so its peak over the band is what overdrives
-# the output gates where the chain's gain peaks (round 4: 6.6 dB at 2 GHz, 17 dB at 3 GHz;
-# output CS VGS 2.18 V at 4 GHz, 1.66 V at 2 GHz, IP1dB + 10 dB).
-GG_RIPPLE_DB = 3.0
-GG_RIPPLE_W = 3.0  # per dB above
+# stage): where it peaks, the driver saturates first and the chain's gain peaks (round 4:
+# 6.6 dB at 2 GHz against 17 dB at 3 GHz).
+GG_RIPPLE_DB = 6.0
+GG_RIPPLE_W = 1.0  # per dB above
 PENALTY = 100.0  # failed simulation
 # unrealisable winding pair (no drawn geometry within D_OUT_MAX and the SRF rule): a cost
 # above every realisable one that falls with the total winding inductance, so that the
@@ -65,7 +70,7 @@ UNREALISABLE = 50.0
 VARS = (("in_ltp", 0.8e-9, 6.0e-9), ("in_n", 0.8, 2.2), ("in_cxs", 0.0, 1.2e-12),
         ("in_cxl", 0.0, 1.2e-12), ("in_cser", 0.5e-12, 8e-12),
         ("is_ltp", 0.8e-9, 6.0e-9), ("is_n", mt.N_MIN_IS, 1.8), ("is_cxs", 0.0, 1.0e-12),
-        ("is_cxl", 0.0, 1.0e-12), ("r_gate", 120.0, 2000.0), ("r_drv", 120.0, 1000.0))
+        ("is_cxl", 0.0, 1.0e-12), ("r_gate", 200.0, 2000.0), ("r_drv", 120.0, 1000.0))
 # cmims below this are left out (a cap_cmim has a minimum size, and a few fF do nothing)
 C_MIN = 20e-15
 
@@ -126,6 +131,8 @@ def cost(fig: dict) -> float:
            if "gate_gate_max_db" in f]
     if rdg:  # (the ngspice check has no internal nodes)
         c += GG_RIPPLE_W * max(0.0, max(rdg) - GG_RIPPLE_DB)
+        ratio = max(f["gate_drain_ratio_max"] for f in fig.values())
+        c += RATIO_W * max(0.0, 20 * np.log10(ratio / RATIO_MAX))
     return float(c)
 
 

@@ -54,7 +54,7 @@ DRIVER_W_CAS = 192e-6  # m per side (kept: its drain C loads the inter-stage)
 # ratio for the output network); compensation pmos scaled with the CS width (2/3)
 OUT_W_CS = 300e-6
 OUT_W_CAS = 448e-6
-OUT_W_COMP = 200e-6
+OUT_W_COMP = 100e-6
 # replica density correction: the replica's VDS = VGS (~0.65 V) is close to, but not the
 # same as, the CS device's VDS under its cascode; measured by the chain DC bench at tt 27 C
 # and folded in here so the stage runs at IQ at tt (docs/chain.md).

@@ -1,0 +1,51 @@
+"""The linear chain model of flows/joint_match.py (sim/linear.py with the stages measured by
+ngspice) against ngspice AC of the generated chain: the refinement may only trust a model
+that reproduces the simulator."""
+from __future__ import annotations
+
+import numpy as np
+
+from padriver.flows import joint_match as jm
+from padriver.gen import chain as ch
+from padriver.sim import linear
+
+
+def test_rlc_solver_against_closed_form():
+    """Series R-L into a shunt C: the node voltage of the solver equals the divider."""
+    f = np.array([1e9, 3e9])
+    c = linear.Circuit()
+    c.R("a", "0", 50.0)
+    c.R("a", "x", 5.0)
+    c.L("l1", "x", "b", 2e-9)
+    c.C("b", "0", 1e-12)
+    v = c.solve(f, {"a": 1 / 50.0})
+    s = 2j * np.pi * f
+    zb = 1 / (s * 1e-12)
+    za = 1 / (1 / 50.0 + 1 / (5.0 + s * 2e-9 + zb))
+    assert np.allclose(v["a"], za / 50.0, rtol=1e-9)
+    assert np.allclose(v["b"], v["a"] * zb / (5.0 + s * 2e-9 + zb), rtol=1e-9)
+
+
+def test_coupled_windings_ideal_ratio():
+    """Two windings at k -> 1 with n^2 = Ls/Lp and a light load: V2/V1 -> n."""
+    f = np.array([4e9])
+    c = linear.Circuit()
+    c.R("p", "0", 1.0)
+    c.L("lp", "p", "0", 1e-9)
+    c.L("ls", "s", "0", 4e-9)
+    c.K("lp", "ls", 0.999999)
+    c.R("s", "0", 1e6)
+    v = c.solve(f, {"p": 1.0})
+    assert abs(abs(v["s"] / v["p"]) - 2.0) < 1e-3
+
+
+def test_chain_model_matches_ngspice():
+    d = ch.design()
+    f = np.linspace(2e9, 6e9, 9)
+    s11, s21, _ = jm.linear_chain(d, jm.stage_y(d, "tt", f), f)
+    js = jm._jobs(d, "lin_check")
+    ref = jm.figures(jm.run_many(js, jm.ROOT), js)["tt"]
+    g = 20 * np.log10(np.abs(s21))
+    assert abs(g.min() - ref["s21_min_db"]) < 0.5, (g.min(), ref)
+    assert abs(g.max() - ref["s21_max_db"]) < 0.5, (g.max(), ref)
+    assert abs(20 * np.log10(np.abs(s11).max()) - ref["s11_max_db"]) < 1.0
