@@ -59,7 +59,7 @@ two-tone: venv
 	$(PY) -m padriver.benches.two_tone --long --dut chain
 
 mc: venv
-	$(PY) -m padriver.benches.montecarlo --n $(N) --dut chain
+	$(PY) -m padriver.benches.montecarlo --n $(N) --dut chain --periods 100
 
 speedup: venv
 	$(PY) scripts/bench_speedup.py

@@ -24,6 +24,10 @@ from ..spec.open import OPEN_FAILURES
 CI = BUILD / "ci"
 FROM_PYTEST = (BUILD / "chain" / "test_short", BUILD / "chain_ls" / "test_short")
 MC_SAMPLES = 30
+# transient length of the HD2 bench on the chain: its bias network settles with a ~12 ns time
+# constant (docs/chain.md), and with the round-5 tap the 40-period default (10 ns at 4 GHz)
+# left the fundamental moving by 0.3 % between the last two windows
+MC_PERIODS = 100
 
 
 def main() -> int:
@@ -37,7 +41,7 @@ def main() -> int:
     if rc:
         return rc
     rc = montecarlo.main(["--n", str(MC_SAMPLES), "--dut", "chain", "--out", str(CI / "mc"),
-                          "--root", str(CI / "mc_sim")])
+                          "--root", str(CI / "mc_sim"), "--periods", str(MC_PERIODS)])
     if rc:  # the bench itself failed (a sample did not simulate): not a spec verdict
         return rc
     # no spec rows of their own: a failed or unsettled simulation raises and fails the gate

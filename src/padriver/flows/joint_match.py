@@ -7,17 +7,22 @@ lowest gain over the band, and the mid-band peak is also where the output gates 
 overdriven at the top of the drive sweep (soa rows, docs/chain.md).  So the two networks
 that set the gain shape (tmn_in, tmn_is) and the two gate shunts are refined together on
 the real chain: every candidate is realised as a drawn geometry (matching.fit_geometry,
-its own parasitics), generated as the full pa_chain netlist and measured by ngspice AC
-(single-ended 50 ohm two-port, 2-6 GHz) at tt and ss@125C.  The output network is left as
+its own parasitics).  Candidates are scored on a linear model (sim/linear.py): the stages and
+the output network pa_outnet as admittance blocks measured by ngspice AC at their bias
+(`stage_y`), the windings as their own subcircuit text; it reproduces ngspice AC of the
+chain within a fraction of a dB (tests/test_linear_model.py).  The result is re-measured by
+ngspice (`verify`, the figures under "ngspice").  The output network is left as
 synthesised: it is held to the load-pull Zopt (gamma_opt_out) and sets Psat/PAE.
 
-Objective (minimised): -(mean over the two corners of the lowest |S21| dB in 2-6 GHz)
-+ S11_W per dB of the worst |S11| above S11_MAX_DB + RIPPLE_W per dB of peak-to-lowest
-|S21| ripple above RIPPLE_DB (the mid-band peak is what overdrives the output gates).
-Optimiser: differential evolution (scipy), population evaluated in parallel through the
-runner (progress bar), the current design seeded into the first population; fixed seed.
+Objective (minimised), at tt and ss@125C: -(mean of the lowest |S21| dB in 2-6 GHz)
++ S11_W per dB of the worst |S11| above S11_MAX_DB + RIPPLE_W per dB of S21 ripple above
+RIPPLE_DB + GG_RIPPLE_W per dB of driver-gate -> output-gate gain ripple above GG_RIPPLE_DB
++ RATIO_W per dB of inter-stage gate/drain voltage ratio above RATIO_MAX (the output gates'
+VGS at full drive, docs/chain.md).  Optimiser: differential evolution (scipy, fixed seed,
+the current design in the first population, members scored in parallel), then a
+Nelder-Mead polish of the best.
 
-    python -m padriver.flows.joint_match [--generations 25] [--write]
+    python -m padriver.flows.joint_match [--generations 150] [--write]
 
 --write stores the result in reports/chain/design.json (networks, gate shunts), keeping
 the output network and the centre tap; run flows/tap_select.py afterwards if the output
@@ -30,7 +35,6 @@ import dataclasses
 import json
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
@@ -38,7 +42,7 @@ from ..benches import sparams as sp
 from ..gen import chain as ch
 from ..gen import matching as mt
 from ..gen.output_stage import VDD_NOM
-from ..sim.ngspice import BUILD, REPO, SweepError, run_many
+from ..sim.ngspice import BUILD, REPO, run_many
 
 ROOT = BUILD / "joint_match"
 OUT = REPO / "reports" / "chain" / "joint_match.json"
@@ -176,7 +180,7 @@ def verify(d: ch.ChainDesign, tag: str) -> dict:
     return figures(run_many(js, ROOT), js)
 
 
-def run(generations: int = 60, popsize: int = 15, seed: int = 7,
+def run(generations: int = 150, popsize: int = 15, seed: int = 7,
         base: ch.ChainDesign | None = None) -> dict:
     from scipy.optimize import differential_evolution
     from ..sim.ngspice import default_workers
@@ -213,6 +217,8 @@ def run(generations: int = 60, popsize: int = 15, seed: int = 7,
             "x": dict(zip([v[0] for v in VARS], map(float, r.x))),
             "linear": linear_figures(d), "ngspice": verify(d, "jm_best"),
             "evaluations": int(r.nfev), "best_per_generation": log,
+            "settings": {"generations": generations, "popsize": popsize, "seed": seed,
+                         "seeded_from": "the networks of the design it started from (x0)"},
             "seconds": round(time.time() - t0, 1),
             "objective": {"corners": CORNERS, "s11_max_db": S11_MAX_DB, "s11_w": S11_W,
                           "ripple_db": RIPPLE_DB, "ripple_w": RIPPLE_W}}
@@ -228,7 +234,7 @@ def write(result: dict) -> ch.ChainDesign:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--generations", type=int, default=60)
+    ap.add_argument("--generations", type=int, default=150)
     ap.add_argument("--popsize", type=int, default=15)
     ap.add_argument("--seed", type=int, default=7)
     ap.add_argument("--write", action="store_true", help="store the result in design.json")

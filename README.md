@@ -59,10 +59,10 @@ included) with the whole gate; `reports/ci_time.md` has each measured run.
 | folder | concern |
 |---|---|
 | `src/padriver/hand/` | hand analysis as code: transformer matching (TMN) equations, synthesis, Bode–Fano bound, cascade formulas, centre-tap relations |
-| `src/padriver/sim/` | the ngspice runner (run folders, corners, parallel sweeps, raw reader, loud failures) |
+| `src/padriver/sim/` | the ngspice runner (run folders, corners, parallel sweeps, raw reader, loud failures); a small linear nodal solver for the network refinement |
 | `src/padriver/gen/` | Hdl21 generators of the blocks and the transformer model |
 | `src/padriver/benches/` | benches: DC, S-parameters/stability, load-pull, power sweep, SOA, AM-PM, two-tone, harmonic termination, Monte Carlo |
-| `src/padriver/flows/` | the chain report and CI's spec gate |
+| `src/padriver/flows/` | the chain report, the network refinement and centre-tap choice on the simulated chain, CI's spec gate |
 | `src/padriver/spec/` | specification table loader and checker |
 | `spec/` | the fixed specification table (`spec.json`) and its review (`REVIEW.md`) |
 | `docs/` | derivations and model justifications |
@@ -82,5 +82,8 @@ padriver check reports/results/          # hold bench results against spec/spec.
 
 Design steps whose result is committed (reports/chain/design.json) rather than re-run by
 `make`: `python -m padriver.flows.chain_report --search` re-synthesises the three matching
-networks; `python -m padriver.flows.tap_select` then re-chooses the output centre tap on the
-measured chain (docs/chain.md).
+networks one at a time; `python -m padriver.flows.joint_match --write` then refines the input
+balun, the inter-stage and the two gate shunts together on the simulated chain (a linear
+model of the ngspice-measured stages, re-checked by ngspice; reports/chain/joint_match.json);
+`python -m padriver.flows.tap_select` then re-chooses the output centre tap on the measured
+chain (docs/chain.md).

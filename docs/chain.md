@@ -8,10 +8,10 @@ Report: `python -m padriver.flows.chain_report [--short]` -> `reports/chain/READ
 ## Structure
 rfin -> input balun (TM2/TM1 stacked, SE 50 ohm primary, floating secondary across the
 driver gates; optional series cmim at the pad) -> driver (cascode, 256/192 um per side at
-16 mA; gate-to-gate rppd 200 ohm: the input resistance the balun matches, and K) ->
-inter-stage transformer (primary centre tap at VDD feeds the driver drains) -> 400 ohm rppd
+16 mA; gate-to-gate rppd ~240 ohm: the input resistance the balun matches, and K) ->
+inter-stage transformer (primary centre tap at VDD feeds the driver drains) -> ~210 ohm rppd
 across the output gates -> output stage (cascode, 300/448 um per side at 12 mA;
-compensation pmos 200 um per side) -> output transformer (primary centre tap through a trace
+compensation pmos 100 um per side) -> output transformer (primary centre tap through a trace
 Ltap + Rtap to VDD, Ctap cmim to vss; optional series cmim to the pad) -> rfout.  The output
 network is its own module `pa_outnet` (op on rfout vdd vss), instantiated by the chain and
 measured alone by the gamma_opt_out bench.  Bias block (core + replicas) inside `pa_core`;
@@ -200,7 +200,70 @@ same 0.28 % after 160 and 320 ns, a persistent modulation rather than a slow tra
 The pick is stored in reports/chain/design.json; `chain_report --search` writes the
 hand-model tap back, so tap_select runs after a search.
 
-## Gate overstress at 4 GHz overdrive (open)
+## Round 5: networks refined on the simulated chain; the gate overstress closed
+Why: the three networks were synthesised one at a time against fixed stage impedances, and
+their product peaked at 20.7 dB near 3 GHz while falling to 9.8 dB at 6 GHz (tt).  The peak
+is also what overdrove the output gates: at the top of the drive sweep the driver is
+saturated and its drains swing ~1.4 V per side at every frequency, so the output gates see
+that swing times the inter-stage's gate/drain voltage ratio, which was 1.48 at 5 GHz (VGS
+2.18 V) against 0.88 at 2 GHz (VGS 1.66 V).  The measured peak VGS follows
+0.6 V + ~1.0 V x ratio.
+
+How (`flows/joint_match.py`, `sim/linear.py`): the input balun (LTP, n, three cmims), the
+inter-stage (LTP, n, two cmims) and the two gate shunts are refined together.  The stages
+(driver without its shunt, output stage, and the output network pa_outnet) enter as
+admittance blocks measured by ngspice AC at their own bias (bias block in place); the
+windings enter as their own subcircuit text (R, L, K, C) in a small nodal solver, every
+candidate realised as its fitted geometry with that geometry's parasitics.  The model
+reproduces ngspice AC of the whole chain within 0.1-0.6 dB (tests/test_linear_model.py), so
+differential evolution (15 x 11 members, 150 generations, fixed seed, Nelder-Mead polish)
+costs minutes; the result is re-measured by ngspice.  Objective: the mean over tt and
+ss@125C of the lowest |S21| in 2-6 GHz, with penalties for S11 above -11.5 dB, for a
+driver-gate to output-gate gain ripple above 6 dB and for an inter-stage gate/drain ratio
+above 0.95 (n >= 1 kept for the driver cascode's VDS).  The compensation pmos went from 200
+to 100 um (AM-PM is 2-4 deg with it, 3-4 deg without it at the designed bias, against the
+10 deg row; the 200 um pmos cost ~3 dB at 4 GHz).  The centre tap was re-chosen on the
+refined chain by flows/tap_select.py: 0.5 nH / 2 pF (lowest Psat over 2/4/6 GHz at tt
+10.46 dBm against 10.15 dBm with the hand-model tap; 0.3 nH / 2 pF reached 11.02 dBm but
+puts the driver cascode at 2.17 V at ff@-40C).
+
+| row (tt / ss@125C / ff@-40C) | round 4 | round 5 |
+|---|---|---|
+| gain_ss (dB, >= 15) | 9.82 / 6.83 / 11.67 | 12.70 / 10.17 / 14.11 |
+| s11 (dB) | -12.2 / -11.8 / -12.5 | -11.6 / -10.8 / -12.2 |
+| psat (dBm, >= 10) | 10.57 / 9.60 / 10.77 | 10.46 / 9.00 / 10.79 |
+| psat_minus_op1db (dB, <= 3) | 3.08 / 4.05 / 2.85 | 2.63 / 3.13 / 2.65 |
+| pae_peak (%, >= 15) | 11.2 / 7.8 / 13.0 | 12.3 / 9.1 / 13.1 |
+| soa_vgs_n (V, <= 1.65) | 2.18 / 2.11 / 2.00 | 1.59 / 1.57 / 1.55 |
+| soa_vgd_n (V, <= 1.65) | 2.06 / 1.98 / 1.89 | 1.44 / 1.42 / 1.41 |
+| soa_vds_n (V, <= 2) | 1.96 / 1.96 / 1.88 | 1.77 / 1.56 / 1.89 |
+| soa_vgs_p (V, <= 1.65) | 1.77 / 1.66 / 1.67 | 1.41 / 1.35 / 1.42 |
+| am_pm (deg, <= 10) | 3.2 / 3.6 / 2.3 | 3.4 / 2.3 / 3.6 |
+| idd_q (mA, <= 30) | 27.5 / 27.1 / 28.4 | 27.4 / 27.1 / 28.4 |
+
+stab_mu_dm 1.001, stab_mu_cm 1.10, gamma_opt_out -11.9 / -10.9 / -14.1 dB.  Every SOA row
+passes at full drive.  Open: gain_ss (every corner), psat and psat_minus_op1db (ss@125C
+only), pae_peak, hd2_ct.
+
+Tried in round 5 and not kept (tt, short form):
+* A flat driver-to-output gain (ripple <= 3 dB, gate shunt down to 132 ohm): S21 within
+  10.6-13.7 dB, but the low shunt burns drive: Psat 10.0 / 8.9 dBm (tt / ss@125C), PAE
+  6.8-13.6 %, and the overdriven driver gates reached VGS 1.80 V.
+* A step-down inter-stage (n = 0.71, ratio <= 0.8): the driver cascode VDS reached 2.59 V
+  and Psat at 2 GHz fell to 8.7 dBm.
+* Limiters in place of the flatter networks: a tail current source under the driver pair
+  (400-800 um, L 0.13-1 um; soft, the gates still reached 1.7-1.8 V), an rppd in the
+  driver's supply (15 ohm: the 4 GHz gates still reached 1.85 V while 2 GHz Psat fell 1.9 dB), a
+  lower driver cascode gate (0.8-0.9 V: the CS device enters triode, -1.6 dB gain), diode
+  stacks across the output gates (3-4 x 40-80 um: no measurable clamping against the
+  driver's current) and across the driver gates (the driver saturates at 4 GHz with its
+  gates at +-0.2 V, below any stack's knee).  The driver-input limiter stays in the
+  generator as an option (`DriverParams.clamp_n`, 0 in the chain).
+* Low-impedance centre taps (5-20 pF): centre-tap HD2 -16 to -26 dBc (hand tap -8.7 dBc,
+  nominal, 4 GHz, Pin -10 dBm) and 2 GHz Psat +2 dB, but 6 GHz Psat -0.4 to -1.7 dB and
+  AM-PM at 4 GHz up to 8 deg; their lowest Psat over the band is below the chosen tap's.
+
+## Gate overstress at 4 GHz overdrive (round 4; closed in round 5)
 The CI short form of the power sweep ran 2 and 6 GHz only; with 4 GHz added (where the
 chain's gain peaks) the 300 um design breaks the oxide rows at the top of the sweep
 (IP1dB + 10 dB): output CS VGS 2.18 / 2.11 / 2.00 V, VGD 2.06 / 1.98 / 1.89 V and the
