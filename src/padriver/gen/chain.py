@@ -51,10 +51,16 @@ DRIVER_W_CS = 256e-6  # m per side (gain at 2 GHz +2 dB over 128 um; 6 GHz satur
 DRIVER_W_CAS = 192e-6  # m per side (kept: its drain C loads the inter-stage)
 # output stage per side: twice the round-3 150/224 um so that its Zopt falls from ~111 to
 # ~60 ohm differential (+3 dB drain power for the same swing, and a lower transformation
-# ratio for the output network); compensation pmos scaled with the CS width (2/3)
+# ratio for the output network); compensation pmos 1/3 of the CS width (round 5: its gate C
+# on the inter-stage cost ~3 dB at 2/3, docs/chain.md)
 OUT_W_CS = 300e-6
 OUT_W_CAS = 448e-6
 OUT_W_COMP = 100e-6
+# compensation pmos source/drain potential: re-chosen on the round-5 chain (tt and ff@-40C,
+# 2/4/6 GHz, chain power sweep): worst AM-PM up to IP1dB 2.61 / 2.38 deg (tt / ff@-40C) at
+# 1.05 V against 3.42 / 3.62 at the stage-level 0.925 V and 2.95 / 3.15 with no pmos
+# (docs/chain.md); Psat, PAE and gain move by <= 0.1 dB / 0.1 point
+OUT_V_COMP = 1.05
 # replica density correction: the replica's VDS = VGS (~0.65 V) is close to, but not the
 # same as, the CS device's VDS under its cascode; measured by the chain DC bench at tt 27 C
 # and folded in here so the stage runs at IQ at tt (docs/chain.md).
@@ -100,7 +106,8 @@ class ChainDesign:
 
 def output_stage_params() -> OutputStageParams:
     """The chain's output stage (the load-pull characterises exactly this one)."""
-    return OutputStageParams(w_cs=OUT_W_CS, w_cas=OUT_W_CAS, w_comp=OUT_W_COMP)
+    return OutputStageParams(w_cs=OUT_W_CS, w_cas=OUT_W_CAS, w_comp=OUT_W_COMP,
+                             v_comp=OUT_V_COMP)
 
 
 def _density(w, ng, iq, trim):

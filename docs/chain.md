@@ -221,28 +221,45 @@ costs minutes; the result is re-measured by ngspice.  Objective: the mean over t
 ss@125C of the lowest |S21| in 2-6 GHz, with penalties for S11 above -11.5 dB, for a
 driver-gate to output-gate gain ripple above 6 dB and for an inter-stage gate/drain ratio
 above 0.95 (n >= 1 kept for the driver cascode's VDS).  The compensation pmos went from 200
-to 100 um (AM-PM is 2-4 deg with it, 3-4 deg without it at the designed bias, against the
-10 deg row; the 200 um pmos cost ~3 dB at 4 GHz).  The centre tap was re-chosen on the
+to 100 um (its 200 um of gate C cost ~3 dB at 4 GHz, round 4; the chain's AM-PM was 3.0 / 2.3 /
+3.7 deg without any pmos then, against the 10 deg row), and its source/drain potential was
+re-chosen on the refined chain (tt and ff@-40C, 2/4/6 GHz; worst AM-PM up to IP1dB):
+
+| compensation | tt (deg) | ff@-40C (deg) |
+|---|---|---|
+| none | 2.95 | 3.15 |
+| 100 um, S/D 0.925 V (stage-level choice) | 3.42 | 3.62 |
+| 100 um, S/D 0.80 V | 3.16 | 3.43 |
+| 100 um, S/D 1.05 V (kept) | 2.61 | 2.38 |
+| 150 um, S/D 0.85 V | 3.47 | 3.78 |
+
+With the refined inter-stage the gates swing differently from the stage bench that chose
+0.925 V, and at 0.925 V the pmos made the 4 GHz AM-PM worse than no pmos; at 1.05 V it
+lowers it at every frequency at tt (2 / 4 / 6 GHz: 0.54 / 2.61 / 1.76 deg against 0.74 / 2.95
+/ 2.09 without it).  The centre tap was re-chosen on the
 refined chain by flows/tap_select.py: 0.5 nH / 2 pF (lowest Psat over 2/4/6 GHz at tt
 10.46 dBm against 10.15 dBm with the hand-model tap; 0.3 nH / 2 pF reached 11.02 dBm but
 puts the driver cascode at 2.17 V at ff@-40C).
 
 | row (tt / ss@125C / ff@-40C) | round 4 | round 5 |
 |---|---|---|
-| gain_ss (dB, >= 15) | 9.82 / 6.83 / 11.67 | 12.70 / 10.17 / 14.11 |
+| gain_ss (dB, >= 15) | 9.82 / 6.83 / 11.67 | 12.55 / 10.05 / 13.91 |
 | s11 (dB) | -12.2 / -11.8 / -12.5 | -11.6 / -10.8 / -12.2 |
-| psat (dBm, >= 10) | 10.57 / 9.60 / 10.77 | 10.46 / 9.00 / 10.79 |
-| psat_minus_op1db (dB, <= 3) | 3.08 / 4.05 / 2.85 | 2.63 / 3.13 / 2.65 |
+| psat (dBm, >= 10) | 10.57 / 9.60 / 10.77 | 10.46 / 9.00 / 10.77 |
+| psat_minus_op1db (dB, <= 3) | 3.08 / 4.05 / 2.85 | 2.71 / 3.19 / 2.77 |
 | pae_peak (%, >= 15) | 11.2 / 7.8 / 13.0 | 12.3 / 9.1 / 13.1 |
-| soa_vgs_n (V, <= 1.65) | 2.18 / 2.11 / 2.00 | 1.59 / 1.57 / 1.55 |
-| soa_vgd_n (V, <= 1.65) | 2.06 / 1.98 / 1.89 | 1.44 / 1.42 / 1.41 |
+| soa_vgs_n (V, <= 1.65) | 2.18 / 2.11 / 2.00 | 1.59 / 1.57 / 1.63 |
+| soa_vgd_n (V, <= 1.65) | 2.06 / 1.98 / 1.89 | 1.44 / 1.42 / 1.49 |
 | soa_vds_n (V, <= 2) | 1.96 / 1.96 / 1.88 | 1.77 / 1.56 / 1.89 |
-| soa_vgs_p (V, <= 1.65) | 1.77 / 1.66 / 1.67 | 1.41 / 1.35 / 1.42 |
-| am_pm (deg, <= 10) | 3.2 / 3.6 / 2.3 | 3.4 / 2.3 / 3.6 |
+| soa_vgs_p (V, <= 1.65) | 1.77 / 1.66 / 1.67 | 1.53 / 1.48 / 1.62 |
+| am_pm (deg, <= 10) | 3.2 / 3.6 / 2.3 | 2.6 / 2.6 / 2.4 |
+| im3 (dBc, <= -25) | | -35.5 / -38.1 / -34.6 |
 | idd_q (mA, <= 30) | 27.5 / 27.1 / 28.4 | 27.4 / 27.1 / 28.4 |
+| hd2_ct (dBc, <= -30; 30 MC samples) | -8.1 | -10.4 |
 
 stab_mu_dm 1.001, stab_mu_cm 1.10, gamma_opt_out -11.9 / -10.9 / -14.1 dB.  Every SOA row
-passes at full drive.  Open: gain_ss (every corner), psat and psat_minus_op1db (ss@125C
+passes at full drive; the thinnest margins are ff@-40C: output CS VGS 1.627 V and the
+compensation pmos |VGS| 1.622 V (its S/D at 1.05 V, see below).  Open: gain_ss (every corner), psat and psat_minus_op1db (ss@125C
 only), pae_peak, hd2_ct.
 
 Tried in round 5 and not kept (tt, short form):
@@ -296,6 +313,20 @@ Round 4 (300 um stage, hand-model tap 0.5 nH / 1.39 pF; the committed short repo
 | 6 GHz | +0.57 / +1.22 / -0.29 | +2.81 / +2.94 / +2.17 |
 
 (The thesis reports +1.9 dB and +7.5 points for its own stage and band; for comparison only.)
+Round 5 (refined networks, tap 0.5 nH / 2 pF chosen on the measured chain; the committed
+short report):
+
+| f | dPsat (dB) | dPAE (points) |
+|---|---|---|
+| 2 GHz | -2.22 / -2.19 / -2.15 | -6.59 / -4.28 / -7.74 |
+| 4 GHz | +0.91 / +0.69 / +0.89 | +2.67 / +1.34 / +3.06 |
+| 6 GHz | +0.78 / +1.35 / -0.09 | +2.26 / +2.22 / +1.26 |
+
+The lowest Psat over the band is higher with the designed tap (10.46 / 9.00 / 10.79 dBm)
+than with the tap tied straight to VDD (10.04 / 8.33 / 10.87 dBm): the straight tap wins
+2 GHz and loses 6 GHz, where the band's lowest point then sits.
+
+
 With the tap tied to VDD the chain reaches 13.3 / 12.0 / 13.7 dBm and 18.9 / 11.9 / 21.7 % at
 2 GHz, against 10.6 / 9.6 / 11.1 dBm with the termination: the low band is where the tap
 network costs most, and its lowest-Psat point moves from 6 GHz (straight) to 2 GHz.
@@ -336,3 +367,15 @@ The pmos still cuts AM-PM 2-4x, but on the 300 um stage it costs 2.8-3.0 dB of s
 gain at 4 GHz (its 200 um of gate C on the inter-stage), the largest single item in the
 gain_ss shortfall: a smaller pmos, or one whose C the inter-stage absorbs, is the next gain
 step to try (the 100 um pmos alone was measured in round 4: +0.6 dB gain, lower Psat).  Every figure is well inside the 10 deg row.
+
+Round 5 (refined networks, 100 um pmos with its S/D at 1.05 V; the committed short report),
+4 GHz, AM-PM up to IP1dB (tt / ss@125C / ff@-40C):
+
+| output Iq | with pmos (deg) | without (deg) | G0 with / without (dB, tt) |
+|---|---|---|---|
+| 8.4 mA | 2.16 / 2.13 / 2.36 | 1.93 / 1.77 / 1.97 | 14.4 / 15.4 |
+| 12 mA (designed) | 2.61 / 0.97 / 2.38 | 2.95 / 1.27 / 3.15 | 16.3 / 17.2 |
+
+At the designed bias the pmos lowers AM-PM by 0.3-0.8 deg (it halved it in rounds 3-4 with
+the stage-level 0.925 V, which on the refined chain made 4 GHz worse than no pmos); at
+8.4 mA it now costs 0.2-0.4 deg.  The smaller pmos costs ~1 dB of gain instead of ~3 dB.
