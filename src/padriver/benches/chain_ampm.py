@@ -14,8 +14,8 @@ bench is its sensitivity).
 
     python -m padriver.benches.chain_ampm [--long] [--out reports/ampm]
 
-Short form (CI): 4 GHz at tt, ss@125C and ff@-40C, 0.7 and 1.0 x the designed current, both
-variants.  Long form (`make ampm`): 2, 4, 6 GHz at tt, ff, ss, 0.5 / 0.7 / 1.0 / 1.4 x, both.
+Short form (CI): 4 GHz, the designed current at tt, ss@125C and ff@-40C and 0.7 x it at tt,
+both variants (the 2-core CI budget).  Long form (`make ampm`): 2, 4, 6 GHz at tt, ff, ss, 0.5 / 0.7 / 1.0 / 1.4 x, both.
 Results: chain_ampm.{json,csv,png} in the output folder.  Runs are kept per netlist under
 build/chain_ls/sim and read back when the deck is unchanged (the designed chain's decks are
 those of the power-sweep bench).
@@ -39,8 +39,12 @@ from .plots import save_png
 OUT = REPO / "reports" / "ampm"
 # output-stage quiescent currents as fractions of the designed one (chain.IQ_OUT): the
 # designed point is always among them, deeper class AB below it, towards class A above
-SHORT = dict(corners=("tt", "ss@125C", "ff@-40C"), freqs=(4e9,), iq_rel=(0.7, 1.0))
-LONG = dict(corners=("tt", "ff", "ss"), freqs=(2e9, 4e9, 6e9), iq_rel=(0.5, 0.7, 1.0, 1.4))
+# off_corners: where the currents other than the designed one run (CI's 2-core budget: the
+# designed current, with and without the pmos, at every corner; the others at tt)
+SHORT = dict(corners=("tt", "ss@125C", "ff@-40C"), freqs=(4e9,), iq_rel=(0.7, 1.0),
+             off_corners=("tt",))
+LONG = dict(corners=("tt", "ff", "ss"), freqs=(2e9, 4e9, 6e9), iq_rel=(0.5, 0.7, 1.0, 1.4),
+            off_corners=("tt", "ff", "ss"))
 
 
 def ampm_limit() -> float:
@@ -73,7 +77,8 @@ def run(short: bool, out: Path = OUT) -> dict:
     for i, ((vname, iq), dv) in enumerate(vs.items()):
         print(f"chain AM-PM: variant {i + 1}/{len(vs)}: {vname}, output stage {iq * 1e3:g} mA",
               flush=True)
-        cs = cls.sweep_design(dv, form["corners"], form["freqs"], s)
+        corners = form["corners"] if abs(iq / ch.IQ_OUT - 1) < 1e-9 else form["off_corners"]
+        cs = cls.sweep_design(dv, corners, form["freqs"], s)
         for c in cs:
             fg = cls.figures(c)
             fg.update({"variant": vname, "iq_out_ma": iq * 1e3, "w_comp_um": dv.out.w_comp * 1e6,

@@ -368,8 +368,9 @@ gain at 4 GHz (its 200 um of gate C on the inter-stage), the largest single item
 gain_ss shortfall: a smaller pmos, or one whose C the inter-stage absorbs, is the next gain
 step to try (the 100 um pmos alone was measured in round 4: +0.6 dB gain, lower Psat).  Every figure is well inside the 10 deg row.
 
-Round 5 (refined networks, 100 um pmos with its S/D at 1.05 V; the committed short report),
-4 GHz, AM-PM up to IP1dB (tt / ss@125C / ff@-40C):
+Round 5 (refined networks, 100 um pmos with its S/D at 1.05 V), 4 GHz, AM-PM up to IP1dB
+(tt / ss@125C / ff@-40C; the committed short report has the 8.4 mA rows at tt only since the
+CI short form was trimmed, the other two corners are from the run before):
 
 | output Iq | with pmos (deg) | without (deg) | G0 with / without (dB, tt) |
 |---|---|---|---|
