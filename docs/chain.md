@@ -11,7 +11,7 @@ driver gates; optional series cmim at the pad) -> driver (cascode, 256/192 um pe
 16 mA; gate-to-gate rppd ~240 ohm: the input resistance the balun matches, and K) ->
 inter-stage transformer (primary centre tap at VDD feeds the driver drains) -> ~210 ohm rppd
 across the output gates -> output stage (cascode, 300/448 um per side at 12 mA;
-compensation pmos 100 um per side) -> output transformer (primary centre tap through a trace
+compensation pmos 100 um per side, source/drain at 1.05 V) -> output transformer (primary centre tap through a trace
 Ltap + Rtap to VDD, Ctap cmim to vss; optional series cmim to the pad) -> rfout.  The output
 network is its own module `pa_outnet` (op on rfout vdd vss), instantiated by the chain and
 measured alone by the gamma_opt_out bench.  Bias block (core + replicas) inside `pa_core`;

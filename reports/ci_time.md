@@ -7,10 +7,11 @@
 | 2 (`taskset -c 6,7`) | full gate, 300 um design, other simulations running on the remaining six cores | 1638 s = 27.3 min (pytest part 414 s) | passed |
 | 2 (`taskset -c 6,7`) | full gate, round-5 design (commit 564df7c), other simulations on the remaining six cores | 2748 s = 45.8 min (pytest part 691 s, two-tone 715 s) | passed |
 | 2 (`taskset -c 6,7`) | full gate, round-5 design (commit 2c68b66), machine otherwise idle | 2940 s = 49.0 min (pytest part 736 s) | passed |
+| 2 (`taskset -c 6,7`) | full gate, chain AM-PM short form trimmed (commit 60bbf20), machine otherwise idle | 2480 s = 41.3 min | passed (176 passed, 4 xfailed; 49 pass, 9 FAIL (open)) |
 
 Each includes building the venv (about 30 s).  The round-5 chain takes longer per drive point
 than the round-4 one (its power-sweep points need more settling doublings; the HD2 bench runs
 100 periods instead of 40), so the chain AM-PM short form was then trimmed: the 0.7 x current
-variants run at tt only (the designed current still at all three corners), see the row below.  The benches size their worker pool from the
+variants run at tt only (the designed current still at all three corners), see the last row.  The benches size their worker pool from the
 cores the process may use, so a pinned run uses exactly its cores.  The limit is 60 minutes
 on 2 cores.
