@@ -75,6 +75,7 @@ VARS = (("in_ltp", 0.8e-9, 6.0e-9), ("in_n", 0.8, 2.2), ("in_cxs", 0.0, 1.2e-12)
         ("in_cxl", 0.0, 1.2e-12), ("in_cser", 0.5e-12, 8e-12),
         ("is_ltp", 0.8e-9, 6.0e-9), ("is_n", mt.N_MIN_IS, 1.8), ("is_cxs", 0.0, 1.0e-12),
         ("is_cxl", 0.0, 1.0e-12), ("r_gate", 200.0, 2000.0), ("r_drv", 120.0, 1000.0))
+NAMES = tuple(n for n, _, _ in VARS)
 # cmims below this are left out (a cap_cmim has a minimum size, and a few fF do nothing)
 C_MIN = 20e-15
 
@@ -92,7 +93,7 @@ def _c(v: float) -> float:
 def variant(d: ch.ChainDesign, x) -> ch.ChainDesign:
     """The chain design with the networks and shunts of `x` (ValueError if a winding pair
     has no drawn geometry)."""
-    v = dict(zip([n for n, _, _ in VARS], map(float, x)))
+    v = dict(zip(NAMES, map(float, x)))
     tin = mt.input_network_at(v["in_ltp"], v["in_n"], _c(v["in_cxs"]), _c(v["in_cxl"]),
                               v["in_cser"], v["r_drv"])
     tis = mt.interstage_network_at(v["is_ltp"], v["is_n"], _c(v["is_cxs"]), _c(v["is_cxl"]),
@@ -118,12 +119,16 @@ def figures(results: dict, jobs: list) -> dict:
     for c, j in zip(CORNERS, jobs):
         n = sp.network_from_result(results[j.name], ["rfin", "rfout"], {"vdd": VDD_NOM},
                                    sweep=SWEEP)
-        s21 = 20 * np.log10(np.abs(n.s[:, 1, 0]))
-        s11 = 20 * np.log10(np.abs(n.s[:, 0, 0]))
-        fig[c] = {"s21_min_db": float(s21.min()), "s21_max_db": float(s21.max()),
-                  "f_s21_min_ghz": float(n.f[s21.argmin()] / 1e9),
-                  "s11_max_db": float(s11.max())}
+        fig[c] = _band(n.f, n.s[:, 0, 0], n.s[:, 1, 0])
     return fig
+
+
+def _band(f, s11, s21) -> dict:
+    """The gain/match figures over the band, shared by the ngspice and the linear model."""
+    g = 20 * np.log10(np.abs(s21))
+    return {"s21_min_db": float(g.min()), "s21_max_db": float(g.max()),
+            "f_s21_min_ghz": float(f[g.argmin()] / 1e9),
+            "s11_max_db": float(20 * np.log10(np.abs(s11).max()))}
 
 
 def cost(fig: dict) -> float:
@@ -148,12 +153,9 @@ def linear_figures(d: ch.ChainDesign) -> dict:
     fig = {}
     for c, ys in _YS.items():
         s11, s21, v = linear_chain(d, ys, F_LIN)
-        g = 20 * np.log10(np.abs(s21))
         ratio = np.abs(v["g2p"] - v["g2n"]) / np.abs(v["dp"] - v["dn"])
         gdg = 20 * np.log10(np.abs(v["g2p"] - v["g2n"]) / np.abs(v["gp"] - v["gn"]))
-        fig[c] = {"s21_min_db": float(g.min()), "s21_max_db": float(g.max()),
-                  "f_s21_min_ghz": float(F_LIN[g.argmin()] / 1e9),
-                  "s11_max_db": float(20 * np.log10(np.abs(s11).max())),
+        fig[c] = {**_band(F_LIN, s11, s21),
                   "gate_drain_ratio_max": float(ratio.max()),
                   "f_ratio_max_ghz": float(F_LIN[ratio.argmax()] / 1e9),
                   "gate_gate_min_db": float(gdg.min()), "gate_gate_max_db": float(gdg.max())}
@@ -165,7 +167,7 @@ def _x_cost(x) -> float:
     try:
         d = variant(_BASE[0], x)
     except ValueError:
-        v = dict(zip([n for n, _, _ in VARS], x))
+        v = dict(zip(NAMES, x))
         return UNREALISABLE + 1e9 * (v["in_ltp"] * (1 + v["in_n"] ** 2)
                                      + v["is_ltp"] * (1 + v["is_n"] ** 2))
     return cost(linear_figures(d))
@@ -214,7 +216,7 @@ def run(generations: int = 150, popsize: int = 15, seed: int = 7,
         r.x, r.fun = np.clip(p.x, lo, hi), p.fun
     d = variant(base, r.x)
     return {"start": start, "cost_start": cost(start["linear"]), "cost": float(r.fun),
-            "x": dict(zip([v[0] for v in VARS], map(float, r.x))),
+            "x": dict(zip(NAMES, map(float, r.x))),
             "linear": linear_figures(d), "ngspice": verify(d, "jm_best"),
             "evaluations": int(r.nfev), "best_per_generation": log,
             "settings": {"generations": generations, "popsize": popsize, "seed": seed,
@@ -226,7 +228,7 @@ def run(generations: int = 150, popsize: int = 15, seed: int = 7,
 
 def write(result: dict) -> ch.ChainDesign:
     """Store the refined networks and shunts in the design cache (output side unchanged)."""
-    d = variant(ch.design(), [result["x"][v[0]] for v in VARS])
+    d = variant(ch.design(), [result["x"][n] for n in NAMES])
     ch.write_design(ch.design_cache(), d)
     OUT.write_text(json.dumps(result, indent=1, default=float) + "\n")
     return d

@@ -19,9 +19,7 @@ resistive input (and so the input match of the chain) and keeps K > 1 at low fre
 where the gate would otherwise see only the reactive transformer secondary.
 """
 import hdl21 as h
-from ihp_hdl21.primitives import RPPD
-
-from ihp_hdl21.primitives import LV_NMOS
+from ihp_hdl21.primitives import LV_NMOS, RPPD
 
 from .output_stage import Terminals, add_cascode_pair, mos_params, rppd_params
 
@@ -51,9 +49,8 @@ def Driver(p: DriverParams) -> h.Module:
     add_cascode_pair(m, p, m.vg_drv)
     if p.r_shunt > 0:
         m.rsh = RPPD(rppd_params(p.r_shunt, 2e-6))(p=m.inp, n=m.inn, b=m.vss)
-    for tag, a, b in clamp_stacks(p):
-        # one diode-connected nmos per hop of the stack from a to b
-        nodes = [a] + [f"cl{tag}{k}" for k in range(1, p.clamp_n)] + [b]
+    for tag, nodes in clamp_stacks(p):
+        # one diode-connected nmos per hop of the stack
         for k in range(p.clamp_n):
             for nd in nodes[k:k + 2]:
                 if not hasattr(m, nd):
@@ -64,11 +61,14 @@ def Driver(p: DriverParams) -> h.Module:
     return m
 
 
-def clamp_stacks(p: DriverParams):
-    """(tag, from, to) of the limiter's two antiparallel stacks (none when clamp_n = 0)."""
+def clamp_stacks(p: DriverParams) -> list[tuple[str, list[str]]]:
+    """(tag, nets from one gate through the inner nodes to the other) of the limiter's two
+    antiparallel stacks (none when clamp_n = 0)."""
     if p.clamp_n < 0:
         raise ValueError(f"clamp_n {p.clamp_n} < 0")
-    return [] if p.clamp_n == 0 else [("a", "inp", "inn"), ("b", "inn", "inp")]
+    ends = [] if p.clamp_n == 0 else [("a", "inp", "inn"), ("b", "inn", "inp")]
+    return [(tag, [a] + [f"cl{tag}{k}" for k in range(1, p.clamp_n)] + [b])
+            for tag, a, b in ends]
 
 
 SUBCKT = "pa_driver"
@@ -89,8 +89,7 @@ def driver_devices(p: DriverParams | None = None) -> list[Terminals]:
         Terminals("mcasp", "nmos", "outp", "gcas", "midp"),
         Terminals("mcasn", "nmos", "outn", "gcas", "midn"),
     ]
-    for tag, a, b in clamp_stacks(p):
-        nodes = [a] + [f"cl{tag}{k}" for k in range(1, p.clamp_n)] + [b]
+    for tag, nodes in clamp_stacks(p):
         out += [Terminals(f"mcl{tag}{k}", "nmos", nodes[k], nodes[k], nodes[k + 1])
                 for k in range(p.clamp_n)]
     return out

@@ -602,7 +602,6 @@ def interstage_network(r_shunt: float = R_GATE_SHUNT) -> Network:
                    [{"pass": 0, "method": "transimpedance grid"}], fig, centre_tap=True)
 
 
-
 # --- networks at given values (the chain-level refinement, flows/joint_match.py) -----------
 
 def input_network_at(ltp: float, n: float, cx_src: float, cx_load: float, c_series: float,
@@ -639,6 +638,7 @@ def interstage_network_at(ltp: float, n: float, cx_src: float, cx_load: float,
            "insertion_loss_max_dB": None}
     hist = [{"method": "chain-level refinement (flows/joint_match.py)"}]
     return Network("tmn_is", ltp, K_MAX, n, cx_src, cx_load, g, e, hist, fig, centre_tap=True)
+
 
 # Network (dissipative) loss ceilings of the search objective.  With winding Q 7-11 a 3:1
 # band match dissipates 4-5 dB at the band edges (magnetising current); <= 2 dB is not
