@@ -3,6 +3,8 @@
 #   make test    the test suite (what CI runs: the short form of each bench)
 #   make help    the single targets
 SHELL := /bin/bash
+# every bench runs even when an earlier one reports failing rows; make still exits non-zero
+MAKEFLAGS += --keep-going
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python

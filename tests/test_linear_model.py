@@ -49,3 +49,18 @@ def test_chain_model_matches_ngspice():
     assert abs(g.min() - ref["s21_min_db"]) < 0.5, (g.min(), ref)
     assert abs(g.max() - ref["s21_max_db"]) < 0.5, (g.max(), ref)
     assert abs(20 * np.log10(np.abs(s11).max()) - ref["s11_max_db"]) < 1.0
+
+
+def test_power_flow_budget_closes():
+    """The per-block power budget multiplies out to the chain's transducer gain (every
+    block's ports and the shunts are accounted for), and each entry is physical: the
+    passive blocks dissipate, the stages amplify."""
+    rows = jm.power_flow(ch.design(), "tt", [2e9, 4e9, 6e9])
+    for r in rows:
+        total = (r["input_balun_db"] + r["driver_gain_db"] + r["interstage_db"]
+                 + r["output_stage_gain_db"] + r["output_network_db"])
+        assert abs(total - r["s21_db"]) < 1e-6, r
+        for k in ("input_balun_db", "interstage_db", "output_network_db"):
+            assert r[k] < 0, (k, r)
+        assert r["driver_gain_db"] > 0 and r["output_stage_gain_db"] > 0, r
+        assert 0 < r["driver_shunt_share"] < 1 and 0 < r["gate_shunt_share"] < 1, r

@@ -10,7 +10,7 @@ Three parts:
    a gate swing v = Vb + A cos θ is the describing function
         C_eff(A) = (2/π) ∫_0^π C(Vb + A cos θ) sin²θ dθ,
    and AM-PM from the input follows its change with A.  The pair minimising the spread of
-   C_eff(A) of the sum over 0 < A ≤ A_SWING around the 10 mA class-AB bias is chosen, under
+   C_eff(A) of the sum over 0 < A ≤ A_SWING around the chain's class-AB bias (chain.IQ_OUT) is chosen, under
    a budget on the capacitance the pmos adds (C_BUDGET × the NMOS C_in): the inter-stage
    transformer has to resonate C_in at 6 GHz.  The plain spread of C_nmos + C_pmos over
    Vb ± A_SWING is reported as well.
@@ -20,8 +20,14 @@ Three parts:
    sets the gate bias per current), at 2/4/6 GHz, into the tt Zopt of reports/loadpull/
    zopt.json, with and without the pmos; AM-PM up to OP1dB against the spec row am_pm.
 
-Short form (CI): 4 GHz, 7 and 10 mA, seven drive levels.  Long form: 4, 7, 10, 14 mA,
-2/4/6 GHz, the full drive range, and also the earlier pmos form (S/D at VDD) for reference.
+The stage is the chain's own output stage (chain.output_stage_params).  Its compensation
+was chosen on the chain (docs/chain.md: 100 um, S/D 1.05 V, against AM-PM of the whole
+chain), not by the quasi-static C-V pick of part 1; the long form therefore runs both, and
+no pmos.  Only the designed stage at the design current is held against the am_pm row (its
+condition); the other currents are the study.
+Short form (CI): 4 GHz, 0.6 and 1.0 x the design current, nine drive levels, designed
+compensation and none.  Long form: 0.35 / 0.6 / 1.0 / 1.2 x, 2/4/6 GHz, the full drive
+range, and the C-V pick.
 Results: reports/ampm/{cv.json,cv.csv,cv.png,ampm.json,ampm.csv,cin_drive.png,ampm.png}.
 """
 from __future__ import annotations
@@ -36,6 +42,7 @@ from typing import Sequence
 
 import numpy as np
 
+from ..gen import chain as ch
 from ..gen.output_stage import OutputStageParams, mos_params
 from ..sim.ngspice import BUILD, Job, run_many
 from . import fft
@@ -53,15 +60,17 @@ W_UNIT = 10e-6  # pmos width of the C-V deck; Cgg scales with W at a fixed finge
 W_GRID = np.arange(0.0, 300.01e-6, 2e-6)
 A_SWING = 0.45  # per-side gate amplitude (V) near IP1dB (Pin,av ≈ 0 dBm; measured in part 3)
 C_BUDGET = 0.6  # pmos may add at most this fraction of the NMOS small-signal C_in
-IQ_BIAS = 10e-3  # the class-AB point the compensation is tuned for
+IQ_BIAS = ch.IQ_OUT  # the chain's class-AB point (the replica's design current)
 AMPM_LIMIT = 10.0  # deg, spec row am_pm (spec/spec.json)
 
-IQS_LONG = (4e-3, 7e-3, 10e-3, 14e-3)
+# quiescent currents of the sweep: fractions of the design current (off-design currents are
+# reported, not held against the row: the am_pm row's condition is the designed bias)
+IQS_LONG = tuple(r * IQ_BIAS for r in (0.35, 0.6, 1.0, 1.2))
 FREQS_LONG = (2e9, 4e9, 6e9)
-PIN_LONG = np.arange(-20.0, 12.01, 2.0)  # 4 mA expands by ~2 dB: drive far to reach P1dB
-IQS_SHORT = (7e-3, 10e-3)
+PIN_LONG = np.arange(-20.0, 16.01, 2.0)  # low currents expand by ~2 dB: drive far to reach P1dB
+IQS_SHORT = tuple(r * IQ_BIAS for r in (0.6, 1.0))
 FREQS_SHORT = (4e9,)
-PIN_SHORT = np.array([-20.0, -16.0, -12.0, -6.0, -2.0, 1.0, 4.0, 7.0])
+PIN_SHORT = np.array([-20.0, -14.0, -8.0, -2.0, 2.0, 5.0, 8.0, 11.0, 14.0])
 
 
 # --- 1. small-signal C-V -----------------------------------------------------------------
@@ -79,7 +88,7 @@ def cv_nmos_job(z_load: complex) -> Job:
     """Cgg per side of the stage without pmos: differential AC on the gates (±1 V), gate DC
     swept together with vg (no DC current in the bias rppd); drains on an ideal choke, AC
     load Re(Z)/2 per side."""
-    dut = lp.output_stage_dut(OutputStageParams(w_comp=0.0))
+    dut = lp.output_stage_dut(dataclasses.replace(ch.output_stage_params(), w_comp=0.0))
     r = z_load.real / 2
     body = "\n".join([
         dut.text, dut.instance(), "vvg vg 0 0.6", f"vdd vdd 0 {lp.VDD}",
@@ -268,30 +277,22 @@ def figures(c: ps.Curve, variant: str, iq: float) -> dict:
 def ampm_sweep(variants: dict, iqs: Sequence[float], freqs: Sequence[float],
                pin: np.ndarray, root: Path = ROOT, periods: int = 30,
                window: int = 6) -> tuple[list[dict], dict]:
-    """Power sweeps for every variant x quiescent current, all transients in one parallel
-    batch (the load-pull bench per point); returns figure records and the curves keyed
+    """Power sweeps for every variant x quiescent current, each a parallel batch of
+    load-pull bench points (loadpull.run_points); returns figure records and the curves keyed
     (variant, iq)."""
     loads = tt_loads(freqs)
     amps = ps.amps_for_pin(pin)
-    jobs, meta, duts = [], {}, {}
+    pts: dict = {}
     for vname, p in variants.items():
         for iq in iqs:
             dut = lp.output_stage_for_corner(p, iq, root=root)("tt")
-            duts[(vname, iq)] = dut
             tag = f"am_{vname}_{iq * 1e3:g}mA".replace(" ", "_").replace(".", "p")
-            for f, z in loads.items():
-                for a in amps:
-                    name = lp.job_name(tag, "tt", f, z, float(a))
-                    jobs.append(Job(name, lp.bench_body(dut, f, lp.load_elements(z, f),
-                                                        float(a), periods, window)))
-                    meta[name] = ((vname, iq), f, z, float(a))
-    res = run_many(jobs, root=root, progress="AM-PM transients", reuse=True)
-    pts: dict = {}
-    for j in jobs:
-        key, f, z, a = meta[j.name]
-        pt = lp.reduce(res[j.name], duts[key], f, z, a, window)
-        pt.corner = "tt"
-        pts.setdefault((key, f), []).append(pt)
+            cases = [("tt", f, z, float(a)) for f, z in loads.items() for a in amps]
+            # the load-pull point runner: parallel, a slow point re-run with a longer record
+            got = lp.run_points(lambda _c, d=dut: d, cases, tag, root=root, periods=periods,
+                                window=window, progress=f"AM-PM {vname}, {iq * 1e3:g} mA")
+            for (_, f, _, _), pt in zip(cases, got):
+                pts.setdefault(((vname, iq), f), []).append(pt)
     recs, curves = [], {}
     for vname in variants:
         for iq in iqs:
@@ -383,33 +384,38 @@ def plot_ampm(curves: dict, path: Path, cin_path: Path) -> None:
 
 # --- the run -------------------------------------------------------------------------------
 
-def compensation_variants(pick: dict | None = None, legacy: bool = False) -> dict:
-    """Stage parameter sets compared: generator default (the compensation), none, and
-    optionally the earlier form (48 µm pmos with S/D at VDD)."""
-    base = OutputStageParams()
+def compensation_variants(pick: dict | None = None) -> dict:
+    """Stage parameter sets compared, all on the chain's output stage (chain.
+    output_stage_params): its designed compensation (size and S/D chosen on the chain,
+    docs/chain.md), none, and, given the C-V pick, the quasi-static stage-level choice."""
+    base = ch.output_stage_params()
+    out = {f"comp {base.w_comp * 1e6:.0f}um@{base.v_comp:g}V": base,
+           "no comp": dataclasses.replace(base, w_comp=0.0)}
     if pick is not None and (abs(base.v_comp - pick["v_comp"]) > 0.0251
                              or abs(base.w_comp * 1e6 - pick["w_comp_um"]) > 12):
-        print(f"note: generator default (v_comp {base.v_comp} V, w_comp "
-              f"{base.w_comp * 1e6:.0f} µm) differs from the C-V pick "
-              f"({pick['v_comp']} V, {pick['w_comp_um']:.0f} µm)")
-    out = {f"comp {base.w_comp * 1e6:.0f}um@{base.v_comp:g}V": base,
-           "no comp": OutputStageParams(w_comp=0.0)}
-    if legacy:
-        out["comp 48um@VDD"] = OutputStageParams(w_comp=48e-6, v_comp=lp.VDD)
+        w = round(pick["w_comp_um"] / 2) * 2e-6
+        out[f"C-V pick {w * 1e6:.0f}um@{pick['v_comp']:g}V"] = dataclasses.replace(
+            base, w_comp=w, v_comp=pick["v_comp"])
     return out
+
+
+def designed(rec: dict) -> bool:
+    """The record the am_pm row's condition describes: designed compensation and current."""
+    return rec["variant"] == next(iter(compensation_variants())) and \
+        abs(rec["iq_ma"] - IQ_BIAS * 1e3) < 1e-6
 
 
 def run(long: bool = False, root: Path = ROOT, out: Path = REPORTS) -> dict:
     t0 = time.time()
     out.mkdir(parents=True, exist_ok=True)
-    vb = lp.bias_for_current(lp.output_stage_dut(OutputStageParams(w_comp=0.0)), "tt",
-                             IQ_BIAS, root=root)
+    vb = lp.bias_for_current(lp.output_stage_dut(dataclasses.replace(
+        ch.output_stage_params(), w_comp=0.0)), "tt", IQ_BIAS, root=root)
     cv = cv_sweep(vb, tt_loads((4e9,))[4e9], root)
     pick = choose(cv)
     write_cv(cv, pick, out)
     plot_cv(cv, pick, out / "cv.png")
     t_cv = time.time() - t0
-    variants = compensation_variants(pick, legacy=long)
+    variants = compensation_variants(pick if long else None)
     iqs, freqs, pin = (IQS_LONG, FREQS_LONG, PIN_LONG) if long else \
         (IQS_SHORT, FREQS_SHORT, PIN_SHORT)
     recs, curves = ampm_sweep(variants, iqs, freqs, pin, root)
@@ -437,15 +443,15 @@ def main(argv=None) -> int:
           f"{c['c_sum_at_vb_ff']:.0f} fF")
     bad = []
     for r in s["figures"]:
-        print(f"{r['variant']:16s} {r['iq_ma']:4.0f} mA {r['f_ghz']:g} GHz  G0={r['g0_db']:.2f} "
+        print(f"{r['variant']:16s} {r['iq_ma']:5.1f} mA {r['f_ghz']:g} GHz  G0={r['g0_db']:.2f} "
               f"OP1dB={r['op1db_dbm']:.2f} dBm  AM-PM≤OP1dB={r['ampm_to_op1db_deg']:.2f}°  "
               f"C_in spread≤OP1dB={r['cin_spread_to_op1db_pct']:.1f} %  "
               f"Vg@IP1dB={r['gate_amp_at_ip1db_v']:.2f} V")
-        if r["ampm_to_op1db_deg"] > AMPM_LIMIT:
+        if designed(r) and r["ampm_to_op1db_deg"] > AMPM_LIMIT:
             bad.append(r)
     print(f"done in {s['runtime_s_this_run']['total']:.0f} s (C-V {s['runtime_s_this_run']['cv']:.0f} s)")
     if bad:
-        print(f"FAIL: {len(bad)} AM-PM figures above {AMPM_LIMIT}°")
+        print(f"FAIL: {len(bad)} AM-PM figures of the designed stage above {AMPM_LIMIT}°")
         return 1
     return 0
 

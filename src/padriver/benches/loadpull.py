@@ -176,28 +176,47 @@ def job_name(tag: str, corner: str, f: float, z: complex, amp: float) -> str:
 # periods per load-pull point: the low-R, high-X loads of the 300 um stage's grid settle more
 # slowly than 30 allow
 PERIODS = 40
+SETTLE_DOUBLINGS = 2  # a slow point is run again with 80, then 160 periods
 
 
 def run_points(dut_for_corner: Callable[[str], Dut], cases: Sequence[tuple], tag: str,
                root: Path | None = None, periods: int = PERIODS, window: int = 6, ppp: int = 40,
                progress: str | None = None) -> list[Point]:
-    """Run (corner, f, z, amp) cases in parallel; every failing case raises (SweepError)."""
+    """Run (corner, f, z, amp) cases in parallel; every failing case raises (SweepError).
+    A point whose last two windows still differ is run again with the record doubled (the
+    settling part grows, the windows stay), at most SETTLE_DOUBLINGS times; then its
+    NotSettledError is raised."""
     root = Path(root) if root else BUILD / "loadpull" / "sim"
     duts = {c: dut_for_corner(c) for c in {c[0] for c in cases}}
-    jobs, meta = [], {}
-    for corner, f, z, amp in cases:
-        name = job_name(tag, corner, f, z, amp)
-        jobs.append(Job(name, bench_body(duts[corner], f, load_elements(z, f), amp, periods,
-                                         window, ppp), corner=corner))
-        meta[name] = (corner, f, z, amp)
-    res = run_many(jobs, root=root, progress=progress or tag, reuse=True)
-    out = []
-    for j in jobs:
-        corner, f, z, amp = meta[j.name]
-        pt = reduce(res[j.name], duts[corner], f, z, amp, window)
-        pt.corner = corner
-        out.append(pt)
-    return out
+    done: dict[int, Point] = {}
+    todo = list(enumerate(cases))
+    for k in range(SETTLE_DOUBLINGS + 1):
+        n_per = periods * 2 ** k
+        jobs, meta = [], {}
+        for i, (corner, f, z, amp) in todo:
+            name = job_name(tag, corner, f, z, amp) + ("" if k == 0 else f"_p{n_per}")
+            jobs.append(Job(name, bench_body(duts[corner], f, load_elements(z, f), amp, n_per,
+                                             window, ppp), corner=corner))
+            meta[name] = i
+        label = (progress or tag) + ("" if k == 0 else f", {n_per} periods")
+        res = run_many(jobs, root=root, progress=label, reuse=True)
+        again = []
+        for j in jobs:
+            i = meta[j.name]
+            corner, f, z, amp = cases[i]
+            try:
+                pt = reduce(res[j.name], duts[corner], f, z, amp, window)
+            except fft.NotSettledError:
+                if k == SETTLE_DOUBLINGS:
+                    raise
+                again.append((i, cases[i]))
+                continue
+            pt.corner = corner
+            done[i] = pt
+        if not again:
+            break
+        todo = again
+    return [done[i] for i in range(len(cases))]
 
 
 # --- bias --------------------------------------------------------------------------------

@@ -23,6 +23,7 @@ the current design in the first population, members scored in parallel), then a
 Nelder-Mead polish of the best.
 
     python -m padriver.flows.joint_match [--generations 150] [--write]
+    python -m padriver.flows.joint_match --power-flow   # where the designed chain's gain goes
 
 --write stores the result in reports/chain/design.json (networks, gate shunts), keeping
 the output network and the centre tap; run flows/tap_select.py afterwards if the output
@@ -240,13 +241,75 @@ def main(argv=None) -> int:
     ap.add_argument("--popsize", type=int, default=15)
     ap.add_argument("--seed", type=int, default=7)
     ap.add_argument("--write", action="store_true", help="store the result in design.json")
+    ap.add_argument("--power-flow", action="store_true",
+                    help="only write the designed chain's small-signal power budget per block "
+                         f"({POWER_FLOW.relative_to(REPO)})")
     a = ap.parse_args(argv)
+    if a.power_flow:
+        write_power_flow(ch.design())
+        return 0
     r = run(a.generations, a.popsize, a.seed)
     print(json.dumps(r, indent=1, default=float))
     if a.write:
         write(r)
     return 0
 
+
+# --- where the gain goes ------------------------------------------------------------------
+
+POWER_FLOW = REPO / "reports" / "chain" / "power_flow.csv"
+FLOW_CORNERS = ("tt", "ss@125C", "ff@-40C")
+
+
+def _port_power(y, v):
+    """Time-average power into each port of an admittance block, 0.5 Re(V* I)."""
+    return 0.5 * np.real(np.conj(v) * np.einsum("fij,fj->fi", y, v))
+
+
+def power_flow(d: ch.ChainDesign, corner: str, f) -> list[dict]:
+    """Small-signal power budget of the chain per block (linear model, dB): the input balun's
+    delivered/available power (mismatch and winding loss), the driver's and the output
+    stage's power gain (power out of the drains over power into the gates incl. their
+    shunt), the inter-stage's and output network's dissipation, and the share of each
+    stage's input power that its gate shunt burns."""
+    f = np.asarray(f, float)
+    ys = stage_y(d, corner, f)
+    s11, s21, v = linear_chain(d, ys, f)
+    vv = lambda ns: np.stack([v[n] for n in ns], axis=1)  # noqa: E731
+    pd = _port_power(ys["drv"], vv(("gp", "gn", "dp", "dn")))
+    po = _port_power(ys["out"], vv(("g2p", "g2n", "op", "on")))
+    p_rsh = 0.5 * np.abs(v["gp"] - v["gn"]) ** 2 / d.drv.r_shunt
+    p_rg = 0.5 * np.abs(v["g2p"] - v["g2n"]) ** 2 / d.r_gate_shunt
+    p_av = 1.0 / (8 * 50.0)  # 1 V source behind 50 ohm (linear.two_port_s)
+    drv_in, drv_out = pd[:, 0] + pd[:, 1] + p_rsh, -(pd[:, 2] + pd[:, 3])
+    out_in, out_out = po[:, 0] + po[:, 1] + p_rg, -(po[:, 2] + po[:, 3])
+    p_load = 0.5 * np.abs(v["rfout"]) ** 2 / 50.0
+    db = lambda x: 10 * np.log10(x)  # noqa: E731
+    return [{"corner": corner, "f_ghz": f[i] / 1e9,
+             "s21_db": 20 * np.log10(abs(s21[i])), "s11_db": 20 * np.log10(abs(s11[i])),
+             "input_balun_db": db(drv_in[i] / p_av), "driver_gain_db": db(drv_out[i] / drv_in[i]),
+             "interstage_db": db(out_in[i] / drv_out[i]),
+             "output_stage_gain_db": db(out_out[i] / out_in[i]),
+             "output_network_db": db(p_load[i] / out_out[i]),
+             "driver_shunt_share": p_rsh[i] / drv_in[i], "gate_shunt_share": p_rg[i] / out_in[i]}
+            for i in range(len(f))]
+
+
+def write_power_flow(d: ch.ChainDesign, path=POWER_FLOW) -> list[dict]:
+    import csv
+    rows = [r for c in FLOW_CORNERS for r in power_flow(d, c, np.linspace(2e9, 6e9, 9))]
+    with open(path, "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=list(rows[0]))
+        w.writeheader()
+        for r in rows:
+            w.writerow({k: (f"{x:.3f}" if isinstance(x, float) else x) for k, x in r.items()})
+    print(f"{'corner':8s} {'f':>4s} {'S21':>6s} {'balun':>6s} {'drv':>6s} {'is':>6s} "
+          f"{'out':>6s} {'onet':>6s}")
+    for r in rows:
+        print(f"{r['corner']:8s} {r['f_ghz']:4.1f} {r['s21_db']:6.2f} {r['input_balun_db']:6.2f} "
+              f"{r['driver_gain_db']:6.2f} {r['interstage_db']:6.2f} "
+              f"{r['output_stage_gain_db']:6.2f} {r['output_network_db']:6.2f}")
+    return rows
 
 
 # --- the fast linear model of the chain -----------------------------------------------------

@@ -37,42 +37,42 @@ For the bare device RC (Ropt ∥ Cout,diff) the Bode–Fano bound over 2–6 GHz
 
 | |ΓS| limit (aim 1 dB below) | max |ΓS| reached | worst loss 2–6 GHz | LTP | k |
 |---|---|---|---|---|
-| -8 dB | -9.65 dB | 2.48 dB | 3.25 nH | 0.850 |
-| -10 dB | -11.00 dB | 2.59 dB | 3.87 nH | 0.850 |
-| -12 dB | -13.00 dB | 3.15 dB | 4.37 nH | 0.850 |
-| -14 dB | -15.00 dB | 3.94 dB | 4.65 nH | 0.850 |
+| -8 dB | -9.64 dB | 2.47 dB | 3.46 nH | 0.850 |
+| -10 dB | -11.00 dB | 2.59 dB | 3.86 nH | 0.850 |
+| -12 dB | -13.00 dB | 3.13 dB | 4.17 nH | 0.850 |
+| -14 dB | -15.00 dB | 3.86 dB | 4.66 nH | 0.850 |
 
-Tightening the limit from −10 to −12 dB costs 0.57 dB more worst-case loss (larger LTP, more winding loss); relaxing it to −8 dB saves only 0.10 dB. −10 dB is where the curve turns.
+Tightening the limit from −10 to −12 dB costs 0.54 dB more worst-case loss (larger LTP, more winding loss); relaxing it to −8 dB saves only 0.12 dB. −10 dB is where the curve turns.
 
 The limit chosen is −10 dB (VSWR 1.9, 0.46 dB mismatch loss), the usual wideband PA-output figure; the table shows what the synthesis gives when the limit is moved (same parasitic model, k ≤ 0.85). The Bode–Fano bounds above are far below every row: the bound assumes an infinite-order lossless network, and here the order (2–3 elements) and the winding loss set the result, not the port capacitance. The network is chosen by its worst-case transducer loss (mismatch + winding loss) subject to the limit, aiming 1 dB below it for model margin, so that a low |ΓS| is never bought with resistive loss.
 
 | network | f0 | LTP | k | n | LTS | RTP / RTS | CTP / CTS | Cx_src | Cx_load | Lx_load | max |ΓS| 2–6 GHz | worst loss | BF source / load |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 2nd order (transformer + Cx) **(chosen)** | 3.30 GHz | 3.87 nH | 0.850 | 1.110 | 4.76 nH | 8.10 / 9.98 Ω | 155 / 191 fF | 384 fF | 205 fF | 0.00 nH | -11.00 dB | 2.59 dB | -30.9 / -49.9 dB |
-| 3rd order (+ series L at load) | 3.36 GHz | 3.96 nH | 0.850 | 1.065 | 4.49 nH | 8.29 / 9.40 Ω | 158 / 179 fF | 329 fF | 339 fF | 0.11 nH | -11.00 dB | 2.67 dB | -34.0 / -38.9 dB |
+| 2nd order (transformer + Cx) **(chosen)** | 3.30 GHz | 3.86 nH | 0.850 | 1.112 | 4.78 nH | 8.09 / 10.01 Ω | 155 / 191 fF | 387 fF | 199 fF | 0.00 nH | -11.00 dB | 2.59 dB | -30.8 / -50.4 dB |
+| 3rd order (+ series L at load) | 3.33 GHz | 3.92 nH | 0.850 | 1.065 | 4.45 nH | 8.22 / 9.31 Ω | 157 / 178 fF | 346 fF | 344 fF | 0.15 nH | -11.00 dB | 2.66 dB | -33.0 / -38.7 dB |
 
-ngspice (`.ac` of the L/K/R/C subcircuit, scikit-rf two-port with power-wave reference impedances RS ∥ CS and 50 Ω ∥ CL): max |ΓS| over 2–6 GHz = -11.00 dB; largest |ΓS,spice − ΓS,model| over 1–8 GHz = 8.8e-07.
+ngspice (`.ac` of the L/K/R/C subcircuit, scikit-rf two-port with power-wave reference impedances RS ∥ CS and 50 Ω ∥ CL): max |ΓS| over 2–6 GHz = -11.00 dB; largest |ΓS,spice − ΓS,model| over 1–8 GHz = 3.2e-07.
 
 Subcircuit of the chosen network (`output_tmn.sp`):
 
 ```spice
-* TMN: LTP=3.866e-09 H k=0.85 n=1.11 (LTS=4.764e-09 H) f0=3.303e+09 Hz
-* RTP=8.098 CTP=1.547e-13 RTS=9.977 CTS=1.905e-13 Cx_src=3.837e-13 Cx_load=2.049e-13 Lx_load=0
+* TMN: LTP=3.863e-09 H k=0.85 n=1.112 (LTS=4.778e-09 H) f0=3.302e+09 Hz
+* RTP=8.09 CTP=1.545e-13 RTS=10.01 CTS=1.911e-13 Cx_src=3.869e-13 Cx_load=1.994e-13 Lx_load=0
 .subckt tmn_out pp pn sp sn ct
-RP1 pp a1 4.04884
-RP2 b1 pn 4.04884
-LPA a1 ct 9.6659e-10
-LPB ct b1 9.6659e-10
+RP1 pp a1 4.0452
+RP2 b1 pn 4.0452
+LPA a1 ct 9.6572e-10
+LPB ct b1 9.6572e-10
 KPP LPA LPB 1
 KPA LPA LS 0.85
 KPB LPB LS 0.85
-RS1 sp a2 4.98855
-LS a2 b2 4.76371e-09
-RS2 b2 sn 4.98855
-CTP pp pn 1.54654e-13
-CTS sp sn 1.90549e-13
-CXS pp pn 3.83736e-13
-CXL sp sn 2.04936e-13
+RS1 sp a2 5.00367
+LS a2 b2 4.77815e-09
+RS2 b2 sn 5.00367
+CTP pp pn 1.54515e-13
+CTS sp sn 1.91126e-13
+CXS pp pn 3.86931e-13
+CXL sp sn 1.99414e-13
 .ends tmn_out
 ```
 
