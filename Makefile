@@ -15,7 +15,7 @@ JOBS   ?= $(shell nproc)
 N      ?= 100
 
 .PHONY: all help hand dc loadpull ampm chain harmonic two-tone mc speedup test venv clean
-all: hand dc loadpull ampm chain harmonic two-tone mc
+all: hand dc loadpull ampm two-tone chain harmonic mc
 
 help:
 	@echo "make hand      hand analysis: TMN synthesis, cascade, centre tap -> reports/hand"

@@ -1,4 +1,4 @@
-"""The assembled chain: short form of padriver.flows.chain_report (tt, ss@125C, ff@-40C:
+"""The assembled chain: short form of padriver.flows.chain_report (tt, ss, ss@125C, ff@-40C:
 DC op, S-parameters/stability of pa_chain and pa_core, gamma_opt_out of pa_outnet).  Every row
 the short form measures must pass the checker.  A row the design does not meet yet is listed,
 with its measured figure and what limits it, in spec/open_failures.json: its test is a strict

@@ -1,4 +1,4 @@
-"""Large-signal benches of the whole chain, short form (tt, ss@125C, ff@-40C at 2, 4 and
+"""Large-signal benches of the whole chain, short form (tt, ss, ss@125C, ff@-40C at 2, 4 and
 6 GHz): power sweep to IP1dB + 10 dB, PAE, AM-PM, SOA of every device chain_devices lists.
 Every row the bench measures must pass the checker at these corners; a row the design does not
 meet yet is listed in spec/open_failures.json and runs as a strict xfail."""

@@ -28,7 +28,11 @@ from . import sparams as sp
 VDD = 1.2
 ROOT = BUILD / "chain" / "sim"
 SPEC_CORNERS = ("tt", "ff", "ss", "ss@125C", "ff@-40C")
-SHORT_CORNERS = ("tt", "ss@125C", "ff@-40C")
+# CI's corners: tt and the extremes.  ss at 27 C is one of them: its gate DC (highest Vth) is
+# the highest of all corners, so the output gates' peak VGS at full drive is worst there
+# (long form: 1.68 V at ss against 1.58 V at ss@125C); ss@125C is the slow/hot end (gain,
+# Psat, PAE) and ff@-40C the fast/cold one (stability, current, driver VDS).
+SHORT_CORNERS = ("tt", "ss", "ss@125C", "ff@-40C")
 DC_EXTRA = ("tt@-40C", "tt@125C", "ff@125C", "ss@-40C")  # the rest of the 3x3 grid
 
 _MOS_ID = "@n.xchip.{path}.nsg13_lv_nmos[ids]"

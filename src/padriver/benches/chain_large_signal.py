@@ -66,7 +66,7 @@ VDD = 1.2
 RS = RL = 50.0
 RAMP = 4  # periods of raised-cosine start
 SPEC_CORNERS = ("tt", "ff", "ss", "ss@125C", "ff@-40C")
-SHORT_CORNERS = ("tt", "ss@125C", "ff@-40C")
+SHORT_CORNERS = ("tt", "ss", "ss@125C", "ff@-40C")  # as chain_benches.SHORT_CORNERS (why: there)
 # 4 GHz as well as the band edges: the chain's gain peaks mid-band, and so do the output
 # gates' peak voltages at the top of the drive sweep (the SOA rows' worst case)
 SHORT_FREQS = (2e9, 4e9, 6e9)

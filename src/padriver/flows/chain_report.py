@@ -2,7 +2,7 @@
 
     python -m padriver.flows.chain_report [--short] [--search] [--no-large-signal] [--out reports/chain]
 
---short (CI): tt and the two extreme corners (ss@125C, ff@-40C); long: every spec corner,
+--short (CI): tt and the extreme corners (ss, ss@125C, ff@-40C); long: every spec corner,
 and the DC bench also at tt/ff/ss x -40/27/125 C.  Writes the result files (spec rows), the
 checker table (rows of the benches run), plots, the design summary and README.md with the
 measured run time and core count.  Exit status 1 when a checked row fails.
@@ -65,6 +65,11 @@ def run(short: bool, out: Path = OUT, large_signal: bool = True, search: bool = 
         "files": [], "benches": LARGE_SIGNAL_BENCHES,
         "note": "not run here (large_signal=False): its rows are MISSING"}
     files += large["files"]
+    # the im3 row is measured by the two-tone bench (make two-tone, which `make` runs first);
+    # its long-form results are held here too so that the report shows the whole table
+    tt_res = REPO / "reports" / "two_tone" / "chain_results.json"
+    if not short and tt_res.is_file():
+        files.append(str(tt_res))
     recs = evaluate(files, benches=BENCHES + large["benches"])
     recs = [r for r in recs if r["corner"] in corners]
     elapsed = time.time() - t0

@@ -38,7 +38,7 @@ Every bench writes result files that `padriver check` holds against `spec/spec.j
 
 ## Status of the design
 `make test` ends with the spec gate (`python -m padriver.flows.ci_check`): the whole table at
-CI's corners (tt, ss@125C, ff@-40C, and the Monte Carlo), each row with the brief's figure, the
+CI's corners (tt, ss, ss@125C, ff@-40C, and the Monte Carlo), each row with the brief's figure, the
 limit, the measured value and the margin. Rows the chain does not meet yet are listed, with the
 measured figure and what limits it, in `spec/open_failures.json`; they print as `FAIL (open)`.
 Every other row must pass, and a listed row that starts passing fails the gate until it is
