@@ -33,6 +33,14 @@ def test_quiescent_tracks_replica(report):
         assert 0.85 * ch.IQ_DRV * 1e3 < r["iq_drv_ma"] < 1.10 * ch.IQ_DRV * 1e3, r
 
 
+def test_driver_cascode_gate_divider(report):
+    """The driver's cascode gates sit at the divided potential (gen/driver.py v_cas) at every
+    corner, and the common-source device keeps VDS above 0.35 V (saturated at its bias)."""
+    for r in report["dc"]:
+        assert abs(r["v_cas_drv"] - ch.DRIVER_V_CAS) < 0.02, r
+        assert r["v_mid_drv"] > 0.35, r
+
+
 def test_no_s22_row_and_gamma_opt_measured(report):
     rows = {r["row"] for r in report["checks"]}
     assert "s22_dd" not in rows and "s22" not in rows

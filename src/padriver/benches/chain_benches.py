@@ -47,7 +47,8 @@ _DEVICES = {
 }
 _NODES = {"vg_drv": "xchip.xxcore.vg_drv", "vg_out": "xchip.xxcore.vg_out",
           "v_gates_out": "xchip.xxcore.gp", "v_drains_drv": "xchip.xxcore.dp",
-          "v_mid_out": "xchip.xxcore.xxout.midp", "v_ct_out": "xchip.xxout.ct"}
+          "v_mid_out": "xchip.xxcore.xxout.midp", "v_ct_out": "xchip.xxout.ct",
+          "v_cas_drv": "xchip.xxcore.xxdrv.gcas", "v_mid_drv": "xchip.xxcore.xxdrv.midp"}
 
 
 def _tag(c: str) -> str:

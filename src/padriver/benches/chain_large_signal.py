@@ -70,7 +70,8 @@ SHORT_CORNERS = ("tt", "ss", "ss@125C", "ff@-40C")  # as chain_benches.SHORT_COR
 # 4 GHz as well as the band edges: the chain's gain peaks mid-band, and so do the output
 # gates' peak voltages at the top of the drive sweep (the SOA rows' worst case)
 SHORT_FREQS = (2e9, 4e9, 6e9)
-LONG_FREQS = (2e9, 3e9, 4e9, 5e9, 6e9)
+# the spec rows' condition: 2-6 GHz every 0.5 GHz
+LONG_FREQS = tuple(2e9 + 0.5e9 * k for k in range(9))
 BELOW_P1 = 20.0  # dB: the sweep starts at least this far below IP1dB (am_pm condition)
 ABOVE_P1 = 10.0  # dB: and ends at least this far above it (psat condition)
 SETTLE_DOUBLINGS = 3  # a point not settled after 8x the settling time fails (with the 300 um
@@ -204,10 +205,12 @@ def _timing(f: float, s: Settings) -> tuple[int, float, float]:
 
 
 def bench_body(netlist: str, devs, f: float, pin: float, s: Settings) -> str:
+    # plain floats: repr() of a numpy scalar (a numpy frequency grid) is not SPICE
+    f, pin = float(f), float(pin)
     T = 1 / f
     w, t0, tstop = _timing(f, s)
     tr = RAMP * T
-    amp = amp_for_pin(pin)
+    amp = float(amp_for_pin(pin))
     # full precision in w: a 6-digit 2*pi*f drifts the phase by ~0.002 deg/ns at 4 GHz
     env = f"(time < {tr!r} ? 0.5 * (1 - cos({math.pi / tr!r} * time)) : 1)"
     saves = ["v(src)", "v(rfout)", "i(vdd)"] + soa.save_list(devs, "", _flat_ports(devs))

@@ -44,7 +44,7 @@ OUT = REPO / "reports" / "harmonic_termination"
 SHORT_CORNERS = ("tt", "ss@125C", "ff@-40C")
 SHORT_FREQS = (2e9, 4e9, 6e9)
 LONG_CORNERS = ("tt", "ff", "ss")
-LONG_FREQS = tuple(np.round(np.arange(2e9, 6e9 + 1, 0.5e9)))
+LONG_FREQS = tuple(2e9 + 0.5e9 * k for k in range(9))
 # thesis (chapter 4), its measured improvement from the centre-tap termination: comparison only
 THESIS_DPSAT_DB = 1.9
 THESIS_DPAE_PTS = 7.5

@@ -46,6 +46,9 @@ CORE_PORTS = ("inp", "inn", "outp", "outn", "vdd", "vss")
 
 # quiescent currents the replicas are sized for (both sides of each stage)
 IQ_OUT = 12e-3  # A, output stage (reports/loadpull: Zopt measured at this Iq)
+# driver cascode gate below VDD (gen/driver.py): sets the saturated driver's drain swing and so
+# the output gates' peak VGS at full drive; at VDD the output CS reached 1.669 V at ss (27 C)
+DRIVER_V_CAS = 1.1
 IQ_DRV = 16e-3  # A, driver (256 um per side; 18 mA left idd_q at 30.2 mA at ff@-40C with the 12 mA output stage)
 DRIVER_W_CS = 256e-6  # m per side (gain at 2 GHz +2 dB over 128 um; 6 GHz saturates)
 DRIVER_W_CAS = 192e-6  # m per side (kept: its drain C loads the inter-stage)
@@ -65,7 +68,10 @@ OUT_V_COMP = 1.05
 # same as, the CS device's VDS under its cascode; measured by the chain DC bench at tt 27 C
 # and folded in here so the stage runs at IQ at tt (docs/chain.md).
 DENSITY_TRIM_OUT = 1.0
-DENSITY_TRIM_DRV = 1.0
+# driver: with its cascode gate at DRIVER_V_CAS (1.1 V) the common-source VDS is ~0.40 V at tt
+# against the replica's ~0.65 V, and the stage ran 5 % below its round-5 current (14.07
+# against 14.78 mA at tt); 1.05 restores that current (and the idd_q margin it had)
+DENSITY_TRIM_DRV = 1.05
 # how flows/tap_select.py marks the centre tap it chose in the design cache
 TAP_MEASURED = "chain power sweep"
 C_DECOUPLE = 20e-12  # F, on-chip vdd decoupling (cmim, 4 x 5 pF)
@@ -133,7 +139,7 @@ def design(search: bool = False) -> ChainDesign:
         cached = json.loads(design_cache().read_text())
     if cached is not None:
         r_gate_shunt = float(cached["r_gate_shunt_ohm"])
-        drv = DriverParams(w_cs=DRIVER_W_CS, w_cas=DRIVER_W_CAS,
+        drv = DriverParams(w_cs=DRIVER_W_CS, w_cas=DRIVER_W_CAS, v_cas=DRIVER_V_CAS,
                            r_shunt=float(cached["driver"]["r_shunt_ohm"]))
         nets = cached["networks"]
         tin = mt.Network.from_summary(nets["tmn_in"], centre_tap=False)
@@ -141,7 +147,8 @@ def design(search: bool = False) -> ChainDesign:
         tout = mt.Network.from_summary(nets["tmn_out"], centre_tap=True)
     else:
         r_gate_shunt = mt.R_GATE_SHUNT
-        drv = DriverParams(w_cs=DRIVER_W_CS, w_cas=DRIVER_W_CAS, r_shunt=mt.DRIVER_R_SHUNT)
+        drv = DriverParams(w_cs=DRIVER_W_CS, w_cas=DRIVER_W_CAS, v_cas=DRIVER_V_CAS,
+                           r_shunt=mt.DRIVER_R_SHUNT)
         tin = mt.input_network()
         tis = mt.interstage_network(r_gate_shunt)
         tout = mt.output_network()

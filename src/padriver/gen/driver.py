@@ -6,6 +6,14 @@ scaled down to drive the output stage's gate capacitance (~300 fF per side) thro
 inter-stage transformer, and without the compensation pmos.  The cascode is kept because
 the transformer-loaded drains swing above VDD here too.
 
+Cascode gate below VDD (`v_cas`, an rppd divider with `r_cas`): when the driver saturates,
+its drains swing down until the common-source device leaves saturation, at roughly the
+cascode gate minus the cascode's VGS; the transformer swing is symmetric, so the cascode
+gate sets the saturated drain amplitude, and with it the output gates' peak VGS at full
+drive (the SOA row's worst case).  At 1.1 V instead of VDD the output CS peak VGS at the top
+of the drive sweep fell by about 80 mV (ss, 4 GHz: 1.669 -> 1.588 V) for ~0.4 dB of gain;
+at 0.8-0.9 V the common-source device runs out of VDS and the gain drops by 1.6 dB.
+
 Input limiter: antiparallel stacks of `clamp_n` diode-connected nmos (gate on drain) from
 gate to gate.  At the top of the drive sweep (the input 1-dB point + 10 dB) the driver gates
 would swing by more than a volt per side and the saturated driver would then swing the
@@ -21,7 +29,7 @@ where the gate would otherwise see only the reactive transformer secondary.
 import hdl21 as h
 from ihp_hdl21.primitives import LV_NMOS, RPPD
 
-from .output_stage import Terminals, add_cascode_pair, mos_params, rppd_params
+from .output_stage import VDD_NOM, Terminals, add_cascode_pair, mos_params, rppd_params
 
 
 @h.paramclass
@@ -35,6 +43,9 @@ class DriverParams:
                       default=400.0)
     r_cas = h.Param(dtype=float, desc="rppd feed vcas -> cascode gates (Ω)", default=500.0)
     c_cas = h.Param(dtype=float, desc="cascode-gate decoupling cap_cmim (F)", default=2e-12)
+    v_cas = h.Param(dtype=float, desc="cascode gate potential with vcas at VDD_NOM (V): below "
+                    "VDD_NOM an rppd from the cascode gates to vss divides it down with r_cas; "
+                    ">= VDD_NOM: no divider", default=VDD_NOM)
     clamp_n = h.Param(dtype=int, desc="diode-connected nmos per limiter stack; 0 = none",
                       default=0)
     clamp_w = h.Param(dtype=float, desc="limiter nmos width each (m)", default=20e-6)
@@ -47,6 +58,8 @@ def Driver(p: DriverParams) -> h.Module:
     for name in PORTS:
         setattr(m, name, h.Port())
     add_cascode_pair(m, p, m.vg_drv)
+    if cas_divided(p):
+        m.rcasb = RPPD(rppd_params(cas_r_bottom(p)))(p=m.gcas, n=m.vss, b=m.vss)
     if p.r_shunt > 0:
         m.rsh = RPPD(rppd_params(p.r_shunt, 2e-6))(p=m.inp, n=m.inn, b=m.vss)
     for tag, nodes in clamp_stacks(p):
@@ -59,6 +72,18 @@ def Driver(p: DriverParams) -> h.Module:
             setattr(m, f"mcl{tag}{k}", LV_NMOS(mos_params(p.clamp_w, p.wf, p.clamp_l))(
                 d=na, g=na, s=nb, b=m.vss))
     return m
+
+
+def cas_divided(p: DriverParams) -> bool:
+    return p.v_cas < VDD_NOM
+
+
+def cas_r_bottom(p: DriverParams) -> float:
+    """rppd from the cascode gates to vss that, with r_cas from vcas (= VDD_NOM), sets them at
+    v_cas (Ω)."""
+    if not 0.0 < p.v_cas < VDD_NOM:
+        raise ValueError(f"v_cas {p.v_cas} V must lie in (0, {VDD_NOM}) V for a divider")
+    return p.r_cas * p.v_cas / (VDD_NOM - p.v_cas)
 
 
 def clamp_stacks(p: DriverParams) -> list[tuple[str, list[str]]]:

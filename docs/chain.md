@@ -380,3 +380,28 @@ CI short form was trimmed, the other two corners are from the run before):
 At the designed bias the pmos lowers AM-PM by 0.3-0.8 deg (it halved it in rounds 3-4 with
 the stage-level 0.925 V, which on the refined chain made 4 GHz worse than no pmos); at
 8.4 mA it now costs 0.2-0.4 deg.  The smaller pmos costs ~1 dB of gain instead of ~3 dB.
+
+## Round 6: long forms on the round-5 design, the slow corner at 27 C, the driver cascode gate
+
+### Where the small-signal gain goes
+`python -m padriver.flows.joint_match --power-flow` writes the chain's small-signal power budget
+per block from the linear model (reports/chain/power_flow.csv; the entries multiply out to
+|S21|, tests/test_linear_model.py).  Round-5 design, tt (dB):
+
+| f (GHz) | S21 | input balun (delivered/available) | driver | inter-stage | output stage | output network |
+|---|---|---|---|---|---|---|
+| 2 | 13.3 | -2.9 | 11.3 | -2.6 | 9.1 | -1.6 |
+| 3 | 18.5 | -1.6 | 15.8 | -1.5 | 7.8 | -2.0 |
+| 4 | 16.3 | -2.0 | 14.6 | -1.8 | 8.1 | -2.7 |
+| 5 | 14.6 | -2.6 | 13.5 | -2.8 | 9.3 | -2.7 |
+| 6 | 12.8 | -3.6 | 14.1 | -4.4 | 9.9 | -3.4 |
+
+At 6 GHz the three windings dissipate 11.4 dB between them (ss@125C: 10.8 dB) against 24 dB
+of stage gain; the inter-stage alone loses 4.4 dB there, because its 5.6 nH winding (needed
+for the 2 GHz magnetising reactance) self-resonates at 7.0 GHz.  At 2 GHz the driver's own
+gain is lowest (11.3 dB) because that same magnetising reactance loads its drains.  The gate
+shunts take 84-98 % of each stage's input power: they, not the gates, set the input
+resistance (the stages' power gain is ~gm^2 R_shunt Re(Z_load)), and a larger shunt narrows
+the band.  With the windings' Q of 6-11 (docs/transformer-parasitics.md, kept conservative)
+the 15 dB row at 6 GHz needs about 2.5 dB more at tt and 5 dB more at ss@125C than two
+stages give; a third stage does not fit the 30 mA idd_q row (27.4-29.4 mA now).
