@@ -620,7 +620,7 @@ def check(out: Path, corners: Sequence[str]) -> tuple[list[dict], int]:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--long", action="store_true",
-                    help="2-6 GHz in 1 GHz steps at every spec corner, 2 dB drive steps")
+                    help="2-6 GHz in 0.5 GHz steps at every spec corner, 2 dB drive steps")
     ap.add_argument("--out", type=Path, default=OUT)
     ap.add_argument("--reuse", action="store_true", help="read back unchanged runs")
     a = ap.parse_args(argv)

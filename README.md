@@ -45,9 +45,9 @@ Every other row must pass, and a listed row that starts passing fails the gate u
 removed from the list. Limits are never moved to pass.
 
 CI time: `.ci/run` on a fresh clone pinned to 2 cores (`taskset -c 6,7`; the benches take
-their worker count from the cores the process may use) took 2480 s (41.3 min, venv build
-included, machine otherwise idle) with the whole gate; `reports/ci_time.md` has each
-measured run.
+their worker count from the cores the process may use) took 2639 s (44.0 min, venv build
+included, other simulations on the remaining six cores) with the whole gate at four corners;
+`reports/ci_time.md` has each measured run.
 
 ## Machine tools used
 - ngspice 45 (batch `ngspice -b`), with the kit's PSP103 OSDI models loaded by its `.spiceinit`

@@ -405,3 +405,62 @@ resistance (the stages' power gain is ~gm^2 R_shunt Re(Z_load)), and a larger sh
 the band.  With the windings' Q of 6-11 (docs/transformer-parasitics.md, kept conservative)
 the 15 dB row at 6 GHz needs about 2.5 dB more at tt and 5 dB more at ss@125C than two
 stages give; a third stage does not fit the 30 mA idd_q row (27.4-29.4 mA now).
+
+### The output gates at ss, 27 C, and the driver's cascode gate
+The first long-form run of the round-5 design (`make chain`, all five corners) found a row CI
+had not seen: the output CS peak VGS at the top of the drive sweep was 1.680 V at ss (27 C)
+against the 1.65 V limit (tt 1.597, ss@125C 1.580, ff@-40C 1.611 V).  ss at 27 C has the
+highest gate DC of all corners (highest Vth at the replica's current density), and the
+peak is that DC plus the saturated driver's drain swing times the inter-stage gate/drain
+ratio.  CI's corners were tt and the two temperature extremes; ss (27 C) joined them.
+
+Two ways to lower the peak were measured (short form):
+* The network's ratio: the chain-level refinement re-run with the ratio held to 0.91
+  instead of 0.95 (same seed and budget) found no network better than the current one with
+  the ratio penalty paid: every lower-ratio network lost more than 3 dB of lowest S21 per
+  dB of ratio.
+* The driver's saturated swing: the driver's drains swing down until its common-source
+  device leaves saturation, at about the cascode gate minus the cascode's VGS, and the
+  transformer swing is symmetric, so the cascode gate sets the saturated amplitude.  A
+  cascode gate below VDD from an rppd divider (`DriverParams.v_cas`):
+
+| cascode gate, centre tap | worst peak VGS out CS | worst driver VDS | Psat tt / ss / ss@125C (dBm) | Psat - OP1dB ss / ss@125C (dB) |
+|---|---|---|---|---|
+| VDD, 0.5 nH / 2 pF (round 5) | 1.669 (ss) | 1.90 (ff@-40C) | 10.46 / 10.08 / 9.00 | 3.00 / 3.19 |
+| 1.15 V, 0.5 nH / 2 pF | 1.633 (ss) | | - / 9.95 / 8.92 | 3.11 / 3.42 |
+| **1.1 V, 0.5 nH / 2 pF (kept)** | 1.588 (ss) | 1.83 (ff@-40C) | 10.24 / 9.77 / 8.75 | 3.29 / 3.65 |
+| 1.1 V, 0.3 nH / 2 pF | 1.610 (tt) | **2.056** (ff@-40C) | 10.85 / 10.32 / 9.43 | 2.33 / 2.74 |
+| 1.05 V, 0.3 nH / 2 pF (2 GHz only) | 1.429 | 1.994 (ff@-40C) | 10.75 / 10.20 / 9.33 | 2.87 / 3.44 |
+| 1.05 V, 0.4 nH / 2 pF (2 GHz only) | 1.317 | 1.787 | - / 9.55 / 8.55 | 3.48 / 3.86 |
+
+1.1 V is kept with the round-5 tap: it clears every SOA row at every corner with margin
+(60 mV on VGS, 170 mV on the driver VDS) for ~0.35 dB of small-signal gain and 0.2-0.3 dB of
+Psat at the slow corners.  The 0.3 nH tap recovers that Psat and more, but its higher
+compression point moves the top of the drive sweep up 2 dB at 2 GHz, and the driver cascode
+then sees 2.06 V at ff@-40C (1.99 V, no margin, with a 1.05 V gate).  The trade left is
+Psat at the slow corners against the SOA at full drive; the SOA is held.
+
+The lower cascode gate leaves the driver's common-source device ~0.40 V of VDS at tt (0.35 V
+at ss) instead of ~0.55 V, so it runs ~5 % below the current its replica (VDS = VGS ~0.65 V)
+sets; the driver replica's density trim (`DENSITY_TRIM_DRV` 1.05) restores the round-5
+current (14.7 mA at tt; idd_q 27.6 / 29.6 / 26.1 / 27.2 / 28.7 mA at tt / ff / ss /
+ss@125C / ff@-40C).  tests/test_chain.py checks the divided gate and the CS VDS at every corner.
+
+### Stage-level AM-PM study on the chain's own output stage
+`benches/ampm_bias.py` now studies the chain's output stage (300 / 448 um, 12 mA) instead of
+the 150 um generator default, and holds only the designed stage at its design current
+against the am_pm row (the other currents are the study).  Into the tt Zopt, driven from the
+bench's 50 ohm source (reports/ampm/ampm.json, 12 mA, AM-PM up to OP1dB at 2 / 4 / 6 GHz):
+
+| pmos | AM-PM (deg) | C_in spread up to OP1dB | G0 4 GHz |
+|---|---|---|---|
+| none | 0.50 / 2.21 / 4.77 | 9.1 % | 11.5 dB |
+| 100 um, S/D 1.05 V (the chain's) | 1.02 / 3.20 / 5.60 | 7.1 % | 10.9 dB |
+| 288 um, S/D 0.925 V (quasi-static C-V pick) | 0.63 / 2.35 / 4.48 | 0.5 % | 10.2 dB |
+
+Flattening C_in (the C-V pick takes its spread from 9 % to 0.5 %) does not flatten the
+stage's AM-PM: at the stage level AM-PM comes from the drain side (cascode and knee), and the
+input-capacitance change that the pmos cancels only matters through the source impedance
+that drives it.  On the chain the gates are driven by the inter-stage, and there the 100 um /
+1.05 V pmos lowers the worst AM-PM (round 5: 2.61 against 2.95 deg at tt); chain_ampm holds
+that comparison (reports/ampm/chain_ampm*).  Every figure stays far inside the 10 deg row.

@@ -8,6 +8,7 @@
 | 2 (`taskset -c 6,7`) | full gate, round-5 design (commit 564df7c), other simulations on the remaining six cores | 2748 s = 45.8 min (pytest part 691 s, two-tone 715 s) | passed |
 | 2 (`taskset -c 6,7`) | full gate, round-5 design (commit 2c68b66), machine otherwise idle | 2940 s = 49.0 min (pytest part 736 s) | passed |
 | 2 (`taskset -c 6,7`) | full gate, chain AM-PM short form trimmed (commit 60bbf20), machine otherwise idle | 2480 s = 41.3 min | passed (176 passed, 4 xfailed; 49 pass, 9 FAIL (open)) |
+| 2 (`taskset -c 6,7`) | full gate with ss (27 C) among CI's corners, driver cascode gate at 1.1 V (commit 598efdf), other simulations on the remaining six cores | 2639 s = 44.0 min (pytest part 817 s) | passed (178 passed, 4 xfailed; 64 pass, 13 FAIL (open)) |
 
 Each includes building the venv (about 30 s).  The round-5 chain takes longer per drive point
 than the round-4 one (its power-sweep points need more settling doublings; the HD2 bench runs
