@@ -67,11 +67,9 @@ def run(short: bool, out: Path = OUT, large_signal: bool = True, search: bool = 
     files += large["files"]
     # the im3 row is measured by the two-tone bench (make two-tone, which `make` runs first);
     # its long-form results are held here too so that the report shows the whole table
-    tt_res = REPO / "reports" / "two_tone" / "chain_results.json"
-    if not short and tt_res.is_file():
-        files.append(str(tt_res))
-    recs = evaluate(files, benches=BENCHES + large["benches"])
-    recs = [r for r in recs if r["corner"] in corners]
+    if not short and TWO_TONE_RESULTS.is_file():
+        files.append(str(TWO_TONE_RESULTS))
+    recs = _checks(files, large["benches"], corners)
     elapsed = time.time() - t0
     summary = {"short": short, "corners": list(corners), "seconds": elapsed,
                "cores": usable_cores(), "workers": default_workers(), "checks": recs,
@@ -84,6 +82,29 @@ def run(short: bool, out: Path = OUT, large_signal: bool = True, search: bool = 
 
 
 LARGE_SIGNAL_BENCHES = ["pin_sweep", "two_tone"]
+TWO_TONE_RESULTS = REPO / "reports" / "two_tone" / "chain_results.json"
+
+
+def _checks(files: list[str], large_benches: list[str], corners) -> list[dict]:
+    recs = evaluate(files, benches=BENCHES + large_benches)
+    return [r for r in recs if r["corner"] in corners]
+
+
+def recheck(out: Path = OUT) -> dict:
+    """The table again from the result files a long run left in `out` plus the current
+    two-tone results (make two-tone), without simulating: for a two-tone run that finished
+    after the chain report.  Rewrites summary.json and README.md."""
+    summary = json.loads((out / "summary.json").read_text())
+    if summary["short"]:
+        raise ValueError(f"{out}: recheck is for the long form")
+    files = [str(out / f"results_{b}.json") for b in ("dc", "sparams", "pin_sweep")]
+    if not TWO_TONE_RESULTS.is_file():
+        raise FileNotFoundError(f"{TWO_TONE_RESULTS}: run make two-tone first")
+    summary["checks"] = _checks(files + [str(TWO_TONE_RESULTS)], LARGE_SIGNAL_BENCHES,
+                                summary["corners"])
+    (out / "summary.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")
+    _readme(out, ch.design(), summary)
+    return summary
 
 
 def _large_signal(short: bool, out: Path) -> dict:
@@ -205,8 +226,12 @@ def main(argv=None) -> int:
                     help="re-run the network search and rewrite reports/chain/design.json")
     ap.add_argument("--no-large-signal", action="store_true",
                     help="leave the chain power sweep out (its rows show MISSING)")
+    ap.add_argument("--recheck", action="store_true",
+                    help="no simulation: the table again from the long run's result files and "
+                         "the current two-tone results")
     a = ap.parse_args(argv)
-    s = run(a.short, a.out, large_signal=not a.no_large_signal, search=a.search)
+    s = recheck(a.out) if a.recheck else \
+        run(a.short, a.out, large_signal=not a.no_large_signal, search=a.search)
     bad = [r for r in s["checks"] if r["status"] != "PASS"]
     for r in s["checks"]:
         print(f"{r['row']:16s} {r['corner']:8s} {r['limit']:>8s} {_fmt(r['measured'], 4):>9s} "

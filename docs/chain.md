@@ -464,3 +464,34 @@ input-capacitance change that the pmos cancels only matters through the source i
 that drives it.  On the chain the gates are driven by the inter-stage, and there the 100 um /
 1.05 V pmos lowers the worst AM-PM (round 5: 2.61 against 2.95 deg at tt); chain_ampm holds
 that comparison (reports/ampm/chain_ampm*).  Every figure stays far inside the 10 deg row.
+
+### Round 6 results (driver cascode gate 1.1 V, round-5 networks and tap)
+Long form (`make chain`: every spec corner, 2-6 GHz every 0.5 GHz, 2 dB drive steps;
+3023 s on 4 cores with other simulations on the rest of the machine) and CI short form
+(tt / ss / ss@125C / ff@-40C, 2 / 4 / 6 GHz, 3 dB drive steps):
+
+| row (tt / ff / ss / ss@125C / ff@-40C) | limit | long form | CI short form |
+|---|---|---|---|
+| gain_ss (dB) | >= 15 | 12.44 / 13.22 / 11.98 / 9.88 / 13.82 | 12.44 / - / 11.98 / 9.89 / 13.82 |
+| s11 (dB) | <= -10 | -11.6 / -12.1 / -10.8 / -10.8 / -12.3 | same |
+| psat (dBm) | >= 10 | 10.33 / 10.61 / **9.91** / **8.88** / 10.86 | 10.25 / - / 9.80 / 8.81 / 10.70 |
+| psat_minus_op1db (dB) | <= 3 | 2.75 / 2.79 / **3.11** / **3.41** / 2.75 | 2.92 / - / 3.19 / 3.59 / 2.85 |
+| pae_peak (%) | >= 15 | 12.2 / 12.4 / 11.1 / 8.8 / 13.1 | 12.2 / - / 11.1 / 8.7 / 13.1 |
+| am_pm (deg) | <= 10 | 5.7 / 5.4 / 5.0 / 4.2 / 6.6 | 1.8 / - / 2.6 / 2.8 / 1.6 |
+| soa_vgs_n (V) | <= 1.65 | 1.567 / 1.520 / 1.618 / 1.555 / 1.571 | 1.53 / - / 1.59 / 1.52 / 1.59 |
+| soa_vds_n (V) | <= 2 | 1.80 / 1.82 / 1.78 / 1.71 / 1.90 | 1.73 / - / 1.69 / 1.55 / 1.84 |
+| soa_vgs_p (V) | <= 1.65 | 1.52 / 1.57 / 1.44 / 1.47 / 1.56 | 1.49 / - / 1.43 / 1.42 / 1.58 |
+| idd_q (mA) | <= 30 | 27.6 / 29.6 / 26.1 / 27.2 / 28.7 | same |
+| im3 (dBc) | <= -25 | (two-tone bench) | -36.6 / - / -39.7 / -38.1 / -35.3 |
+| hd2_ct (dBc, mean + 3 sigma) | <= -30 | -10.48 (100 samples; mean -10.94, sigma 0.15) | -10.48 (30 samples) |
+
+stab_mu_dm 1.0005-1.0008 and stab_mu_cm 1.09-1.10 at every corner, gamma_opt_out -11.1 to
+-14.6 dB.  The long form's finer frequency grid finds AM-PM peaks at 3 GHz (5-6.6 deg) that
+the 2/4/6 GHz short form does not sample.  Open: gain_ss and pae_peak everywhere, psat and
+psat_minus_op1db at the slow corners (ss, ss@125C), hd2_ct.
+
+Reports of this design's long forms: reports/chain (chain report), reports/loadpull,
+reports/ampm/ampm* (stage study), reports/harmonic_termination and reports/mc where their
+README/JSON carry this round's figures.  reports/ampm/chain_ampm* and reports/two_tone are
+the round-5 long forms (driver cascode gate at VDD): their CI short forms on this design
+pass (two-tone IM3 -35.3 to -39.7 dBc at the four CI corners, chain AM-PM within the row).
