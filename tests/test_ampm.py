@@ -1,13 +1,10 @@
 """pmos gate-capacitance compensation of the output stage: C-V choice, C_in flatness versus
 drive, and AM-PM up to OP1dB on the chain's output stage (short form: 4 GHz, 0.6 and 1.0 x
 the design current, nine drive levels)."""
-import dataclasses
-
 import pytest
 
 from padriver.benches import ampm_bias as ab
 from padriver.benches import loadpull as lp
-from padriver.gen import chain as ch
 from padriver.sim.ngspice import BUILD
 
 ROOT = BUILD / "test_ampm"
@@ -20,8 +17,7 @@ CEFF_FACTOR = 3.0  # C-V: the pmos must cut the quasi-static C_eff spread at lea
 
 @pytest.fixture(scope="module")
 def cv():
-    bare = dataclasses.replace(ch.output_stage_params(), w_comp=0.0)
-    vb = lp.bias_for_current(lp.output_stage_dut(bare), "tt", ab.IQ_BIAS, root=ROOT)
+    vb = lp.bias_for_current(lp.output_stage_dut(ab.bare_stage()), "tt", ab.IQ_BIAS, root=ROOT)
     return ab.cv_sweep(vb, ab.tt_loads((4e9,))[4e9], root=ROOT)
 
 

@@ -73,6 +73,11 @@ FREQS_SHORT = (4e9,)
 PIN_SHORT = np.array([-20.0, -14.0, -8.0, -2.0, 2.0, 5.0, 8.0, 11.0, 14.0])
 
 
+def bare_stage() -> OutputStageParams:
+    """The chain's output stage without its compensation pmos."""
+    return dataclasses.replace(ch.output_stage_params(), w_comp=0.0)
+
+
 # --- 1. small-signal C-V -----------------------------------------------------------------
 
 def _ac_loop(alters: Sequence[str], probe: str) -> list[str]:
@@ -88,7 +93,7 @@ def cv_nmos_job(z_load: complex) -> Job:
     """Cgg per side of the stage without pmos: differential AC on the gates (±1 V), gate DC
     swept together with vg (no DC current in the bias rppd); drains on an ideal choke, AC
     load Re(Z)/2 per side."""
-    dut = lp.output_stage_dut(dataclasses.replace(ch.output_stage_params(), w_comp=0.0))
+    dut = lp.output_stage_dut(bare_stage())
     r = z_load.real / 2
     body = "\n".join([
         dut.text, dut.instance(), "vvg vg 0 0.6", f"vdd vdd 0 {lp.VDD}",
@@ -390,7 +395,7 @@ def compensation_variants(pick: dict | None = None) -> dict:
     docs/chain.md), none, and, given the C-V pick, the quasi-static stage-level choice."""
     base = ch.output_stage_params()
     out = {f"comp {base.w_comp * 1e6:.0f}um@{base.v_comp:g}V": base,
-           "no comp": dataclasses.replace(base, w_comp=0.0)}
+           "no comp": bare_stage()}
     if pick is not None and (abs(base.v_comp - pick["v_comp"]) > 0.0251
                              or abs(base.w_comp * 1e6 - pick["w_comp_um"]) > 12):
         w = round(pick["w_comp_um"] / 2) * 2e-6
@@ -408,8 +413,7 @@ def designed(rec: dict) -> bool:
 def run(long: bool = False, root: Path = ROOT, out: Path = REPORTS) -> dict:
     t0 = time.time()
     out.mkdir(parents=True, exist_ok=True)
-    vb = lp.bias_for_current(lp.output_stage_dut(dataclasses.replace(
-        ch.output_stage_params(), w_comp=0.0)), "tt", IQ_BIAS, root=root)
+    vb = lp.bias_for_current(lp.output_stage_dut(bare_stage()), "tt", IQ_BIAS, root=root)
     cv = cv_sweep(vb, tt_loads((4e9,))[4e9], root)
     pick = choose(cv)
     write_cv(cv, pick, out)

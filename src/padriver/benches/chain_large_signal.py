@@ -56,6 +56,7 @@ import numpy as np
 from ..gen import chain as ch
 from ..sim.ngspice import BUILD, REPO, Job, default_workers, run_many, usable_cores
 from ..spec.results import result, write_results
+from . import chain_benches as cb
 from . import fft, soa
 from .plots import save_png
 
@@ -65,8 +66,8 @@ ROOT = BUILD / "chain_ls" / "sim"
 VDD = 1.2
 RS = RL = 50.0
 RAMP = 4  # periods of raised-cosine start
-SPEC_CORNERS = ("tt", "ff", "ss", "ss@125C", "ff@-40C")
-SHORT_CORNERS = ("tt", "ss", "ss@125C", "ff@-40C")  # as chain_benches.SHORT_CORNERS (why: there)
+# the chain benches' corners (chain_benches: why these are CI's)
+SPEC_CORNERS, SHORT_CORNERS = cb.SPEC_CORNERS, cb.SHORT_CORNERS
 # 4 GHz as well as the band edges: the chain's gain peaks mid-band, and so do the output
 # gates' peak voltages at the top of the drive sweep (the SOA rows' worst case)
 SHORT_FREQS = (2e9, 4e9, 6e9)

@@ -33,7 +33,6 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
 
 from ..gen import chain as ch
 from ..sim.ngspice import REPO, default_workers, usable_cores
@@ -44,7 +43,7 @@ OUT = REPO / "reports" / "harmonic_termination"
 SHORT_CORNERS = ("tt", "ss@125C", "ff@-40C")
 SHORT_FREQS = (2e9, 4e9, 6e9)
 LONG_CORNERS = ("tt", "ff", "ss")
-LONG_FREQS = tuple(2e9 + 0.5e9 * k for k in range(9))
+LONG_FREQS = cls.LONG_FREQS  # the spec rows' grid, as the chain power sweep
 # thesis (chapter 4), its measured improvement from the centre-tap termination: comparison only
 THESIS_DPSAT_DB = 1.9
 THESIS_DPAE_PTS = 7.5
