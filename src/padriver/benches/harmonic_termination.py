@@ -33,7 +33,6 @@ import sys
 import time
 from pathlib import Path
 
-
 from ..gen import chain as ch
 from ..sim.ngspice import REPO, default_workers, usable_cores
 from . import chain_large_signal as cls
