@@ -14,7 +14,7 @@ JOBS   ?= $(shell nproc)
 
 N      ?= 100
 
-.PHONY: all help hand dc loadpull ampm chain harmonic two-tone mc speedup test venv clean
+.PHONY: all help hand dc loadpull ampm chain harmonic two-tone mc speedup qsens test venv clean
 all: hand dc loadpull ampm two-tone chain harmonic mc
 
 help:
@@ -27,6 +27,7 @@ help:
 	@echo "make two-tone  IM3 against spacing and drive on the chain -> reports/two_tone"
 	@echo "make mc N=100  fixed-seed mismatch Monte Carlo, HD2 at the centre tap -> reports/mc"
 	@echo "make speedup   CI-short workload on 1 core and on all cores -> reports/mc/speedup.json"
+	@echo "make qsens     study: the open rows against winding Q (design unchanged) -> reports/chain/q_sensitivity.*"
 	@echo "make test      the test suite (CI)"
 
 # The venv is (re)built whenever the pinned requirements change.
@@ -65,6 +66,10 @@ mc: venv
 
 speedup: venv
 	$(PY) scripts/bench_speedup.py
+
+# a study, not a bench: what winding Q the gain/Psat/PAE rows need (not part of `make`)
+qsens: venv
+	$(PY) -m padriver.flows.q_sensitivity
 
 # pytest (unit tests and the short form of every bench), then the spec gate: the chain's
 # two-tone and 30-sample Monte Carlo short forms and the whole table at CI's corners

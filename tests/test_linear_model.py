@@ -26,6 +26,23 @@ def test_rlc_solver_against_closed_form():
     assert np.allclose(v["b"], v["a"] * zb / (5.0 + s * 2e-9 + zb), rtol=1e-9)
 
 
+def test_subckt_resistor_follows_temperature():
+    """A winding resistor's tc1/tc2 apply at the corner's temperature, as ngspice applies
+    them about TNOM (27 C); other resistor parameters are refused, not ignored."""
+    text = ".SUBCKT w a b\nR1 a b 10 tc1=0.003 tc2=-1e-6\n.ENDS w\n"
+    f = np.array([1e9])
+    for temp, want in ((27.0, 10.0), (125.0, 10 * (1 + 0.003 * 98 - 1e-6 * 98 ** 2)),
+                       (-40.0, 10 * (1 - 0.003 * 67 - 1e-6 * 67 ** 2))):
+        c = linear.Circuit()
+        c.subckt(text, {"a": "a", "b": "0"}, "x", temp)
+        v = c.solve(f, {"a": 1.0})
+        assert abs(v["a"][0] - want) < 1e-9 * want, (temp, v["a"][0], want)
+    import pytest
+    with pytest.raises(ValueError):
+        linear.Circuit().subckt(".SUBCKT w a b\nR1 a b 10 scale=2\n.ENDS w\n",
+                                {"a": "a", "b": "0"}, "x")
+
+
 def test_coupled_windings_ideal_ratio():
     """Two windings at k -> 1 with n^2 = Ls/Lp and a light load: V2/V1 -> n."""
     f = np.array([4e9])

@@ -168,3 +168,32 @@ def test_srf_of_lumped_model_matches_spice_free_resonance():
     ltp, ctp = 2e-9, 50e-15
     f = model_srf(ltp, 1e-6, 1.0, 1e-3, ctp, 1e-3, 1e-15, 0.0)
     assert f == pytest.approx(1 / (2 * math.pi * math.sqrt(ltp * ctp)), rel=0.02)
+
+
+def test_winding_loss_follows_temperature():
+    """RTP/RTS carry the kit's TopMetal sheet-resistance coefficients (TC1RSTM1/2, about
+    TNOM 27 C) with the skin depth following the resistivity: ngspice's winding R at -40 and
+    125 C (Re Z11 at 1 MHz, where the reactance is negligible) equals the model's R at that
+    temperature, rises with temperature, and rises less than the DC law."""
+    from padriver.gen import transformer as tf
+    g = WindingGeometry()
+    e = estimate_parasitics(g)
+    sub = transformer_subckt("xfmr_t", ltp=e["ltp"], k=e["k"], n=e["n"], rtp=e["rtp"],
+                             rts=e["rts"], tcp=e["tcp"], tcs=e["tcs"])
+    jobs = []
+    for t in (-40.0, 27.0, 125.0):
+        body = _bench(sub, "xfmr_t", ct=False).body.replace("ac lin 3 2G 6G", "ac lin 1 1Meg 1Meg")
+        jobs.append(Job(f"xfmr_t{t:g}".replace("-", "m"), body, temp=t))
+    res = run_many(jobs, root=ROOT)
+    rsh, thick, _ = tf._METAL[g.primary_metal]
+    len_p = e["len_p"]
+    got = {}
+    for t, j in zip((-40.0, 27.0, 125.0), jobs):
+        _, z11, _ = _z(res[j.name])
+        got[t] = float(np.real(z11[0]))
+        want = tf._winding_r(rsh, thick, len_p, e["len_overlap"], g.width, F_BAND_CENTRE,
+                             g.q_derate, tf.TC1_RSH[g.primary_metal], t - tf.T_NOM)
+        assert got[t] == pytest.approx(want, rel=2e-3), (t, got[t], want)
+    assert got[-40.0] < got[27.0] < got[125.0]
+    dc_law = 1 + tf.TC1_RSH[g.primary_metal] * (125.0 - 27.0)
+    assert 1.15 < got[125.0] / got[27.0] < dc_law

@@ -153,7 +153,7 @@ _YS: dict = {}  # corner -> stage blocks, set by run() before the pool forks
 def linear_figures(d: ch.ChainDesign) -> dict:
     fig = {}
     for c, ys in _YS.items():
-        s11, s21, v = linear_chain(d, ys, F_LIN)
+        s11, s21, v = linear_chain(d, ys, F_LIN, c)
         ratio = np.abs(v["g2p"] - v["g2n"]) / np.abs(v["dp"] - v["dn"])
         gdg = 20 * np.log10(np.abs(v["g2p"] - v["g2n"]) / np.abs(v["gp"] - v["gn"]))
         fig[c] = {**_band(F_LIN, s11, s21),
@@ -274,7 +274,7 @@ def power_flow(d: ch.ChainDesign, corner: str, f) -> list[dict]:
     stage's input power that its gate shunt burns."""
     f = np.asarray(f, float)
     ys = stage_y(d, corner, f)
-    s11, s21, v = linear_chain(d, ys, f)
+    s11, s21, v = linear_chain(d, ys, f, corner)
     vv = lambda ns: np.stack([v[n] for n in ns], axis=1)  # noqa: E731
     pd = _port_power(ys["drv"], vv(("gp", "gn", "dp", "dn")))
     po = _port_power(ys["out"], vv(("g2p", "g2n", "op", "on")))
@@ -362,23 +362,26 @@ def stage_y(d: ch.ChainDesign, corner: str, f) -> dict:
     return out
 
 
-def linear_chain(d: ch.ChainDesign, ys: dict, f):
-    """(S11, S21) of the chain from the linear model: the networks' own subcircuit text,
-    the cmims and rppd shunts as ideal C and R, the stages and output network as measured
-    blocks.  VDD is AC ground."""
+def linear_chain(d: ch.ChainDesign, ys: dict, f, corner: str = "tt"):
+    """(S11, S21) of the chain from the linear model: the networks' own subcircuit text (their
+    loss at the corner's temperature), the cmims and rppd shunts as ideal C and R, the stages
+    and output network as measured blocks.  VDD is AC ground."""
     from ..sim import linear
+    t = sp.parse_corner(corner)[1]
+    temp = linear.TNOM if t is None else t
     c = linear.Circuit()
     tin, tis = d.tin, d.tis
     pri = "p1" if tin.c_series > 0 else "rfin"
     if tin.c_series > 0:
         c.C("rfin", "p1", tin.c_series)
-    c.subckt(tin.subckt(), {"p1": pri, "p2": "0", "s1": "gp", "s2": "gn"}, "tin")
+    c.subckt(tin.subckt(), {"p1": pri, "p2": "0", "s1": "gp", "s2": "gn"}, "tin", temp)
     c.C(pri, "0", tin.cx_src)
     c.C("gp", "gn", tin.cx_load)
     if d.drv.r_shunt > 0:
         c.R("gp", "gn", d.drv.r_shunt)
     c.block(("gp", "gn", "dp", "dn"), ys["drv"])
-    c.subckt(tis.subckt(), {"p1": "dp", "p2": "dn", "ct": "0", "s1": "g2p", "s2": "g2n"}, "tis")
+    c.subckt(tis.subckt(), {"p1": "dp", "p2": "dn", "ct": "0", "s1": "g2p", "s2": "g2n"}, "tis",
+             temp)
     c.C("dp", "dn", tis.cx_src)
     c.C("g2p", "g2n", tis.cx_load)
     c.R("g2p", "g2n", d.r_gate_shunt)

@@ -59,11 +59,13 @@ DRIVER_W_CAS = 192e-6  # m per side (kept: its drain C loads the inter-stage)
 OUT_W_CS = 300e-6
 OUT_W_CAS = 448e-6
 OUT_W_COMP = 100e-6
-# compensation pmos source/drain potential: re-chosen on the round-5 chain (tt and ff@-40C,
-# 2/4/6 GHz, chain power sweep): worst AM-PM up to IP1dB 2.61 / 2.38 deg (tt / ff@-40C) at
-# 1.05 V against 3.42 / 3.62 at the stage-level 0.925 V and 2.95 / 3.15 with no pmos
-# (docs/chain.md); Psat, PAE and gain move by <= 0.1 dB / 0.1 point
-OUT_V_COMP = 1.05
+# compensation pmos source/drain potential.  Round 5 chose 1.05 V on the chain (worst AM-PM
+# up to IP1dB 2.61 / 2.38 deg at tt / ff@-40C, against 3.42 / 3.62 at 0.925 V and 2.95 / 3.15
+# with no pmos).  Round 7 (winding loss following temperature): at ff@-40C the output gates
+# swing further at full drive and the pmos |VGS| (v_comp minus the gate's low peak) reached
+# 1.650 V at 4 GHz; at 1.0 V it is 1.600 V, with ss 2 GHz Psat unchanged (9.80 dBm) and AM-PM
+# <= 5.3 deg at ff@-40C (docs/chain.md, round 7)
+OUT_V_COMP = 1.0
 # replica density correction: the replica's VDS = VGS (~0.65 V) is close to, but not the
 # same as, the CS device's VDS under its cascode; measured by the chain DC bench at tt 27 C
 # and folded in here so the stage runs at IQ at tt (docs/chain.md).

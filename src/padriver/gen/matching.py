@@ -37,8 +37,8 @@ import numpy as np
 
 from ..hand import centretap as ct
 from . import transformer as tf
-from .transformer import WindingGeometry, estimate_parasitics, transformer_ct_subckt, \
-    transformer_subckt
+from .transformer import WindingGeometry, estimate_parasitics, strip_tc, \
+    transformer_ct_subckt, transformer_subckt
 
 F_Q = 4e9
 BAND = (2e9, 6e9)
@@ -189,7 +189,7 @@ class Network:
         """Windings with the geometry's parasitics at the synthesised LTP, k, n."""
         e = self.par
         kw = dict(ltp=self.ltp, k=self.k, n=self.n, rtp=e["rtp"], ctp=e["ctp"], rts=e["rts"],
-                  cts=e["cts"], cps=e["cps"] if with_cps else 0.0)
+                  cts=e["cts"], cps=e["cps"] if with_cps else 0.0, tcp=e["tcp"], tcs=e["tcs"])
         if self.centre_tap:
             return transformer_ct_subckt(self.name, k12=0.5, **kw)
         return transformer_subckt(self.name, **kw)
@@ -511,8 +511,11 @@ def output_transformer_subckt(net: Network, tap: CentreTap | None, name: str = "
         trace = ["* centre tap tied straight to vdd (no 2nd-harmonic termination)",
                  f"RTAP ct vdd {R_TAP_STRAIGHT:g}"]
     else:
+        # the strap is TopMetal2: its R follows temperature like the windings'
+        tc1, tc2 = strip_tc("TM2")
         trace = [f"* centre-tap trace: Ltap={tap.l_tap:.6g} H with Rtap={tap.r_tap:.6g} ohm",
-                 f"RTAP ct xt {tap.r_tap:.9g}", f"LTAP xt vdd {tap.l_tap:.9g}"]
+                 f"RTAP ct xt {tap.r_tap:.9g} tc1={tc1:.9g} tc2={tc2:.9g}",
+                 f"LTAP xt vdd {tap.l_tap:.9g}"]
     return inner + "\n".join([f".SUBCKT {name} p1 p2 ct vdd s1 s2", trace[0],
                               f"X1 p1 p2 ct s1 s2 {name}_core", *trace[1:],
                               f".ENDS {name}", ""])

@@ -15,7 +15,8 @@ Model (all values differential, the convention of padriver.hand.tmn):
     CPS       optional primary-to-secondary (inter-winding) capacitance, CPS/2 at each end
               (p1-s1 and p2-s2); 0 by default because the hand TMN does not carry it.
 
-RTP/RTS are fixed at the band centre, 4 GHz: DC resistance plus the skin-effect increase
+RTP/RTS follow temperature (tc1/tc2 about TNOM from the kit's TopMetal sheet-resistance
+coefficients, the skin depth growing with the resistivity); they are fixed at the band centre, 4 GHz: DC resistance plus the skin-effect increase
 at 4 GHz (see `estimate_parasitics` and docs/transformer-parasitics.md).  At 2 GHz the
 model therefore overstates the loss and at 6 GHz understates it by the skin-effect ratio
 sqrt(f/4 GHz) on the AC part; the derating for substrate loss covers the 6 GHz side.
@@ -104,6 +105,12 @@ def _c_line_per_length(width: float, thick: float, height: float) -> float:
 
 
 _METAL = {"TM2": (RSH_TM2, T_TM2, H_TM2_SUB), "TM1": (RSH_TM1, T_TM1, H_TM1_SUB)}
+# Sheet-resistance temperature coefficients (process spec 2.13: TC1RSTM2, TC1RSTM1; T0 =
+# 300 K, ngspice's TNOM of 27 C to 0.15 K).  The skin depth grows with the resistivity, so
+# the AC resistance rises less than the DC one: tc_fit() carries that into tc1/tc2.
+TC1_RSH = {"TM2": 3800e-6, "TM1": 3700e-6}  # 1/K
+T_NOM = 27.0  # C, the reference of the winding R (ngspice TNOM)
+T_FIT = (-40.0, 125.0)  # C, the temperature ends tc1/tc2 are fitted through (the spec's)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -200,15 +207,37 @@ def model_srf(ltp, k, n, rtp, ctp, rts, cts, cps, side: str = "p", f_max: float 
     return float(f[i - 1] + (f[i] - f[i - 1]) * x[i - 1] / (x[i - 1] - x[i]))
 
 
-def _winding_r(rsh, t, length, partnered, width, f, derate):
+def _winding_r(rsh, t, length, partnered, width, f, derate, tc1=0.0, dt=0.0):
     """Series R of one winding at f: the length stacked against the other winding with the
     one-face skin factor, the rest (turns with no partner above or below) with the two-face
-    factor of an isolated strip; divided by the Q derating."""
+    factor of an isolated strip; divided by the Q derating.  dt: temperature above T_NOM,
+    with the sheet resistance's coefficient tc1 (the skin depth follows the resistivity)."""
+    rsh = rsh * (1 + tc1 * dt)
     delta = skin_depth(rsh * t, f)
     rdc = rsh * length / width
     frac = min(1.0, partnered / length)
     return rdc * (frac * r_ac_factor(t, delta, 1) + (1 - frac) * r_ac_factor(t, delta, 2)) \
         / derate
+
+
+def tc_fit(r_of_dt) -> tuple[float, float]:
+    """(tc1, tc2) of R(T) = R(T_NOM) (1 + tc1 dT + tc2 dT^2), exact at T_NOM and at both
+    T_FIT ends, for `r_of_dt(dT)` (the SPICE resistor form, reference TNOM)."""
+    r0 = r_of_dt(0.0)
+    (d1, d2) = (t - T_NOM for t in T_FIT)
+    y1, y2 = r_of_dt(d1) / r0 - 1, r_of_dt(d2) / r0 - 1
+    tc2 = (y2 / d2 - y1 / d1) / (d2 - d1)
+    return y1 / d1 - tc2 * d1, tc2
+
+
+def strip_tc(metal: str, faces: int = 2, f: float = F_BAND_CENTRE) -> tuple[float, float]:
+    """(tc1, tc2) of a single strip of `metal` at f (a trace such as the centre-tap strap)."""
+    rsh, t, _ = _METAL[metal]
+
+    def r(dt):
+        rs = rsh * (1 + TC1_RSH[metal] * dt)
+        return rs * r_ac_factor(t, skin_depth(rs * t, f), faces)
+    return tc_fit(r)
 
 
 def estimate_parasitics(g: WindingGeometry, f_loss: float = F_BAND_CENTRE) -> dict:
@@ -227,11 +256,16 @@ def estimate_parasitics(g: WindingGeometry, f_loss: float = F_BAND_CENTRE) -> di
     rdc_p = rsh_p * len_p / g.width
     rdc_s = rsh_s * len_s / g.width
 
-    def r_at(f):
-        return (_winding_r(rsh_p, t_p, len_p, len_overlap, g.width, f, g.q_derate),
-                _winding_r(rsh_s, t_s, len_s, len_overlap, g.width, f, g.q_derate))
+    tc_p, tc_s = TC1_RSH[g.primary_metal], TC1_RSH[g.secondary_metal]
+
+    def r_at(f, dt=0.0):
+        return (_winding_r(rsh_p, t_p, len_p, len_overlap, g.width, f, g.q_derate, tc_p, dt),
+                _winding_r(rsh_s, t_s, len_s, len_overlap, g.width, f, g.q_derate, tc_s, dt))
 
     rtp, rts = r_at(f_loss)
+    # temperature law of RTP, RTS (SPICE tc1/tc2 about T_NOM)
+    tcp = tc_fit(lambda dt: r_at(f_loss, dt)[0])
+    tcs = tc_fit(lambda dt: r_at(f_loss, dt)[1])
     # Capacitances.  The lower winding (TM1) sees the substrate along its whole length; the
     # upper one (TM2) is shielded by it where they overlap and sees the substrate there only
     # through its fringe beyond the TM1 track (the fringe term at TM2 height); its turns
@@ -265,7 +299,8 @@ def estimate_parasitics(g: WindingGeometry, f_loss: float = F_BAND_CENTRE) -> di
         rp, rs = r_at(f)
         q[f] = {"qp": w * lp / rp * (1 - (f / srf_p) ** 2),
                 "qs": w * ls / rs * (1 - (f / srf_s) ** 2)}
-    return {"ltp": lp, "lts": ls, "n": n, "k": g.k, "rtp": rtp, "rts": rts, "ctp": ctp,
+    return {"ltp": lp, "lts": ls, "n": n, "k": g.k, "rtp": rtp, "rts": rts, "tcp": tcp,
+            "tcs": tcs, "ctp": ctp,
             "cts": cts, "cps": cps, "rdc_p": rdc_p, "rdc_s": rdc_s, "len_p": len_p,
             "len_s": len_s, "len_overlap": len_overlap,
             "metal_p": g.primary_metal, "metal_s": g.secondary_metal,
@@ -289,6 +324,16 @@ def _f(x: float) -> str:
     return f"{x:.9g}"
 
 
+def _r(name: str, a: str, b: str, r: float, tc: tuple[float, float] = (0.0, 0.0)) -> str:
+    """A series-loss resistor; tc = (tc1, tc2) about TNOM when the loss follows temperature.
+    A zero R would leave the winding node without DC resistance in the pre-solution; 1 uohm
+    is far below every RTP of interest."""
+    line = f"{name} {a} {b} {_f(max(r, 1e-6))}"
+    if any(tc):
+        line += f" tc1={_f(tc[0])} tc2={_f(tc[1])}"
+    return line
+
+
 def _shunts(lines, node, c, tag):
     if c > 0:
         lines.append(f"C{tag} {node} 0 {_f(c)}")
@@ -296,8 +341,10 @@ def _shunts(lines, node, c, tag):
 
 def transformer_subckt(name: str, ltp: float, k: float, n: float, rtp: float = 0.0,
                        ctp: float = 0.0, rts: float = 0.0, cts: float = 0.0,
-                       cps: float = 0.0) -> str:
-    """.SUBCKT name p1 p2 s1 s2 — two coupled windings with series loss and shunt C."""
+                       cps: float = 0.0, tcp: tuple = (0.0, 0.0),
+                       tcs: tuple = (0.0, 0.0)) -> str:
+    """.SUBCKT name p1 p2 s1 s2 — two coupled windings with series loss and shunt C;
+    tcp/tcs: (tc1, tc2) of RTP/RTS about TNOM (estimate_parasitics' tcp, tcs)."""
     ltp = _check("ltp", ltp, lo_open=True)
     k = _check("k", k, lo_open=True, hi=1.0)
     n = _check("n", n, lo_open=True)
@@ -305,14 +352,12 @@ def transformer_subckt(name: str, ltp: float, k: float, n: float, rtp: float = 0
                                (("rtp", rtp), ("ctp", ctp), ("rts", rts), ("cts", cts),
                                 ("cps", cps)))
     lts = n * n * ltp
-    # A zero series R would leave the winding node without DC resistance in the
-    # pre-solution; 1 uohm is far below every RTP of interest.
     lines = [f".SUBCKT {name} p1 p2 s1 s2",
              f"* LTP={_f(ltp)} k={_f(k)} n={_f(n)} RTP={_f(rtp)} CTP={_f(ctp)} "
              f"RTS={_f(rts)} CTS={_f(cts)} CPS={_f(cps)} (losses fixed at 4 GHz)",
-             f"RP p1 xp {_f(max(rtp, 1e-6))}",
+             _r("RP", "p1", "xp", rtp, tcp),
              f"LP xp p2 {_f(ltp)}",
-             f"RS s1 xs {_f(max(rts, 1e-6))}",
+             _r("RS", "s1", "xs", rts, tcs),
              f"LS xs s2 {_f(lts)}",
              f"KPS LP LS {_f(k)}"]
     return _close(lines, name, ctp, cts, cps)
@@ -332,9 +377,11 @@ def _close(lines: list[str], name: str, ctp: float, cts: float, cps: float) -> s
 
 def transformer_ct_subckt(name: str, ltp: float, k: float, n: float, k12: float = 0.5,
                           rtp: float = 0.0, ctp: float = 0.0, rts: float = 0.0,
-                          cts: float = 0.0, cps: float = 0.0) -> str:
+                          cts: float = 0.0, cps: float = 0.0, tcp: tuple = (0.0, 0.0),
+                          tcs: tuple = (0.0, 0.0)) -> str:
     """.SUBCKT name p1 p2 ct s1 s2 — primary split at the centre tap `ct` into two halves
-    coupled with k12; differential LTP and mutual k n LTP equal to transformer_subckt's."""
+    coupled with k12; differential LTP and mutual k n LTP equal to transformer_subckt's;
+    tcp/tcs as in transformer_subckt."""
     ltp = _check("ltp", ltp, lo_open=True)
     k = _check("k", k, lo_open=True, hi=1.0)
     n = _check("n", n, lo_open=True)
@@ -352,11 +399,11 @@ def transformer_ct_subckt(name: str, ltp: float, k: float, n: float, k12: float 
              f"* LTP={_f(ltp)} k={_f(k)} n={_f(n)} k12={_f(k12)} L_PH={_f(lph)} "
              f"k_hs={_f(khs)} RTP={_f(rtp)} CTP={_f(ctp)} RTS={_f(rts)} CTS={_f(cts)} "
              f"CPS={_f(cps)} (losses fixed at 4 GHz)",
-             f"RPA p1 xa {_f(max(rtp / 2, 1e-6))}",
+             _r("RPA", "p1", "xa", rtp / 2, tcp),
              f"LPA xa ct {_f(lph)}",
-             f"RPB ct xb {_f(max(rtp / 2, 1e-6))}",
+             _r("RPB", "ct", "xb", rtp / 2, tcp),
              f"LPB xb p2 {_f(lph)}",
-             f"RS s1 xs {_f(max(rts, 1e-6))}",
+             _r("RS", "s1", "xs", rts, tcs),
              f"LS xs s2 {_f(lts)}",
              f"KAB LPA LPB {_f(k12)}",
              f"KAS LPA LS {_f(khs)}",
@@ -369,7 +416,7 @@ def transformer_from_geometry(name: str, g: WindingGeometry, centre_tap: bool = 
     """Subcircuit with the parasitics that `estimate_parasitics(g)` gives."""
     e = estimate_parasitics(g)
     kw = dict(ltp=e["ltp"], k=e["k"], n=e["n"], rtp=e["rtp"], ctp=e["ctp"], rts=e["rts"],
-              cts=e["cts"], cps=e["cps"] if with_cps else 0.0)
+              cts=e["cts"], cps=e["cps"] if with_cps else 0.0, tcp=e["tcp"], tcs=e["tcs"])
     if centre_tap:
         return transformer_ct_subckt(name, k12=k12, **kw)
     return transformer_subckt(name, **kw)

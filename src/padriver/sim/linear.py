@@ -19,6 +19,7 @@ import re
 
 import numpy as np
 
+TNOM = 27.0  # C: ngspice's nominal temperature, the reference of a resistor's tc1/tc2
 _NUM = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 _SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -63,10 +64,11 @@ class Circuit:
     def block(self, nodes, y):
         self.blocks.append(Block(tuple(nodes), np.asarray(y)))
 
-    def subckt(self, text: str, pins: dict, prefix: str):
+    def subckt(self, text: str, pins: dict, prefix: str, temp: float = TNOM):
         """Instantiate the R/L/C/K lines of a SPICE .SUBCKT text (one subcircuit, no
         nested calls): `pins` maps its port names to circuit nodes; internal nodes are
-        prefixed; node 0 stays ground."""
+        prefixed; node 0 stays ground.  A resistor's tc1=/tc2= apply at `temp` (C), as
+        ngspice applies them about its TNOM."""
         lines = [ln.split() for ln in text.splitlines()]
         head = next(ln for ln in lines if ln and ln[0].upper() == ".SUBCKT")
         ports = head[2:]
@@ -81,7 +83,12 @@ class Circuit:
                 continue
             kind = ln[0][0].upper()
             if kind == "R":
-                self.R(node(ln[1]), node(ln[2]), value(ln[3]))
+                tc = dict(t.lower().split("=", 1) for t in ln[4:] if "=" in t)
+                if set(tc) - {"tc1", "tc2"}:
+                    raise ValueError(f"linear model: {ln[0]} parameters {sorted(tc)} not supported")
+                dt = temp - TNOM
+                scale = 1 + value(tc.get("tc1", "0")) * dt + value(tc.get("tc2", "0")) * dt * dt
+                self.R(node(ln[1]), node(ln[2]), value(ln[3]) * scale)
             elif kind == "C":
                 self.C(node(ln[1]), node(ln[2]), value(ln[3]))
             elif kind == "L":

@@ -140,8 +140,34 @@ meets its specification with them has margin; the EM-simulated layout replaces t
 The ngspice check of reference A (differential drive, secondary open) gives Q = ωL/R at
 4 GHz within 0.1 % without capacitances and within 10 % of the (1 − ω²LC) estimate with them.
 
+## Temperature
+
+The winding loss follows temperature; the capacitances and inductances do not.  The process
+specification (2.13, A.af) gives the TopMetal sheet-resistance coefficients TC1RSTM2 =
+3800 ppm/K and TC1RSTM1 = 3700 ppm/K about T0 = 300 K (ngspice's TNOM, 27 C, to 0.15 K).
+The AC resistance rises less than the DC one, because the skin depth grows with the
+resistivity (δ ∝ √ρ): with the one-face bound, R_ac ∝ √ρ / (1 − e^(−t/δ)).  `estimate_parasitics`
+evaluates RTP and RTS at −40, 27 and 125 C with ρ(T) = ρ0 (1 + TC1 (T − 27 C)) and the skin
+depth of that ρ.  It then writes the SPICE quadratic law through those three points as
+`tc1=`/`tc2=` on each winding resistor (`tc_fit`).  The centre-tap strap (TM2, two-face
+strip) gets its own law (`strip_tc`).
+
+| winding | tc1 (1/K) | R(125 C) / R(27 C) | R(−40 C) / R(27 C) |
+|---|---|---|---|
+| chain windings on TM2 (tmn_is s, tmn_out p; tmn_in s) | 2.48 (2.66)·10⁻³ | 1.23 (1.25) | 0.83 (0.82) |
+| chain windings on TM1 (tmn_in p, tmn_is p; tmn_out s) | 2.75 (2.85)·10⁻³ | 1.26 (1.27) | 0.81 (0.81) |
+| DC law, for comparison | 3.7–3.8·10⁻³ | 1.36–1.37 | 0.75 |
+
+The exact figures depend on each geometry's mix of one-face and two-face length.
+`tests/test_transformer_model.py` checks ngspice's winding R at −40 and 125 C against the
+model.  Before this, the winding R was the same at every temperature, which flattered the
+hot corner.  In the chain, ss@125C lost 2.4 dB of small-signal gain (9.9 → 7.4 dB) and
+ff@−40C gained 1.8 dB (13.8 → 15.6 dB); docs/chain.md, round 7.  The linear model of
+flows/joint_match.py applies the same tc1/tc2 at the corner's temperature (`sim/linear.py`).
+
 ## What is not in the model
 
 Substrate eddy/displacement loss (50 Ω·cm, 11 µm below TM2: derated instead), proximity
-effect (derated), frequency dependence of R (fixed at 4 GHz), the distributed nature of the
+effect (derated), frequency dependence of R (fixed at 4 GHz; its temperature law is in the
+model, above), the distributed nature of the
 winding (lumped pi, conservative for C), and k from geometry (assumed).
