@@ -22,9 +22,10 @@ Three parts:
 
 The stage is the chain's own output stage (chain.output_stage_params).  Its compensation
 was chosen on the chain (docs/chain.md: 100 um, S/D 1.05 V in round 5, 1.0 V in round 7,
-against AM-PM and the pmos |VGS| of the whole chain), not by the quasi-static C-V pick of part 1; the long form therefore runs both, and
-no pmos.  Only the designed stage at the design current is held against the am_pm row (its
-condition); the other currents are the study.
+against AM-PM and the pmos |VGS| of the whole chain), not by the quasi-static C-V pick of
+part 1; the long form therefore runs both, and no pmos.  Only the designed stage at the
+design current is held against the am_pm row (its condition); the other currents are the
+study.
 Short form (CI): 4 GHz, 0.6 and 1.0 x the design current, nine drive levels, designed
 compensation and none.  Long form: 0.35 / 0.6 / 1.0 / 1.2 x, 2/4/6 GHz, the full drive
 range, and the C-V pick.
