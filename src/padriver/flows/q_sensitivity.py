@@ -92,24 +92,27 @@ def _plot(ss: list[dict], ls: list[dict], lim: dict, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(1, 3, figsize=(14, 4.2))
+    n = 3 if ls else 1  # without the large-signal part: the gain panel alone
+    fig, ax = plt.subplots(1, n, figsize=(4.7 * n, 4.2), squeeze=False)
+    ax = ax[0]
     for c in SP_CORNERS:
         r = [x for x in ss if x["corner"] == c]
         ax[0].plot([x["q_scale"] for x in r], [x["gain_ss_db"] for x in r], "o-", label=c)
     ax[0].axhline(lim["gain_ss"][1], color="k", ls="--", lw=1, label="gain_ss limit")
     ax[0].set(xlabel="winding Q / model Q", ylabel="lowest |S21| 2-6 GHz (dB)",
               title="small-signal gain")
-    for c in LS_CORNERS:
+    for c in LS_CORNERS if ls else ():
         r = [x for x in ls if x["corner"] == c]
         q = [x["q_scale"] for x in r]
         ax[1].plot(q, [x["psat_dbm"] for x in r], "o-", label=c)
         ax[2].plot(q, [x["pae_peak_pct"] for x in r], "o-", label=c)
-    ax[1].axhline(lim["psat"][1], color="k", ls="--", lw=1, label="psat limit")
-    ax[2].axhline(lim["pae_peak"][1], color="k", ls="--", lw=1, label="pae_peak limit")
-    ax[1].set(xlabel="winding Q / model Q", ylabel="lowest Psat 2/4/6 GHz (dBm)",
-              title="Psat (CI short sweep)")
-    ax[2].set(xlabel="winding Q / model Q", ylabel="lowest peak PAE 2/4/6 GHz (%)",
-              title="PAE (CI short sweep)")
+    if ls:
+        ax[1].axhline(lim["psat"][1], color="k", ls="--", lw=1, label="psat limit")
+        ax[2].axhline(lim["pae_peak"][1], color="k", ls="--", lw=1, label="pae_peak limit")
+        ax[1].set(xlabel="winding Q / model Q", ylabel="lowest Psat 2/4/6 GHz (dBm)",
+                  title="Psat (CI short sweep)")
+        ax[2].set(xlabel="winding Q / model Q", ylabel="lowest peak PAE 2/4/6 GHz (%)",
+                  title="PAE (CI short sweep)")
     for a in ax:
         a.grid(alpha=0.3)
         a.legend(fontsize=7)
