@@ -31,7 +31,7 @@ it is missing. `make help` lists the single targets (`make hand` for the hand an
 | `reports/loadpull/` | load-pull contours of the output stage and driver at 2/4/6 GHz, Zopt per corner, output-stage power sweep |
 | `reports/ampm/` | C–V of the compensation, C_in against drive, AM-AM/AM-PM against bias with and without the compensation PMOS (output stage: `ampm*`; whole chain: `chain_ampm*`) |
 | `reports/harmonic_termination/` | the chain's Psat and PAE over the band with the designed centre-tap termination and with the tap tied straight to VDD |
-| `reports/chain/` | the chain: the spec table per corner with margins, S-parameters, stability, DC, large signal |
+| `reports/chain/` | the chain: the spec table per corner with margins, S-parameters, stability, DC, large signal; `q_sensitivity.*`, the study of the open rows against winding Q (`make qsens`) |
 | `reports/two_tone/`, `reports/mc/` | IM3 against spacing and drive; mismatch Monte Carlo (HD2 at the centre tap) and the sweep speed-up |
 
 Every bench writes result files that `padriver check` holds against `spec/spec.json`.

@@ -11,7 +11,7 @@ driver gates; optional series cmim at the pad) -> driver (cascode, 256/192 um pe
 16 mA; gate-to-gate rppd ~240 ohm: the input resistance the balun matches, and K) ->
 inter-stage transformer (primary centre tap at VDD feeds the driver drains) -> ~210 ohm rppd
 across the output gates -> output stage (cascode, 300/448 um per side at 12 mA;
-compensation pmos 100 um per side, source/drain at 1.05 V) -> output transformer (primary centre tap through a trace
+compensation pmos 100 um per side, source/drain at 1.0 V since round 7) -> output transformer (primary centre tap through a trace
 Ltap + Rtap to VDD, Ctap cmim to vss; optional series cmim to the pad) -> rfout.  The output
 network is its own module `pa_outnet` (op on rfout vdd vss), instantiated by the chain and
 measured alone by the gamma_opt_out bench.  Bias block (core + replicas) inside `pa_core`;
@@ -495,3 +495,115 @@ reports/ampm/ampm* (stage study), reports/harmonic_termination and reports/mc wh
 README/JSON carry this round's figures.  reports/ampm/chain_ampm* and reports/two_tone are
 the round-5 long forms (driver cascode gate at VDD): their CI short forms on this design
 pass (two-tone IM3 -35.3 to -39.7 dBc at the four CI corners, chain AM-PM within the row).
+
+## Round 7: winding loss over temperature, the pmos S/D, what winding Q the open rows need
+
+### The windings' loss now follows temperature
+Until round 6 the windings' RTP/RTS were the same at every temperature: a SPICE R without
+tc1 does not change with `.temp`.  The process specification gives the TopMetal
+sheet-resistance coefficients (TC1RSTM2 3800 ppm/K, TC1RSTM1 3700 ppm/K, about 300 K).
+The model now carries them (docs/transformer-parasitics.md, "Temperature").  The skin depth
+grows with the resistivity, so the AC resistance rises less than the DC one:
+* at 125 C the windings lose 23-27 % more;
+* at -40 C they lose 17-19 % less.
+
+The same law is on the centre-tap strap and in the linear model of joint_match.  At 27 C
+nothing changes, because the SPICE law is about TNOM = 27 C.
+
+Effect on the chain (small signal, lowest |S21| over 2-6 GHz):
+
+| corner | round 6 | round 7 |
+|---|---|---|
+| ss@125C | 9.88 dB | 7.51 dB |
+| ff@-40C | 13.82 dB | 15.61 dB |
+
+The hot corner had been flattered by 2.4 dB.
+
+### The compensation pmos S/D at 1.0 V
+At ff@-40C the lower winding loss lets the output gates swing further at the top of the drive
+sweep (IP1dB + 10 dB).  CI short form, 4 GHz, Pin 9 dBm:
+* the compensation pmos |VGS| (v_comp minus the gate's low peak) reached 1.650 V, against
+  the 1.65 V limit;
+* the output CS VGS reached 1.640 V.
+
+Measured alternatives (CI short settings; ff@-40C at 3.5 / 4 / 4.5 GHz, ss at 2 GHz):
+
+| driver cascode gate, pmos S/D | out CS VGS ff@-40C | pmos \|VGS\| ff@-40C | ss 2 GHz Psat | ss 2 GHz Psat - OP1dB | driver CS VDS at ss (DC) |
+|---|---|---|---|---|---|
+| 1.10 V, 1.05 V (round 6) | 1.640 | **1.650** | 9.80 dBm | 3.19 dB | 0.354 V |
+| 1.06 V, 1.05 V | 1.610 | 1.624 | 9.68 dBm | 3.44 dB | 0.322 V |
+| 1.08 V, 1.00 V | 1.626 | 1.588 | 9.75 dBm | 3.36 dB | 0.338 V |
+| 1.09 V, 1.00 V | 1.633 | 1.594 | 9.78 dBm | 3.29 dB | ~0.346 V |
+| **1.10 V, 1.00 V (kept)** | 1.640 | 1.600 | 9.80 dBm | 3.23 dB | 0.354 V |
+
+Lowering only the pmos S/D costs nothing at the slow corner and leaves the driver as it was.
+A lower cascode gate would take the driver's common-source device towards triode at ss
+(0.32-0.34 V of VDS).  Long form (`make chain`) with 1.0 V, worst over every spec corner and
+2-6 GHz every 0.5 GHz:
+* output CS VGS 1.623 V (ff@-40C, 4 GHz);
+* pmos |VGS| 1.570 V (ff@-40C);
+* driver cascode VDS 1.972 V (ff@-40C, 2.5 GHz: the thinnest SOA margin now, 28 mV);
+* AM-PM 6.6 deg at most (ff@-40C, 3 GHz).
+
+Left unchanged: the load-pull Zopt (reports/loadpull) and the stage-level AM-PM study
+(reports/ampm/ampm*) were measured with the pmos S/D at 1.05 V.  The pmos sits on the gate
+side, so Zopt should barely move: the round-5 change of pmos width and S/D moved it by
+≤ 1.3 ohm.  It has not been re-measured.
+
+### What winding Q the open rows need
+`python -m padriver.flows.q_sensitivity` (`make qsens`) divides every winding's series loss
+by s and changes nothing else: networks, cmims, winding C, stages, bias and tap all stay
+as designed.  reports/chain/q_sensitivity.{json,csv,png}.  Lowest |S21| over 2-6 GHz (dB):
+
+| Q / model Q | tt | ff | ss | ss@125C | ff@-40C |
+|---|---|---|---|---|---|
+| 1 (the design) | 12.52 | 13.26 | 11.99 | 7.51 | 15.61 |
+| 1.25 | 14.02 | 14.93 | 13.66 | 9.91 | 16.29 |
+| 1.5 | 14.55 | 15.48 | 14.17 | 11.39 | 16.75 |
+| 2 | 15.22 | 16.19 | 14.80 | 12.18 | 17.33 |
+
+Above 1.25x the lowest gain moves from 6 GHz to 2 GHz.  There it is set by the magnetising
+reactance the networks were sized for, not by loss, and S11 degrades (-8.8 dB at ss with
+2x).  Even lossless-leaning windings therefore need re-synthesised networks to reach 15 dB at
+tt/ff/ss.
+
+The hot corner stays short even at 2x: 12.2 dB at ss@125C.  Two causes:
+* the stages' own gain falls, because the replica holds the current density and gm/Id drops
+  with temperature;
+* the windings lose more, by their TCR.
+
+For the EM-verified layout this means:
+* windings 1.5-2x better than the conservative model (published TM2 transformers are
+  1.5-2x better) would bring gain_ss at 27 C close to the row, once the networks are
+  re-synthesised for them;
+* 15 dB at ss@125C within the 30 mA quiescent budget needs more than better windings:
+  either a bias whose gm, not its current density, tracks temperature, or a third stage.
+
+The large-signal part of the study (Psat, PAE, Psat - OP1dB at tt and ss@125C over 2/4/6
+GHz) runs with `make qsens` and was not run in this round.
+
+### Round 7 results (long form, `make chain`)
+Every spec corner, 2-6 GHz every 0.5 GHz, 2 dB drive steps.  3498 s on 8 cores, with the
+two-tone long form running on 4 more workers on the same machine.  Values are tt / ff / ss /
+ss@125C / ff@-40C.
+
+| row | limit | round 6 | round 7 |
+|---|---|---|---|
+| gain_ss (dB) | >= 15 | 12.44 / 13.22 / 11.98 / 9.88 / 13.82 | 12.52 / 13.26 / 11.99 / **7.51** / **15.61** |
+| s11 (dB) | <= -10 | -11.6 / -12.1 / -10.8 / -10.8 / -12.3 | -11.6 / -12.1 / -10.8 / -10.4 / -11.3 |
+| psat (dBm) | >= 10 | 10.33 / 10.61 / 9.91 / 8.88 / 10.86 | 10.33 / 10.61 / 9.91 / **8.22** / 11.41 |
+| psat_minus_op1db (dB) | <= 3 | 2.75 / 2.79 / 3.11 / 3.41 / 2.75 | 2.68 / 2.77 / 3.14 / 3.15 / **3.08** |
+| pae_peak (%) | >= 15 | 12.2 / 12.4 / 11.1 / 8.8 / 13.1 | 12.2 / 12.4 / 11.2 / **5.7** / **15.6** |
+| am_pm (deg) | <= 10 | 5.7 / 5.4 / 5.0 / 4.2 / 6.6 | 4.9 / 5.1 / 5.1 / 3.1 / 6.6 |
+| soa_vgs_n (V) | <= 1.65 | 1.567 / 1.520 / 1.618 / 1.555 / 1.571 | 1.566 / 1.521 / 1.618 / 1.503 / 1.623 |
+| soa_vds_n (V) | <= 2 | 1.80 / 1.82 / 1.78 / 1.71 / 1.90 | 1.80 / 1.82 / 1.78 / 1.68 / 1.97 |
+| soa_vgs_p (V) | <= 1.65 | 1.52 / 1.57 / 1.44 / 1.47 / 1.56 | 1.47 / 1.52 / 1.39 / 1.36 / 1.57 |
+| idd_q (mA) | <= 30 | 27.6 / 29.6 / 26.1 / 27.2 / 28.7 | same |
+
+ff@-40C now meets gain_ss, psat and pae_peak.  Its Psat - OP1dB (3.08 dB at 2 GHz) fails:
+the lower-loss windings raise Psat more than OP1dB.
+
+At the 27 C corners, tt, ff and ss, the rows that fail are the same as in round 6, with
+about the same figures:
+* gain_ss and pae_peak everywhere;
+* psat and psat_minus_op1db at ss.
