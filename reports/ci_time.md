@@ -9,6 +9,7 @@
 | 2 (`taskset -c 6,7`) | full gate, round-5 design (commit 2c68b66), machine otherwise idle | 2940 s = 49.0 min (pytest part 736 s) | passed |
 | 2 (`taskset -c 6,7`) | full gate, chain AM-PM short form trimmed (commit 60bbf20), machine otherwise idle | 2480 s = 41.3 min | passed (176 passed, 4 xfailed; 49 pass, 9 FAIL (open)) |
 | 2 (`taskset -c 6,7`) | full gate with ss (27 C) among CI's corners, driver cascode gate at 1.1 V (commit 598efdf), other simulations on the remaining six cores | 2639 s = 44.0 min (pytest part 817 s) | passed (178 passed, 4 xfailed; 64 pass, 13 FAIL (open)) |
+| 2 (`taskset -c 6,7`) | round-7 design (windings' loss over temperature, pmos S/D 1.0 V; commit 44aed4a), the other six cores oversubscribed by 8-10 long-form simulation workers (harmonic termination, chain AM-PM) | 3949 s = 65.8 min (pytest part 1261 s, two-tone 1042 s, Monte Carlo 196 s) | passed (185 passed, 4 xfailed; 65 pass, 0 fail, 12 FAIL (open)) |
 
 Each includes building the venv (about 30 s).  The round-5 chain takes longer per drive point
 than the round-4 one (its power-sweep points need more settling doublings; the HD2 bench runs
@@ -16,3 +17,14 @@ than the round-4 one (its power-sweep points need more settling doublings; the H
 variants run at tt only (the designed current still at all three corners), see the last row.  The benches size their worker pool from the
 cores the process may use, so a pinned run uses exactly its cores.  The limit is 60 minutes
 on 2 cores.
+
+The round-7 run is over the 60-minute budget, but it did not run on a quiet machine.  The other
+six cores carried 8-10 simulation workers, and every part of the run took about 1.5x its
+round-6 time: pytest 1261 against 817 s.  The chain workload itself changed by two added tests
+(~10 s) and the pmos S/D; neither adds simulation points.  CI's two cores were its own
+(pinned; the other workers were pinned to the other six).  What the runs still shared is
+the caches, the memory bandwidth and the clock of a fully loaded package, so the 1.5x is
+taken as the cost of the load, not of the design; this is not measured apart.  The figure
+that holds against the budget is a run on an otherwise idle machine.  If that is above
+~55 min, the first place to shorten is the two-tone short form (1042 s here), whose im3
+margins are 8-14 dB at CI's corners.
