@@ -607,3 +607,33 @@ At the 27 C corners, tt, ff and ss, the rows that fail are the same as in round 
 about the same figures:
 * gain_ss and pae_peak everywhere;
 * psat and psat_minus_op1db at ss.
+
+### Round 7: the other long forms
+* **Harmonic termination** (`make harmonic`, tt/ff/ss, 2-6 GHz every 0.5 GHz;
+  reports/harmonic_termination).  The pattern of round 6 holds:
+
+  | band | Psat | PAE |
+  |---|---|---|
+  | 2 GHz | -2.3 dB | -6 to -7 points |
+  | 2.5-3 GHz | -0.9 to -1.6 dB | |
+  | 4-5 GHz | +0.9 to +1.6 dB | +2.3 to +4.6 points |
+  | 6 GHz | +0.2 to +1.2 dB | |
+
+  The lowest Psat over the band is higher with the designed tap at tt and ss (10.33 / 9.91
+  dBm against 9.90 / 9.16 dBm straight).
+* **Chain AM-PM against bias** (`make ampm`, tt/ff/ss at 2/4/6 GHz; reports/ampm/chain_ampm*).
+  Worst AM-PM up to IP1dB over all corners and frequencies:
+
+  | output Iq | with pmos (deg) | without (deg) |
+  |---|---|---|
+  | 6 mA | 11.2 | 12.1 |
+  | 8.4 mA | 6.6 | 7.4 |
+  | 12 mA (designed) | 2.8 | 3.4 |
+  | 16.8 mA | 3.5 | 3.6 |
+
+  The pmos lowers the worst case at every current.  At the designed current it costs 0.9 dB
+  of small-signal gain at 4 GHz (tt 16.3 against 17.1 dB) and is not better everywhere: tt
+  4 GHz 2.5 against 2.3 deg.  At half the designed current (6 mA) the 6 GHz AM-PM exceeds
+  the 10 deg row with or without the pmos (10.1-11.2 deg with it, 11.2-12.1 without).
+* **Monte Carlo** (`make mc`, 100 samples): hd2_ct -10.55 dBc mean + 3 sigma; Iq mean + 3 sigma
+  29.9 mA.
