@@ -37,7 +37,10 @@ def workload(root: Path, n: int) -> dict:
     t = {}
     t0 = time.perf_counter()
     dut = mc.output_stage_dut(root=root / "mc")
-    mcr, _ = mc.hd2_mc(dut, n, root=root / "mc", reuse=False)
+    # the CI gate's transient length: on the round-7 stage the drive-level sweep's top point
+    # (8 dBm) does not settle within the 40-period default (fails loudly, NotSettledError)
+    from padriver.flows.ci_check import MC_PERIODS
+    mcr, _ = mc.hd2_mc(dut, n, root=root / "mc", reuse=False, periods=MC_PERIODS)
     if len(mcr.samples) != n:
         raise RuntimeError(f"Monte Carlo returned {len(mcr.samples)} of {n} samples")
     t["mc_hd2_s"] = time.perf_counter() - t0
@@ -74,8 +77,10 @@ def main(argv=None) -> int:
     if a.worker:
         print(json.dumps(workload(a.worker, a.n)))
         return 0
-    rec = {"workload": f"MC HD2 {a.n} samples (+ drive-level sweep) and output-stage "
-                       "load-pull short grid (3x3 loads, 2/4/6 GHz), fresh run folders",
+    from padriver.flows.ci_check import MC_PERIODS
+    rec = {"workload": f"MC HD2 {a.n} samples, {MC_PERIODS} periods (+ drive-level sweep) and "
+                       "output-stage load-pull short grid (3x3 loads, 2/4/6 GHz), fresh run "
+                       "folders",
            "cores": usable_cores(), "variants": []}
     for label, extra in (("inherited environment", {}),
                          ("OMP_WAIT_POLICY=passive", {"OMP_WAIT_POLICY": "passive"})):

@@ -16,8 +16,9 @@ Model (all values differential, the convention of padriver.hand.tmn):
               (p1-s1 and p2-s2); 0 by default because the hand TMN does not carry it.
 
 RTP/RTS follow temperature (tc1/tc2 about TNOM from the kit's TopMetal sheet-resistance
-coefficients, the skin depth growing with the resistivity); they are fixed at the band centre, 4 GHz: DC resistance plus the skin-effect increase
-at 4 GHz (see `estimate_parasitics` and docs/transformer-parasitics.md).  At 2 GHz the
+coefficients, the skin depth growing with the resistivity); they are fixed at the band
+centre, 4 GHz: DC resistance plus the skin-effect increase at 4 GHz (see
+`estimate_parasitics` and docs/transformer-parasitics.md).  At 2 GHz the
 model therefore overstates the loss and at 6 GHz understates it by the skin-effect ratio
 sqrt(f/4 GHz) on the AC part; the derating for substrate loss covers the 6 GHz side.
 
