@@ -545,10 +545,15 @@ A lower cascode gate would take the driver's common-source device towards triode
 * driver cascode VDS 1.972 V (ff@-40C, 2.5 GHz: the thinnest SOA margin now, 28 mV);
 * AM-PM 6.6 deg at most (ff@-40C, 3 GHz).
 
-Left unchanged: the load-pull Zopt (reports/loadpull) and the stage-level AM-PM study
-(reports/ampm/ampm*) were measured with the pmos S/D at 1.05 V.  The pmos sits on the gate
-side, so Zopt should barely move: the round-5 change of pmos width and S/D moved it by
-≤ 1.3 ohm.  It has not been re-measured.
+The committed load-pull (reports/loadpull) and the stage-level AM-PM study
+(reports/ampm/ampm*) were measured with the pmos S/D at 1.05 V.  The output stage's long-form
+load-pull was re-run with 1.0 V (tt/ff/ss, 5 x 5 grid, 2/4/6 GHz) and compared with
+reports/loadpull/zopt.json:
+* Zopt moved by at most 0.10 ohm (ff, 6 GHz);
+* Pout at Zopt moved by at most 0.02 dB.
+
+The pmos sits on the gate side, so this was expected; the committed Zopt, and the
+gamma_opt_out rows computed against it, stand.  The stage AM-PM study was not re-run.
 
 ### What winding Q the open rows need
 `python -m padriver.flows.q_sensitivity` (`make qsens`) divides every winding's series loss
