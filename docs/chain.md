@@ -553,7 +553,17 @@ reports/loadpull/zopt.json:
 * Pout at Zopt moved by at most 0.02 dB.
 
 The pmos sits on the gate side, so this was expected; the committed Zopt, and the
-gamma_opt_out rows computed against it, stand.  The stage AM-PM study was not re-run.
+gamma_opt_out rows computed against it, stand.  The stage AM-PM study (`ampm_bias --long`,
+reports/ampm/ampm*) was re-run with 1.0 V.  At 12 mA, into the tt Zopt, AM-PM up to OP1dB at
+2 / 4 / 6 GHz:
+
+| pmos | AM-PM (deg) | C_in spread |
+|---|---|---|
+| 1.0 V | 0.75 / 2.75 / 5.10 | 5.2-5.9 % |
+| 1.05 V (round 6) | 1.02 / 3.20 / 5.60 | 7.1 % |
+| none | 0.50 / 2.21 / 4.77 | 9.1-9.3 % |
+
+As in round 6, at stage level the pmos flattens C_in without lowering AM-PM.
 
 ### What winding Q the open rows need
 `python -m padriver.flows.q_sensitivity` (`make qsens`) divides every winding's series loss
