@@ -47,9 +47,10 @@ removed from the list. Limits are never moved to pass.
 CI time: `.ci/run` on a fresh clone pinned to 2 cores (`taskset -c 6,7`; the benches take
 their worker count from the cores the process may use) took 2639 s (44.0 min, venv build
 included, other simulations on the remaining six cores) with the whole gate at four corners
-on the round-6 design.  On the round-7 design it took 3949 s (65.8 min, passed), with the other
-six cores oversubscribed by long-form simulations; a run on an idle machine is still to be
-measured against the 60-minute budget.  `reports/ci_time.md` has each measured run.
+on the round-6 design.  On the round-7 design it took 3949 s (65.8 min, passed) with the other
+six cores loaded.  Its pytest part takes 1159 s even on an idle machine (round 6: 817 s), so
+the round-7 CI is at or over the 60-minute budget and must be shortened.
+`reports/ci_time.md` has each measured run.
 
 ## Machine tools used
 - ngspice 45 (batch `ngspice -b`), with the kit's PSP103 OSDI models loaded by its `.spiceinit`

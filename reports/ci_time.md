@@ -18,13 +18,14 @@ variants run at tt only (the designed current still at all three corners), see t
 cores the process may use, so a pinned run uses exactly its cores.  The limit is 60 minutes
 on 2 cores.
 
-The round-7 run is over the 60-minute budget, but it did not run on a quiet machine.  The other
-six cores carried 8-10 simulation workers, and every part of the run took about 1.5x its
-round-6 time: pytest 1261 against 817 s.  The chain workload itself changed by two added tests
-(~10 s) and the pmos S/D; neither adds simulation points.  CI's two cores were its own
-(pinned; the other workers were pinned to the other six).  What the runs still shared is
-the caches, the memory bandwidth and the clock of a fully loaded package, so the 1.5x is
-taken as the cost of the load, not of the design; this is not measured apart.  The figure
-that holds against the budget is a run on an otherwise idle machine.  If that is above
-~55 min, the first place to shorten is the two-tone short form (1042 s here), whose im3
-margins are 8-14 dB at CI's corners.
+The round-7 run is over the 60-minute budget.  It ran with the other six cores loaded, but the
+load does not explain it: the pytest part alone, from a fresh clone on 2 pinned cores of an
+otherwise idle machine (commit 88c90f8), took 1159 s.  That is against 1261 s under load and
+817 s for the round-6 design.  So the round-7 chain itself costs ~40 % more simulation time
+in the short forms.  The likely cause is more settling doublings: the stage's Monte Carlo
+top drive level no longer settles in 40 periods (scripts/bench_speedup.py); this is not yet
+measured per bench.  The whole gate on an idle machine is estimated at ~60 min, against the
+60-minute budget.  What to do first:
+* count the settling doublings of the short power sweep;
+* shorten the two-tone short form (1042 s of the loaded run; im3 margins 8-14 dB at CI's
+  corners).
