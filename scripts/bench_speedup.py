@@ -24,6 +24,7 @@ import sys
 import time
 from pathlib import Path
 
+from padriver.flows.ci_check import MC_PERIODS
 from padriver.sim.ngspice import usable_cores
 
 REPO = Path(__file__).resolve().parents[1]
@@ -39,7 +40,6 @@ def workload(root: Path, n: int) -> dict:
     dut = mc.output_stage_dut(root=root / "mc")
     # the CI gate's transient length: on the round-7 stage the drive-level sweep's top point
     # (8 dBm) does not settle within the 40-period default (fails loudly, NotSettledError)
-    from padriver.flows.ci_check import MC_PERIODS
     mcr, _ = mc.hd2_mc(dut, n, root=root / "mc", reuse=False, periods=MC_PERIODS)
     if len(mcr.samples) != n:
         raise RuntimeError(f"Monte Carlo returned {len(mcr.samples)} of {n} samples")
@@ -77,7 +77,6 @@ def main(argv=None) -> int:
     if a.worker:
         print(json.dumps(workload(a.worker, a.n)))
         return 0
-    from padriver.flows.ci_check import MC_PERIODS
     rec = {"workload": f"MC HD2 {a.n} samples, {MC_PERIODS} periods (+ drive-level sweep) and "
                        "output-stage load-pull short grid (3x3 loads, 2/4/6 GHz), fresh run "
                        "folders",

@@ -108,12 +108,17 @@ def dc_results(rows: list[dict]) -> list[dict]:
     return out
 
 
+def measure_chain(netlist: str, corners: Sequence[str], root: Path, reuse: bool = False,
+                  progress: str = "chain S-params") -> dict:
+    """The chain as a single-ended 50 ohm 2-port (rfin -> rfout) per corner."""
+    return sp.measure(netlist, ch.SUBCKT, ["rfin", "rfout"], {"vdd": VDD}, corners=corners,
+                      root=root, reuse=reuse, progress=progress, name="sp_chain")
+
+
 def run_sparams(netlist: str, core_netlist: str, corners: Sequence[str],
                 root: Path = BUILD / "chain" / "sp") -> tuple[dict, dict]:
     """(chain 2-port networks, core 4-port networks) per corner."""
-    chain_nets = sp.measure(netlist, ch.SUBCKT, ["rfin", "rfout"], {"vdd": VDD},
-                            corners=corners, root=root, progress="chain S-params",
-                            name="sp_chain")
+    chain_nets = measure_chain(netlist, corners, root)
     core_nets = sp.measure(core_netlist, ch.CORE, ["inp", "inn", "outp", "outn"],
                            {"vdd": VDD, "outp": VDD, "outn": VDD}, corners=corners, root=root,
                            progress="core S-params", name="sp_core")

@@ -63,6 +63,7 @@ import numpy as np
 
 from ..sim.ngspice import BUILD, Job, run_many
 from . import fft, soa
+from .chain_benches import SPEC_CORNERS
 from . import loadpull as lp
 from .plots import save_png
 
@@ -592,8 +593,8 @@ def main(argv=None) -> int:
                     help="CI form: one spacing (200 MHz) and a coarser single-tone sweep")
     ap.add_argument("--dut", choices=("output_stage", "chain", "cubic"), default="output_stage")
     ap.add_argument("--corners", default=None,
-                    help="comma-separated (default with --long: the five spec corners for the chain, "
-                         "tt, ff, ss for the stage; else tt)")
+                    help="comma-separated (default with --long: the five spec corners for "
+                         "the chain, tt, ff, ss for the stage; else tt)")
     ap.add_argument("--out", type=Path, default=REPORTS)
     a = ap.parse_args(argv)
     try:
@@ -626,7 +627,7 @@ def _main(a) -> int:
         st_pins = np.arange(-20.0, 10.1, 1.5)
     # the chain's long form covers every corner the im3 row names (the chain report folds
     # these results into its table); the stage study stays at tt/ff/ss
-    long_corners = ("tt,ff,ss,ss@125C,ff@-40C" if a.dut == "chain" else "tt,ff,ss")
+    long_corners = ",".join(SPEC_CORNERS) if a.dut == "chain" else "tt,ff,ss"
     corners = a.corners or (long_corners if a.long else "tt")
     meas = []
     for c in corners.split(","):

@@ -25,8 +25,6 @@ import json
 import sys
 import time
 
-import numpy as np
-
 from ..benches import chain_benches as cb
 from ..benches import chain_large_signal as cls
 from ..benches import sparams as sp
@@ -53,24 +51,21 @@ def scaled(d: ch.ChainDesign, s: float) -> ch.ChainDesign:
     return dataclasses.replace(d, tin=net(d.tin), tis=net(d.tis), tout=net(d.tout))
 
 
-def limits() -> dict[str, tuple[str, float]]:
+def limits() -> dict[str, float]:
+    """{row: limit} of the rows the study plots, from the specification table."""
     rows = {r.name: r for r in load_table()}
-    return {k: (rows[k].kind, rows[k].limit) for k in ("gain_ss", "psat", "pae_peak",
-                                                        "psat_minus_op1db", "s11")}
+    return {k: rows[k].limit for k in ("gain_ss", "psat", "pae_peak")}
 
 
 def small_signal(d: ch.ChainDesign, s: float) -> list[dict]:
-    nets = sp.measure(ch.chain_netlist(d), ch.SUBCKT, ["rfin", "rfout"], {"vdd": cb.VDD},
-                      corners=SP_CORNERS, root=ROOT / f"sp_q{s:g}", reuse=True,
-                      progress=f"S-params, Q x {s:g}", name="sp_chain")
+    nets = cb.measure_chain(ch.chain_netlist(d), SP_CORNERS, ROOT / f"sp_q{s:g}", reuse=True,
+                            progress=f"S-params, Q x {s:g}")
     out = []
     for c, n in nets.items():
-        a = sp.analyse(n)
-        g, fg = a["worst"]["gain_ss_db"]
-        s11, f11 = a["worst"]["s11_db"]
+        w = sp.analyse(n)["worst"]
+        g, fg = w["gain_ss_db"]
         out.append({"q_scale": s, "corner": c, "gain_ss_db": g, "gain_ss_f_ghz": fg / 1e9,
-                    "s11_db": s11, "curve_f_ghz": (a["curves"]["f"] / 1e9).tolist(),
-                    "curve_s21_db": a["curves"]["s21_db"].tolist()})
+                    "s11_db": w["s11_db"][0]})
     return out
 
 
@@ -98,7 +93,7 @@ def _plot(ss: list[dict], ls: list[dict], lim: dict, path):
     for c in SP_CORNERS:
         r = [x for x in ss if x["corner"] == c]
         ax[0].plot([x["q_scale"] for x in r], [x["gain_ss_db"] for x in r], "o-", label=c)
-    ax[0].axhline(lim["gain_ss"][1], color="k", ls="--", lw=1, label="gain_ss limit")
+    ax[0].axhline(lim["gain_ss"], color="k", ls="--", lw=1, label="gain_ss limit")
     ax[0].set(xlabel="winding Q / model Q", ylabel="lowest |S21| 2-6 GHz (dB)",
               title="small-signal gain")
     for c in LS_CORNERS if ls else ():
@@ -107,8 +102,8 @@ def _plot(ss: list[dict], ls: list[dict], lim: dict, path):
         ax[1].plot(q, [x["psat_dbm"] for x in r], "o-", label=c)
         ax[2].plot(q, [x["pae_peak_pct"] for x in r], "o-", label=c)
     if ls:
-        ax[1].axhline(lim["psat"][1], color="k", ls="--", lw=1, label="psat limit")
-        ax[2].axhline(lim["pae_peak"][1], color="k", ls="--", lw=1, label="pae_peak limit")
+        ax[1].axhline(lim["psat"], color="k", ls="--", lw=1, label="psat limit")
+        ax[2].axhline(lim["pae_peak"], color="k", ls="--", lw=1, label="pae_peak limit")
         ax[1].set(xlabel="winding Q / model Q", ylabel="lowest Psat 2/4/6 GHz (dBm)",
                   title="Psat (CI short sweep)")
         ax[2].set(xlabel="winding Q / model Q", ylabel="lowest peak PAE 2/4/6 GHz (%)",
@@ -135,8 +130,7 @@ def run(scales=SCALES, large: bool = True) -> dict:
     q4 = {n.name: {"q_p_4G": n.q4[0], "q_s_4G": n.q4[1]} for n in (d.tin, d.tis, d.tout)}
     summary = {"about": __doc__.split("\n\n")[1].replace("\n", " "),
                "model_q_4GHz": q4, "limits": lim, "scales": list(scales),
-               "small_signal": [{k: v for k, v in r.items() if not k.startswith("curve_")}
-                                for r in ss],
+               "small_signal": ss,
                "large_signal": ls, "seconds": round(time.time() - t0, 1)}
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "q_sensitivity.json").write_text(json.dumps(summary, indent=1, default=float) + "\n")

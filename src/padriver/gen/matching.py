@@ -512,9 +512,8 @@ def output_transformer_subckt(net: Network, tap: CentreTap | None, name: str = "
                  f"RTAP ct vdd {R_TAP_STRAIGHT:g}"]
     else:
         # the strap is TopMetal2: its R follows temperature like the windings'
-        tc1, tc2 = strip_tc("TM2")
         trace = [f"* centre-tap trace: Ltap={tap.l_tap:.6g} H with Rtap={tap.r_tap:.6g} ohm",
-                 f"RTAP ct xt {tap.r_tap:.9g} tc1={tc1:.9g} tc2={tc2:.9g}",
+                 tf.resistor_line("RTAP", "ct", "xt", tap.r_tap, strip_tc("TM2")),
                  f"LTAP xt vdd {tap.l_tap:.9g}"]
     return inner + "\n".join([f".SUBCKT {name} p1 p2 ct vdd s1 s2", trace[0],
                               f"X1 p1 p2 ct s1 s2 {name}_core", *trace[1:],

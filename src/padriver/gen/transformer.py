@@ -234,11 +234,10 @@ def tc_fit(r_of_dt) -> tuple[float, float]:
 def strip_tc(metal: str, faces: int = 2, f: float = F_BAND_CENTRE) -> tuple[float, float]:
     """(tc1, tc2) of a single strip of `metal` at f (a trace such as the centre-tap strap)."""
     rsh, t, _ = _METAL[metal]
-
-    def r(dt):
-        rs = rsh * (1 + TC1_RSH[metal] * dt)
-        return rs * r_ac_factor(t, skin_depth(rs * t, f), faces)
-    return tc_fit(r)
+    if faces not in (1, 2):
+        raise ValueError(f"faces must be 1 or 2, got {faces!r}")
+    partnered = 1.0 if faces == 1 else 0.0  # a unit length, all of it one- or two-face
+    return tc_fit(lambda dt: _winding_r(rsh, t, 1.0, partnered, 1.0, f, 1.0, TC1_RSH[metal], dt))
 
 
 def estimate_parasitics(g: WindingGeometry, f_loss: float = F_BAND_CENTRE) -> dict:
@@ -325,7 +324,8 @@ def _f(x: float) -> str:
     return f"{x:.9g}"
 
 
-def _r(name: str, a: str, b: str, r: float, tc: tuple[float, float] = (0.0, 0.0)) -> str:
+def resistor_line(name: str, a: str, b: str, r: float,
+                  tc: tuple[float, float] = (0.0, 0.0)) -> str:
     """A series-loss resistor; tc = (tc1, tc2) about TNOM when the loss follows temperature.
     A zero R would leave the winding node without DC resistance in the pre-solution; 1 uohm
     is far below every RTP of interest."""
@@ -356,9 +356,9 @@ def transformer_subckt(name: str, ltp: float, k: float, n: float, rtp: float = 0
     lines = [f".SUBCKT {name} p1 p2 s1 s2",
              f"* LTP={_f(ltp)} k={_f(k)} n={_f(n)} RTP={_f(rtp)} CTP={_f(ctp)} "
              f"RTS={_f(rts)} CTS={_f(cts)} CPS={_f(cps)} (losses fixed at 4 GHz)",
-             _r("RP", "p1", "xp", rtp, tcp),
+             resistor_line("RP", "p1", "xp", rtp, tcp),
              f"LP xp p2 {_f(ltp)}",
-             _r("RS", "s1", "xs", rts, tcs),
+             resistor_line("RS", "s1", "xs", rts, tcs),
              f"LS xs s2 {_f(lts)}",
              f"KPS LP LS {_f(k)}"]
     return _close(lines, name, ctp, cts, cps)
@@ -400,11 +400,11 @@ def transformer_ct_subckt(name: str, ltp: float, k: float, n: float, k12: float 
              f"* LTP={_f(ltp)} k={_f(k)} n={_f(n)} k12={_f(k12)} L_PH={_f(lph)} "
              f"k_hs={_f(khs)} RTP={_f(rtp)} CTP={_f(ctp)} RTS={_f(rts)} CTS={_f(cts)} "
              f"CPS={_f(cps)} (losses fixed at 4 GHz)",
-             _r("RPA", "p1", "xa", rtp / 2, tcp),
+             resistor_line("RPA", "p1", "xa", rtp / 2, tcp),
              f"LPA xa ct {_f(lph)}",
-             _r("RPB", "ct", "xb", rtp / 2, tcp),
+             resistor_line("RPB", "ct", "xb", rtp / 2, tcp),
              f"LPB xb p2 {_f(lph)}",
-             _r("RS", "s1", "xs", rts, tcs),
+             resistor_line("RS", "s1", "xs", rts, tcs),
              f"LS xs s2 {_f(lts)}",
              f"KAB LPA LPB {_f(k12)}",
              f"KAS LPA LS {_f(khs)}",
