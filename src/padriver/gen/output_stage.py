@@ -186,3 +186,39 @@ def output_stage(p: OutputStageParams | None = None, name: str = SUBCKT) -> h.Mo
     m = OutputStage(p or OutputStageParams())
     m.name = name
     return m
+
+
+# --- sizes laid out --------------------------------------------------------------------
+# CI lays out and signs off a reduced stage: the same topology, finger width and length, and
+# the same bias passives, with about one tenth of the device widths (finger counts kept even
+# so that every pair splits into the same interdigitated units).  `make signoff` runs the
+# design's full size.  Benches scale the load-pull Zopt by `size_ratio` (impedance ∝ 1/W).
+CI_SCALE = 0.1
+
+
+def _even_fingers(w: float, wf: float, scale: float) -> float:
+    ng = max(2, 2 * int(w / wf * scale / 2 + 0.5))
+    return ng * wf
+
+
+def reduced_params(p: OutputStageParams, scale: float = CI_SCALE) -> OutputStageParams:
+    """`p` with each device width scaled by about `scale` (even finger counts)."""
+    return dataclasses.replace(
+        p, w_cs=_even_fingers(p.w_cs, p.wf, scale), w_cas=_even_fingers(p.w_cas, p.wf, scale),
+        w_comp=_even_fingers(p.w_comp, p.wf, scale) if p.w_comp > 0 else 0.0)
+
+
+def size_ratio(full: OutputStageParams, reduced: OutputStageParams) -> float:
+    """How much wider the full stage is than `reduced` (common-source widths)."""
+    return full.w_cs / reduced.w_cs
+
+
+def sized_params(size: str) -> OutputStageParams:
+    """The chain's output stage at a laid-out size: 'full' or 'ci'."""
+    from .chain import output_stage_params
+    full = output_stage_params()
+    if size == "full":
+        return full
+    if size == "ci":
+        return reduced_params(full)
+    raise ValueError(f"unknown layout size '{size}' (use 'full' or 'ci')")
