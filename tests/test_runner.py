@@ -192,3 +192,46 @@ write op.raw v(b)
     r = run(Job("capnode", body), root=tmp_path)
     assert "singular matrix" in r.log.lower()
     assert r.vec("v(b)", "op.raw")[0] == pytest.approx(1.0)
+
+
+# two kit MOS devices in a 20 ns transient: ~1 s of model evaluation, where ngspice 45
+# spreads the OSDI models over its OpenMP threads (2 by default)
+MOS_TRAN = """XM1 d g 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+XM2 d2 g 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+rd d vdd 100
+rd2 d2 vdd 100
+vdd vdd 0 1.2
+vg g 0 dc 0.6 sin(0.6 0.2 4e9)
+.control
+echo padriver_threads=$num_threads
+tran 1p 20n
+write tran.raw v(d) v(d2)
+.endc
+"""
+
+
+def test_one_thread_per_run(tmp_path, monkeypatch):
+    """Every run is single-threaded: the run folder's .spiceinit (the kit's, plus the
+    runner's line) sets num_threads=1, ngspice reports it, its CPU time stays within its
+    wall time (two threads took ~1.75x the wall time of this deck), and the run's
+    environment has OMP_NUM_THREADS=1."""
+    import os
+    import time
+    envs = []
+
+    def spy(*a, **k):
+        envs.append(k.get("env"))
+        return _REAL_SUBPROCESS_RUN(*a, **k)
+
+    monkeypatch.setattr(ng.subprocess, "run", spy)
+    monkeypatch.setenv("OMP_NUM_THREADS", "4")
+    t0, c0 = time.monotonic(), sum(os.times()[2:4])
+    res = run(Job("threads", MOS_TRAN), root=tmp_path)
+    wall, cpu = time.monotonic() - t0, sum(os.times()[2:4]) - c0
+    init = (tmp_path / "threads" / ".spiceinit").read_text()
+    kit = (ng.kit_dir() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    assert init.startswith(kit.rstrip("\n")) and init.rstrip().endswith("set num_threads=1")
+    assert "padriver_threads=1" in res.log
+    assert envs[-1]["OMP_NUM_THREADS"] == "1"
+    assert cpu < 1.25 * wall, (cpu, wall)
+    assert len(res.vec("v(d)")) > 100

@@ -192,11 +192,20 @@ class Result:
                 self.folder / "deck.cir") from None
 
 
+# ngspice 45 evaluates the OSDI models on 2 OpenMP threads unless told otherwise, and
+# OMP_NUM_THREADS does not change that: only this variable does.  The benches run one deck
+# per core, so a second thread per run oversubscribes the cores 2x (measured: ~9 % less
+# wall time per run alone for ~40 % more CPU time).
+SPICEINIT_EXTRA = "set num_threads=1\n"
+
+
 def _prepare(job: Job, root: Path) -> Path:
     kit = kit_dir()
     folder = root / job.name
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    text = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(text.rstrip("\n") + "\n\n* padriver: one thread per run "
+                                       "(sim/ngspice.py)\n" + SPICEINIT_EXTRA)
     return folder
 
 
@@ -224,6 +233,9 @@ def run(job: Job, root: Path | None = None, reuse: bool = False) -> Result:
     # the OSDI models run OpenMP; libgomp's default spin-wait makes parallel ngspice runs
     # starve each other (measured: parallel slower than serial), so let idle threads sleep
     env.setdefault("OMP_WAIT_POLICY", "passive")
+    # does not reach ngspice 45's threads (SPICEINIT_EXTRA does) but keeps any other
+    # OpenMP code in the run's process tree to one thread per run as well
+    env["OMP_NUM_THREADS"] = "1"
     env["PDK_ROOT"] = str(pdk_root())
     try:
         proc = subprocess.run([exe, "-b", deck.name], cwd=folder, env=env, capture_output=True,
