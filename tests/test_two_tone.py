@@ -63,6 +63,30 @@ def test_cubic_backoff_pipeline():
     assert abs(b["im3_dbc"] - want) < 0.3, (b, want)
 
 
+def test_sparse_sweeps_give_the_whole_grid_figures():
+    """The short form's economies: a single-tone sweep started on a few grid points (op1db
+    fills in around the 1-dB crossing) and a drive sweep that does not bracket back-off at
+    first (measure extends it) give the whole sweeps' OP1dB and IM3 exactly, from fewer runs."""
+    dut = tt.cubic_dut(A1, A3, "se")
+    grid = np.arange(-15.0, 10.6, 1.5)
+    kw = dict(df_ref=200e6, st_pins=grid, root=ROOT, progress=False)
+    full = tt.measure(lambda c: dut, 4e9, **kw)  # IP1dB 7.6 dBm: between 7.5 and 9 dBm
+    # reference points and two around the crossing, one grid step apart too many: op1db
+    # fills the gap under the first compressed point
+    st = tt.op1db(dut, 4e9, grid, first=[*grid[:3], 6.0, 9.0], root=ROOT)
+    assert st["op1db_dbm"] == full["single_tone"]["op1db_dbm"]
+    assert st["pin_dbm"] == pytest.approx([*grid[:3], 6.0, 7.5, 9.0])
+    # one point far below the crossing: the sweep climbs to it; two drive points far below
+    # back-off: the drive sweep is extended upward until it brackets back-off
+    sparse = tt.measure(lambda c: dut, 4e9, st_first=[*grid[:3], 0.0],
+                        drive_offsets=(-6.0, -4.5), drive_extend=6, **kw)
+    assert sparse["single_tone"]["op1db_dbm"] == full["single_tone"]["op1db_dbm"]
+    assert sparse["at_backoff"] == full["at_backoff"]
+    assert len(sparse["single_tone"]["pin_dbm"]) < len(grid)
+    with pytest.raises(ValueError, match="lowest three"):
+        tt.op1db(dut, 4e9, grid, first=grid[1:4], root=ROOT)
+
+
 def test_output_stage_im3_short():
     """Output stage at tt into its 4 GHz Zopt, 200 MHz spacing."""
     m = tt.measure(tt.output_stage_for_corner(4e9, root=ROOT), 4e9, df_ref=200e6,

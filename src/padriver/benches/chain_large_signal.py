@@ -92,7 +92,11 @@ class Settings:
 # ppp: at 32 points per period the simulator's step control leaves ~1.6e-3 (median) of
 # window-to-window scatter on the rfout phasors at deep drive, too close to the 3e-3
 # steady-state check, and ~0.9 deg of absolute phase error at 6 GHz; 64 gives 2e-4.
-SHORT = Settings(step=3.0, pin_start=(-12.0, 18.0), settle_ns=40.0, window_ns=2.0, ppp=64)
+# SHORT's first grid ends at 6 dBm: the sweep tops (first point >= IP1dB + 10 dB) of CI's
+# curves are 6 or 9 dBm, and `sweep` extends the grid upward as far as a curve needs, on the
+# same 3 dB grid, so the figures are those of a grid to 18 dBm; the 9..18 dBm points that
+# grid put above the tops (43 of 188 runs, a quarter of the CPU time) are no longer run.
+SHORT = Settings(step=3.0, pin_start=(-12.0, 6.0), settle_ns=40.0, window_ns=2.0, ppp=64)
 LONG = Settings(step=2.0, pin_start=(-12.0, 18.0), settle_ns=60.0, window_ns=2.0, ppp=64)
 
 

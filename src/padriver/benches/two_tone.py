@@ -342,10 +342,28 @@ def run_points(dut: TwoToneDut, cases: Sequence[tuple[Plan, float]], corner: str
 
 # --- the measurement -----------------------------------------------------------------------
 
-def op1db(dut: TwoToneDut, fc: float, pins: Sequence[float], corner: str = "tt", **kw) -> dict:
-    """Single-tone OP1dB at fc from a power sweep of this bench."""
+def op1db(dut: TwoToneDut, fc: float, pins: Sequence[float], corner: str = "tt",
+          first: Sequence[float] | None = None, **kw) -> dict:
+    """Single-tone OP1dB at fc from a power sweep of this bench over the drive grid `pins`.
+
+    With `first` (grid points that include the lowest three, the gain reference), only those
+    run at first; grid points are then added where the 1-dB crossing needs them: the next two
+    above while no point is compressed by 1 dB, and every grid point between the first
+    compressed point and the run point below it.  The crossing is then interpolated between
+    the same two neighbouring grid points as on the whole grid, so OP1dB is the whole grid's
+    unless a skipped point lower down is itself compressed by 1 dB (a gain dip that recovers;
+    the chain only expands there, see `SHORT_CHAIN`)."""
     plan = single_tone_plan(fc)
-    pts = run_points(dut, [(plan, p) for p in pins], corner, tag="st", **kw)
+    grid = sorted(float(p) for p in pins)
+    todo = grid if first is None else sorted({float(p) for p in first})
+    if first is not None and (todo[:3] != grid[:3] or not set(todo) <= set(grid)):
+        raise ValueError("`first` must be grid points and hold the lowest three of `pins`")
+    done: dict[float, Point] = {}
+    while todo:
+        got = run_points(dut, [(plan, p) for p in todo], corner, tag="st", **kw)
+        done.update(zip(todo, got))
+        todo = _st_missing(grid, done)
+    pts = [done[p] for p in sorted(done)]
     pin = np.array([p.pin_tone_dbm for p in pts])
     g = np.array([p.gain_db for p in pts])
     try:
@@ -355,6 +373,20 @@ def op1db(dut: TwoToneDut, fc: float, pins: Sequence[float], corner: str = "tt",
     return {"fc": fc, "corner": corner, "ip1db_dbm": ip1, "op1db_dbm": op1,
             "g0_db": float(np.mean(g[:3])), "pin_dbm": pin.tolist(),
             "pout_dbm": [p.pout_dbm for p in pts], "gain_db": g.tolist()}
+
+
+def _st_missing(grid: list[float], done: dict[float, Point], ref: int = 3) -> list[float]:
+    """Grid points op1db still needs (none once the crossing sits between neighbours)."""
+    run = sorted(done)
+    g = np.array([done[p].gain_db for p in run])
+    comp = np.mean(g[:ref]) - g
+    hit = np.nonzero(comp >= 1.0)[0]
+    if len(hit) == 0:
+        return [p for p in grid if p > run[-1]][:2]  # none left: p1db names the shortfall
+    j = int(hit[0])
+    if j == 0:
+        return []
+    return [p for p in grid if run[j - 1] < p < run[j]]
 
 
 def interp_at_pout(pts: Sequence[Point], target_dbm: float) -> dict:
@@ -387,19 +419,31 @@ def point_record(p: Point) -> dict:
 def measure(dut_for_corner: Callable[[str], TwoToneDut], fc: float, corner: str = "tt",
             df_ref: float = 20e6, spacings: Sequence[float] = (), st_pins: Sequence[float] = (),
             drive_offsets: Sequence[float] = (-6, -3, -1.5, 0, 1.5, 3), backoff_db: float = 6.0,
-            root: Path | None = None, progress: bool = True) -> dict:
+            root: Path | None = None, progress: bool = True,
+            st_first: Sequence[float] | None = None, drive_extend: int = 0) -> dict:
     """OP1dB (single tone) -> two-tone drive sweep at df_ref around the back-off point ->
     IM3 at back-off -> spacing sweep at the back-off drive.  `drive_offsets` (dB) are placed
-    around the per-tone Pin that a linear device would need for back-off."""
+    around the per-tone Pin that a linear device would need for back-off; when they do not
+    bracket the back-off point, up to `drive_extend` more are added beyond the end that falls
+    short, one outer step (the offsets' last spacing) at a time.  `st_first`: see op1db."""
     dut = dut_for_corner(corner)
     lab = (lambda s: f"{dut.name} {corner} {fc / 1e9:g} GHz {s}") if progress else (lambda s: None)
-    st = op1db(dut, fc, st_pins, corner, root=root, progress=lab("1-tone"))
+    st = op1db(dut, fc, st_pins, corner, first=st_first, root=root, progress=lab("1-tone"))
     target = st["op1db_dbm"] - backoff_db
     # per tone: output target - 3 dB, minus small-signal gain
     pin0 = target - 3.0 - st["g0_db"]
     plan = two_tone_plan(fc, df_ref)
-    drive = run_points(dut, [(plan, pin0 + o) for o in drive_offsets], corner, tag="drv",
+    offs = sorted(drive_offsets)
+    drive = run_points(dut, [(plan, pin0 + o) for o in offs], corner, tag="drv",
                        root=root, progress=lab("drive"))
+    for _ in range(drive_extend):
+        po = [p.pout_dbm for p in sorted(drive, key=lambda p: p.pin_tone)]
+        if po[0] <= target <= po[-1] or len(offs) < 2:
+            break
+        o = offs[-1] + (offs[-1] - offs[-2]) if target > po[-1] else offs[0] - (offs[1] - offs[0])
+        offs = sorted(offs + [o])
+        drive += run_points(dut, [(plan, pin0 + o)], corner, tag="drv", root=root,
+                            progress=lab("drive+"))
     bo = interp_at_pout(drive, target)
     sp = []
     if spacings:
@@ -552,7 +596,8 @@ def plot(meas: Sequence[dict], path: Path, title: str) -> Path:
     a1.set_title("IM3 vs tone spacing (IM3H - IM3L = memory)", fontsize=9)
     for a in (a0, a1):
         a.grid(True, which="both", alpha=0.3)
-        a.legend(fontsize=6)
+        if a.get_legend_handles_labels()[0]:  # the short form has no spacing curves
+            a.legend(fontsize=6)
     fig.suptitle(title, fontsize=10)
     fig.tight_layout()
     return save_png(fig, path)
@@ -583,6 +628,20 @@ def spec_rows(meas: Sequence[dict]) -> list[dict]:
 
 # --- entry point --------------------------------------------------------------------------------
 
+# The short form (CI) measures what the im3 row holds and nothing else: IM3 at 20 MHz
+# spacing at the back-off drive.  The row interpolates between the two drive points around
+# back-off, so three points 1.5 dB apart give the six-point sweep's figure whenever they
+# bracket it (measured: back-off 0..1.1 dB below the middle one at CI's corners), and the
+# sweep grows outward when they do not.
+SHORT_DRIVE = (-1.5, 0.0, 1.5)
+# chain single-tone sweep of the short form (4 dB grid from -40 dBm): the gain reference
+# (lowest three points) and the points around the chain's 1-dB crossing (IP1dB -5.3..-3.4
+# dBm at CI's corners); op1db adds grid points if the crossing is not between neighbours.
+# Below the crossing the chain's gain only expands (by up to 1.4 dB), so the skipped
+# points cannot hold an earlier crossing: OP1dB is the whole grid's.
+SHORT_CHAIN_ST_FIRST = (-40.0, -36.0, -32.0, -8.0, -4.0, 0.0)
+
+
 def main(argv=None) -> int:
     import argparse
     import sys
@@ -590,7 +649,8 @@ def main(argv=None) -> int:
     ap.add_argument("--long", action="store_true",
                     help="2/4/6 GHz and spacings down to 10 MHz (records up to 100 ns)")
     ap.add_argument("--short", action="store_true",
-                    help="CI form: one spacing (200 MHz) and a coarser single-tone sweep")
+                    help="CI form: the im3 row's point only (20 MHz spacing, back-off drive "
+                         "bracketed by three drive points) and a sparse single-tone sweep")
     ap.add_argument("--dut", choices=("output_stage", "chain", "cubic"), default="output_stage")
     ap.add_argument("--corners", default=None,
                     help="comma-separated (default with --long: the five spec corners for "
@@ -612,7 +672,8 @@ def _main(a) -> int:
     if a.long and a.short:
         raise TwoToneError("--long and --short exclude each other")
     spacings = ((10e6, 20e6, 50e6, 100e6, 200e6, 400e6) if a.long
-                else (200e6,) if a.short else (20e6, 100e6, 200e6, 400e6))
+                else () if a.short else (20e6, 100e6, 200e6, 400e6))
+    kw = dict(drive_offsets=SHORT_DRIVE, drive_extend=4) if a.short else {}
     if a.dut == "output_stage":
         makers = {f: output_stage_for_corner(f) for f in freqs}
         # up to 9 dBm: the 300 um stage compresses ~3 dB later than the 150 um one did
@@ -622,6 +683,8 @@ def _main(a) -> int:
         makers = {f: mk for f in freqs}
         # to +16 dBm: the 300 um output stage put the chain's IP1dB near 0..+6 dBm
         st_pins = np.arange(-40.0, 16.1, 4.0 if a.short else 2.0)
+        if a.short:
+            kw["st_first"] = SHORT_CHAIN_ST_FIRST
     else:
         makers = {f: (lambda c: cubic_dut()) for f in freqs}
         st_pins = np.arange(-20.0, 10.1, 1.5)
@@ -632,7 +695,7 @@ def _main(a) -> int:
     meas = []
     for c in corners.split(","):
         for f in freqs:
-            meas.append(measure(makers[f], f, c, spacings=spacings, st_pins=st_pins))
+            meas.append(measure(makers[f], f, c, spacings=spacings, st_pins=st_pins, **kw))
     name = a.dut
     out = a.out
     from ..spec.results import write_results

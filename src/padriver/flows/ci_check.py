@@ -13,7 +13,9 @@ row that passes is an error, so the list cannot go stale).
 """
 from __future__ import annotations
 
+import os
 import sys
+import time
 
 from ..benches import chain_ampm, harmonic_termination, montecarlo, two_tone
 from ..benches.chain_benches import SHORT_CORNERS
@@ -30,25 +32,40 @@ MC_SAMPLES = 30
 MC_PERIODS = 100
 
 
+def _timed(name: str, fn, argv: list[str]) -> int:
+    """Run one step and print its wall time and the CPU time of the simulations it ran (the
+    children's, summed over both cores): CI's time budget is read from these lines."""
+    w0, t0 = time.time(), os.times()
+    rc = fn(argv)
+    t1 = os.times()
+    cpu = t1.children_user + t1.children_system - t0.children_user - t0.children_system
+    print(f"ci_check: {name}: {time.time() - w0:.0f} s wall, {cpu:.0f} s CPU in simulations",
+          flush=True)
+    return rc
+
+
 def main() -> int:
     missing = [str(p) for p in FROM_PYTEST if not p.is_dir()]
     if missing:
         print(f"ci_check: error: no results from the pytest chain benches in {', '.join(missing)}"
               " (run pytest first: make test)", file=sys.stderr)
         return 2
-    rc = two_tone.main(["--short", "--dut", "chain", "--corners", ",".join(SHORT_CORNERS),
-                        "--out", str(CI / "two_tone")])
+    rc = _timed("two-tone", two_tone.main,
+                ["--short", "--dut", "chain", "--corners", ",".join(SHORT_CORNERS),
+                 "--out", str(CI / "two_tone")])
     if rc:
         return rc
-    rc = montecarlo.main(["--n", str(MC_SAMPLES), "--dut", "chain", "--out", str(CI / "mc"),
-                          "--root", str(CI / "mc_sim"), "--periods", str(MC_PERIODS)])
+    rc = _timed("Monte Carlo", montecarlo.main,
+                ["--n", str(MC_SAMPLES), "--dut", "chain", "--out", str(CI / "mc"),
+                 "--root", str(CI / "mc_sim"), "--periods", str(MC_PERIODS)])
     if rc:  # the bench itself failed (a sample did not simulate): not a spec verdict
         return rc
     # no spec rows of their own: a failed or unsettled simulation raises and fails the gate
-    rc = harmonic_termination.main(["--out", str(CI / "harmonic_termination")])
+    rc = _timed("harmonic termination", harmonic_termination.main,
+                ["--out", str(CI / "harmonic_termination")])
     if rc:
         return rc
-    rc = chain_ampm.main(["--out", str(CI / "ampm")])
+    rc = _timed("chain AM-PM", chain_ampm.main, ["--out", str(CI / "ampm")])
     if rc:
         return rc
     print("\n== specification table, CI corners ==")
