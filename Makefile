@@ -14,7 +14,7 @@ JOBS   ?= $(shell nproc)
 
 N      ?= 100
 
-.PHONY: all help hand dc loadpull ampm chain harmonic two-tone mc speedup qsens test venv clean
+.PHONY: all help hand dc loadpull ampm chain harmonic two-tone mc speedup qsens postlayout test venv clean
 all: hand dc loadpull ampm two-tone chain harmonic mc
 
 help:
@@ -28,6 +28,7 @@ help:
 	@echo "make mc N=100  fixed-seed mismatch Monte Carlo, HD2 at the centre tap -> reports/mc"
 	@echo "make speedup   CI-short workload on 1 core and on all cores -> reports/mc/speedup.json"
 	@echo "make qsens     study: the open rows against winding Q (design unchanged) -> reports/chain/q_sensitivity.*"
+	@echo "make postlayout output stage, schematic vs extracted (full size, tt/ff/ss) -> reports/postlayout"
 	@echo "make test      the test suite (CI)"
 
 # The venv is (re)built whenever the pinned requirements change.
@@ -70,6 +71,11 @@ speedup: venv
 # a study, not a bench: what winding Q the gain/Psat/PAE rows need (not part of `make`)
 qsens: venv
 	$(PY) -m padriver.flows.q_sensitivity
+
+# the output stage's bench on the schematic and on the signoff flow's extraction of the full
+# size (build/signoff/full/pa_output_stage/pex/pa_output_stage_pex.sp must exist)
+postlayout: venv
+	$(PY) -m padriver.benches.postlayout --size full --corners tt,ff,ss --long --out reports/postlayout
 
 # pytest (unit tests and the short form of every bench), then the spec gate: the chain's
 # two-tone and 30-sample Monte Carlo short forms and the whole table at CI's corners

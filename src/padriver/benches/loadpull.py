@@ -52,6 +52,9 @@ class Dut:
     bias: dict[str, float]  # bench net -> DC voltage
     supplies: tuple[str, ...] = ("vdd",)  # DC sources counted in PDC (besides the choke)
     in_bias: str = "vg"  # bias net whose voltage the input source's offset repeats
+    # source resistance per side: a stage of 1/k the width is driven from k·RS (and loaded
+    # with k·Z) so that its gate and drain voltages, gain and PAE are those of the full stage
+    rs: float = RS
 
     def instance(self) -> str:
         return f"xdut {' '.join(self.ports.values())} {self.subckt}"
@@ -104,7 +107,7 @@ def bench_body(dut: Dut, f: float, load: str, amp: float, periods: int = 30,
     env = f"(time < {tr:.6g} ? 0.5 * (1 - cos({math.pi / tr:.6g} * time)) : 1)"
     src = [f"bsp sp 0 v = {vb:.6g} + {amp:.6g} * {env} * sin({2 * math.pi * f:.6g} * time)",
            f"bsn sn 0 v = {vb:.6g} - {amp:.6g} * {env} * sin({2 * math.pi * f:.6g} * time)",
-           f"rsp sp inp {RS:g}", f"rsn sn inn {RS:g}"]
+           f"rsp sp inp {dut.rs:g}", f"rsn sn inn {dut.rs:g}"]
     bias = [f"v{n} {n} 0 {v:.6g}" for n, v in dut.bias.items()]
     choke = ["lfp outp ct 50n", "lfn ct outn 50n", "kf lfp lfn 0.999", f"vct ct 0 {VDD:g}"]
     saves = ["v(sp)", "v(sn)", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(nx)", "i(vct)"]
@@ -132,6 +135,7 @@ class Point:
     vin: float  # peak differential gate fundamental (V)
     cin: float  # large-signal input capacitance per side (F): Im(I1/V1)/ω at the gate
     soa: list
+    yin: complex = complex("nan")  # differential input admittance I1/V1 at the gates (S)
 
     @property
     def gain_db(self) -> float:
@@ -150,22 +154,24 @@ def reduce(res, dut: Dut, f: float, z: complex, amp: float, window: int = 6) -> 
     vin = spec(res.vec("v(inp)") - res.vec("v(inn)"))
     # input current per side through the source resistor -> large-signal admittance
     iin = spec((res.vec("v(sp)") - res.vec("v(inp)") - res.vec("v(sn)") + res.vec("v(inn)"))
-               / (2 * RS))
-    cin = float((iin.h[1] / vin.h[1]).imag / (2 * math.pi * f)) * 2  # per side: 2 × diff
+               / (2 * dut.rs))
+    yin = complex(iin.h[1] / vin.h[1])
+    cin = yin.imag / (2 * math.pi * f) * 2  # per side: 2 × diff
     isup = -res.vec("i(vct)")
     for n in dut.supplies:
         isup = isup - res.vec(f"i(v{n})")
     idc = spec(isup, 2).dc
     pout = fft.power_r(vr.h[1], z.real)
     pdc = VDD * idc
-    pin = (2 * amp) ** 2 / (8 * 2 * RS)
+    pin = (2 * amp) ** 2 / (8 * 2 * dut.rs)
     if not pdc > 0:
         raise ValueError(f"{what}: DC power {pdc} W is not positive")
     # the source phasor is sin(wt) = cos(wt - 90°) on the p side, so the differential
     # source phasor has phase -90°
     phase = float(np.angle(vout.h[1] / np.exp(-1j * math.pi / 2)))
     pks = soa.peaks(res, dut.devices, "xdut", dut.ports)
-    return Point(f, z, amp, pout, pdc, pin, (pout - pin) / pdc, phase, vin.amp(1), cin, pks)
+    return Point(f, z, amp, pout, pdc, pin, (pout - pin) / pdc, phase, vin.amp(1), cin, pks,
+                 yin)
 
 
 def job_name(tag: str, corner: str, f: float, z: complex, amp: float) -> str:
@@ -221,10 +227,10 @@ def run_points(dut_for_corner: Callable[[str], Dut], cases: Sequence[tuple], tag
 
 # --- bias --------------------------------------------------------------------------------
 
-def bias_for_current(dut: Dut, corner: str, iq: float, net: str = "vg",
-                     root: Path | None = None, lo: float = 0.2, hi: float = 1.0) -> float:
-    """The gate bias that gives a quiescent supply current `iq` (A) at `corner`: what the
-    bias replica does on chip, done here with an ideal source and a DC sweep."""
+def quiescent_sweep(dut: Dut, corner: str, net: str = "vg", root: Path | None = None,
+                    lo: float = 0.2, hi: float = 1.0) -> tuple[np.ndarray, np.ndarray]:
+    """DC sweep of the bias source on `net`: (its voltage, the quiescent drain current
+    through the choke centre tap), inputs open as on chip."""
     from ..sim.ngspice import run
     bias = [f"v{n} {n} 0 {v:.6g}" for n, v in dut.bias.items()]
     body = "\n".join([dut.text, dut.instance(), *bias,
@@ -234,8 +240,14 @@ def bias_for_current(dut: Dut, corner: str, iq: float, net: str = "vg",
     # inputs left open: the block's own rppd feed sets the gates, as on chip
     r = run(Job(f"bias_{dut.subckt}_{corner}_{net}", body, corner=corner),
             root=(Path(root) if root else BUILD / "loadpull" / "sim"), reuse=True)
-    v = r.vec(f"v({net})")
-    i = -r.vec("i(vct)")
+    return r.vec(f"v({net})"), -r.vec("i(vct)")
+
+
+def bias_for_current(dut: Dut, corner: str, iq: float, net: str = "vg",
+                     root: Path | None = None, lo: float = 0.2, hi: float = 1.0) -> float:
+    """The gate bias that gives a quiescent supply current `iq` (A) at `corner`: what the
+    bias replica does on chip, done here with an ideal source and a DC sweep."""
+    v, i = quiescent_sweep(dut, corner, net, root, lo, hi)
     if not (i[0] < iq < i[-1]):
         raise ValueError(f"quiescent current {iq} A not reachable with {net} in {lo}..{hi} V "
                          f"at {corner} ({i[0]:.3g}..{i[-1]:.3g} A)")

@@ -1,0 +1,516 @@
+"""Post-layout bench of the output stage: the schematic and the extracted netlist side by side.
+
+One function (`measure`) takes the stage's netlist TEXT, the schematic's
+(`spice(output_stage(p))`) or the signoff flow's wrapped extraction
+(build/signoff/<size>/pa_output_stage/pex/pa_output_stage_pex.sp, `.SUBCKT pa_output_stage`
+with the schematic's ports in the schematic's order), and runs the load-pull bench on it
+(loadpull.bench_body: differential sine behind Rs per side, centre-tapped ideal choke, Zopt as
+series R + jX, coherent FFT with the steady-state check), so both views run the identical
+bench.  Per corner:
+
+* bias: the gate voltage vg that gives the design's quiescent drain current
+  (loadpull.bias_for_current on the view itself, as the replica does on chip), and the drain
+  current the view draws at the schematic's vg: an IR drop in the layout shows up in both.
+* small-signal gain at 2, 4 and 6 GHz into the corner's Zopt (reports/loadpull/zopt.json):
+  the low-drive point of the same transient (Pin,av = PIN_SS = -20 dBm at the full size; the
+  gain there is within 0.03 dB of the gain at -30 dBm, tt, both sizes: small signal), as
+  the transducer gain from the bench source (G_T, the load-pull's definition) and as the
+  chain budget's stage gain (G_chain: Pout over the power into the gates plus the chain's
+  gate shunt across them, the definition of reports/chain/power_flow.csv).  For a cascode
+  (near-unilateral) stage G_chain does not depend on the source, so it is the figure the
+  chain's budget holds the stage to.
+* a power sweep at 4 GHz into Zopt: Psat (largest Pout of the sweep), OP1dB, peak PAE,
+  AM-PM, and the peak |VGS|/|VGD|/|VDS| of every kit MOS device of the view (nmos, pmos).
+
+Size normalisation: a stage of 1/k the width ('ci': k = size_ratio = 9.375) is driven from
+k·Rs, loaded with k·Zopt, and biased at Iq/k (k·r_gate_shunt for G_chain).  Its gate and drain
+voltages, gains and PAE are then those of the full stage (up to the passives that CI keeps at
+full value: the 5 kohm gate feeds and the v_comp divider), and every power scales by 1/k.
+Powers are reported normalised to the full size (+10·log10 k dB) and raw.
+
+Run lengths are counts (periods, settle doublings: loadpull.run_points), never wall time.
+"""
+from __future__ import annotations
+
+import csv
+import dataclasses
+import json
+import math
+import re
+import sys
+import time
+from pathlib import Path
+from typing import Sequence
+
+import numpy as np
+
+from ..sim.ngspice import BUILD
+from . import fft
+from . import loadpull as lp
+from . import power_sweep as ps
+
+VIEWS = ("schematic", "extracted")
+F_SWEEP = 4e9
+FREQS_SS = lp.FREQS  # 2, 4, 6 GHz
+PIN_SS = -20.0  # dBm available (full-size equivalent): the small-signal point
+# Power sweep, available power at the full size: 1.5 dB steps (long) or 3 dB (short) up to
+# 8.5 dBm.  An ideal source can overdrive the gates without bound, so the top is where the
+# stage's gate swing (0.93-0.95 V peak at tt/ss/ff, 4 GHz) stays just below what the chain's
+# saturated driver puts on them at the chain's own sweep top (0.97 V: reports/chain soa_vgs_n
+# minus vg_out); Psat (largest Pout of the sweep) and the peak voltages are read there.
+PIN_TOP = 8.5
+PIN_LONG = tuple(float(x) for x in np.round(np.arange(PIN_TOP - 19.5, PIN_TOP + 0.01, 1.5), 3))
+PIN_SHORT = tuple(float(x) for x in np.round(np.arange(PIN_TOP - 21.0, PIN_TOP + 0.01, 3.0), 3))
+PERIODS = lp.PERIODS
+OUT = BUILD / "postlayout"
+ZOPT = lp.REPORTS / "zopt.json"
+BENCH = "postlayout"
+KIT_MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+# figure -> spec row (extracted view only), how the row reduces it
+ROWS = {"gain_chain_min_db": "stage_gain_ss", "psat_dbm": "stage_psat",
+        "pae_peak_pct": "stage_pae_peak", "psat_minus_op1db_db": "stage_psat_minus_op1db",
+        "soa_vgs_n": "soa_vgs_n", "soa_vgd_n": "soa_vgd_n", "soa_vds_n": "soa_vds_n",
+        "soa_vgs_p": "soa_vgs_p", "soa_vgd_p": "soa_vgd_p", "soa_vds_p": "soa_vds_p"}
+
+
+class NetlistError(ValueError):
+    """A netlist the bench cannot run as the view it was given as."""
+
+
+# --- the netlist text ------------------------------------------------------------------
+
+def pex_path(size: str) -> Path:
+    """Where the signoff flow writes the wrapped extracted netlist of a size."""
+    return BUILD / "signoff" / size / "pa_output_stage" / "pex" / "pa_output_stage_pex.sp"
+
+
+def schematic_text(size: str) -> str:
+    from ..gen.netlist import spice
+    from ..gen.output_stage import output_stage, sized_params
+    return spice(output_stage(sized_params(size)))
+
+
+def _cards(text: str) -> list[list[str]]:
+    """SPICE cards as lower-case token lists: continuations joined, comments dropped,
+    `a = b` written `a=b`."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        s = raw.split(";")[0].strip()
+        if not s or s.startswith("*"):
+            continue
+        s = re.sub(r"\s+\$\s.*$", "", s)  # inline '$ comment'
+        if s.startswith("+"):
+            if not lines:
+                raise NetlistError("netlist starts with a continuation line")
+            lines[-1] += " " + s[1:]
+        else:
+            lines.append(s)
+    return [re.sub(r"\s*=\s*", "=", ln).lower().split() for ln in lines]
+
+
+@dataclasses.dataclass
+class _Sub:
+    ports: list[str]
+    cards: list[list[str]]
+
+
+def _subckts(text: str) -> dict[str, _Sub]:
+    subs: dict[str, _Sub] = {}
+    cur = None
+    for c in _cards(text):
+        if c[0] == ".subckt":
+            if cur is not None:
+                raise NetlistError(f"nested .SUBCKT {c[1]} inside {cur}")
+            cur = c[1]
+            subs[cur] = _Sub([t for t in c[2:] if "=" not in t], [])
+        elif c[0] == ".ends":
+            cur = None
+        elif cur is not None:
+            subs[cur].cards.append(c)
+        elif c[0] in (".lib", ".include", ".inc"):
+            # the corner comes from the runner's .lib lines; a path would not resolve
+            raise NetlistError(f"'{' '.join(c)}' outside a subcircuit: the netlist must hold "
+                               "only subcircuit definitions")
+    return subs
+
+
+def _instance(card: list[str]) -> tuple[list[str], str]:
+    """Nodes and subcircuit/model name of an X (or M) card."""
+    plain = [t for t in card[1:] if "=" not in t]
+    if len(plain) < 2:
+        raise NetlistError(f"cannot read the instance '{' '.join(card)}'")
+    return plain[:-1], plain[-1]
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    """A kit MOS device with its terminals as nets of the top subcircuit (a net inside a
+    nested instance is written '<instance>.<net>', as ngspice names it)."""
+
+    name: str
+    kind: str
+    d: str
+    g: str
+    s: str
+
+
+def _walk(subs: dict[str, _Sub], name: str, nets: dict[str, str], prefix: str, out: dict,
+          depth: int = 0) -> None:
+    if depth > 20:
+        raise NetlistError(f"subcircuit hierarchy deeper than 20 at {name}")
+    sub = subs[name]
+
+    def net(n):
+        if n in nets:
+            return nets[n]
+        return "0" if n in ("0", "gnd") else prefix + n
+
+    for c in sub.cards:
+        kind = c[0][0]
+        if kind in "rc" and not c[0].startswith("."):
+            out["rc"] += 1
+        if kind not in "xm":
+            continue
+        nodes, model = _instance(c)
+        if model in KIT_MOS:
+            if len(nodes) != 4:
+                raise NetlistError(f"{model} call '{c[0]}' has {len(nodes)} nodes (d g s b)")
+            d, g, s = (net(n) for n in nodes[:3])
+            out["devices"].append(Device(prefix + c[0], KIT_MOS[model], d, g, s))
+        elif model.startswith(("sg13_hv_", "sg13_lv_")):
+            raise NetlistError(f"unexpected kit device {model} ('{c[0]}') in the output stage")
+        elif model in subs:
+            inner = subs[model].ports
+            if len(inner) != len(nodes):
+                raise NetlistError(f"'{c[0]}' connects {len(nodes)} nodes to {model}'s "
+                                   f"{len(inner)} ports")
+            _walk(subs, model, {p: net(n) for p, n in zip(inner, nodes)},
+                  prefix + c[0] + ".", out, depth + 1)
+
+
+def read_netlist(text: str) -> tuple[list[Device], int]:
+    """(kit MOS devices, count of R/C elements) of the stage subcircuit in `text`; refuses a
+    subcircuit whose ports are not the schematic's in the schematic's order."""
+    from ..gen.output_stage import PORTS, SUBCKT
+    subs = _subckts(text)
+    if SUBCKT not in subs:
+        raise NetlistError(f"no .SUBCKT {SUBCKT} in the netlist")
+    if tuple(subs[SUBCKT].ports) != PORTS:
+        raise NetlistError(f".SUBCKT {SUBCKT} ports {' '.join(subs[SUBCKT].ports)} differ from "
+                           f"the schematic's {' '.join(PORTS)}")
+    out = {"devices": [], "rc": 0}
+    _walk(subs, SUBCKT, {p: p for p in PORTS}, "", out)
+    if not any(d.kind == "nmos" for d in out["devices"]):
+        raise NetlistError(f"{SUBCKT} holds no sg13_lv_nmos")
+    return out["devices"], out["rc"]
+
+
+def extraction_problem(text: str) -> str | None:
+    """Why `text` is not a parasitic extraction (None if it is): the signoff flow's own test
+    (R and C present, capacitance on every port net), or, without that flow, at least one R
+    or C element in the stage's hierarchy (the schematic has none: its resistors and
+    capacitors are kit devices, X calls)."""
+    try:
+        from ..flows.signoff import extraction_problem as signoff_problem
+    except ImportError:
+        signoff_problem = None
+    if signoff_problem is not None:
+        return signoff_problem(text)
+    return None if read_netlist(text)[1] > 0 else "no R or C element"
+
+
+def check_view(text: str, view: str) -> None:
+    """Refuse, before any simulation, a netlist the bench cannot run as `view`."""
+    if view not in VIEWS:
+        raise ValueError(f"view must be one of {VIEWS}, got {view!r}")
+    read_netlist(text)  # the subcircuit, its ports, its devices
+    why = extraction_problem(text) if view == "extracted" else None
+    if why:
+        raise NetlistError(f"given as the extracted view but not a parasitic extraction: {why}")
+
+
+def clean_text(text: str) -> str:
+    """The netlist as a deck body can hold it: a top-level `.end` would end the deck."""
+    return "\n".join(ln for ln in text.splitlines() if ln.strip().lower() != ".end") + "\n"
+
+
+# --- the bench -------------------------------------------------------------------------
+
+def zopt(corner: str, path: Path = ZOPT) -> dict[float, complex]:
+    """Zopt of the full-size output stage at `corner` (differential, series form) per
+    frequency of the load-pull."""
+    recs = json.loads(Path(path).read_text())["records"]
+    z = {round(r["f_ghz"] * 1e9): complex(r["zopt_diff"]["re"], r["zopt_diff"]["im"])
+         for r in recs if r["stage"] == "output_stage" and r["corner"] == corner}
+    missing = [f for f in FREQS_SS if round(f) not in z]
+    if missing:
+        raise ValueError(f"{path}: no output-stage Zopt at {corner} for "
+                         f"{', '.join(f'{f / 1e9:g} GHz' for f in missing)}")
+    return {f: z[round(f)] for f in FREQS_SS}
+
+
+@dataclasses.dataclass
+class Setup:
+    """What a size changes in the bench (see the module note)."""
+
+    size: str
+    ratio: float  # full width / this width
+    iq: float  # design quiescent drain current at this size (A)
+    r_gate_shunt: float  # the chain's differential gate shunt, at this size (ohm)
+
+    @classmethod
+    def for_size(cls, size: str) -> "Setup":
+        from ..gen.chain import design
+        from ..gen.output_stage import size_ratio, sized_params
+        k = size_ratio(sized_params("full"), sized_params(size))
+        return cls(size, k, lp.IQ_OUTPUT / k, design().r_gate_shunt * k)
+
+    @property
+    def db(self) -> float:
+        """dB added to a power of this size to express it at the full size."""
+        return 10 * math.log10(self.ratio)
+
+
+def stage_dut(text: str, setup: Setup, vg: float = 0.6) -> lp.Dut:
+    from ..gen.output_stage import PORTS, SUBCKT
+    devices, _ = read_netlist(text)
+    ports = {p: p for p in PORTS}
+    ports.update(vss="0", vcas="vdd")  # cascode gates at VDD, as the load-pull
+    return lp.Dut(clean_text(text), SUBCKT, ports, devices, {"vdd": lp.VDD, "vg": vg},
+                  rs=lp.RS * setup.ratio)
+
+
+def _peaks(points, db: float) -> dict:
+    """Highest |VGS|, |VGD|, |VDS| per device kind over points, with where (`db`: what
+    brings the drive to the full size)."""
+    out = {}
+    for kind, k in (("nmos", "n"), ("pmos", "p")):
+        for q in ("vgs", "vgd", "vds"):
+            best = None
+            for pt in points:
+                for pk in pt.soa:
+                    if pk.kind == kind and (best is None or getattr(pk, q) > best[0]):
+                        best = (getattr(pk, q), pk.name, pt)
+            if best is not None:
+                v, name, pt = best
+                out[f"soa_{q}_{k}"] = {"value": v, "where": f"{name}, Pin="
+                                       f"{fft.dbm(pt.pin) + db:.1f} dBm"}
+    return out
+
+
+def measure(text: str, view: str, setup: Setup, corners: Sequence[str] = ("tt",),
+            pin: Sequence[float] = PIN_SHORT, vg_ref: dict[str, float] | None = None,
+            root: Path | None = None, periods: int = PERIODS) -> dict[str, dict]:
+    """The bench on one view's netlist text, per corner: {corner: figures}.  `view` is
+    'schematic' or 'extracted'; an extracted view must hold parasitics.  `vg_ref` (corner ->
+    V, the schematic's bias) adds the drain current this view draws at that bias."""
+    check_view(text, view)
+    root = Path(root) if root else OUT / setup.size / view / "sim"
+    probe = stage_dut(text, setup)
+    bias: dict[str, dict] = {}
+    for c in corners:
+        vg = lp.bias_for_current(probe, c, setup.iq, root=root)
+        # drain current (full size) at the schematic's bias, from the same DC sweep (read
+        # back): the schematic's own is the design Iq by construction
+        i_ref = setup.iq
+        if vg_ref:
+            v, i = lp.quiescent_sweep(probe, c, root=root)
+            i_ref = float(np.interp(vg_ref[c], v, i))
+        bias[c] = {"vg_v": vg, "iq_ma": setup.iq * setup.ratio * 1e3,
+                   "iq_at_schematic_vg_ma": i_ref * setup.ratio * 1e3}
+
+    def make(c: str) -> lp.Dut:
+        return stage_dut(text, setup, vg=bias[c]["vg_v"])
+
+    zs = {c: {f: z * setup.ratio for f, z in zopt(c).items()} for c in corners}
+    amp_ss = float(ps.amps_for_pin([PIN_SS])[0])  # same gate voltage at every size
+    ss = lp.run_points(make, [(c, f, zs[c][f], amp_ss) for c in corners for f in FREQS_SS],
+                       f"pl_{view}_ss", root=root, periods=periods,
+                       progress=f"{view} small signal")
+    curves = {}
+    for c in corners:  # one sweep call per corner: the load is the corner's Zopt
+        curves[c] = ps.sweep(make, {F_SWEEP: zs[c][F_SWEEP]}, pin, (c,), tag=f"pl_{view}",
+                             root=root, periods=periods)[0]
+    out = {}
+    for c in corners:
+        fig = {"view": view, "corner": c, "size": setup.size, "ratio": setup.ratio, **bias[c]}
+        for pt in (p for p in ss if p.corner == c):
+            g = f"{pt.f / 1e9:g}GHz"
+            p_gates = 0.5 * pt.vin ** 2 * pt.yin.real
+            p_shunt = 0.5 * pt.vin ** 2 / setup.r_gate_shunt
+            fig[f"gain_t_{g}_db"] = pt.gain_db
+            fig[f"gain_chain_{g}_db"] = 10 * math.log10(pt.pout / (p_gates + p_shunt))
+            fig[f"rin_{g}_ohm"] = 1 / pt.yin.real / setup.ratio  # differential, full size
+            fig[f"cin_{g}_ff"] = pt.cin * 1e15 * setup.ratio  # per side, full size
+        fig["gain_t_min_db"] = min(fig[f"gain_t_{f / 1e9:g}GHz_db"] for f in FREQS_SS)
+        fig["gain_chain_min_db"] = min(fig[f"gain_chain_{f / 1e9:g}GHz_db"] for f in FREQS_SS)
+        cv = curves[c]
+        f4 = cv.figures()
+        fig.update(
+            g0_sweep_db=f4["g0_db"],
+            psat_dbm=f4["psat_dbm"] + setup.db, op1db_dbm=f4["op1db_dbm"] + setup.db,
+            ip1db_dbm=f4["ip1db_dbm"] + setup.db,
+            psat_raw_dbm=f4["psat_dbm"], op1db_raw_dbm=f4["op1db_dbm"],
+            psat_minus_op1db_db=f4["psat_dbm"] - f4["op1db_dbm"],
+            pae_peak_pct=100 * f4["pae_peak"], ampm_to_op1db_deg=f4["ampm_to_op1db_deg"],
+            pin_top_dbm=float(cv.pin_dbm[-1]) + setup.db,
+            pdc_top_mw=float(cv.points[-1].pdc) * 1e3 * setup.ratio)
+        for k, rec in _peaks(cv.points, setup.db).items():
+            fig[k] = rec["value"]
+            fig[f"{k}_where"] = rec["where"]
+        fig["curve"] = {"pin_dbm": [float(x) + setup.db for x in cv.pin_dbm],
+                        "pout_dbm": [float(x) + setup.db for x in cv.pout_dbm],
+                        "gain_db": [float(x) for x in cv.gain_db],
+                        "pae_pct": [100 * float(x) for x in cv.pae],
+                        "ampm_deg": [float(x) for x in cv.phase_deg]}
+        out[c] = fig
+    return out
+
+
+# --- the side-by-side table and the result file ------------------------------------------
+
+# figure, label, unit: the table's rows (everything a layout can move)
+TABLE = [("vg_v", "gate bias at the design Iq", "V"),
+         ("iq_at_schematic_vg_ma", "drain current at the schematic's vg (full size)", "mA"),
+         *[(f"gain_t_{f / 1e9:g}GHz_db", f"G_T small signal, {f / 1e9:g} GHz", "dB")
+           for f in FREQS_SS],
+         *[(f"gain_chain_{f / 1e9:g}GHz_db", f"G_chain small signal, {f / 1e9:g} GHz", "dB")
+           for f in FREQS_SS],
+         *[(f"cin_{f / 1e9:g}GHz_ff", f"C_in per side, {f / 1e9:g} GHz (full size)", "fF")
+           for f in FREQS_SS],
+         *[(f"rin_{f / 1e9:g}GHz_ohm", f"R_in differential, {f / 1e9:g} GHz (full size)", "ohm")
+           for f in FREQS_SS],
+         ("psat_dbm", "Psat, 4 GHz (full size)", "dBm"),
+         ("op1db_dbm", "OP1dB, 4 GHz (full size)", "dBm"),
+         ("psat_minus_op1db_db", "Psat - OP1dB, 4 GHz", "dB"),
+         ("pae_peak_pct", "peak PAE, 4 GHz", "%"),
+         ("ampm_to_op1db_deg", "AM-PM up to OP1dB, 4 GHz", "deg"),
+         *[(f"soa_{q}_{k}", f"peak {q.upper()} (abs) {k}mos, 4 GHz sweep", "V")
+           for k in ("n", "p") for q in ("vgs", "vgd", "vds")]]
+
+
+def side_by_side(sch: dict[str, dict], ext: dict[str, dict] | None) -> list[dict]:
+    """One record per (corner, figure): schematic, extracted and delta = extracted −
+    schematic (None where a view is missing)."""
+    rows = []
+    for c, fs in sch.items():
+        fe = (ext or {}).get(c, {})
+        for key, label, unit in TABLE:
+            s, e = fs.get(key), fe.get(key)
+            if s is None and e is None:
+                continue
+            rows.append({"corner": c, "figure": key, "label": label, "unit": unit,
+                         "schematic": s, "extracted": e,
+                         "delta": None if s is None or e is None else e - s})
+    return rows
+
+
+def write_table(rows: list[dict], out: Path, title: str) -> tuple[Path, Path]:
+    out.mkdir(parents=True, exist_ok=True)
+    csv_path, md_path = out / "postlayout_table.csv", out / "postlayout_table.md"
+    with csv_path.open("w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["corner", "figure", "unit", "schematic", "extracted", "delta"])
+        for r in rows:
+            w.writerow([r["corner"], r["figure"], r["unit"],
+                        *("" if r[k] is None else f"{r[k]:.6g}"
+                          for k in ("schematic", "extracted", "delta"))])
+    fmt = lambda v: "-" if v is None else f"{v:.3f}"  # noqa: E731
+    lines = [f"# {title}", "", "delta = extracted - schematic.", "",
+             "| corner | figure | unit | schematic | extracted | delta |",
+             "|---|---|---|---|---|---|"]
+    lines += [f"| {r['corner']} | {r['label']} | {r['unit']} | {fmt(r['schematic'])} | "
+              f"{fmt(r['extracted'])} | {fmt(r['delta'])} |" for r in rows]
+    md_path.write_text("\n".join(lines) + "\n")
+    return csv_path, md_path
+
+
+def results(ext: dict[str, dict], setup: Setup) -> list[dict]:
+    """The spec rows' entries from the extracted view's figures."""
+    from ..spec.results import result
+    out = []
+    for c, fs in ext.items():
+        norm = f"{setup.size} size" + (f", powers x{setup.ratio:g} to full size"
+                                       if setup.ratio != 1 else "")
+        for key, row in ROWS.items():
+            if key not in fs:
+                continue
+            if key == "gain_chain_min_db":
+                f = min(FREQS_SS, key=lambda f: fs[f"gain_chain_{f / 1e9:g}GHz_db"])
+                where = f"f={f / 1e9:g} GHz"
+            elif key.startswith("soa_"):
+                where = f"{fs[key + '_where']}, 4 GHz sweep to {fs['pin_top_dbm']:.1f} dBm"
+            else:
+                where = "f=4 GHz"
+            out.append(result(row, c, fs[key], f"extracted, {where}, {norm}"))
+    return out
+
+
+def run(size: str, corners: Sequence[str], pex: Path | None, out: Path,
+        pin: Sequence[float] = PIN_SHORT, schematic_only: bool = False,
+        root: Path | None = None) -> dict:
+    """Both views of one size; writes the table, the figures and the result file."""
+    from ..spec.results import write_results
+    setup = Setup.for_size(size)
+    t0 = time.time()
+    base = Path(root) if root else OUT / size
+    text = None if schematic_only else Path(pex).read_text()
+    if text is not None:
+        check_view(text, "extracted")  # before the schematic's runs
+    sch = measure(schematic_text(size), "schematic", setup, corners, pin,
+                  root=base / "schematic" / "sim")
+    t_sch = time.time() - t0
+    ext = None
+    if text is not None:
+        ext = measure(text, "extracted", setup, corners, pin,
+                      vg_ref={c: sch[c]["vg_v"] for c in corners}, root=base / "extracted" / "sim")
+    t_ext = time.time() - t0 - t_sch
+    rows = side_by_side(sch, ext)
+    title = (f"Output stage, schematic vs extracted, {size} size (x{setup.ratio:g} normalised), "
+             f"{', '.join(corners)}")
+    write_table(rows, out, title)
+    data = {"size": size, "ratio": setup.ratio, "corners": list(corners),
+            "pex": None if pex is None else str(pex), "pin_dbm_full_size": list(pin),
+            "pin_ss_dbm_full_size": PIN_SS, "seconds": {"schematic": t_sch, "extracted": t_ext},
+            "normalisation": "source k*Rs, load k*Zopt, Iq/k, gate shunt k*R; powers +10log10(k) "
+                             "dB", "schematic": sch, "extracted": ext}
+    lp.write_json(out / "postlayout_figures.json", data)
+    if ext is not None:
+        write_results(out / "results_postlayout.json", f"{BENCH}:{size}", results(ext, setup))
+    return data
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(description="output stage: schematic vs extracted netlist")
+    ap.add_argument("--size", choices=("ci", "full"), required=True)
+    ap.add_argument("--corners", default="tt")
+    ap.add_argument("--pex", type=Path, default=None,
+                    help="wrapped extracted netlist (default: the signoff flow's for --size)")
+    ap.add_argument("--out", type=Path, required=True)
+    ap.add_argument("--long", action="store_true",
+                    help=f"the power sweep every 1.5 dB ({len(PIN_LONG)} points) instead of 3 dB")
+    ap.add_argument("--schematic-only", action="store_true",
+                    help="no extracted view (no result file: the rows are post-layout figures)")
+    a = ap.parse_args(argv)
+    corners = tuple(c.strip() for c in a.corners.split(",") if c.strip())
+    pex = None if a.schematic_only else (a.pex or pex_path(a.size))
+    if pex is not None and not pex.is_file():
+        print(f"postlayout: error: no extracted netlist at {pex} (run the signoff flow, give "
+              "--pex, or --schematic-only)", file=sys.stderr)
+        return 2
+    try:
+        data = run(a.size, corners, pex, a.out, PIN_LONG if a.long else PIN_SHORT,
+                   a.schematic_only)
+    except NetlistError as e:
+        print(f"postlayout: error: {pex}: {e}", file=sys.stderr)
+        return 2
+    print((a.out / "postlayout_table.md").read_text())
+    s = data["seconds"]
+    print(f"schematic {s['schematic']:.0f} s, extracted {s['extracted']:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
