@@ -1,0 +1,1033 @@
+"""Layout sign-off: the kit's DRC and LVS decks and klayout-pex extraction, each a loud gate.
+
+    python -m padriver.flows.signoff {drc,lvs,pex,all} --cell pa_output_stage --size ci|full
+    python -m padriver.flows.signoff pex-venv          # create build/venv-pex (idempotent)
+
+Inputs: build/layout/<size>/<cell>.{gds,cdl}; run folders build/signoff/<size>/<cell>/<step>/,
+and one JSON summary per step beside them (<step>.json: verdict, counts, run time, versions).
+Exit status: 0 every step passed, 1 a verdict failed (violations, mismatch), 2 a run gave no
+verdict (tool or kit missing, a crash).  A crash is never reported as a "fail" or a "pass".
+
+Why the checks are this strict (measured, /work/shared/KIT-NOTES.md):
+- run_drc.py exits 1 both for violations and for a crash; only a *.lyrdb tells them apart,
+  and the verdict is "no item", not a count.  The full deck runs with --no_density (density
+  and fill rules belong to a finished tile); --disable_extra_rules is never used.
+- run_lvs.py exits 0 on a mismatch and 1 on a crash whose summary may still say PASS: a match
+  needs exit 0, "Congratulations! Netlists match." in the log, and the layout's pins (the
+  ports of the LVS-extracted netlist) equal to the schematic subcircuit's ports.
+- kpex needs Python 3.12 (its own venv), orders ports by layout, may report "Netlists don't
+  match" from its internal LVS (which does not merge fingers) and still exit 0; so its output
+  is checked here: devices against the schematic, R and C present.
+
+cmim in extraction: black box (`--blackbox true`).  Each cmim stays a `cap_cmim` instance with
+its drawn w/l, so the kit model gives its value with the corners (cap_typ/bcs/wcs),
+temperature and mismatch the benches select, and its 55 mOhm plate resistance; kpex still
+extracts the wiring to the plates and the plates' coupling to other nets and the substrate,
+leaving only the plate-to-plate capacitance to the model.  White box would replace the
+device by kpex's nominal parallel-plate C (measured on a 10x10 um cmim: 152.5 fF in nine
+pieces vs. the model's 151.6 fF at typ), right at typ but blind to every corner.
+"""
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import fcntl
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import textwrap
+import time
+import xml.etree.ElementTree as ET
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..sim.ngspice import BUILD, pdk_root, usable_cores
+
+KIT = "ihp-sg13g2"
+KPEX_VERSION = "0.6.12"  # klayout-pex, pinned: its output format and CLI flags are parsed here
+PEX_VENV = BUILD / "venv-pex"
+# klayout-pex needs Python >= 3.12; the project venv is 3.11
+PEX_PYTHON_CANDIDATES = ("/root/.pyenv/versions/3.12.1/bin/python", "python3.12")
+CONGRATS = "Congratulations! Netlists match."
+# subcircuit models of the kit's ngspice library that layout/LVS netlists write as M/C/R
+# elements but ngspice must call with X (they are .subckt, not .model, in the kit)
+KIT_SUBCKT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
+                     "cap_cmim", "cap_rfcmim", "rppd", "rsil", "rhigh", "sg13_hv_svaricap"}
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+# names kpex gives the substrate when the layout has no tie for it
+SUBSTRATE_NAMES = {"sub!", "vsubs"}
+
+
+# --- errors: no verdict ----------------------------------------------------------------
+
+class SignoffError(RuntimeError):
+    """A run that gave no verdict: a tool or the kit missing, a crash, an unreadable report.
+    Never a design failure; those are verdicts in the result objects."""
+
+
+class DrcError(SignoffError):
+    pass
+
+
+class LvsError(SignoffError):
+    pass
+
+
+class PexError(SignoffError):
+    pass
+
+
+class StrippedExtraction(PexError):
+    """An "extracted" netlist without its parasitics (no or far too few R/C elements)."""
+
+
+# --- tools and kit -----------------------------------------------------------------------
+
+def kit_klayout_dir() -> Path:
+    return pdk_root() / KIT / "libs.tech" / "klayout"
+
+
+def drc_deck() -> Path:
+    p = kit_klayout_dir() / "tech" / "drc" / "run_drc.py"
+    if not p.is_file():
+        raise DrcError(f"kit DRC runner not found: {p} (check PDK_ROOT={pdk_root()})")
+    return p
+
+
+def lvs_deck() -> Path:
+    p = kit_klayout_dir() / "tech" / "lvs" / "run_lvs.py"
+    if not p.is_file():
+        raise LvsError(f"kit LVS runner not found: {p} (check PDK_ROOT={pdk_root()})")
+    return p
+
+
+def python_exe(err=SignoffError) -> str:
+    """The Python that has the klayout module (the kit's runners import klayout.db)."""
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe:
+        raise err("PYTHON_EXE is not set (it names the Python with the klayout module, "
+                  "e.g. /opt/eda/bin/python3)")
+    path = shutil.which(exe)
+    if path is None:
+        raise err(f"PYTHON_EXE={exe} is not an executable")
+    return path
+
+
+def _tool_env() -> dict[str, str]:
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(pdk_root())
+    env["PDK"] = KIT  # the machine default may name another kit
+    env["KLAYOUT_PATH"] = str(kit_klayout_dir())
+    return env
+
+
+def _klayout_check(err) -> str:
+    """The kit runners shell out to `klayout -b`: fail here, clearly, if it is missing."""
+    exe = shutil.which("klayout")
+    if exe is None:
+        raise err("klayout executable not found on PATH (the kit's runners call `klayout -b`)")
+    return exe
+
+
+def _version(cmd: list[str]) -> str:
+    try:
+        out = subprocess.run(cmd, capture_output=True, text=True, timeout=60)
+        return (out.stdout + out.stderr).strip().splitlines()[-1].strip()
+    except (OSError, subprocess.SubprocessError, IndexError):
+        return "unknown"
+
+
+def _sha(*paths: Path) -> str:
+    h = hashlib.sha256()
+    for p in paths:
+        h.update(p.read_bytes())
+    return h.hexdigest()[:12]
+
+
+def _inputs(gds: Path, top: str, err, cdl: Path | None = None) -> None:
+    if not Path(gds).is_file():
+        raise err(f"layout not found: {gds}")
+    if cdl is not None and not Path(cdl).is_file():
+        raise err(f"schematic netlist not found: {cdl}")
+    if not re.fullmatch(r"[A-Za-z_][\w$]*", top):
+        raise err(f"not a cell name: {top!r}")
+
+
+def _clean(run_dir: Path, patterns: list[str]) -> None:
+    """Remove a previous run's reports so a crash cannot leave an old verdict behind."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for pat in patterns:
+        for p in run_dir.glob(pat):
+            if p.is_dir():
+                shutil.rmtree(p)
+            else:
+                p.unlink()
+
+
+def _run(cmd: list[str], cwd: Path, log: Path, timeout: float, err) -> tuple[int, str, float]:
+    t0 = time.monotonic()
+    try:
+        proc = subprocess.run(cmd, cwd=cwd, env=_tool_env(), capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise err(f"{Path(cmd[1]).name if len(cmd) > 1 else cmd[0]} did not finish within "
+                  f"{timeout:g} s") from None
+    except OSError as e:
+        raise err(f"cannot run {cmd[0]}: {e}") from None
+    out = proc.stdout + proc.stderr
+    log.write_text(out)
+    return proc.returncode, out, time.monotonic() - t0
+
+
+def _error_lines(text: str, n: int = 3) -> str:
+    bad = [ln.strip() for ln in text.splitlines()
+           if re.search(r"\b(ERROR|Error|error|Traceback|Exception)\b", ln)]
+    bad = bad or [ln.strip() for ln in text.splitlines() if ln.strip()][-n:]
+    return " | ".join(bad[:n])
+
+
+# --- DRC ---------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class DrcResult:
+    clean: bool
+    violations: dict[str, int]  # rule -> number of items (only rules with items)
+    rules_checked: int
+    examples: dict[str, str]    # rule -> first reported spot (cell: shape)
+    lyrdb: Path
+    exit_code: int
+    run_time: float
+    versions: dict[str, str]
+
+    @property
+    def items(self) -> int:
+        return sum(self.violations.values())
+
+    def line(self) -> str:
+        if self.clean:
+            return (f"DRC: CLEAN ({self.rules_checked} rules, 0 items, {self.run_time:.1f} s)")
+        worst = ", ".join(f"{r} x{n}" for r, n in sorted(self.violations.items()))
+        return f"DRC: FAIL {self.items} items in {len(self.violations)} rules: {worst}"
+
+    def summary(self) -> dict:
+        d = dataclasses.asdict(self)
+        d.update(step="drc", verdict="clean" if self.clean else "fail", items=self.items,
+                 lyrdb=str(self.lyrdb))
+        return d
+
+
+def parse_lyrdb(path: Path) -> tuple[int, dict[str, int], dict[str, str], str]:
+    """(categories, {rule: items}, {rule: first spot}, top cell) from a KLayout report
+    database, read with an XML parser.  Items name their category as 'RULE' (quoted)."""
+    try:
+        root = ET.parse(path).getroot()
+    except (ET.ParseError, OSError) as e:
+        raise DrcError(f"unreadable DRC report {path}: {e}") from None
+
+    def names(cats, prefix=""):  # categories may nest: their item paths are parent.child
+        out = []
+        for c in cats.findall("category"):
+            n = prefix + (c.findtext("name") or "").strip().strip("'")
+            out.append(n)
+            sub = c.find("categories")
+            if sub is not None:
+                out += names(sub, n + ".")
+        return out
+
+    cats = root.find("categories")
+    rules = names(cats) if cats is not None else []
+    counts: dict[str, int] = {}
+    examples: dict[str, str] = {}
+    items = root.find("items")
+    for it in (items.findall("item") if items is not None else []):
+        cat = (it.findtext("category") or "?").strip().strip("'")
+        counts[cat] = counts.get(cat, 0) + 1
+        if cat not in examples:
+            vals = [v.text or "" for v in it.iter("value")]
+            examples[cat] = f"{(it.findtext('cell') or '').strip()}: {vals[0] if vals else ''}"
+    return len(rules), counts, examples, (root.findtext("top-cell") or "").strip()
+
+
+def drc(gds, top: str, run_dir, *, timeout: float = 3600) -> DrcResult:
+    """The kit's full DRC deck without density (--no_density) on `top` of `gds`."""
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    _inputs(gds, top, DrcError)
+    deck = drc_deck()
+    py = python_exe(DrcError)
+    _klayout_check(DrcError)
+    _clean(run_dir, ["*.lyrdb", "*.log"])
+    cmd = [py, str(deck), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
+           "--no_density"]
+    rc, out, dt = _run(cmd, run_dir, run_dir / "run_drc.out", timeout, DrcError)
+    reports = sorted(run_dir.glob("*.lyrdb"))
+    if not reports:
+        raise DrcError(f"DRC crashed (exit {rc}, no report in {run_dir}): {_error_lines(out)}")
+    if rc not in (0, 1):
+        raise DrcError(f"DRC runner exited {rc}: {_error_lines(out)}")
+    rules, counts, examples = 0, {}, {}
+    for rep in reports:  # one full report normally; add up if the deck ever splits it
+        n, c, ex, cell = parse_lyrdb(rep)
+        if cell and cell != top:
+            raise DrcError(f"DRC report {rep.name} is for cell {cell!r}, not {top!r}")
+        rules += n
+        for k, v in c.items():
+            counts[k] = counts.get(k, 0) + v
+        for k, v in ex.items():
+            examples.setdefault(k, v)
+    if rc == 1 and not counts:
+        # exit 1 is the runner's "violations" status; with no item it failed some other way
+        raise DrcError(f"DRC exited 1 but its report has no item: {_error_lines(out)}")
+    versions = {"klayout": _version(["klayout", "-b", "-v"]),
+                "drc_deck_sha": _sha(deck, deck.parent / "ihp-sg13g2.drc")
+                if (deck.parent / "ihp-sg13g2.drc").is_file() else _sha(deck)}
+    return DrcResult(clean=not counts, violations=counts, rules_checked=rules,
+                     examples=examples, lyrdb=reports[0], exit_code=rc, run_time=round(dt, 2),
+                     versions=versions)
+
+
+# --- netlist text helpers ----------------------------------------------------------------
+
+def _logical_lines(text: str) -> list[str]:
+    """SPICE lines with '+' continuations joined; comment and blank lines dropped."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if out:
+                out[-1] += " " + s[1:].strip()
+            continue
+        out.append(s)
+    return out
+
+
+def subckt_ports(text: str, name: str | None = None) -> list[str]:
+    """Ports of subcircuit `name` (the first one when None), in order; CDL parameters
+    (name=value) after them are not ports."""
+    for ln in _logical_lines(text):
+        tok = ln.split()
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and (name is None or
+                                                            tok[1].lower() == name.lower()):
+            return [t for t in tok[2:] if "=" not in t]
+    raise KeyError(f"no .SUBCKT {name or ''} in the netlist".replace("  ", " "))
+
+
+def _subckt_body(text: str, name: str | None = None) -> tuple[str, list[str], list[str]]:
+    """(name, ports, element lines) of one subcircuit."""
+    lines = _logical_lines(text)
+    for i, ln in enumerate(lines):
+        tok = ln.split()
+        if tok[0].lower() == ".subckt" and (name is None or tok[1].lower() == name.lower()):
+            body = []
+            for b in lines[i + 1:]:
+                if b.split()[0].lower() == ".ends":
+                    return tok[1], [t for t in tok[2:] if "=" not in t], body
+                body.append(b)
+            raise KeyError(f".SUBCKT {tok[1]} has no .ENDS")
+    raise KeyError(f"no .SUBCKT {name or ''} in the netlist")
+
+
+def _all_subckts(text: str) -> dict[str, tuple[list[str], list[str]]]:
+    """{name: (ports, element lines)} of every subcircuit (not nested)."""
+    out, cur = {}, None
+    for ln in _logical_lines(text):
+        tok = ln.split()
+        key = tok[0].lower()
+        if key == ".subckt" and len(tok) > 1:
+            cur = tok[1]
+            out[cur] = ([t for t in tok[2:] if "=" not in t], [])
+        elif key == ".ends":
+            cur = None
+        elif cur is not None and not key.startswith("."):
+            out[cur][1].append(ln)
+    return out
+
+
+_SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+       "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def si(value: str) -> float:
+    """A SPICE number: 1e-06, 150f, 2.2u, 4meg (trailing unit letters ignored)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", value.strip())
+    if not m:
+        raise ValueError(f"not a SPICE number: {value!r}")
+    v, suf = float(m.group(1)), m.group(2).lower()
+    for k in ("meg", "t", "g", "k", "m", "u", "n", "p", "f", "a"):
+        if suf.startswith(k):
+            return v * _SI[k]
+    return v
+
+
+def _is_number(tok: str) -> bool:
+    try:
+        si(tok)
+        return True
+    except ValueError:
+        return False
+
+
+def _params(tokens: list[str]) -> dict[str, str]:
+    return {k.lower(): v for k, _, v in (t.partition("=") for t in tokens if "=" in t)}
+
+
+def _element(line: str) -> tuple[str, list[str], str | None, dict[str, str], float | None]:
+    """(kind, nodes, model, params, value) of one element line.  kind: 'R'/'C' for a
+    parasitic with a numeric value, 'dev' for a device (X/M, or C/R with a kit model)."""
+    tok = line.split()
+    head = tok[0][0].upper()
+    # KLayout CDL names a device model as $[rppd]; $SUB=... is a parameter
+    plain = [t[2:-1] if t.startswith("$[") and t.endswith("]") else t
+             for t in tok[1:] if "=" not in t]
+    params = _params(tok[1:])
+    if head in "RC" and len(plain) >= 3 and _is_number(plain[2]) and \
+            not (len(plain) > 3 and plain[3] in KIT_SUBCKT_MODELS):
+        return head, plain[:2], None, params, si(plain[2])
+    if head in "RC" and len(plain) >= 3:
+        # LVS form: `C1 top bot [value] cap_cmim w=.. l=..`, `R1 a b [value] rppd ...`
+        model = next((t for t in plain[2:] if t in KIT_SUBCKT_MODELS), plain[-1])
+        nodes = [t for t in plain[:plain.index(model)] if not _is_number(t)]
+        return "dev", nodes, model, params, None
+    if head == "M" and len(plain) >= 5:
+        return "dev", plain[:4], plain[4], params, None
+    if head == "X":
+        return "dev", plain[:-1], plain[-1] if plain else None, params, None
+    return "dev", plain[:-1], plain[-1] if plain else None, params, None
+
+
+def _cdl_param(params: dict[str, str], key: str, default: float) -> float:
+    return si(params[key]) if key in params else default
+
+
+def _net_of(node: str) -> str:
+    """The net of a kpex node: `vss.$12.Metal1`, `\\$7.P2.nSD` -> vss, $7."""
+    return node.replace("\\", "").split(".", 1)[0]
+
+
+def device_totals(text: str, name: str | None = None,
+                  inert: bool = True) -> dict[str, dict[str, float]]:
+    """Per kit model: count, total MOS width w*m (um; fingers add up), total cmim area
+    w*l*m (um^2), of one subcircuit's devices.  inert=False leaves out MOS devices whose
+    terminals are all on one net (tied dummies: the kit's LVS does not extract them, so the
+    LVS netlist comments them out, while the extraction keeps them)."""
+    _, _, body = _subckt_body(text, name)
+    out: dict[str, dict[str, float]] = {}
+    for ln in body:
+        kind, nodes, model, p, _ = _element(ln)
+        if kind != "dev" or model is None:
+            continue
+        if not inert and model.lower() in MOS_MODELS and len({_net_of(n) for n in nodes}) == 1:
+            continue
+        model = model.lower()
+        d = out.setdefault(model, {"count": 0, "w_um": 0.0, "area_um2": 0.0})
+        m = _cdl_param(p, "m", 1.0)
+        d["count"] += 1
+        if "w" in p:
+            d["w_um"] += _cdl_param(p, "w", 0.0) * m * 1e6
+            if "l" in p:
+                d["area_um2"] += _cdl_param(p, "w", 0.0) * _cdl_param(p, "l", 0.0) * m * 1e12
+    return out
+
+
+# --- LVS ---------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class LvsResult:
+    match: bool
+    exit_code: int
+    congratulations: bool
+    schematic_ports: list[str]
+    layout_pins: list[str]
+    missing_pins: list[str]     # schematic ports without a layout pin
+    extra_pins: list[str]       # layout pins that are no schematic port
+    mismatches: list[str]       # what the cross-reference says (devices, nets, pins)
+    log: Path
+    lvsdb: Path | None
+    run_time: float
+    versions: dict[str, str]
+
+    def line(self) -> str:
+        pins = f"{len(self.layout_pins)}/{len(self.schematic_ports)} pins"
+        if self.match:
+            return f"LVS: MATCH ({pins}, {self.run_time:.1f} s)"
+        why = []
+        if not self.congratulations:
+            why.append("netlists do not match")
+        if self.missing_pins:
+            why.append("no layout pin for " + ",".join(self.missing_pins))
+        if self.extra_pins:
+            why.append("extra layout pins " + ",".join(self.extra_pins))
+        first = f"; {self.mismatches[0]}" if self.mismatches else ""
+        return f"LVS: FAIL ({pins}): {'; '.join(why)}{first}"
+
+    def summary(self) -> dict:
+        d = dataclasses.asdict(self)
+        d.update(step="lvs", verdict="match" if self.match else "fail", log=str(self.log),
+                 lvsdb=str(self.lvsdb) if self.lvsdb else None)
+        return d
+
+
+# Run with the kit's KLayout Python: read the LVS database and list what did not pair up.
+_XREF_SCRIPT = textwrap.dedent(r'''
+    import json, sys
+    import klayout.db as db
+    l = db.LayoutVsSchematic()
+    l.read(sys.argv[1])
+    x = l.xref()
+    X = db.NetlistCrossReference
+    ok = (X.Match, X.MatchWithWarning)
+    def nm(o):
+        if o is None:
+            return "-"
+        return (o.expanded_name() if hasattr(o, "expanded_name") else o.name) or "?"
+    def dev(d):
+        if d is None:
+            return "-"
+        ps = " ".join(f"{q.name}={d.parameter(q.name):.4g}" for q in d.device_class().parameter_definitions()
+                      if q.name in ("W", "L", "R", "C", "A", "P") and d.parameter(q.name))
+        return f"{d.device_class().name} {nm(d)} ({ps})"
+    short, opens, devs, pins, nets, circs = [], [], [], [], [], []
+    for cp in x.each_circuit_pair():
+        circ = nm(cp.first() or cp.second())
+        nomatch = cp.status() not in ok
+        if nomatch:
+            circs.append(f"circuit {circ}: {'no match' if cp.status() == X.NoMatch else 'mismatch'}")
+        for p in x.each_device_pair(cp):
+            if p.status() not in ok:
+                devs.append(f"device: layout {dev(p.first())} vs schematic {dev(p.second())}")
+        unpaired = 0
+        for p in x.each_net_pair(cp):
+            a, b = p.first(), p.second()
+            if a is not None and "," in nm(a):
+                short.append(f"short: layout net '{nm(a)}' joins labels {nm(a).replace(',', ', ')}")
+            elif a is not None and b is not None and nm(a).startswith("$") and b.pin_count() > 0:
+                # a schematic port on a layout net without a name: the label is missing or
+                # the pin's shape is cut off (an internal net is unnamed in the layout anyway)
+                opens.append(f"open or unlabelled: schematic net {nm(b)} pairs with unnamed layout net {nm(a)}")
+            elif p.status() not in ok:
+                if a is None or b is None:
+                    unpaired += 1
+                else:
+                    nets.append(f"net: layout {nm(a)} vs schematic {nm(b)}")
+        if unpaired:
+            # in a circuit that did not match every net is left unpaired: count, not list
+            nets.append(f"{unpaired} nets unpaired in {circ}")
+        for p in x.each_pin_pair(cp):
+            if p.first() is None and not nomatch:
+                pins.append(f"pin: schematic pin {nm(p.second())} has no layout pin")
+            elif p.second() is None and not nomatch:
+                pins.append(f"pin: layout pin {nm(p.first())} is no schematic pin")
+    seen = set()
+    out = short + opens + devs + pins + nets + circs
+    print(json.dumps([m for m in out if not (m in seen or seen.add(m))]))
+''')
+
+
+def lvs_details(lvsdb: Path) -> list[str]:
+    """What the LVS cross-reference did not pair (devices with their W/L, shorts seen as
+    merged net names, unnamed nets where a port should be, unpaired pins)."""
+    try:
+        proc = subprocess.run([python_exe(LvsError), "-c", _XREF_SCRIPT, str(lvsdb)],
+                              capture_output=True, text=True, timeout=300, env=_tool_env())
+        if proc.returncode == 0:
+            return json.loads(proc.stdout.strip().splitlines()[-1])
+        last = [ln for ln in proc.stderr.splitlines() if ln.strip()][-1:]
+        return [f"(cross-reference unreadable: {' '.join(last)})"]
+    except (OSError, subprocess.SubprocessError, ValueError, IndexError) as e:
+        return [f"(cross-reference unreadable: {e})"]
+
+
+def lvs(gds, cdl, top: str, run_dir, *, timeout: float = 3600) -> LvsResult:
+    """The kit's LVS (deep mode) of `top` in `gds` against subcircuit `top` of `cdl`."""
+    gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
+    _inputs(gds, top, LvsError, cdl)
+    try:
+        sch_ports = subckt_ports(cdl.read_text(), top)
+    except KeyError:
+        raise LvsError(f"{cdl} has no .SUBCKT {top} (the schematic subcircuit must be named "
+                       "after the layout's top cell)") from None
+    deck = lvs_deck()
+    py = python_exe(LvsError)
+    _klayout_check(LvsError)
+    _clean(run_dir, ["*.log", "*.lvsdb", "*_extracted.cir"])
+    cmd = [py, str(deck), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
+           "--run_mode=deep", f"--run_dir={run_dir}"]
+    rc, out, dt = _run(cmd, run_dir, run_dir / "run_lvs.out", timeout, LvsError)
+    log = run_dir / f"{gds.stem}.log"
+    if rc != 0:
+        # the runner's summary may still say PASS here: a crash is no verdict
+        raise LvsError(f"LVS crashed (exit {rc}): {_error_lines(out)}")
+    if not log.is_file():
+        raise LvsError(f"LVS wrote no log {log.name} (exit {rc}): {_error_lines(out)}")
+    text = log.read_text(errors="replace")
+    congrats = CONGRATS in text
+    if not congrats and "Netlists don't match" not in text:
+        raise LvsError(f"LVS log {log} has no comparison verdict: {_error_lines(text)}")
+    extracted = run_dir / f"{gds.stem}_extracted.cir"
+    if not extracted.is_file():
+        raise LvsError(f"LVS wrote no extracted netlist {extracted.name}")
+    try:
+        pins = subckt_ports(extracted.read_text(), top)
+    except KeyError:
+        raise LvsError(f"{extracted} has no .SUBCKT {top}") from None
+    lower_pins = {p.lower() for p in pins}
+    lower_ports = {p.lower() for p in sch_ports}
+    missing = [p for p in sch_ports if p.lower() not in lower_pins]
+    extra = [p for p in pins if p.lower() not in lower_ports]
+    lvsdb = run_dir / f"{gds.stem}.lvsdb"
+    ok = congrats and len(pins) == len(sch_ports) and not missing and not extra
+    details = [] if ok or not lvsdb.is_file() else lvs_details(lvsdb)
+    versions = {"klayout": _version(["klayout", "-b", "-v"]),
+                "lvs_deck_sha": _sha(deck, deck.parent / "sg13g2.lvs")
+                if (deck.parent / "sg13g2.lvs").is_file() else _sha(deck)}
+    return LvsResult(match=ok, exit_code=rc, congratulations=congrats,
+                     schematic_ports=sch_ports, layout_pins=pins, missing_pins=missing,
+                     extra_pins=extra, mismatches=details, log=log,
+                     lvsdb=lvsdb if lvsdb.is_file() else None, run_time=round(dt, 2),
+                     versions=versions)
+
+
+# --- extraction --------------------------------------------------------------------------
+
+def _pex_python() -> str:
+    env = os.environ.get("KPEX_PYTHON")
+    for cand in ((env,) if env else ()) + PEX_PYTHON_CANDIDATES:
+        path = shutil.which(cand)
+        if path:
+            return path
+    raise PexError("no Python 3.12 for klayout-pex (set KPEX_PYTHON, or install "
+                   "/root/.pyenv/versions/3.12.1)")
+
+
+def ensure_pex_venv(venv: Path | None = None) -> Path:
+    """The kpex executable of a Python 3.12 venv with klayout-pex==KPEX_VERSION, created
+    (or repaired) when missing; idempotent and safe to call from parallel processes."""
+    venv = Path(venv) if venv else PEX_VENV
+    kpex = venv / "bin" / "kpex"
+
+    def good() -> bool:
+        return kpex.is_file() and _version([str(kpex), "--version"]) == f"kpex {KPEX_VERSION}"
+
+    if good():
+        return kpex
+    venv.parent.mkdir(parents=True, exist_ok=True)
+    with open(venv.parent / f".{venv.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)  # one creator; the others wait and reuse it
+        if good():
+            return kpex
+        py = venv / "bin" / "python"
+        steps = [] if py.is_file() else [[_pex_python(), "-m", "venv", str(venv)]]
+        steps.append([str(py), "-m", "pip", "install", "-q", f"klayout-pex=={KPEX_VERSION}"])
+        for cmd in steps:
+            proc = subprocess.run(cmd, capture_output=True, text=True, timeout=1800)
+            if proc.returncode != 0:
+                raise PexError(f"creating {venv} failed at `{' '.join(cmd[:4])}`: "
+                               f"{_error_lines(proc.stdout + proc.stderr)}")
+        if not good():
+            raise PexError(f"{kpex} does not report kpex {KPEX_VERSION} after installing")
+    return kpex
+
+
+def extraction_stats(text: str) -> dict:
+    """Counts of parasitic R and C elements and of devices in an extracted netlist, with
+    total C (F) and the devices per model."""
+    # every element line of the file: a wrapped netlist may hold helper subcircuits too
+    st = {"R": 0, "C": 0, "devices": 0, "C_total": 0.0, "R_total": 0.0, "models": {}}
+    for ln in _logical_lines(text):
+        if ln.startswith("."):
+            continue
+        kind, _, model, _, val = _element(ln)
+        if kind == "R":
+            st["R"] += 1
+            st["R_total"] += abs(val)
+        elif kind == "C":
+            st["C"] += 1
+            st["C_total"] += abs(val)
+        else:
+            st["devices"] += 1
+            st["models"][str(model).lower()] = st["models"].get(str(model).lower(), 0) + 1
+    return st
+
+
+def extraction_problem(text: str, expected: dict | None = None,
+                       min_fraction: float = 0.5) -> str | None:
+    """Why `text` is not a parasitic extraction, or None.  Without R or C elements, with no
+    capacitance at all, with a port net that no capacitance touches, or (given the stats
+    of the real extraction as `expected`) with fewer than `min_fraction` of its R or C."""
+    st = extraction_stats(text)
+    if st["devices"] == 0:
+        return "no devices"
+    if st["R"] == 0 or st["C"] == 0:
+        return f"parasitics stripped: {st['R']} R and {st['C']} C elements"
+    if st["C_total"] <= 0:
+        return "all parasitic capacitances are zero"
+    if expected:
+        for k in ("R", "C"):
+            if expected.get(k) and st[k] < min_fraction * expected[k]:
+                return (f"far fewer {k} elements than the extraction had: {st[k]} vs "
+                        f"{expected[k]}")
+    subs = _all_subckts(text)
+    if not subs:
+        return None
+    # the port check on the subcircuit with the most elements: the extracted one
+    ports, body = max(subs.values(), key=lambda pb: len(pb[1]))
+    # a port's net is the port node and every node its parasitic resistors reach: some
+    # capacitance must sit on it (kpex puts it on the sub-nodes of the net)
+    parent: dict[str, str] = {}
+
+    def find(n: str) -> str:
+        while parent.setdefault(n, n) != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+
+    touched = set()
+    elements = [_element(ln) for ln in body]
+    for kind, nodes, _, _, _ in elements:
+        if kind == "R" and len(nodes) == 2:
+            parent[find(nodes[0])] = find(nodes[1])
+    for kind, nodes, _, _, _ in elements:
+        if kind == "C":
+            touched.update(find(n) for n in nodes)
+    bare = [p for p in ports if find(p) not in touched]
+    if bare:
+        return f"no capacitance on port net(s) {', '.join(bare)}"
+    return None
+
+
+def is_extraction(text: str, expected: dict | None = None, min_fraction: float = 0.5) -> bool:
+    """True for a netlist with its parasitics (see extraction_problem)."""
+    return extraction_problem(text, expected, min_fraction) is None
+
+
+def require_extraction(text: str, expected: dict | None = None, min_fraction: float = 0.5,
+                       what: str = "netlist") -> dict:
+    """The post-layout gate: raise StrippedExtraction unless `text` is an extraction;
+    returns its stats."""
+    why = extraction_problem(text, expected, min_fraction)
+    if why:
+        raise StrippedExtraction(f"{what} is not a parasitic extraction: {why}")
+    return extraction_stats(text)
+
+
+def wrap_pex(extracted_path, subckt: str, ports: list[str], substrate: str | None = None) -> str:
+    """kpex's netlist as `.SUBCKT <subckt> <ports in schematic order>`: benches use it in
+    place of the schematic subcircuit.  kpex orders ports by layout: they are mapped by name
+    (case-insensitive).  A substrate port kpex adds when the layout has no tie (sub!/VSUBS)
+    is joined to the port `substrate` ("0": global ground, for a cell without a ground
+    port); any other port difference is an error.  Device lines
+    become X calls (the kit's MOS, cmim and rppd are ngspice subcircuits)."""
+    path = Path(extracted_path)
+    text = path.read_text()
+    try:
+        name, kports, body = _subckt_body(text)
+    except KeyError as e:
+        raise PexError(f"{path}: {e}") from None
+    want = {p.lower(): p for p in ports}
+    if len(want) != len(ports):
+        raise PexError(f"duplicate port names in {ports}")
+    rename: dict[str, str] = {}
+    for kp in kports:
+        if kp.lower() in want:
+            rename[kp] = want[kp.lower()]
+        elif kp.lower() in SUBSTRATE_NAMES and substrate:
+            if substrate == "0":  # a cell without a ground port: substrate at global ground
+                rename[kp] = "0"
+            elif substrate.lower() not in want:
+                raise PexError(f"substrate net {substrate!r} is not a port of {ports}")
+            else:
+                rename[kp] = want[substrate.lower()]
+        else:
+            raise PexError(f"extracted port {kp!r} of {name} is no schematic port of {subckt} "
+                           f"({' '.join(ports)})" + (" (give substrate=...)" if
+                                                     kp.lower() in SUBSTRATE_NAMES else ""))
+    missing = [p for p in ports if p not in rename.values()]
+    if missing:
+        raise PexError(f"schematic port(s) {', '.join(missing)} missing from the extracted "
+                       f"{name} ({' '.join(kports)})")
+    out = [f"* {subckt}: parasitic extraction (klayout-pex {KPEX_VERSION}, 2.5D RC, cmim black "
+           f"box) of {path.name}", f"* ports in schematic order; kpex order was: {' '.join(kports)}",
+           f".SUBCKT {subckt} {' '.join(ports)}"]
+    for ln in body:
+        tok = ln.split()
+        tok = [tok[0]] + [rename.get(t, t) if "=" not in t else t for t in tok[1:]]
+        kind, _, model, _, _ = _element(" ".join(tok))
+        if kind == "dev" and model in KIT_SUBCKT_MODELS and tok[0][0].upper() != "X":
+            # M1 d g s b sg13_lv_nmos ... / C1 a b [value] cap_cmim ... -> X calls; a value
+            # before the model would be read as a node, so drop it
+            plain_idx = [i for i, t in enumerate(tok) if "=" not in t]
+            mi = next(i for i in plain_idx if tok[i] == model)
+            nodes = [t for t in tok[1:mi] if not _is_number(t)]
+            tok = ["X" + tok[0]] + nodes + [model] + [t for t in tok[mi + 1:] if "=" in t]
+        out.append(_wrap_line(" ".join(tok)))
+    out.append(f".ENDS {subckt}")
+    return "\n".join(out) + "\n"
+
+
+def _wrap_line(line: str, width: int = 100) -> str:
+    return "\n+ ".join(textwrap.wrap(line, width, break_long_words=False,
+                                     break_on_hyphens=False)) or line
+
+
+_FLATTEN_SCRIPT = textwrap.dedent(r'''
+    import sys
+    import klayout.db as db
+    src, top, dst = sys.argv[1:4]
+    ly = db.Layout()
+    ly.read(src)
+    cell = ly.cell(top)
+    if cell is None:
+        sys.exit(f"no cell {top} in {src}")
+    cell.flatten(True)
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(cell.cell_index())
+    ly.write(dst, opt)
+''')
+
+
+def flatten(gds: Path, top: str, dst: Path) -> Path:
+    """A flat copy of `top` for extraction.  Why: in hierarchical mode kpex's own LVS deck
+    found no cap_cmim in the output stage ("No. of ports exist for cap_cmim btmmetal is 2,
+    should be 1": the parent cell draws Metal5 over the PCell's bottom plate) and extracted
+    the MIM plates as wiring instead; flat, both cmims are devices (measured).  Sign-off LVS
+    still runs on the hierarchical original."""
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    proc = subprocess.run([python_exe(PexError), "-c", _FLATTEN_SCRIPT, str(gds), top, str(dst)],
+                          capture_output=True, text=True, timeout=600, env=_tool_env())
+    if proc.returncode != 0 or not dst.is_file():
+        raise PexError(f"flattening {gds.name} failed: {_error_lines(proc.stdout + proc.stderr)}")
+    return dst
+
+
+@dataclasses.dataclass
+class PexResult:
+    netlist: Path           # the wrapped netlist, <run_dir>/<top>_pex.sp
+    raw: Path               # kpex's own output
+    stats: dict
+    devices_layout: dict
+    devices_schematic: dict
+    kpex_lvs_match: bool    # kpex's internal LVS (no finger merging: informative only)
+    op_ok: bool | None
+    run_time: float
+    versions: dict[str, str]
+
+    def line(self) -> str:
+        s = self.stats
+        op = {True: ", ngspice op ok", False: ", ngspice op FAILED", None: ""}[self.op_ok]
+        return (f"PEX: OK {s['R']} R, {s['C']} C ({s['C_total'] * 1e15:.1f} fF), "
+                f"{s['devices']} devices{op} -> {self.netlist} ({self.run_time:.1f} s)")
+
+    def summary(self) -> dict:
+        d = dataclasses.asdict(self)
+        d.update(step="pex", verdict="ok" if self.op_ok is not False else "fail",
+                 netlist=str(self.netlist), raw=str(self.raw))
+        return d
+
+
+def _compare_devices(layout: dict, schematic: dict) -> list[str]:
+    """MOS total width and cmim total area per model must agree (fingers add up); other
+    devices by count.  2 nm / 0.01 um^2 slack for rounding in the netlist writers."""
+    bad = []
+    for model in sorted(set(layout) | set(schematic)):
+        a = layout.get(model, {"count": 0, "w_um": 0.0, "area_um2": 0.0})
+        b = schematic.get(model, {"count": 0, "w_um": 0.0, "area_um2": 0.0})
+        if model in MOS_MODELS:
+            if abs(a["w_um"] - b["w_um"]) > 2e-3 * max(1, a["count"], b["count"]):
+                bad.append(f"{model}: total W {a['w_um']:.3f} um extracted vs {b['w_um']:.3f}")
+        elif model.startswith("cap_"):
+            if abs(a["area_um2"] - b["area_um2"]) > 0.01 * max(1, a["count"]):
+                bad.append(f"{model}: total area {a['area_um2']:.2f} um2 extracted vs "
+                           f"{b['area_um2']:.2f}")
+        elif a["count"] != b["count"]:
+            bad.append(f"{model}: {a['count']} extracted vs {b['count']} in the schematic")
+    return bad
+
+
+def pex(gds, cdl, top: str, run_dir, *, threads: int | None = None,
+        substrate: str | None = "auto", ports: list[str] | None = None, smoke: bool = True,
+        timeout: float = 3600) -> Path:
+    """Extract `top` (klayout-pex 2.5D, RC, cmim black box) and write the wrapped netlist
+    <run_dir>/<top>_pex.sp; returns its path (see pex_run for the details)."""
+    return pex_run(gds, cdl, top, run_dir, threads=threads, substrate=substrate, ports=ports,
+                   smoke=smoke, timeout=timeout).netlist
+
+
+def pex_run(gds, cdl, top: str, run_dir, *, threads: int | None = None,
+            substrate: str | None = "auto", ports: list[str] | None = None,
+            smoke: bool = True, timeout: float = 3600) -> PexResult:
+    """pex() with everything it found.  `ports`: the order of the wrapped subcircuit's
+    ports (default: the CDL's); they must be the CDL subcircuit's ports.  `substrate`: the
+    port a substrate node kpex adds is joined to ("auto": vss or gnd if a port)."""
+    gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
+    _inputs(gds, top, PexError, cdl)
+    sch_text = cdl.read_text()
+    try:
+        cdl_ports = subckt_ports(sch_text, top)
+    except KeyError:
+        raise PexError(f"{cdl} has no .SUBCKT {top}") from None
+    if ports is None:
+        ports = cdl_ports
+    elif sorted(p.lower() for p in ports) != sorted(p.lower() for p in cdl_ports):
+        raise PexError(f"ports {' '.join(ports)} are not those of {cdl.name}'s {top} "
+                       f"({' '.join(cdl_ports)})")
+    if substrate == "auto":  # the substrate is the ground port when there is one
+        substrate = next((p for p in ports if p.lower() in ("vss", "gnd")), None)
+    kpex = ensure_pex_venv()
+    _klayout_check(PexError)
+    out_dir = run_dir / "kpex"
+    _clean(run_dir, ["kpex", "flat", f"{top}_pex.sp", "kpex.out"])
+    flat = flatten(gds, top, run_dir / "flat" / gds.name)
+    threads = threads or usable_cores()
+    cmd = [str(kpex), "extract", "--pdk", KIT, "--gds", str(flat), "--schematic", str(cdl),
+           "--cell", top, "--2.5D", "--mode", "RC", "--blackbox", "true",
+           "--cache-lvs", "false", "--out-dir", str(out_dir), "--threads", str(threads)]
+    rc, out, dt = _run(cmd, run_dir, run_dir / "kpex.out", timeout, PexError)
+    raw = out_dir / f"{gds.stem}__{top}" / f"{top}_k25d_pex_netlist.spice"
+    if rc != 0 or not raw.is_file():
+        raise PexError(f"kpex failed (exit {rc}{'' if raw.is_file() else ', no netlist'}): "
+                       f"{_error_lines(out)}")
+    text = raw.read_text()
+    stats = require_extraction(text, what=f"kpex output {raw.name}")
+    lay_dev = device_totals(text, inert=False)
+    sch_dev = device_totals(sch_text, top)
+    bad = _compare_devices(lay_dev, sch_dev)
+    lvs_log = raw.parent / f"{top}_lvs.log"
+    if bad:
+        said = [ln.split(" : ", 1)[-1].strip() for ln in
+                (lvs_log.read_text(errors="replace").splitlines() if lvs_log.is_file() else [])
+                if "should be" in ln]
+        raise PexError("extracted devices differ from the schematic: " + "; ".join(bad)
+                       + (f" (kpex's LVS said: {'; '.join(said[:3])})" if said else ""))
+    kpex_match = lvs_log.is_file() and CONGRATS in lvs_log.read_text(errors="replace")
+    wrapped = run_dir / f"{top}_pex.sp"
+    wrapped.write_text(wrap_pex(raw, top, ports, substrate=substrate))
+    op_ok = None
+    if smoke:
+        smoke_op(wrapped, top, ports, run_dir / "op")
+        op_ok = True
+    versions = {"kpex": _version([str(kpex), "--version"]),
+                "klayout": _version(["klayout", "-b", "-v"])}
+    return PexResult(netlist=wrapped, raw=raw, stats=stats, devices_layout=lay_dev,
+                     devices_schematic=sch_dev, kpex_lvs_match=kpex_match, op_ok=op_ok,
+                     run_time=round(dt, 2), versions=versions)
+
+
+def smoke_op(netlist: Path, subckt: str, ports: list[str], folder: Path,
+             bias: dict[str, float] | None = None):
+    """An ngspice operating point of the wrapped netlist with the kit's models (.spiceinit,
+    `.lib cornerMOSlv.lib mos_tt` and the passive corners): proves every device line is
+    callable.  Ports named vdd get 1.2 V unless `bias` says otherwise; every port also has
+    1 MOhm to ground so that none floats.  Returns the ngspice Result."""
+    from ..sim.ngspice import Job, SimError, run
+    bias = dict(bias or {})
+    for p in ports:
+        if p.lower() == "vdd":
+            bias.setdefault(p, 1.2)
+    lines = [f".include {Path(netlist).resolve()}",
+             f"Xdut {' '.join('p_' + p for p in ports)} {subckt}"]
+    for i, p in enumerate(ports):
+        lines.append(f"Rgnd{i} p_{p} 0 1meg")
+        if p in bias:
+            lines.append(f"V{i} p_{p} 0 {bias[p]:g}")
+    lines += [".control", "op", "write op.raw all", ".endc"]
+    try:
+        return run(Job("pex_op", "\n".join(lines)), root=Path(folder))
+    except SimError as e:
+        raise PexError(f"the extracted netlist does not simulate: {str(e).splitlines()[0]}") \
+            from e
+
+
+# --- CLI ---------------------------------------------------------------------------------
+
+STEPS = ("drc", "lvs", "pex")
+
+
+def _write_json(path: Path, data: dict) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1, default=str) + "\n")
+
+
+def _step(name: str, fn, out_json: Path, base: dict):
+    """Run one step: (status, line) with status 0 pass / 1 fail / 2 no verdict."""
+    t0 = time.monotonic()
+    try:
+        res = fn()
+    except SignoffError as e:
+        msg = str(e).splitlines()[0]
+        _write_json(out_json, {**base, "step": name, "verdict": "error", "error": str(e),
+                               "run_time": round(time.monotonic() - t0, 2)})
+        return 2, f"{name.upper()}: ERROR {msg}"
+    data = {**base, **res.summary()}
+    _write_json(out_json, data)
+    ok = data["verdict"] in ("clean", "match", "ok")
+    return (0 if ok else 1), res.line()
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m padriver.flows.signoff",
+                                 description="DRC, LVS and extraction of a layout cell.")
+    ap.add_argument("step", choices=[*STEPS, "all", "pex-venv"])
+    ap.add_argument("--cell", default="pa_output_stage")
+    ap.add_argument("--size", default="ci", choices=["ci", "full"])
+    ap.add_argument("--gds", help="layout (default build/layout/<size>/<cell>.gds)")
+    ap.add_argument("--cdl", help="schematic (default build/layout/<size>/<cell>.cdl)")
+    ap.add_argument("--out", help="run folder (default build/signoff/<size>/<cell>)")
+    ap.add_argument("--threads", type=int, default=None, help="kpex threads (default: cores)")
+    a = ap.parse_args(argv)
+    if a.step == "pex-venv":
+        try:
+            print(f"kpex: {ensure_pex_venv()} (klayout-pex {KPEX_VERSION})")
+            return 0
+        except SignoffError as e:
+            print(f"pex-venv: ERROR {e}", file=sys.stderr)
+            return 2
+    layout = BUILD / "layout" / a.size
+    gds = Path(a.gds) if a.gds else layout / f"{a.cell}.gds"
+    cdl = Path(a.cdl) if a.cdl else layout / f"{a.cell}.cdl"
+    out = Path(a.out) if a.out else BUILD / "signoff" / a.size / a.cell
+    base = {"cell": a.cell, "size": a.size, "gds": str(gds), "cdl": str(cdl)}
+    steps = list(STEPS) if a.step == "all" else [a.step]
+    need = [gds] + ([cdl] if steps != ["drc"] else [])
+    missing = next((p for p in need if not p.is_file()), None)
+    if missing is not None:
+        print(f"signoff: ERROR {missing} not found (generate the layout first: python -m "
+              f"padriver.layout.output_stage --size {a.size} --out {layout}/)", file=sys.stderr)
+        return 2
+    ports = None
+    if a.cell == "pa_output_stage":  # the benches instantiate it by the generator's order
+        from ..gen.output_stage import PORTS
+        ports = list(PORTS)
+    jobs = {"drc": lambda: drc(gds, a.cell, out / "drc"),
+            "lvs": lambda: lvs(gds, cdl, a.cell, out / "lvs"),
+            "pex": lambda: pex_run(gds, cdl, a.cell, out / "pex", threads=a.threads,
+                                   ports=ports)}
+    results: dict[str, tuple[int, str]] = {}
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        # DRC is the longest and independent: it runs beside LVS -> PEX
+        fut = ex.submit(_step, "drc", jobs["drc"], out / "drc.json", base) \
+            if "drc" in steps else None
+        if "lvs" in steps:
+            results["lvs"] = _step("lvs", jobs["lvs"], out / "lvs.json", base)
+        if "pex" in steps:
+            if "lvs" in steps and results["lvs"][0] != 0:
+                # an extraction of a layout that does not match its schematic means nothing
+                _write_json(out / "pex.json", {**base, "step": "pex", "verdict": "skipped",
+                                               "reason": "LVS did not match"})
+                results["pex"] = (1, "PEX: SKIPPED (LVS did not match)")
+            else:
+                results["pex"] = _step("pex", jobs["pex"], out / "pex.json", base)
+        if fut is not None:
+            results["drc"] = fut.result()
+    for s in STEPS:
+        if s in results:
+            print(results[s][1], file=sys.stdout if results[s][0] == 0 else sys.stderr)
+    return max(r[0] for r in results.values())
+
+
+if __name__ == "__main__":
+    sys.exit(main())
