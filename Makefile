@@ -14,8 +14,9 @@ JOBS   ?= $(shell nproc)
 
 N      ?= 100
 
-.PHONY: all help hand dc loadpull ampm chain harmonic two-tone mc speedup qsens postlayout test venv clean
-all: hand dc loadpull ampm two-tone chain harmonic mc
+.PHONY: all help hand dc loadpull ampm chain harmonic two-tone mc speedup qsens layout drc lvs pex \
+	postlayout signoff test venv clean
+all: hand dc loadpull ampm two-tone chain harmonic mc signoff
 
 help:
 	@echo "make hand      hand analysis: TMN synthesis, cascade, centre tap -> reports/hand"
@@ -28,7 +29,10 @@ help:
 	@echo "make mc N=100  fixed-seed mismatch Monte Carlo, HD2 at the centre tap -> reports/mc"
 	@echo "make speedup   CI-short workload on 1 core and on all cores -> reports/mc/speedup.json"
 	@echo "make qsens     study: the open rows against winding Q (design unchanged) -> reports/chain/q_sensitivity.*"
-	@echo "make postlayout output stage, schematic vs extracted (full size, tt/ff/ss) -> reports/postlayout"
+	@echo "make layout    output-stage layout (ring assertion included), sizes ci and full -> build/layout/<size>"
+	@echo "make drc / lvs / pex   the kit's DRC and LVS, klayout-pex extraction -> build/signoff/<size>"
+	@echo "make postlayout output stage, schematic vs extracted (full size tt/ff/ss, ci size tt)"
+	@echo "make signoff   all of the above and the report -> reports/signoff"
 	@echo "make test      the test suite (CI)"
 
 # The venv is (re)built whenever the pinned requirements change.
@@ -72,16 +76,44 @@ speedup: venv
 qsens: venv
 	$(PY) -m padriver.flows.q_sensitivity
 
-# the output stage's bench on the schematic and on the signoff flow's extraction of the full
-# size (build/signoff/full/pa_output_stage/pex/pa_output_stage_pex.sp must exist)
-postlayout: venv
-	$(PY) -m padriver.benches.postlayout --size full --corners tt,ff,ss --long --out reports/postlayout
+# Sign-off of the output stage at both sizes (CI runs the ci size in the tests).  Each step
+# fails loudly: a missing kit, tool or report is an error (exit 2), a violation or mismatch a
+# failed verdict (exit 1).  Run folders and extracted netlists stay under build/.
+SIZES  ?= ci full
+CELL   := pa_output_stage
+layout: venv
+	@for s in $(SIZES); do \
+	  $(PY) -m padriver.layout.output_stage --size $$s --out build/layout/$$s/ \
+	    --png reports/signoff/$(CELL)_$$s.png || exit 1; done
 
-# pytest (unit tests and the short form of every bench), then the spec gate: the chain's
-# two-tone and 30-sample Monte Carlo short forms and the whole table at CI's corners
+drc lvs pex: layout
+	@for s in $(SIZES); do $(PY) -m padriver.flows.signoff $@ --cell $(CELL) --size $$s || exit 1; done
+
+# the output stage's bench on the schematic and on the extraction: full size at the three
+# device corners with the long sweep, ci size at tt (what CI runs)
+define run_postlayout
+$(PY) -m padriver.benches.postlayout --size full --corners tt,ff,ss --long \
+  --out reports/signoff/postlayout_full && \
+$(PY) -m padriver.benches.postlayout --size ci --corners tt --out reports/signoff/postlayout_ci
+endef
+postlayout: pex
+	$(run_postlayout)
+
+# everything at once; the report (reports/signoff/README.md, signoff.json) is written even when
+# a step fails, so that it shows which
+signoff: layout
+	@rc=0; for s in $(SIZES); do \
+	  $(PY) -m padriver.flows.signoff all --cell $(CELL) --size $$s || rc=1; done; \
+	  if [ $$rc -eq 0 ]; then $(run_postlayout) || rc=1; fi; \
+	  $(PY) -m padriver.flows.signoff report --cell $(CELL) --out reports/signoff || rc=1; \
+	  exit $$rc
+
+# The unmet list is printed at the end of every run, pass or fail.
 test: venv
-	$(PY) -m pytest -q
-	$(PY) -m padriver.flows.ci_check
+	@rc=0; $(PY) -m pytest -q || rc=$$?; \
+	  [ $$rc -ne 0 ] || $(PY) -m padriver.flows.ci_check || rc=$$?; \
+	  $(PY) -m padriver.spec.unmet || rc=$$?; \
+	  exit $$rc
 
 clean:
 	rm -rf build

@@ -49,7 +49,6 @@ def test_unknown_model_and_missing_subckt_raise():
 
 
 def test_output_stage_cdl_lists_every_schematic_device_and_the_dummies():
-    pytest.importorskip("klayout.db")
     from padriver.gen.cdl import output_stage_cdl
     from padriver.gen.output_stage import sized_params
     from padriver.layout.output_stage import dummy_devices

@@ -2,14 +2,10 @@
 a gap cut into either ring or a missing supply label is caught."""
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-db = pytest.importorskip("klayout.db")
-
-from padriver.layout.primitives import kit_root, layer_map  # noqa: E402
-
-pytestmark = pytest.mark.skipif(not (kit_root() / "libs.tech" / "klayout").is_dir(),
-                                reason="IHP SG13G2 kit not installed")
+from padriver.layout.primitives import layer_map
 
 
 @pytest.fixture(scope="module")

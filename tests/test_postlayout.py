@@ -1,7 +1,7 @@
 """The output stage's post-layout bench (benches/postlayout.py), CI form: 'ci' size, tt, the
-short sweep.  Until the signoff flow writes the real extraction, the "extracted" view here is
-a STAND-IN made below from the schematic (series R and shunt C added by hand): it exercises
-the extracted-view path and gives known-answer signs, it is not an extraction."""
+short sweep, on the signoff flow's extraction of the generated layout (tests/conftest.py:
+stage_ci).  Its result file is left in build/postlayout/test for the spec gate
+(flows/ci_check.py), which holds the post-layout rows at tt."""
 import csv
 import json
 import math
@@ -9,57 +9,25 @@ import math
 import pytest
 
 from padriver.benches import postlayout as pl
-from padriver.gen.output_stage import PORTS, SUBCKT
 from padriver.sim.ngspice import BUILD, REPO
 from padriver.spec.check import check_files, evaluate
 from padriver.spec.results import write_results
 from padriver.spec.table import load_table
 
-ROOT = BUILD / "postlayout" / "test"
+OUT = BUILD / "postlayout" / "test"
 REPORT = pl.lp.REPORTS / "power_sweep_output_stage.json"
-# stand-in parasitics at the ci size (ohm, F): gate and drain series R, CS source R, node C
-R_GATE, R_DRAIN, R_SOURCE, C_NODE = 50.0, 5.0, 10.0, 10e-15
-
-
-def standin_extraction(text: str) -> str:
-    """NOT an extraction: the schematic one level down (ports in another order, as a wrapped
-    extraction may be), every MOS drain and gate behind a series R with a C to vss on the
-    device side, the common-source sources behind an R to vss, a C on every port net."""
-    subs = pl._subckts(text)
-    inner = list(reversed(PORTS))
-    body = []
-    for card in subs[SUBCKT.lower()].cards:
-        nodes, model = pl._instance(card)
-        if model not in pl.KIT_MOS:
-            body.append(" ".join(card))
-            continue
-        name, (d, g, s, b) = card[0], nodes
-        params = [t for t in card if "=" in t]
-        dd, gg = f"{name}_d", f"{name}_g"
-        body += [f"rsd_{name} {d} {dd} {R_DRAIN:g}", f"rsg_{name} {g} {gg} {R_GATE:g}",
-                 f"csd_{name} {dd} vss {C_NODE:g}", f"csg_{name} {gg} vss {C_NODE:g}"]
-        if s == "vss":
-            s = f"{name}_s"
-            body.append(f"rss_{name} {s} vss {R_SOURCE:g}")
-        body.append(" ".join([name, dd, gg, s, b, model, *params]))
-    body += [f"cport_{p} {p} vss {C_NODE:g}" for p in inner if p != "vss"]
-    return "\n".join(["* STAND-IN for tests (schematic + hand-made R/C), not an extraction",
-                      f".subckt standin_core {' '.join(inner)}", *body, ".ends",
-                      f".subckt {SUBCKT} {' '.join(PORTS)}",
-                      f"xcore {' '.join(inner)} standin_core", ".ends", ".end"]) + "\n"
 
 
 @pytest.fixture(scope="module")
-def ci_run(tmp_path_factory):
+def ci_run(stage_ci):
     """Both views, ci size, tt, the CLI's short form (one run, shared by the tests)."""
-    ROOT.mkdir(parents=True, exist_ok=True)
-    pex = ROOT / "standin_pex.sp"
-    pex.write_text(standin_extraction(pl.schematic_text("ci")))
-    out = tmp_path_factory.mktemp("postlayout")
-    data = pl.run("ci", ("tt",), pex, out, root=ROOT / "sim")
+    pex = stage_ci["pex"]
+    unreduced = pex.with_name(pex.stem + "_unreduced.sp")
+    data = pl.run("ci", ("tt",), pex, OUT, root=OUT / "sim", unreduced=unreduced)
     print(f"CI form, ci size, tt: schematic {data['seconds']['schematic']:.1f} s, "
-          f"stand-in extracted {data['seconds']['extracted']:.1f} s")
-    return data, out
+          f"extracted {data['seconds']['extracted']:.1f} s")
+    print((OUT / "postlayout_table.md").read_text())
+    return data, OUT
 
 
 def test_schematic_reproduces_the_stage_report_at_ci_size(ci_run):
@@ -93,26 +61,48 @@ def test_delta_is_extracted_minus_schematic():
     assert d["psat_dbm"] == pytest.approx(-0.5) and d["vg_v"] == pytest.approx(0.01)
 
 
-def test_standin_parasitics_known_signs(ci_run):
-    """Series gate/drain R and node C cost gain; the source R costs current at the schematic's
-    bias, so the bias search raises vg: each delta has a known sign."""
+def test_extraction_costs_what_parasitics_must(ci_run):
+    """Known signs of real parasitics: source and drain wiring resistance costs current at
+    the schematic's bias (so the bias search raises vg), and wiring C and gate poly R cost
+    gain, more at 6 GHz than at 2 GHz."""
     data, out = ci_run
     sch, ext = data["schematic"]["tt"], data["extracted"]["tt"]
     assert ext["vg_v"] > sch["vg_v"] + 1e-3
     assert ext["iq_at_schematic_vg_ma"] < sch["iq_at_schematic_vg_ma"] - 0.05
     assert ext["iq_ma"] == pytest.approx(sch["iq_ma"])
-    for f in (2, 4, 6):
-        assert ext[f"gain_t_{f}GHz_db"] < sch[f"gain_t_{f}GHz_db"] - 0.05, f
+    d = {f: ext[f"gain_t_{f}GHz_db"] - sch[f"gain_t_{f}GHz_db"] for f in (2, 4, 6)}
+    assert all(v < -0.05 for v in d.values()), d
+    assert d[6] < d[2], d
     # the table carries the same deltas, in CSV and Markdown
     table = (out / "postlayout_table.csv").read_text().splitlines()
     row = next(l for l in table if l.startswith("tt,gain_t_6GHz_db,"))
     s, e, dlt = map(float, row.split(",")[3:6])
     assert dlt == pytest.approx(e - s, abs=1e-4) and dlt < 0
     assert "| extracted | delta |" in (out / "postlayout_table.md").read_text()
-    # devices found through the wrapper's hierarchy, at their device-side nets
-    devs, n_rc = pl.read_netlist((ROOT / "standin_pex.sp").read_text())
-    assert len(devs) == 6 and n_rc > 0
-    assert all(d.name.startswith("xcore.") and d.g.startswith("xcore.") for d in devs)
+
+
+def test_transient_gain_matches_ac_in_both_views(ci_run):
+    """The bench's small-signal G_T (a transient's Fourier reduction) against an AC analysis
+    of the same bench (no reduction code shared): 0.2 dB catches a factor of 2 in power (3
+    dB), a wrong source or load normalisation and a swapped port."""
+    data, _ = ci_run
+    for view in pl.VIEWS:
+        fs = data[view]["tt"]
+        for f in (2, 4, 6):
+            assert fs[f"gain_t_{f}GHz_db"] == pytest.approx(fs[f"gain_ac_{f}GHz_db"], abs=0.2), \
+                (view, f)
+
+
+def test_reduced_extraction_matches_the_unreduced(ci_run):
+    """kpex's TICER reduction (flows/signoff.py REDUCE_TAU) against the extraction before it,
+    by the AC gain at 2, 4, 6 GHz: within 0.05 dB, while the extraction itself moves the gain
+    by more than 0.05 dB (so the check could see a reduction that dropped the parasitics)."""
+    data, _ = ci_run
+    ext, sch = data["extracted"]["tt"], data["schematic"]["tt"]
+    for f in (2, 4, 6):
+        red, full = ext[f"gain_ac_{f}GHz_db"], ext[f"gain_ac_unreduced_{f}GHz_db"]
+        assert red == pytest.approx(full, abs=0.05), f
+    assert abs(ext["gain_ac_6GHz_db"] - sch["gain_ac_6GHz_db"]) > 0.05
 
 
 def test_result_file_is_what_check_reads(ci_run):

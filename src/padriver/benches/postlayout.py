@@ -343,6 +343,9 @@ def measure(text: str, view: str, setup: Setup, corners: Sequence[str] = ("tt",)
             fig[f"gain_chain_{g}_db"] = 10 * math.log10(pt.pout / (p_gates + p_shunt))
             fig[f"rin_{g}_ohm"] = 1 / pt.yin.real / setup.ratio  # differential, full size
             fig[f"cin_{g}_ff"] = pt.cin * 1e15 * setup.ratio  # per side, full size
+        ac = ac_gain_t(text, view, setup, c, bias[c]["vg_v"], root=root.parent / "ac")
+        for f, g_ac in ac.items():
+            fig[f"gain_ac_{f / 1e9:g}GHz_db"] = g_ac
         fig["gain_t_min_db"] = min(fig[f"gain_t_{f / 1e9:g}GHz_db"] for f in FREQS_SS)
         fig["gain_chain_min_db"] = min(fig[f"gain_chain_{f / 1e9:g}GHz_db"] for f in FREQS_SS)
         cv = curves[c]
@@ -368,6 +371,44 @@ def measure(text: str, view: str, setup: Setup, corners: Sequence[str] = ("tt",)
     return out
 
 
+# --- the independent method: AC small-signal gain -----------------------------------------
+
+def ac_gain_t(text: str, view: str, setup: Setup, corner: str, vg: float,
+              freqs: Sequence[float] = FREQS_SS, root: Path | None = None) -> dict[float, float]:
+    """G_T (dB) per frequency from an AC analysis of the bench the transient uses (same
+    source resistance, bias, choke and Zopt load; the load's reactance is a component
+    valued for each frequency, so one deck per frequency).  No Fourier reduction: the
+    independent check of the transient's small-signal gain, and, run on the unreduced and the
+    reduced extraction, the check of the netlist reduction."""
+    from ..sim.ngspice import Job, run_many
+    check_view(text, view)
+    dut = stage_dut(text, setup, vg=vg)
+    root = Path(root) if root else OUT / setup.size / view / "ac"
+    zs = {f: z * setup.ratio for f, z in zopt(corner).items()}
+    vb = dut.bias[dut.in_bias]
+    jobs = {}
+    for f in freqs:
+        body = "\n".join([
+            dut.text, dut.instance(), *(f"v{n} {n} 0 {v:.6g}" for n, v in dut.bias.items()),
+            f"vsp sp 0 dc {vb:.6g} ac 1", f"vsn sn 0 dc {vb:.6g} ac 1 180",
+            f"rsp sp inp {dut.rs:g}", f"rsn sn inn {dut.rs:g}",
+            "lfp outp ct 50n", "lfn ct outn 50n", "kf lfp lfn 0.999", f"vct ct 0 {lp.VDD:g}",
+            lp.load_elements(zs[f], f),
+            ".control", f"ac lin 1 {f:.6g} {f:.6g}", "write ac.raw v(outp) v(nx)", ".endc"])
+        name = f"ac_{view}_{corner}_f{f / 1e9:g}G_vg{vg:.4f}"
+        jobs[name] = (f, Job(name, body, corner=corner))
+    res = run_many([j for _, j in jobs.values()], root=root, reuse=True,
+                   progress=f"{view} AC")
+    out = {}
+    for name, (f, _) in jobs.items():
+        r = res[name]
+        vr = complex(r.vec("v(outp)", "ac.raw")[0] - r.vec("v(nx)", "ac.raw")[0])
+        pout = abs(vr) ** 2 / (2 * zs[f].real)
+        pav = 2.0 ** 2 / (8 * 2 * dut.rs)  # 2 V peak differential behind 2 x rs
+        out[f] = 10 * math.log10(pout / pav)
+    return out
+
+
 # --- the side-by-side table and the result file ------------------------------------------
 
 # figure, label, unit: the table's rows (everything a layout can move)
@@ -375,6 +416,10 @@ TABLE = [("vg_v", "gate bias at the design Iq", "V"),
          ("iq_at_schematic_vg_ma", "drain current at the schematic's vg (full size)", "mA"),
          *[(f"gain_t_{f / 1e9:g}GHz_db", f"G_T small signal, {f / 1e9:g} GHz", "dB")
            for f in FREQS_SS],
+         *[(f"gain_ac_{f / 1e9:g}GHz_db", f"G_T from AC (check), {f / 1e9:g} GHz", "dB")
+           for f in FREQS_SS],
+         *[(f"gain_ac_unreduced_{f / 1e9:g}GHz_db",
+            f"G_T from AC, unreduced extraction, {f / 1e9:g} GHz", "dB") for f in FREQS_SS],
          *[(f"gain_chain_{f / 1e9:g}GHz_db", f"G_chain small signal, {f / 1e9:g} GHz", "dB")
            for f in FREQS_SS],
          *[(f"cin_{f / 1e9:g}GHz_ff", f"C_in per side, {f / 1e9:g} GHz (full size)", "fF")
@@ -449,7 +494,7 @@ def results(ext: dict[str, dict], setup: Setup) -> list[dict]:
 
 def run(size: str, corners: Sequence[str], pex: Path | None, out: Path,
         pin: Sequence[float] = PIN_SHORT, schematic_only: bool = False,
-        root: Path | None = None) -> dict:
+        root: Path | None = None, unreduced: Path | None = None) -> dict:
     """Both views of one size; writes the table, the figures and the result file."""
     from ..spec.results import write_results
     setup = Setup.for_size(size)
@@ -466,6 +511,14 @@ def run(size: str, corners: Sequence[str], pex: Path | None, out: Path,
         ext = measure(text, "extracted", setup, corners, pin,
                       vg_ref={c: sch[c]["vg_v"] for c in corners}, root=base / "extracted" / "sim")
     t_ext = time.time() - t0 - t_sch
+    if ext is not None and unreduced is not None:
+        # the extraction before kpex's TICER reduction, by AC at the extracted view's bias
+        full = Path(unreduced).read_text()
+        for c in corners:
+            ac = ac_gain_t(full, "extracted", setup, c, ext[c]["vg_v"],
+                           root=base / "unreduced" / "ac")
+            for f, g_ac in ac.items():
+                ext[c][f"gain_ac_unreduced_{f / 1e9:g}GHz_db"] = g_ac
     rows = side_by_side(sch, ext)
     title = (f"Output stage, schematic vs extracted, {size} size (x{setup.ratio:g} normalised), "
              f"{', '.join(corners)}")
@@ -500,9 +553,12 @@ def main(argv=None) -> int:
         print(f"postlayout: error: no extracted netlist at {pex} (run the signoff flow, give "
               "--pex, or --schematic-only)", file=sys.stderr)
         return 2
+    # the signoff flow's unreduced extraction beside the reduced one, when there is one
+    unreduced = None if pex is None else pex.with_name(pex.stem + "_unreduced.sp")
     try:
         data = run(a.size, corners, pex, a.out, PIN_LONG if a.long else PIN_SHORT,
-                   a.schematic_only)
+                   a.schematic_only, unreduced=unreduced if unreduced and
+                   unreduced.is_file() else None)
     except NetlistError as e:
         print(f"postlayout: error: {pex}: {e}", file=sys.stderr)
         return 2

@@ -22,9 +22,15 @@ from ..benches.chain_benches import SHORT_CORNERS
 from ..sim.ngspice import BUILD
 from ..spec.check import check_files
 from ..spec.open import OPEN_FAILURES
+from ..spec.table import load_table
 
 CI = BUILD / "ci"
 FROM_PYTEST = (BUILD / "chain" / "test_short", BUILD / "chain_ls" / "test_short")
+# the output stage's post-layout bench, run by tests/test_postlayout.py on the ci-size layout
+# at tt (ff and ss, full size: make signoff); its rows are held apart from the chain's
+POSTLAYOUT = BUILD / "postlayout" / "test"
+POSTLAYOUT_BENCH = "postlayout"
+POSTLAYOUT_CORNERS = ("tt",)
 MC_SAMPLES = 30
 # transient length of the HD2 bench on the chain: its bias network settles with a ~12 ns time
 # constant (docs/chain.md), and with the round-5 tap the 40-period default (10 ns at 4 GHz)
@@ -45,7 +51,7 @@ def _timed(name: str, fn, argv: list[str]) -> int:
 
 
 def main() -> int:
-    missing = [str(p) for p in FROM_PYTEST if not p.is_dir()]
+    missing = [str(p) for p in (*FROM_PYTEST, POSTLAYOUT) if not p.is_dir()]
     if missing:
         print(f"ci_check: error: no results from the pytest chain benches in {', '.join(missing)}"
               " (run pytest first: make test)", file=sys.stderr)
@@ -69,8 +75,15 @@ def main() -> int:
     if rc:
         return rc
     print("\n== specification table, CI corners ==")
-    return check_files([*map(str, FROM_PYTEST), str(CI / "two_tone"), str(CI / "mc")],
-                       corners=[*SHORT_CORNERS, "tt_mc"], open_failures=str(OPEN_FAILURES))
+    chain_benches = sorted({b for r in load_table() for b in r.benches} - {POSTLAYOUT_BENCH})
+    rc_chain = check_files([*map(str, FROM_PYTEST), str(CI / "two_tone"), str(CI / "mc")],
+                           benches=chain_benches, corners=[*SHORT_CORNERS, "tt_mc"],
+                           open_failures=str(OPEN_FAILURES))
+    print("\n== post-layout rows: the ci-size output stage's extraction, "
+          f"{', '.join(POSTLAYOUT_CORNERS)} ==")
+    rc_post = check_files([str(POSTLAYOUT)], benches=[POSTLAYOUT_BENCH],
+                          corners=list(POSTLAYOUT_CORNERS), open_failures=str(OPEN_FAILURES))
+    return max(rc_chain, rc_post)
 
 
 if __name__ == "__main__":

@@ -45,10 +45,18 @@ import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..sim.ngspice import BUILD, pdk_root, usable_cores
+from ..sim.ngspice import BUILD, REPO, pdk_root, usable_cores
 
 KIT = "ihp-sg13g2"
 KPEX_VERSION = "0.6.12"  # klayout-pex, pinned: its output format and CLI flags are parsed here
+# kpex's own TICER reduction (`--reduce ticer`): nodes whose time constant is at most this are
+# eliminated exactly in R and by their C's redistribution.  0.1 ps is 1/400 of the period at
+# 24 GHz (the fourth harmonic of 6 GHz).  Measured on the ci-size stage: 3152 nodes -> 635
+# with the total C kept; a 40-period 6 GHz transient took 48 s reduced against over 3 minutes
+# unreduced (ngspice's default solver; KLU was slower on the reduced netlist and failed with
+# "Timestep too small" on the unreduced one, by its sub-milliohm via-array resistors).
+# tests/test_postlayout.py holds the reduced netlist's AC gain against the unreduced one's.
+REDUCE_TAU = "0.1p"
 PEX_VENV = BUILD / "venv-pex"
 # klayout-pex needs Python >= 3.12; the project venv is 3.11
 PEX_PYTHON_CANDIDATES = ("/root/.pyenv/versions/3.12.1/bin/python", "python3.12")
@@ -755,7 +763,8 @@ def wrap_pex(extracted_path, subckt: str, ports: list[str], substrate: str | Non
            f".SUBCKT {subckt} {' '.join(ports)}"]
     for ln in body:
         tok = ln.split()
-        tok = [tok[0]] + [rename.get(t, t) if "=" not in t else t for t in tok[1:]]
+        tok = [_node(tok[0])] + [t if "=" in t else rename[t] if t in rename else _node(t)
+                          for t in tok[1:]]
         kind, _, model, _, _ = _element(" ".join(tok))
         if kind == "dev" and model in KIT_SUBCKT_MODELS and tok[0][0].upper() != "X":
             # M1 d g s b sg13_lv_nmos ... / C1 a b [value] cap_cmim ... -> X calls; a value
@@ -767,6 +776,14 @@ def wrap_pex(extracted_path, subckt: str, ports: list[str], substrate: str | Non
         out.append(_wrap_line(" ".join(tok)))
     out.append(f".ENDS {subckt}")
     return "\n".join(out) + "\n"
+
+
+def _node(name: str) -> str:
+    """An internal kpex node as ngspice can name it in .save and write: kpex names unlabelled
+    nets `$26` (escaped `\\$26`), and ngspice reads `$26` in a control line as a variable
+    ("26: no such variable"); its device names (`X$3`) get the same treatment.  `$` becomes
+    `_n`: no label the layout writes starts with it."""
+    return name.replace("\\", "").replace("$", "_n")
 
 
 def _wrap_line(line: str, width: int = 100) -> str:
@@ -880,19 +897,28 @@ def pex_run(gds, cdl, top: str, run_dir, *, threads: int | None = None,
     kpex = ensure_pex_venv()
     _klayout_check(PexError)
     out_dir = run_dir / "kpex"
-    _clean(run_dir, ["kpex", "flat", f"{top}_pex.sp", "kpex.out"])
+    _clean(run_dir, ["kpex", "flat", f"{top}_pex.sp", f"{top}_pex_unreduced.sp", "kpex.out"])
     flat = flatten(gds, top, run_dir / "flat" / gds.name)
     threads = threads or usable_cores()
     cmd = [str(kpex), "extract", "--pdk", KIT, "--gds", str(flat), "--schematic", str(cdl),
            "--cell", top, "--2.5D", "--mode", "RC", "--blackbox", "true",
-           "--cache-lvs", "false", "--out-dir", str(out_dir), "--threads", str(threads)]
+           "--cache-lvs", "false", "--out-dir", str(out_dir), "--threads", str(threads),
+           "--reduce", "ticer", "--reduce-tau", REDUCE_TAU]
     rc, out, dt = _run(cmd, run_dir, run_dir / "kpex.out", timeout, PexError)
-    raw = out_dir / f"{gds.stem}__{top}" / f"{top}_k25d_pex_netlist.spice"
-    if rc != 0 or not raw.is_file():
+    full = out_dir / f"{gds.stem}__{top}" / f"{top}_k25d_pex_netlist.spice"
+    raw = full.with_name(f"{top}_k25d_pex_netlist_reduced.spice")
+    if rc != 0 or not raw.is_file() or not full.is_file():
         raise PexError(f"kpex failed (exit {rc}{'' if raw.is_file() else ', no netlist'}): "
                        f"{_error_lines(out)}")
+    # the extraction proper must hold its parasitics; the reduction may leave a small cell
+    # without any R (all its nodes fast), but must keep its capacitance
+    stats_full = require_extraction(full.read_text(), what=f"kpex output {full.name}")
     text = raw.read_text()
-    stats = require_extraction(text, what=f"kpex output {raw.name}")
+    stats = extraction_stats(text)
+    stats["unreduced"] = {k: stats_full[k] for k in ("R", "C", "C_total", "R_total")}
+    if abs(stats["C_total"] - stats_full["C_total"]) > 1e-3 * stats_full["C_total"]:
+        raise PexError(f"the reduction changed the total capacitance: {stats_full['C_total']:.4g}"
+                       f" -> {stats['C_total']:.4g} F")
     lay_dev = device_totals(text, inert=False)
     sch_dev = device_totals(sch_text, top)
     bad = _compare_devices(lay_dev, sch_dev)
@@ -906,6 +932,9 @@ def pex_run(gds, cdl, top: str, run_dir, *, threads: int | None = None,
     kpex_match = lvs_log.is_file() and CONGRATS in lvs_log.read_text(errors="replace")
     wrapped = run_dir / f"{top}_pex.sp"
     wrapped.write_text(wrap_pex(raw, top, ports, substrate=substrate))
+    # the unreduced extraction, wrapped alike: what the reduction is checked against
+    (run_dir / f"{top}_pex_unreduced.sp").write_text(wrap_pex(full, top, ports,
+                                                              substrate=substrate))
     op_ok = None
     if smoke:
         smoke_op(wrapped, top, ports, run_dir / "op")
@@ -968,10 +997,101 @@ def _step(name: str, fn, out_json: Path, base: dict):
     return (0 if ok else 1), res.line()
 
 
+REPORT_SIZES = ("ci", "full")
+
+
+def report(cell: str, out: Path, layout_root: Path | None = None,
+           signoff_root: Path | None = None) -> dict:
+    """reports/signoff: one JSON (signoff.json) and a README with, per size, the cell area,
+    the current density against the kit's limits, each step's verdict and figures, and the
+    post-layout table (schematic, extracted, delta) that `make postlayout` wrote into
+    <out>/postlayout_<size>/.  A size or step that did not run is reported as missing."""
+    layout_root = Path(layout_root) if layout_root else BUILD / "layout"
+    signoff_root = Path(signoff_root) if signoff_root else BUILD / "signoff"
+    out = Path(out)
+    data: dict = {"cell": cell, "sizes": {}}
+    md = [f"# Sign-off of `{cell}`", "",
+          "Written by `make signoff` (python -m padriver.flows.signoff report) from the run "
+          "folders under build/.  The ci size is what CI runs (tests/conftest.py: stage_ci); "
+          "the full size is the design's.", ""]
+    for size in REPORT_SIZES:
+        d: dict = {}
+        lay = layout_root / size / f"{cell}.json"
+        d["layout"] = json.loads(lay.read_text()) if lay.is_file() else None
+        for step in STEPS:
+            f = signoff_root / size / cell / f"{step}.json"
+            d[step] = json.loads(f.read_text()) if f.is_file() else None
+        fig = out / f"postlayout_{size}" / "postlayout_figures.json"
+        d["postlayout"] = json.loads(fig.read_text()) if fig.is_file() else None
+        data["sizes"][size] = d
+        md += [f"## {size} size", ""]
+        L = d["layout"]
+        if L is None:
+            md += ["layout: MISSING (not generated)", ""]
+        else:
+            md += [f"- area {L['area_um2']:.0f} µm² (bounding box {L['bbox_um']} µm), guard "
+                   f"rings asserted on the GDS; picture `{cell}_{size}.png`",
+                   f"- dummy fingers per row: {L['dummies']}"]
+            cd = L["current_density"]
+            md += [f"- current density ({cd['assumption']}): peak {cd['i_peak_per_side_mA']} "
+                   f"mA, mean {cd['i_mean_per_side_mA']} mA per side", "",
+                   "| conductor | peak mA | mean mA | limit mA | peak within | mean within |",
+                   "|---|---|---|---|---|---|"]
+            md += [f"| {k} | {v['peak_mA']} | {v['mean_mA']} | {v['limit_mA']} | "
+                   f"{'yes' if v['ok_peak'] else 'no'} | {'yes' if v['ok_mean'] else 'no'} |"
+                   for k, v in cd["conductors"].items()]
+            md.append("")
+        rows = []
+        for step in STEPS:
+            r = d[step]
+            if r is None:
+                rows.append(f"| {step.upper()} | MISSING | not run |")
+                continue
+            if step == "drc":
+                what = (f"{r.get('rules_checked')} rules, {r.get('items')} items"
+                        + (f": {r.get('violations')}" if r.get("violations") else ""))
+            elif step == "lvs":
+                what = (f"{len(r.get('layout_pins') or [])}/{len(r.get('schematic_ports') or [])}"
+                        f" pins" + (f"; {r['mismatches'][:3]}" if r.get("mismatches") else ""))
+            else:
+                st = r.get("stats") or {}
+                un = st.get("unreduced") or {}
+                what = (f"{st.get('R')} R, {st.get('C')} C ({(st.get('C_total') or 0) * 1e15:.1f}"
+                        f" fF) after TICER (tau {REDUCE_TAU}s; before: {un.get('R')} R, "
+                        f"{un.get('C')} C), {st.get('devices')} devices" if st else
+                        r.get("error", ""))
+            rows.append(f"| {step.upper()} | {r.get('verdict')} | {what} | "
+                        f"{r.get('run_time', '-')} |")
+        md += ["| step | verdict | figures | run time s |", "|---|---|---|---|", *rows, ""]
+        table = out / f"postlayout_{size}" / "postlayout_table.md"
+        if table.is_file():
+            body = table.read_text().split("\n", 1)[1].strip()
+            md += [f"Post-layout bench (`postlayout_{size}/`):", "", body, ""]
+        else:
+            md += [f"Post-layout bench: MISSING (no {table.relative_to(out.parent)})", ""]
+    out.mkdir(parents=True, exist_ok=True)
+    _write_json(out / "signoff.json", _small(data))
+    (out / "README.md").write_text("\n".join(md) + "\n")
+    return data
+
+
+def _small(data: dict) -> dict:
+    """signoff.json without absolute paths and the post-layout curves (they are in
+    postlayout_<size>/)."""
+    def walk(o):
+        if isinstance(o, dict):
+            return {k: walk(v) for k, v in o.items() if k not in ("curve", "gds", "cdl", "lyrdb",
+                                                               "log", "lvsdb", "netlist", "raw")}
+        if isinstance(o, list):
+            return [walk(v) for v in o]
+        return o
+    return walk(data)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m padriver.flows.signoff",
                                  description="DRC, LVS and extraction of a layout cell.")
-    ap.add_argument("step", choices=[*STEPS, "all", "pex-venv"])
+    ap.add_argument("step", choices=[*STEPS, "all", "pex-venv", "report"])
     ap.add_argument("--cell", default="pa_output_stage")
     ap.add_argument("--size", default="ci", choices=["ci", "full"])
     ap.add_argument("--gds", help="layout (default build/layout/<size>/<cell>.gds)")
@@ -979,6 +1099,13 @@ def main(argv=None) -> int:
     ap.add_argument("--out", help="run folder (default build/signoff/<size>/<cell>)")
     ap.add_argument("--threads", type=int, default=None, help="kpex threads (default: cores)")
     a = ap.parse_args(argv)
+    if a.step == "report":
+        out = Path(a.out) if a.out else REPO / "reports" / "signoff"
+        data = report(a.cell, out)
+        missing = [f"{z}:{k}" for z, d in data["sizes"].items() for k, v in d.items() if v is None]
+        print(f"signoff report -> {out / 'README.md'}"
+              + (f" (missing: {', '.join(missing)})" if missing else ""))
+        return 1 if missing else 0
     if a.step == "pex-venv":
         try:
             print(f"kpex: {ensure_pex_venv()} (klayout-pex {KPEX_VERSION})")

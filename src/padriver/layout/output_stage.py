@@ -43,6 +43,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import sys
 from pathlib import Path
 
 from ..gen.output_stage import (PORTS, SUBCKT, OutputStageParams, comp_divided, comp_divider,
@@ -506,6 +507,13 @@ def main(argv=None) -> int:
     gds = out / f"{SUBCKT}.gds"
     ly.write(str(gds))
     (out / f"{SUBCKT}.cdl").write_text(output_stage_cdl(p))
+    # the guard-ring assertion, on the GDS as written (read back, not the generator's plan)
+    from .checks import check_rings
+    problems = check_rings(gds, SUBCKT)
+    if problems:
+        for msg in problems:
+            print(f"layout: RING: {msg}", file=sys.stderr)
+        return 1
     info = {"size": args.size, "area_um2": round(cell_area_um2(ly), 1),
             "bbox_um": str(ly.top_cell().dbbox()), "dummies": dummy_counts(p),
             "current_density": current_density(p), "ports": list(PORTS)}
@@ -513,7 +521,7 @@ def main(argv=None) -> int:
     if args.png:
         from .primitives import render_png
         render_png(gds, args.png, SUBCKT)
-    print(json.dumps({k: info[k] for k in ("size", "area_um2", "bbox_um")}))
+    print(json.dumps({k: info[k] for k in ("size", "area_um2", "bbox_um")} | {"rings": "ok"}))
     return 0
 
 

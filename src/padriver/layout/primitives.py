@@ -167,10 +167,17 @@ class Canvas:
     def polygon(self, layer: str, region: db.Region) -> None:
         self.top.shapes(self.layer(layer)).insert(region)
 
-    def label(self, metal: str, text: str, x: float, y: float, size: float = 0.5) -> None:
+    def label(self, metal: str, text: str, x: float, y: float, size: float = 0.5,
+              pin: float = 0.3) -> None:
+        """A pin: the label on `metal`'s text layer (what LVS reads) and a `pin` µm square on
+        its pin layer around it (where the extraction puts the port node: without a pin
+        shape klayout-pex made the net's first device terminal the port, e.g. one gate
+        finger's poly end, so the whole net hung off that finger's poly resistance)."""
         t = db.Text(text, db.Trans(dbu(x), dbu(y)))
         t.size = dbu(size)
         self.top.shapes(self.layer(f"{metal}.text")).insert(t)
+        h = pin / 2
+        self.rect(f"{metal}.pin", Box(g(x - h), g(y - h), g(x + h), g(y + h)))
 
     def vias(self, via: str, b: Box, space: float | None = None) -> int:
         """Fill `b` (the overlap of the two metals) with a legal via array; returns the count.
