@@ -21,7 +21,7 @@ def test_thesis_numbers():
     assert ct.l_dm(L_PH, K12) == pytest.approx(2.46e-9, rel=1e-9)
     assert ct.l_cm(L_PH, K12) == pytest.approx(0.41e-9, rel=1e-9)
     assert ct.l_cm_from_l_dm(2.46e-9, K12) == pytest.approx(0.41e-9, rel=1e-9)
-    assert C_DRAIN == pytest.approx(1.49e-12, rel=0.01)
+    assert C_DRAIN == pytest.approx(1.49e-12, rel=0.01, abs=0)
     # eq. 4.6: thesis quotes fP,Ctap "as high as 17 GHz" for Ctap = 0.5 pF
     assert ct.f_p_ctap(0.41e-9, C_DRAIN, C_TAP) == pytest.approx(17e9, rel=0.01)
     # eq. 4.8: Cinter-win = 0.2 pF gives 12.2 GHz in the thesis -> LS' about 0.85 nH

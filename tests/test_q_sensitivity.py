@@ -47,7 +47,7 @@ def test_scale_divides_series_loss_only():
             if kind == "R" and not (sub == "tmn_out" and x == pytest.approx(d.tap.r_tap)):
                 assert y == pytest.approx(x / 2, rel=1e-6), key  # winding series loss
             else:
-                assert y == pytest.approx(x, rel=1e-9), key  # L, C and the tap trace kept
+                assert y == pytest.approx(x, rel=1e-9, abs=0), key  # L, C and the tap trace kept
     # the stages and every other device are untouched
     strip = lambda t: re.sub(r"\.SUBCKT tmn_.*?\.ENDS[^\n]*", "", t, flags=re.S)  # noqa: E731
     assert strip(ch.chain_netlist(qs.scaled(d, 2.0))) == strip(ch.chain_netlist(d))

@@ -226,7 +226,7 @@ def test_pex_tiny_has_rc_and_schematic_ports(pex_tiny):
     assert full["R"] > 0 and full["C"] > 0 and full["C_total"] > 0
     assert so.is_extraction(r.netlist.with_name("tiny_pex_unreduced.sp").read_text())
     # the reduction keeps the capacitance and never adds elements
-    assert r.stats["C_total"] == pytest.approx(full["C_total"], rel=1e-3)
+    assert r.stats["C_total"] == pytest.approx(full["C_total"], rel=1e-3, abs=0)
     assert r.stats["R"] <= full["R"] and r.stats["C"] <= full["C"]
     assert so.subckt_ports(text, "tiny") == list(cell.PORTS)  # schematic order, not kpex's
     # device lines are X calls of the kit's subcircuits; fingers add up to the drawn W
@@ -308,7 +308,8 @@ def test_wrap_pex_maps_ports_by_name(tmp_path):
         ".ENDS top"]))
     text = so.wrap_pex(raw, "cell", ["a", "b", "vss"], substrate="vss")
     assert so.subckt_ports(text, "cell") == ["a", "b", "vss"]
-    assert "XM2 a b vss vss sg13_lv_pmos" in text
+    assert "XM2 a b vss vss sg13_lv_pmos w=1u l=0.13u pre_layout=0" in text
+    assert "X_n1 a b vss vss sg13_lv_nmos w=1e-06 l=1.3e-07 pre_layout=0" in text
     assert "XC3 a b cap_cmim w=10u l=10u m=1" in text
     assert "Cext_1 a vss 1f" in text and "sub!" not in text.split("\n", 2)[2]
     # kpex's unnamed nets ($7) as ngspice can save them: '$' would read as a variable
@@ -341,3 +342,33 @@ def test_output_stage_ci_signs_off(stage_ci):
     assert so.subckt_ports(text, "pa_output_stage") == list(PORTS)
     assert so.is_extraction(text, expected=s["pex"]["stats"])
     assert "$" not in text.split(".SUBCKT", 1)[1]  # every node can be saved by ngspice
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_post_layout_flag_makes_fingers_the_schematic_device(model, tmp_path):
+    """Why the wrapper adds pre_layout=0 (signoff.POST_LAYOUT_MOS): sixteen 2 um fingers as
+    kpex writes them (ng=1, as/ad from the layout) against the schematic's w=32u ng=16 device,
+    Cgg at 6 GHz.  With the kit's default pre_layout=1 the fingers carry the model's layout
+    allowance sixteen times over; with pre_layout=0 the nmos fingers are the schematic's device
+    and the extraction adds the wiring (the pmos's allowance is larger than its fingers' share,
+    so its extracted C is the schematic's less ~25 % plus its wiring)."""
+    vgs = 0.6 if "nmos" in model else -0.6
+    fing = "w=2u l=0.13u as=3.8e-13 ad=3.8e-13 ps=2.38e-06 pd=2.38e-06 m=16"
+    body = "\n".join([
+        f"Xa da ga 0 0 {model} w=32u l=0.13u ng=16",
+        f"Xb db gb 0 0 {model} {fing}",
+        f"Xc dc gc 0 0 {model} {fing} {so.POST_LAYOUT_MOS}",
+        *(f"vd{k} d{k} 0 dc {vgs:g}" for k in "abc"),
+        *(f"vg{k} g{k} 0 dc {vgs:g} ac 1" for k in "abc"),
+        ".control", "ac lin 1 6e9 6e9", "write ac.raw i(vga) i(vgb) i(vgc)", ".endc"])
+    res = run(Job(f"cgg_{model}", body), root=tmp_path)
+    w = 2 * 3.141592653589793 * 6e9
+    cgg = {k: abs(res.vec(f"i(vg{k})")[0].imag) / w for k in "abc"}
+    print({k: f"{v * 1e15:.1f} fF" for k, v in cgg.items()})
+    # pre_layout=1 fingers: the allowance counted sixteen times (nmos 51.4, pmos 44.5 fF)
+    assert cgg["b"] > 1.15 * cgg["a"]
+    assert cgg["c"] < 0.9 * cgg["b"]  # pre_layout=0 drops it
+    if "nmos" in model:  # the RF devices: fingers = the schematic device (39.1 vs 39.5 fF)
+        assert cgg["c"] == pytest.approx(cgg["a"], rel=0.05, abs=0)
+    else:  # the compensation pmos: 28.7 vs 38.5 fF, the kit's pmos allowance is larger
+        assert 0.6 * cgg["a"] < cgg["c"] < 0.85 * cgg["a"]

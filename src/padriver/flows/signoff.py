@@ -66,6 +66,14 @@ CONGRATS = "Congratulations! Netlists match."
 KIT_SUBCKT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
                      "cap_cmim", "cap_rfcmim", "rppd", "rsil", "rhigh", "sg13_hv_svaricap"}
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+# The kit's MOS subcircuits take pre_layout (default 1): with 1 the model carries an allowance
+# for the layout's gate overlap and fringe (lov, dlq, and an outer fringe cfrw divided by ng),
+# which an extraction adds itself.  kpex writes one device per finger (ng=1), and with
+# pre_layout=1 sixteen 2 um fingers had 30 % more Cgg than the schematic's w=32u ng=16 device
+# (51.4 vs 39.5 fF, tt, 6 GHz); with pre_layout=0 they have 39.1 fF, the schematic's, and the
+# extraction's wiring C comes on top.  So every extracted MOS gets pre_layout=0
+# (tests/test_signoff.py holds the three figures against the kit's models).
+POST_LAYOUT_MOS = "pre_layout=0"
 # names kpex gives the substrate when the layout has no tie for it
 SUBSTRATE_NAMES = {"sub!", "vsubs"}
 
@@ -773,6 +781,9 @@ def wrap_pex(extracted_path, subckt: str, ports: list[str], substrate: str | Non
             mi = next(i for i in plain_idx if tok[i] == model)
             nodes = [t for t in tok[1:mi] if not _is_number(t)]
             tok = ["X" + tok[0]] + nodes + [model] + [t for t in tok[mi + 1:] if "=" in t]
+        if kind == "dev" and model in MOS_MODELS and not any(
+                t.lower().startswith("pre_layout=") for t in tok):
+            tok.append(POST_LAYOUT_MOS)
         out.append(_wrap_line(" ".join(tok)))
     out.append(f".ENDS {subckt}")
     return "\n".join(out) + "\n"

@@ -14,7 +14,8 @@ parasitics are justified from the kit's documents (`docs/transformer-parasitics.
 
 ```sh
 make          # main job: builds .venv if missing, then the hand analysis (matching synthesis,
-              # cascade, centre tap) and the long form of every bench -> reports/
+              # cascade, centre tap), the long form of every bench and the layout
+              # sign-off (make signoff) -> reports/
 make test     # the test suite (what CI runs: `.ci/run` calls exactly this)
 ```
 
@@ -32,6 +33,7 @@ it is missing. `make help` lists the single targets (`make hand` for the hand an
 | `reports/ampm/` | C–V of the compensation, C_in against drive, AM-AM/AM-PM against bias with and without the compensation PMOS (output stage: `ampm*`; whole chain: `chain_ampm*`) |
 | `reports/harmonic_termination/` | the chain's Psat and PAE over the band with the designed centre-tap termination and with the tap tied straight to VDD |
 | `reports/chain/` | the chain: the spec table per corner with margins, S-parameters, stability, DC, large signal; `q_sensitivity.*`, the study of the open rows against winding Q (`make qsens`) |
+| `reports/signoff/` | layout sign-off of the output stage (`make signoff`): pictures, area, current density, DRC/LVS/extraction figures, post-layout bench beside the schematic (`postlayout_full/`, `postlayout_ci/`); how the path works: `docs/signoff.md` |
 | `reports/two_tone/`, `reports/mc/` | IM3 against spacing and drive; mismatch Monte Carlo (HD2 at the centre tap) and the sweep speed-up |
 
 Every bench writes result files that `padriver check` holds against `spec/spec.json`.

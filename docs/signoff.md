@@ -1,0 +1,49 @@
+# Layout sign-off: how the output stage goes from generator to post-layout figures
+
+The path, for `pa_output_stage` now and for the driver, the bias and `pa_core` later:
+
+| step | code | what makes it pass | what makes it an error (exit 2), never a pass |
+|---|---|---|---|
+| layout | `padriver.layout.output_stage` (klayout.db, SG13_dev PCells; primitives in `layout/primitives.py`) | the guard-ring assertion (`layout/checks.py`) on the GDS as written: ptap ring closed around every device and on `vss`, ntap ring closed around every PMOS, inside NWell, on `vdd` | kit or PCell library missing |
+| LVS netlist | `padriver.gen.cdl` from the same Hdl21 generator as the simulation netlist, plus the layout's dummy fingers | — | a device with no LVS form |
+| DRC | the kit's `run_drc.py`, full deck, `--no_density` | no item in the report (`*.lyrdb`, read with an XML parser) | no report, a report for another cell, exit 1 with no item |
+| LVS | the kit's `run_lvs.py`, deep mode | exit 0 **and** "Congratulations! Netlists match." in the log **and** the layout's pins equal the schematic's ports | exit ≠ 0 (its summary may still say PASS), no log, no verdict in the log |
+| extraction | klayout-pex 0.6.12 (`build/venv-pex`, Python 3.12), 2.5D RC, cmim black box, TICER reduction | the unreduced netlist holds R and C with C on every port net; devices add up to the schematic's (MOS W, cmim area, others by count); the reduction keeps the total C; an ngspice operating point of the wrapped netlist | kpex exits ≠ 0 or writes no netlist |
+| post-layout bench | `padriver.benches.postlayout` | the post-layout rows of `spec/spec.json` (held by the spec gate) | a netlist given as extracted that has no parasitics, other ports, no devices |
+
+`make signoff` runs them all on both sizes and writes `reports/signoff/` (README, signoff.json,
+the pictures, `postlayout_<size>/`).  CI runs the ci size: `tests/conftest.py` (`stage_ci`)
+lays it out and signs it off once per session, `tests/test_postlayout.py` runs the bench on
+its extraction and leaves the result file that `flows/ci_check.py` holds at tt.
+
+## What the extraction needed (measured on the ci-size stage)
+
+1. **Pin shapes.**  kpex puts a port node where a label sits on a *pin* shape (`MetalN.pin`,
+   datatype 2).  With text labels alone (all LVS needs) it named the net's first device
+   terminal after the port: the port `inp` was one gate finger's poly end, and every other
+   gate hung off that finger's 80 Ω of poly (93.8 Ω from the port to all gates shorted, 9.4 Ω
+   with the pin).  Every label is now drawn with a 0.3 µm pin square (`Canvas.label`).
+2. **Node names.**  kpex names unlabelled nets `$26`; ngspice reads `$26` in a `.control`
+   line as a variable.  The wrapper renames `$` to `_n`.
+3. **Reduction.**  The unreduced ci-size netlist has 3152 nodes, sub-milliohm via-array
+   resistors and 1e-18 F nodes: a 40-period transient took minutes and, with KLU, failed
+   ("Timestep too small").  kpex's own TICER (`--reduce ticer --reduce-tau 0.1p`; 0.1 ps is
+   1/400 of a 24 GHz period) leaves 635 nodes with the total C kept; the same transient
+   takes under a minute.  The AC gain of the reduced and the unreduced netlist agree to
+   0.001 dB at 2, 4 and 6 GHz (a test holds them within 0.05 dB).
+4. **`pre_layout=0` on every extracted MOS.**  The kit's MOS subcircuits default to
+   `pre_layout=1`, which adds an allowance for layout overlap and fringe.  kpex writes one
+   device per finger; with the default, sixteen 2 µm nmos fingers had 51.4 fF of Cgg at
+   6 GHz against the schematic's w=32u ng=16 device's 39.5 fF (the allowance counted sixteen
+   times).  With `pre_layout=0` they have 39.1 fF, and the extraction's wiring C comes on top.
+   For the pmos the flag removes more (28.7 against 38.5 fF), so the extracted compensation
+   pmos carries less than the schematic's C plus its wiring.  `tests/test_signoff.py` holds
+   these figures against the kit's models.
+
+## The two sizes
+
+CI lays out about one tenth of the widths (`OutputStageParams` at the `ci` size, even finger
+counts, the same passives) and runs the bench scaled: source and load × k, Iq / k, powers
++10 log10 k dB (k = 9.375).  The passives that stay at full value (5 kΩ gate feeds, the
+v_comp divider) make the ci stage read 0.3–1.1 dB low in the schematic already.  The full
+size is run by `make signoff` at tt, ff and ss.
