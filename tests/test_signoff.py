@@ -190,6 +190,26 @@ def test_missing_tools_are_clear_errors(tiny, tmp_path, monkeypatch):
         so.drc(tiny["gds"], "tiny", tmp_path / "drc")
 
 
+def test_missing_extractor_python_is_a_clear_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(so, "PEX_PYTHON_CANDIDATES", ())
+    monkeypatch.setenv("KPEX_PYTHON", str(tmp_path / "nopython3.12"))
+    with pytest.raises(so.PexError, match="no Python 3.12"):
+        so.ensure_pex_venv(tmp_path / "venv-pex")
+
+
+def test_extractor_crash_is_an_error(tiny, tmp_path):
+    # a 2-terminal rppd line: the LVS inside kpex cannot read the schematic and kpex fails
+    bad = tmp_path / "bad.cdl"
+    bad.write_text(tiny["cdl"].read_text().replace(".ENDS", "R9 d s rppd w=1u l=1u\n.ENDS"))
+    with pytest.raises(so.PexError, match="kpex failed"):
+        so.pex_run(tiny["gds"], bad, "tiny", tmp_path / "pex", threads=1, smoke=False)
+    # and a cell the layout does not have fails before kpex runs
+    other = tmp_path / "other.cdl"
+    other.write_text(tiny["cdl"].read_text().replace("tiny", "nocell"))
+    with pytest.raises(so.PexError, match="no cell nocell"):
+        so.pex_run(tiny["gds"], other, "nocell", tmp_path / "pex2", threads=1, smoke=False)
+
+
 def test_cli_one_line_error_without_layout(tmp_path, capsys):
     rc = so.main(["drc", "--cell", "tiny", "--gds", str(tmp_path / "none.gds"),
                   "--out", str(tmp_path / "out")])

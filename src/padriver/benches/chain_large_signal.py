@@ -55,6 +55,7 @@ import numpy as np
 
 from ..gen import chain as ch
 from ..sim.ngspice import BUILD, REPO, Job, default_workers, run_many, usable_cores
+from ..sim.spice_text import cards
 from ..spec.results import result, write_results
 from . import chain_benches as cb
 from . import fft, soa
@@ -102,25 +103,11 @@ LONG = Settings(step=2.0, pin_start=(-12.0, 18.0), settle_ns=60.0, window_ns=2.0
 
 # --- SOA nets through the hierarchy ----------------------------------------------------
 
-def _cards(text: str) -> list[list[str]]:
-    """SPICE cards (continuation lines joined, comments dropped) as token lists."""
-    cards: list[list[str]] = []
-    for ln in text.splitlines():
-        s = ln.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and cards:
-            cards[-1] += s[1:].split()
-        else:
-            cards.append(s.split())
-    return cards
-
-
 def _subckts(text: str) -> dict[str, tuple[list[str], dict[str, tuple[list[str], str]]]]:
     """{subckt: (ports, {instance: (nets, subckt name)})} of the X cards of every subckt."""
     out, cur = {}, None
-    for c in _cards(text):
-        head = c[0].lower()
+    for c in cards(text):
+        head = c[0]
         if head == ".subckt":
             cur = c[1].lower()
             out[cur] = ([t.lower() for t in c[2:] if "=" not in t], {})

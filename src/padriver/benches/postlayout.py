@@ -36,7 +36,6 @@ import csv
 import dataclasses
 import json
 import math
-import re
 import sys
 import time
 from pathlib import Path
@@ -45,6 +44,7 @@ from typing import Sequence
 import numpy as np
 
 from ..sim.ngspice import BUILD
+from ..sim.spice_text import cards
 from . import fft
 from . import loadpull as lp
 from . import power_sweep as ps
@@ -92,21 +92,10 @@ def schematic_text(size: str) -> str:
 
 
 def _cards(text: str) -> list[list[str]]:
-    """SPICE cards as lower-case token lists: continuations joined, comments dropped,
-    `a = b` written `a=b`."""
-    lines: list[str] = []
-    for raw in text.splitlines():
-        s = raw.split(";")[0].strip()
-        if not s or s.startswith("*"):
-            continue
-        s = re.sub(r"\s+\$\s.*$", "", s)  # inline '$ comment'
-        if s.startswith("+"):
-            if not lines:
-                raise NetlistError("netlist starts with a continuation line")
-            lines[-1] += " " + s[1:]
-        else:
-            lines.append(s)
-    return [re.sub(r"\s*=\s*", "=", ln).lower().split() for ln in lines]
+    try:
+        return cards(text)
+    except ValueError as e:
+        raise NetlistError(str(e)) from None
 
 
 @dataclasses.dataclass

@@ -7,7 +7,9 @@ build/chain_ls/test_short (power sweep, PAE, AM-PM, SOA).  This flow adds the tw
 (short form), the 30-sample fixed-seed mismatch Monte Carlo on the chain, the with/without
 2nd-harmonic termination comparison and the chain AM-AM/AM-PM against bias (both short
 forms; they read back the power-sweep runs pytest left for the designed chain), then prints
-the table: row, corner, brief figure, limit, measured value, margin.  Any failing or missing row
+the table: row, corner, brief figure, limit, measured value, margin.  The post-layout rows
+(the output stage's extraction, ci size, tt: build/postlayout/test, left by
+tests/test_postlayout.py) are held in a second table; `make signoff` holds them at full size.  Any failing or missing row
 fails the gate, except rows listed in spec/open_failures.json (shown as "FAIL (open)"; a listed
 row that passes is an error, so the list cannot go stale).
 """

@@ -46,6 +46,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..sim.ngspice import BUILD, REPO, pdk_root, usable_cores
+from ..gen.cdl import MOS_MODELS
+from ..sim.spice_text import statements
 
 KIT = "ihp-sg13g2"
 KPEX_VERSION = "0.6.12"  # klayout-pex, pinned: its output format and CLI flags are parsed here
@@ -65,7 +67,6 @@ CONGRATS = "Congratulations! Netlists match."
 # elements but ngspice must call with X (they are .subckt, not .model, in the kit)
 KIT_SUBCKT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
                      "cap_cmim", "cap_rfcmim", "rppd", "rsil", "rhigh", "sg13_hv_svaricap"}
-MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 # The kit's MOS subcircuits take pre_layout (default 1): with 1 the model carries an allowance
 # for the layout's gate overlap and fringe (lov, dlq, and an outer fringe cfrw divided by ng),
 # which an extraction adds itself.  kpex writes one device per finger (ng=1), and with
@@ -307,25 +308,10 @@ def drc(gds, top: str, run_dir, *, timeout: float = 3600) -> DrcResult:
 
 # --- netlist text helpers ----------------------------------------------------------------
 
-def _logical_lines(text: str) -> list[str]:
-    """SPICE lines with '+' continuations joined; comment and blank lines dropped."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if out:
-                out[-1] += " " + s[1:].strip()
-            continue
-        out.append(s)
-    return out
-
-
 def subckt_ports(text: str, name: str | None = None) -> list[str]:
     """Ports of subcircuit `name` (the first one when None), in order; CDL parameters
     (name=value) after them are not ports."""
-    for ln in _logical_lines(text):
+    for ln in statements(text):
         tok = ln.split()
         if tok[0].lower() == ".subckt" and len(tok) > 1 and (name is None or
                                                             tok[1].lower() == name.lower()):
@@ -335,7 +321,7 @@ def subckt_ports(text: str, name: str | None = None) -> list[str]:
 
 def _subckt_body(text: str, name: str | None = None) -> tuple[str, list[str], list[str]]:
     """(name, ports, element lines) of one subcircuit."""
-    lines = _logical_lines(text)
+    lines = statements(text)
     for i, ln in enumerate(lines):
         tok = ln.split()
         if tok[0].lower() == ".subckt" and (name is None or tok[1].lower() == name.lower()):
@@ -351,7 +337,7 @@ def _subckt_body(text: str, name: str | None = None) -> tuple[str, list[str], li
 def _all_subckts(text: str) -> dict[str, tuple[list[str], list[str]]]:
     """{name: (ports, element lines)} of every subcircuit (not nested)."""
     out, cur = {}, None
-    for ln in _logical_lines(text):
+    for ln in statements(text):
         tok = ln.split()
         key = tok[0].lower()
         if key == ".subckt" and len(tok) > 1:
@@ -654,7 +640,7 @@ def extraction_stats(text: str) -> dict:
     total C (F) and the devices per model."""
     # every element line of the file: a wrapped netlist may hold helper subcircuits too
     st = {"R": 0, "C": 0, "devices": 0, "C_total": 0.0, "R_total": 0.0, "models": {}}
-    for ln in _logical_lines(text):
+    for ln in statements(text):
         if ln.startswith("."):
             continue
         kind, _, model, _, val = _element(ln)
@@ -1045,7 +1031,11 @@ def report(cell: str, out: Path, layout_root: Path | None = None,
                    f"- dummy fingers per row: {L['dummies']}"]
             cd = L["current_density"]
             md += [f"- current density ({cd['assumption']}): peak {cd['i_peak_per_side_mA']} "
-                   f"mA, mean {cd['i_mean_per_side_mA']} mA per side", "",
+                   f"mA, mean {cd['i_mean_per_side_mA']} mA per side.  The limits are the "
+                   "process specification's DC electromigration limits (section 2.15, 11 years "
+                   "at 105 °C); a class-AB drain current's electromigration figure is its mean, "
+                   "so a 'no' under peak alone marks a pitch-bound Metal2 stub whose mean is "
+                   "within (layout/output_stage.py module note)", "",
                    "| conductor | peak mA | mean mA | limit mA | peak within | mean within |",
                    "|---|---|---|---|---|---|"]
             md += [f"| {k} | {v['peak_mA']} | {v['mean_mA']} | {v['limit_mA']} | "

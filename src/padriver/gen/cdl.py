@@ -8,6 +8,7 @@ devices, which the schematic does not carry, are appended from the layout's own 
 """
 from __future__ import annotations
 
+from ..sim.spice_text import statements
 from .output_stage import CMIM_CAREA, RPPD_RSH, RPPD_RZ
 
 GRID_M = 5e-9  # drawing grid: the layout can only draw rppd/cmim sizes on it
@@ -21,22 +22,6 @@ def _um(x: float) -> str:
     """Metres -> 'NNu' with trailing zeros removed (0.1 nm resolution)."""
     s = f"{x * 1e6:.4f}".rstrip("0").rstrip(".")
     return f"{s}u"
-
-
-def _statements(text: str) -> list[str]:
-    """SPICE statements with '+' continuations joined, comments and blanks dropped."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise ValueError("continuation line without a statement")
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
 
 
 def _params(tokens: list[str]) -> dict[str, float]:
@@ -104,7 +89,7 @@ def spice_to_cdl(text: str, extra: dict[str, list[dict]] | None = None) -> str:
     extra = extra or {}
     out = ["* LVS netlist converted from the Hdl21 netlist (padriver.gen.cdl)"]
     in_sub = None
-    for stmt in _statements(text):
+    for stmt in statements(text):
         word = stmt.split()[0].lower()
         if word == ".subckt":
             in_sub = stmt.split()[1]
