@@ -26,7 +26,7 @@ HERE = Path(__file__).resolve().parent
 def _cellpy(*args: str) -> None:
     """Run the cell helper with the kit's KLayout Python."""
     proc = subprocess.run([so.python_exe(), str(HERE / "signoff_cell.py"), *args],
-                          capture_output=True, text=True, env=so._tool_env(), timeout=300)
+                          capture_output=True, text=True, env=so._tool_env())
     assert proc.returncode == 0, proc.stdout + proc.stderr
 
 
@@ -254,6 +254,16 @@ def test_pex_tiny_has_rc_and_schematic_ports(pex_tiny):
     assert r.devices_layout["sg13_lv_nmos"]["w_um"] == pytest.approx(2.0)
     assert r.op_ok
     print(r.line())
+
+
+def test_pex_rewrap_reuses_the_last_extraction(pex_tiny, tiny, tmp_path):
+    """--rewrap checks and wraps kpex's last output again, identically, without running it;
+    with no output (or one older than the layout) it is an error."""
+    before = pex_tiny.netlist.read_text()
+    again = so.pex_run(tiny["gds"], tiny["cdl"], "tiny", tiny["dir"] / "pex", rewrap=True)
+    assert again.netlist.read_text() == before and again.stats == pex_tiny.stats
+    with pytest.raises(so.PexError, match="nothing to rewrap"):
+        so.pex_run(tiny["gds"], tiny["cdl"], "tiny", tmp_path / "none", rewrap=True)
 
 
 def test_pex_tiny_simulates_like_the_schematic(pex_tiny, tmp_path):

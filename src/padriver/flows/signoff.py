@@ -152,7 +152,7 @@ def _klayout_check(err) -> str:
 
 def _version(cmd: list[str]) -> str:
     try:
-        out = subprocess.run(cmd, capture_output=True, text=True, timeout=60)
+        out = subprocess.run(cmd, capture_output=True, text=True)
         return (out.stdout + out.stderr).strip().splitlines()[-1].strip()
     except (OSError, subprocess.SubprocessError, IndexError):
         return "unknown"
@@ -185,14 +185,12 @@ def _clean(run_dir: Path, patterns: list[str]) -> None:
                 p.unlink()
 
 
-def _run(cmd: list[str], cwd: Path, log: Path, timeout: float, err) -> tuple[int, str, float]:
+def _run(cmd: list[str], cwd: Path, log: Path, err) -> tuple[int, str, float]:
+    """Run a tool to its end: no wall-clock limit decides a result (a hung tool is stopped by
+    CI's own limit, never reported as a verdict)."""
     t0 = time.monotonic()
     try:
-        proc = subprocess.run(cmd, cwd=cwd, env=_tool_env(), capture_output=True, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise err(f"{Path(cmd[1]).name if len(cmd) > 1 else cmd[0]} did not finish within "
-                  f"{timeout:g} s") from None
+        proc = subprocess.run(cmd, cwd=cwd, env=_tool_env(), capture_output=True, text=True)
     except OSError as e:
         raise err(f"cannot run {cmd[0]}: {e}") from None
     out = proc.stdout + proc.stderr
@@ -269,7 +267,7 @@ def parse_lyrdb(path: Path) -> tuple[int, dict[str, int], dict[str, str], str]:
     return len(rules), counts, examples, (root.findtext("top-cell") or "").strip()
 
 
-def drc(gds, top: str, run_dir, *, timeout: float = 3600) -> DrcResult:
+def drc(gds, top: str, run_dir) -> DrcResult:
     """The kit's full DRC deck without density (--no_density) on `top` of `gds`."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     _inputs(gds, top, DrcError)
@@ -279,7 +277,7 @@ def drc(gds, top: str, run_dir, *, timeout: float = 3600) -> DrcResult:
     _clean(run_dir, ["*.lyrdb", "*.log"])
     cmd = [py, str(deck), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
            "--no_density"]
-    rc, out, dt = _run(cmd, run_dir, run_dir / "run_drc.out", timeout, DrcError)
+    rc, out, dt = _run(cmd, run_dir, run_dir / "run_drc.out", DrcError)
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:
         raise DrcError(f"DRC crashed (exit {rc}, no report in {run_dir}): {_error_lines(out)}")
@@ -535,7 +533,7 @@ def lvs_details(lvsdb: Path) -> list[str]:
     merged net names, unnamed nets where a port should be, unpaired pins)."""
     try:
         proc = subprocess.run([python_exe(LvsError), "-c", _XREF_SCRIPT, str(lvsdb)],
-                              capture_output=True, text=True, timeout=300, env=_tool_env())
+                              capture_output=True, text=True, env=_tool_env())
         if proc.returncode == 0:
             return json.loads(proc.stdout.strip().splitlines()[-1])
         last = [ln for ln in proc.stderr.splitlines() if ln.strip()][-1:]
@@ -544,7 +542,7 @@ def lvs_details(lvsdb: Path) -> list[str]:
         return [f"(cross-reference unreadable: {e})"]
 
 
-def lvs(gds, cdl, top: str, run_dir, *, timeout: float = 3600) -> LvsResult:
+def lvs(gds, cdl, top: str, run_dir) -> LvsResult:
     """The kit's LVS (deep mode) of `top` in `gds` against subcircuit `top` of `cdl`."""
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     _inputs(gds, top, LvsError, cdl)
@@ -559,7 +557,7 @@ def lvs(gds, cdl, top: str, run_dir, *, timeout: float = 3600) -> LvsResult:
     _clean(run_dir, ["*.log", "*.lvsdb", "*_extracted.cir"])
     cmd = [py, str(deck), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
            "--run_mode=deep", f"--run_dir={run_dir}"]
-    rc, out, dt = _run(cmd, run_dir, run_dir / "run_lvs.out", timeout, LvsError)
+    rc, out, dt = _run(cmd, run_dir, run_dir / "run_lvs.out", LvsError)
     log = run_dir / f"{gds.stem}.log"
     if rc != 0:
         # the runner's summary may still say PASS here: a crash is no verdict
@@ -626,7 +624,7 @@ def ensure_pex_venv(venv: Path | None = None) -> Path:
         steps = [] if py.is_file() else [[_pex_python(), "-m", "venv", str(venv)]]
         steps.append([str(py), "-m", "pip", "install", "-q", f"klayout-pex=={KPEX_VERSION}"])
         for cmd in steps:
-            proc = subprocess.run(cmd, capture_output=True, text=True, timeout=1800)
+            proc = subprocess.run(cmd, capture_output=True, text=True)
             if proc.returncode != 0:
                 raise PexError(f"creating {venv} failed at `{' '.join(cmd[:4])}`: "
                                f"{_error_lines(proc.stdout + proc.stderr)}")
@@ -812,7 +810,7 @@ def flatten(gds: Path, top: str, dst: Path) -> Path:
     still runs on the hierarchical original."""
     dst.parent.mkdir(parents=True, exist_ok=True)
     proc = subprocess.run([python_exe(PexError), "-c", _FLATTEN_SCRIPT, str(gds), top, str(dst)],
-                          capture_output=True, text=True, timeout=600, env=_tool_env())
+                          capture_output=True, text=True, env=_tool_env())
     if proc.returncode != 0 or not dst.is_file():
         raise PexError(f"flattening {gds.name} failed: {_error_lines(proc.stdout + proc.stderr)}")
     return dst
@@ -863,20 +861,22 @@ def _compare_devices(layout: dict, schematic: dict) -> list[str]:
 
 
 def pex(gds, cdl, top: str, run_dir, *, threads: int | None = None,
-        substrate: str | None = "auto", ports: list[str] | None = None, smoke: bool = True,
-        timeout: float = 3600) -> Path:
+        substrate: str | None = "auto", ports: list[str] | None = None,
+        smoke: bool = True) -> Path:
     """Extract `top` (klayout-pex 2.5D, RC, cmim black box) and write the wrapped netlist
     <run_dir>/<top>_pex.sp; returns its path (see pex_run for the details)."""
     return pex_run(gds, cdl, top, run_dir, threads=threads, substrate=substrate, ports=ports,
-                   smoke=smoke, timeout=timeout).netlist
+                   smoke=smoke).netlist
 
 
 def pex_run(gds, cdl, top: str, run_dir, *, threads: int | None = None,
             substrate: str | None = "auto", ports: list[str] | None = None,
-            smoke: bool = True, timeout: float = 3600) -> PexResult:
+            smoke: bool = True, rewrap: bool = False) -> PexResult:
     """pex() with everything it found.  `ports`: the order of the wrapped subcircuit's
     ports (default: the CDL's); they must be the CDL subcircuit's ports.  `substrate`: the
-    port a substrate node kpex adds is joined to ("auto": vss or gnd if a port)."""
+    port a substrate node kpex adds is joined to ("auto": vss or gnd if a port).  `rewrap`:
+    do not run kpex again, check and wrap the output of its last run in `run_dir` (the
+    full-size extraction takes about an hour; its wrapping is seconds)."""
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     _inputs(gds, top, PexError, cdl)
     sch_text = cdl.read_text()
@@ -894,19 +894,30 @@ def pex_run(gds, cdl, top: str, run_dir, *, threads: int | None = None,
     kpex = ensure_pex_venv()
     _klayout_check(PexError)
     out_dir = run_dir / "kpex"
-    _clean(run_dir, ["kpex", "flat", f"{top}_pex.sp", f"{top}_pex_unreduced.sp", "kpex.out"])
-    flat = flatten(gds, top, run_dir / "flat" / gds.name)
-    threads = threads or usable_cores()
-    cmd = [str(kpex), "extract", "--pdk", KIT, "--gds", str(flat), "--schematic", str(cdl),
-           "--cell", top, "--2.5D", "--mode", "RC", "--blackbox", "true",
-           "--cache-lvs", "false", "--out-dir", str(out_dir), "--threads", str(threads),
-           "--reduce", "ticer", "--reduce-tau", REDUCE_TAU]
-    rc, out, dt = _run(cmd, run_dir, run_dir / "kpex.out", timeout, PexError)
     full = out_dir / f"{gds.stem}__{top}" / f"{top}_k25d_pex_netlist.spice"
     raw = full.with_name(f"{top}_k25d_pex_netlist_reduced.spice")
-    if rc != 0 or not raw.is_file() or not full.is_file():
-        raise PexError(f"kpex failed (exit {rc}{'' if raw.is_file() else ', no netlist'}): "
-                       f"{_error_lines(out)}")
+    if rewrap:
+        if not (raw.is_file() and full.is_file()):
+            raise PexError(f"nothing to rewrap: no kpex output in {full.parent}")
+        if full.stat().st_mtime < gds.stat().st_mtime:
+            raise PexError(f"the kpex output in {full.parent} is older than {gds.name}")
+        _clean(run_dir, [f"{top}_pex.sp", f"{top}_pex_unreduced.sp"])
+        # kpex's run time: from the flat copy it was given to its last output file
+        flat = run_dir / "flat" / gds.name
+        dt = raw.stat().st_mtime - flat.stat().st_mtime if flat.is_file() else 0.0
+    else:
+        _clean(run_dir, ["kpex", "flat", f"{top}_pex.sp", f"{top}_pex_unreduced.sp",
+                         "kpex.out"])
+        flat = flatten(gds, top, run_dir / "flat" / gds.name)
+        threads = threads or usable_cores()
+        cmd = [str(kpex), "extract", "--pdk", KIT, "--gds", str(flat), "--schematic",
+               str(cdl), "--cell", top, "--2.5D", "--mode", "RC", "--blackbox", "true",
+               "--cache-lvs", "false", "--out-dir", str(out_dir), "--threads", str(threads),
+               "--reduce", "ticer", "--reduce-tau", REDUCE_TAU]
+        rc, out, dt = _run(cmd, run_dir, run_dir / "kpex.out", PexError)
+        if rc != 0 or not raw.is_file() or not full.is_file():
+            raise PexError(f"kpex failed (exit {rc}{'' if raw.is_file() else ', no netlist'})"
+                           f": {_error_lines(out)}")
     # the extraction proper must hold its parasitics; the reduction may leave a small cell
     # without any R (all its nodes fast), but must keep its capacitance
     stats_full = require_extraction(full.read_text(), what=f"kpex output {full.name}")
@@ -1099,6 +1110,8 @@ def main(argv=None) -> int:
     ap.add_argument("--cdl", help="schematic (default build/layout/<size>/<cell>.cdl)")
     ap.add_argument("--out", help="run folder (default build/signoff/<size>/<cell>)")
     ap.add_argument("--threads", type=int, default=None, help="kpex threads (default: cores)")
+    ap.add_argument("--rewrap", action="store_true",
+                    help="pex: check and wrap the last kpex output again without re-running it")
     a = ap.parse_args(argv)
     if a.step == "report":
         out = Path(a.out) if a.out else REPO / "reports" / "signoff"
@@ -1133,7 +1146,7 @@ def main(argv=None) -> int:
     jobs = {"drc": lambda: drc(gds, a.cell, out / "drc"),
             "lvs": lambda: lvs(gds, cdl, a.cell, out / "lvs"),
             "pex": lambda: pex_run(gds, cdl, a.cell, out / "pex", threads=a.threads,
-                                   ports=ports)}
+                                   ports=ports, rewrap=a.rewrap)}
     results: dict[str, tuple[int, str]] = {}
     with ThreadPoolExecutor(max_workers=2) as ex:
         # DRC is the longest and independent: it runs beside LVS -> PEX
