@@ -89,22 +89,32 @@ layout: venv
 drc lvs pex: layout
 	@for s in $(SIZES); do $(PY) -m padriver.flows.signoff $@ --cell $(CELL) --size $$s || exit 1; done
 
-# the output stage's bench on the schematic and on the extraction: full size at the three
-# device corners with the long sweep, ci size at tt (what CI runs)
+# the output stage's bench on the schematic and on the extraction, per size: the full size at
+# the three device corners with the long sweep, the ci size at tt (what CI runs); then the
+# post-layout rows held against the table at those corners
 define run_postlayout
-$(PY) -m padriver.benches.postlayout --size full --corners tt,ff,ss --long \
-  --out reports/signoff/postlayout_full && \
-$(PY) -m padriver.benches.postlayout --size ci --corners tt --out reports/signoff/postlayout_ci
+for s in $(SIZES); do \
+  case $$s in full) args="--corners tt,ff,ss --long";; *) args="--corners tt";; esac; \
+  $(PY) -m padriver.benches.postlayout --size $$s $$args \
+    --out reports/signoff/postlayout_$$s || exit 1; done
 endef
-postlayout: pex
+define check_postlayout
+for s in $(SIZES); do \
+  case $$s in full) args="";; *) args="--corner tt";; esac; \
+  $(PY) -m padriver check reports/signoff/postlayout_$$s --bench postlayout $$args \
+    --open-failures spec/open_failures.json || exit 1; done
+endef
+postlayout: venv
 	$(run_postlayout)
+	$(check_postlayout)
 
 # everything at once; the report (reports/signoff/README.md, signoff.json) is written even when
 # a step fails, so that it shows which
 signoff: layout
 	@rc=0; for s in $(SIZES); do \
 	  $(PY) -m padriver.flows.signoff all --cell $(CELL) --size $$s || rc=1; done; \
-	  if [ $$rc -eq 0 ]; then $(run_postlayout) || rc=1; fi; \
+	  if [ $$rc -eq 0 ]; then ( $(run_postlayout) ) || rc=1; fi; \
+	  if [ $$rc -eq 0 ]; then ( $(check_postlayout) ) || rc=1; fi; \
 	  $(PY) -m padriver.flows.signoff report --cell $(CELL) --out reports/signoff || rc=1; \
 	  exit $$rc
 
