@@ -481,6 +481,12 @@ def results(ext: dict[str, dict], setup: Setup) -> list[dict]:
     return out
 
 
+def _rel(path: Path) -> str:
+    """A path as the report shows it: relative to the repository where it lies inside."""
+    p = Path(path).resolve()
+    return str(p.relative_to(BUILD.parent)) if p.is_relative_to(BUILD.parent) else str(p)
+
+
 def run(size: str, corners: Sequence[str], pex: Path | None, out: Path,
         pin: Sequence[float] = PIN_SHORT, schematic_only: bool = False,
         root: Path | None = None, unreduced: Path | None = None) -> dict:
@@ -513,7 +519,7 @@ def run(size: str, corners: Sequence[str], pex: Path | None, out: Path,
              f"{', '.join(corners)}")
     write_table(rows, out, title)
     data = {"size": size, "ratio": setup.ratio, "corners": list(corners),
-            "pex": None if pex is None else str(pex), "pin_dbm_full_size": list(pin),
+            "pex": None if pex is None else _rel(pex), "pin_dbm_full_size": list(pin),
             "pin_ss_dbm_full_size": PIN_SS, "seconds": {"schematic": t_sch, "extracted": t_ext},
             "normalisation": "source k*Rs, load k*Zopt, Iq/k, gate shunt k*R; powers +10log10(k) "
                              "dB", "schematic": sch, "extracted": ext}

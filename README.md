@@ -46,17 +46,22 @@ measured figure and what limits it, in `spec/open_failures.json`; they print as 
 Every other row must pass, and a listed row that starts passing fails the gate until it is
 removed from the list. Limits are never moved to pass.
 
-CI time: `.ci/run` on a fresh clone pinned to 2 cores (`taskset -c 6,7`; the benches take
-their worker count from the cores the process may use) took 2639 s (44.0 min, venv build
-included, other simulations on the remaining six cores) with the whole gate at four corners
-on the round-6 design.  On the round-7 design it took 3949 s (65.8 min, passed) with the other
-six cores loaded.  Its pytest part takes 1159 s even on an idle machine (round 6: 817 s), so
-the round-7 CI is at or over the 60-minute budget and must be shortened.
-`reports/ci_time.md` has each measured run.
+After the chain's table, the gate holds the post-layout rows (the output stage's extraction,
+ci size, tt; `make signoff` holds them at full size, tt/ff/ss), and `make test` ends by
+printing the unmet list (`python -m padriver.spec.unmet`: the open rows and every part of the
+brief not built yet), pass or fail.
+
+CI time: `.ci/run` on a fresh clone pinned to 2 cores (`taskset -c 0,1`; the benches take their
+worker count from the cores the process may use), with an empty HOME, took 1646 s (27.4 min,
+venv build included; pytest 963 s of it, with the output stage's layout, DRC, LVS, extraction,
+planted faults and post-layout bench) while an extraction and other tests ran on the other
+cores.  Every ngspice run is single-threaded (`set num_threads=1`).  `reports/ci_time.md` has
+each measured run.
 
 ## Machine tools used
 - ngspice 45 (batch `ngspice -b`), with the kit's PSP103 OSDI models loaded by its `.spiceinit`
-- KLayout 0.30, the kit's `run_drc.py` / `run_lvs.py` (later releases), OpenVAF, xschem
+- KLayout 0.30 with the kit's `run_drc.py` / `run_lvs.py`; klayout-pex 0.6.12 in its own
+  Python 3.12 venv (`build/venv-pex`, created by the sign-off flow); OpenVAF, xschem (later releases)
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`). If the kit is
   elsewhere: `make PDK_ROOT=/path/to/pdks test` or `export PDK_ROOT=...`. A missing kit or
   simulator is a clear error, never a skipped test.

@@ -10,6 +10,8 @@
 | 2 (`taskset -c 6,7`) | full gate, chain AM-PM short form trimmed (commit 60bbf20), machine otherwise idle | 2480 s = 41.3 min | passed (176 passed, 4 xfailed; 49 pass, 9 FAIL (open)) |
 | 2 (`taskset -c 6,7`) | full gate with ss (27 C) among CI's corners, driver cascode gate at 1.1 V (commit 598efdf), other simulations on the remaining six cores | 2639 s = 44.0 min (pytest part 817 s) | passed (178 passed, 4 xfailed; 64 pass, 13 FAIL (open)) |
 | 2 (`taskset -c 6,7`) | round-7 design (windings' loss over temperature, pmos S/D 1.0 V; commit 44aed4a), the other six cores oversubscribed by 8-10 long-form simulation workers (harmonic termination, chain AM-PM) | 3949 s = 65.8 min (pytest part 1261 s, two-tone 1042 s, Monte Carlo 196 s) | passed (185 passed, 4 xfailed; 65 pass, 0 fail, 12 FAIL (open)) |
+| 2 (`taskset -c 0,1`) | one ngspice thread per run, two-tone short form holding only the im3 point, chain sweep grid grown only as far as a curve needs (commit 7499c97), `scripts/ci_profile.py`, other cores partly loaded | 1392 s = 23.2 min (pytest 685 s, gate 666 s: two-tone 182, Monte Carlo 84, harmonic 252, chain AM-PM 145 s) | tests passed (240 passed, 4 xfailed); the gate then missed the new post-layout rows (fixed next) |
+| 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | the output stage's sign-off in CI: layout, ring assertion, DRC, LVS, extraction, planted faults, post-layout bench on the ci size (commit 663de9a); an extraction on four of the other cores | 1646 s = 27.4 min (pytest 963 s; gate: two-tone 194, Monte Carlo 72, harmonic 228, chain AM-PM 143 s) | passed (252 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass) |
 
 Each includes building the venv (about 30 s).  The round-5 chain takes longer per drive point
 than the round-4 one (its power-sweep points need more settling doublings; the HD2 bench runs
@@ -29,3 +31,8 @@ measured per bench.  The whole gate on an idle machine is estimated at ~60 min, 
 * count the settling doublings of the short power sweep;
 * shorten the two-tone short form (1042 s of the loaded run; im3 margins 8-14 dB at CI's
   corners).
+
+Since the one-thread-per-run change and the trimmed short forms (last two rows), CI is back
+well inside the budget: 27.4 min on 2 cores with the output stage's whole sign-off path in it
+(the ci-size extraction alone is about 2.5 min of kpex, single-threaded; the post-layout bench
+about 2 min on 2 cores).
