@@ -1,7 +1,9 @@
 """Layout sign-off: the kit's DRC and LVS decks and klayout-pex extraction, each a loud gate.
 
     python -m padriver.flows.signoff {drc,lvs,pex,all} --cell pa_output_stage --size ci|full
+    python -m padriver.flows.signoff pex --size full --rewrap   # re-check and re-wrap only
     python -m padriver.flows.signoff pex-venv          # create build/venv-pex (idempotent)
+    python -m padriver.flows.signoff report            # reports/signoff/{README.md,signoff.json}
 
 Inputs: build/layout/<size>/<cell>.{gds,cdl}; run folders build/signoff/<size>/<cell>/<step>/,
 and one JSON summary per step beside them (<step>.json: verdict, counts, run time, versions).
@@ -17,7 +19,9 @@ Why the checks are this strict (measured, /work/shared/KIT-NOTES.md):
   ports of the LVS-extracted netlist) equal to the schematic subcircuit's ports.
 - kpex needs Python 3.12 (its own venv), orders ports by layout, may report "Netlists don't
   match" from its internal LVS (which does not merge fingers) and still exit 0; so its output
-  is checked here: devices against the schematic, R and C present.
+  is checked here: devices against the schematic, R and C present.  What the wrapped netlist
+  needed to simulate right (pin shapes, node names, TICER reduction, pre_layout=0 on every
+  MOS) is in docs/signoff.md.
 
 cmim in extraction: black box (`--blackbox true`).  Each cmim stays a `cap_cmim` instance with
 its drawn w/l, so the kit model gives its value with the corners (cap_typ/bcs/wcs),
