@@ -256,6 +256,18 @@ def test_pex_tiny_has_rc_and_schematic_ports(pex_tiny):
     print(r.line())
 
 
+def test_reduction_check_catches_lost_capacitance_or_devices():
+    full = {"R": 10, "C": 20, "C_total": 100e-15, "models": {"sg13_lv_nmos": 2}}
+    so.check_reduction({"R": 4, "C": 12, "C_total": 100.05e-15,
+                        "models": {"sg13_lv_nmos": 2}}, full)  # 0.05 %: kept
+    with pytest.raises(so.PexError, match="total capacitance"):
+        so.check_reduction({**full, "R": 4, "C_total": 99.8e-15}, full)  # 0.2 % lost
+    with pytest.raises(so.PexError, match="devices"):
+        so.check_reduction({**full, "models": {"sg13_lv_nmos": 1}}, full)
+    with pytest.raises(so.PexError, match="added"):
+        so.check_reduction({**full, "C": 21}, full)
+
+
 def test_pex_rewrap_reuses_the_last_extraction(pex_tiny, tiny, tmp_path):
     """--rewrap checks and wraps kpex's last output again, identically, without running it;
     with no output (or one older than the layout) it is an error."""

@@ -719,6 +719,20 @@ def require_extraction(text: str, expected: dict | None = None, min_fraction: fl
     return extraction_stats(text)
 
 
+def check_reduction(reduced: dict, full: dict, rel: float = 1e-3) -> None:
+    """The reduced netlist keeps the extraction's total capacitance (within `rel`) and its
+    devices, and adds no element (extraction_stats of both)."""
+    if abs(reduced["C_total"] - full["C_total"]) > rel * full["C_total"]:
+        raise PexError(f"the reduction changed the total capacitance: {full['C_total']:.4g}"
+                       f" -> {reduced['C_total']:.4g} F")
+    if reduced["models"] != full["models"]:
+        raise PexError(f"the reduction changed the devices: {full['models']} -> "
+                       f"{reduced['models']}")
+    if reduced["R"] > full["R"] or reduced["C"] > full["C"]:
+        raise PexError(f"the reduction added elements: {full['R']} R, {full['C']} C -> "
+                       f"{reduced['R']} R, {reduced['C']} C")
+
+
 def wrap_pex(extracted_path, subckt: str, ports: list[str], substrate: str | None = None) -> str:
     """kpex's netlist as `.SUBCKT <subckt> <ports in schematic order>`: benches use it in
     place of the schematic subcircuit.  kpex orders ports by layout: they are mapped by name
@@ -927,10 +941,8 @@ def pex_run(gds, cdl, top: str, run_dir, *, threads: int | None = None,
     stats_full = require_extraction(full.read_text(), what=f"kpex output {full.name}")
     text = raw.read_text()
     stats = extraction_stats(text)
+    check_reduction(stats, stats_full)
     stats["unreduced"] = {k: stats_full[k] for k in ("R", "C", "C_total", "R_total")}
-    if abs(stats["C_total"] - stats_full["C_total"]) > 1e-3 * stats_full["C_total"]:
-        raise PexError(f"the reduction changed the total capacitance: {stats_full['C_total']:.4g}"
-                       f" -> {stats['C_total']:.4g} F")
     lay_dev = device_totals(text, inert=False)
     sch_dev = device_totals(sch_text, top)
     bad = _compare_devices(lay_dev, sch_dev)
