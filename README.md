@@ -52,11 +52,11 @@ printing the unmet list (`python -m padriver.spec.unmet`: the open rows and ever
 brief not built yet), pass or fail.
 
 CI time: `.ci/run` on a fresh clone pinned to 2 cores (`taskset -c 0,1`; the benches take their
-worker count from the cores the process may use), with an empty HOME, took 1646 s (27.4 min,
-venv build included; pytest 963 s of it, with the output stage's layout, DRC, LVS, extraction,
-planted faults and post-layout bench) while an extraction and other tests ran on the other
-cores.  Every ngspice run is single-threaded (`set num_threads=1`).  `reports/ci_time.md` has
-each measured run.
+worker count from the cores the process may use), with an empty HOME, took 1478 s (24.6 min,
+venv build included; pytest 840 s of it, with the output stage's layout, DRC, LVS, extraction,
+planted faults and post-layout bench) while the full-size extraction ran on another core.
+Every ngspice run is single-threaded (`set num_threads=1`).  `reports/ci_time.md` has each
+measured run.
 
 ## Machine tools used
 - ngspice 45 (batch `ngspice -b`), with the kit's PSP103 OSDI models loaded by its `.spiceinit`

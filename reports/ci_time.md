@@ -12,6 +12,7 @@
 | 2 (`taskset -c 6,7`) | round-7 design (windings' loss over temperature, pmos S/D 1.0 V; commit 44aed4a), the other six cores oversubscribed by 8-10 long-form simulation workers (harmonic termination, chain AM-PM) | 3949 s = 65.8 min (pytest part 1261 s, two-tone 1042 s, Monte Carlo 196 s) | passed (185 passed, 4 xfailed; 65 pass, 0 fail, 12 FAIL (open)) |
 | 2 (`taskset -c 0,1`) | one ngspice thread per run, two-tone short form holding only the im3 point, chain sweep grid grown only as far as a curve needs (commit 7499c97), `scripts/ci_profile.py`, other cores partly loaded | 1392 s = 23.2 min (pytest 685 s, gate 666 s: two-tone 182, Monte Carlo 84, harmonic 252, chain AM-PM 145 s) | tests passed (240 passed, 4 xfailed); the gate then missed the new post-layout rows (fixed next) |
 | 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | the output stage's sign-off in CI: layout, ring assertion, DRC, LVS, extraction, planted faults, post-layout bench on the ci size (commit 663de9a); an extraction on four of the other cores | 1646 s = 27.4 min (pytest 963 s; gate: two-tone 194, Monte Carlo 72, harmonic 228, chain AM-PM 143 s) | passed (252 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass) |
+| 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | the same path with the reduction checks, AC cross-check and pre_layout=0 on extracted MOS (commit bdaa9ce); the full-size extraction (kpex, one core) running beside it | 1478 s = 24.6 min (pytest 840 s; gate: two-tone 162, Monte Carlo 72, harmonic 232, chain AM-PM 135 s) | passed (256 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass) |
 
 Each includes building the venv (about 30 s).  The round-5 chain takes longer per drive point
 than the round-4 one (its power-sweep points need more settling doublings; the HD2 bench runs
@@ -33,6 +34,6 @@ measured per bench.  The whole gate on an idle machine is estimated at ~60 min, 
   corners).
 
 Since the one-thread-per-run change and the trimmed short forms (last two rows), CI is back
-well inside the budget: 27.4 min on 2 cores with the output stage's whole sign-off path in it
+well inside the budget: 24.6-27.4 min on 2 cores with the output stage's whole sign-off path in it
 (the ci-size extraction alone is about 2.5 min of kpex, single-threaded; the post-layout bench
 about 2 min on 2 cores).
