@@ -77,9 +77,7 @@ def test_convergence_error_names_deck_and_quotes_ngspice(tmp_path):
     assert not (tmp_path / "vloop" / "done.json").exists()
 
 
-def test_timeout_is_an_error(tmp_path):
-    # a bang-bang current source against 1 fF chatters forever at the minimum step
-    body = """
+CHATTER = """
 V1 in 0 pulse(0 1 1n 10p 10p 1n 2n)
 R1 out 0 1meg
 B1 0 out I = (v(out) - v(in)) > 0 ? -1m : 1m
@@ -89,8 +87,35 @@ tran 1p 5n uic
 write t.raw v(out)
 .endc
 """
-    with pytest.raises(SimError, match="did not finish within 2 s"):
-        run(Job("chatter", body, timeout=2.0), root=tmp_path)
+
+RC_TRAN = """
+V1 in 0 pulse(0 1 1n 10p 10p 1n 2n)
+R1 in out 1k
+C1 out 0 1p
+.control
+tran 1p 5n
+write t.raw v(out)
+.endc
+"""
+
+
+def test_point_limit_stops_a_run_that_never_ends(tmp_path):
+    # a bang-bang current source against 1 fF chatters at the minimum step: without a
+    # limit it runs for hours; the limit is counted in points, not seconds
+    with pytest.raises(SimError, match=r"reached the point limit \(20000 points\)"):
+        run(Job("chatter", CHATTER, max_points=20000), root=tmp_path)
+    assert not (tmp_path / "chatter" / "done.json").exists()
+
+
+def test_point_limit_just_past_on_each_side(tmp_path):
+    # the RC transient takes a fixed number of points: that many pass, one fewer stops it
+    res = run(Job("rc", RC_TRAN), root=tmp_path)
+    n = len(res.vec("time"))
+    assert 1000 < n < ng.MAX_POINTS
+    assert "stop after" in (tmp_path / "rc" / "deck.cir").read_text()
+    assert len(run(Job("rc_at", RC_TRAN, max_points=n), root=tmp_path).vec("time")) == n
+    with pytest.raises(SimError, match="point limit"):
+        run(Job("rc_under", RC_TRAN, max_points=n - 1), root=tmp_path)
 
 
 def test_missing_vector(tmp_path):

@@ -151,7 +151,7 @@ class McRun:
 def run_mc(tag: str, body: str, reduce: Callable[[Result], dict], n: int,
            base_seed: int = BASE_SEED, corner: str = "tt", mismatch: bool = True,
            root: Path | None = None, reuse: bool = True, workers: int | None = None,
-           progress: str | None = None, timeout: float = 600.0) -> McRun:
+           progress: str | None = None) -> McRun:
     """Run `n` mismatch samples of one deck body; sample i has seed base_seed + i and job
     name '<tag>_seed<seed>'.  `reduce(result) -> {figure: float}` turns a sample into its
     figures.  Any failing sample raises McError naming every failed sample."""
@@ -159,8 +159,8 @@ def run_mc(tag: str, body: str, reduce: Callable[[Result], dict], n: int,
         raise ValueError(f"n must be >= 1, got {n}")
     root = Path(root) if root is not None else BUILD_MC / "sim"
     seeds = [base_seed + i for i in range(n)]
-    jobs = [Job(f"{tag}_seed{s}", seeded(body, s), corner=corner, mismatch=mismatch,
-                timeout=timeout) for s in seeds]
+    jobs = [Job(f"{tag}_seed{s}", seeded(body, s), corner=corner, mismatch=mismatch)
+            for s in seeds]
     try:
         res = run_many(jobs, root=root, workers=workers, progress=progress or f"MC {tag}",
                        reuse=reuse)

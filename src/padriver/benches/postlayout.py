@@ -314,13 +314,17 @@ def measure(text: str, view: str, setup: Setup, corners: Sequence[str] = ("tt",)
 
     zs = {c: {f: z * setup.ratio for f, z in zopt(c).items()} for c in corners}
     amp_ss = float(ps.amps_for_pin([PIN_SS])[0])  # same gate voltage at every size
-    ss = lp.run_points(make, [(c, f, zs[c][f], amp_ss) for c in corners for f in FREQS_SS],
-                       f"pl_{view}_ss", root=root, periods=periods,
-                       progress=f"{view} small signal")
-    curves = {}
-    for c in corners:  # one sweep call per corner: the load is the corner's Zopt
-        curves[c] = ps.sweep(make, {F_SWEEP: zs[c][F_SWEEP]}, pin, (c,), tag=f"pl_{view}",
-                             root=root, periods=periods)[0]
+    # the small-signal points and every corner's sweep (each into its corner's Zopt) in one
+    # pool: the extracted full-size runs are long, and a pool per corner leaves cores idle
+    ss_cases = [(c, f, zs[c][f], amp_ss) for c in corners for f in FREQS_SS]
+    sw_cases = [(c, F_SWEEP, zs[c][F_SWEEP], float(a)) for c in corners
+                for a in ps.amps_for_pin(pin)]
+    cases = list(dict.fromkeys(ss_cases + sw_cases))  # a shared point runs once
+    got = dict(zip(cases, lp.run_points(make, cases, f"pl_{view}", root=root, periods=periods,
+                                        progress=f"{view} bench")))
+    ss = [got[k] for k in ss_cases]
+    curves = {c: ps.curve([got[k] for k in sw_cases if k[0] == c], F_SWEEP, c, zs[c][F_SWEEP])
+              for c in corners}
     out = {}
     for c in corners:
         fig = {"view": view, "corner": c, "size": setup.size, "ratio": setup.ratio, **bias[c]}

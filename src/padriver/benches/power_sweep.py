@@ -74,17 +74,18 @@ def sweep(dut_for_corner: Callable[[str], "lp.Dut"], loads: dict[float, complex]
     cases = [(c, f, z, float(a)) for c in corners for f, z in loads.items() for a in amps]
     pts = lp.run_points(dut_for_corner, cases, tag, root=root, periods=periods,
                         progress=tag)
-    out = []
-    for c in corners:
-        for f, z in loads.items():
-            sel = [p for p in pts if p.corner == c and p.f == f]
-            sel.sort(key=lambda p: p.amp)
-            pin = np.array([fft.dbm(p.pin) for p in sel])
-            pout = np.array([fft.dbm(p.pout) for p in sel])
-            ph = np.unwrap(np.array([p.phase for p in sel]))
-            out.append(Curve(f, c, z, pin, pout, pout - pin, np.array([p.pae for p in sel]),
-                             np.degrees(ph - ph[0]), np.array([p.cin for p in sel]) * 1e15, sel))
-    return out
+    return [curve([p for p in pts if p.corner == c and p.f == f], f, c, z)
+            for c in corners for f, z in loads.items()]
+
+
+def curve(points: Sequence, f: float, corner: str, z: complex) -> Curve:
+    """One frequency's and corner's points (any order) as a curve over the drive."""
+    sel = sorted(points, key=lambda p: p.amp)
+    pin = np.array([fft.dbm(p.pin) for p in sel])
+    pout = np.array([fft.dbm(p.pout) for p in sel])
+    ph = np.unwrap(np.array([p.phase for p in sel]))
+    return Curve(f, corner, z, pin, pout, pout - pin, np.array([p.pae for p in sel]),
+                 np.degrees(ph - ph[0]), np.array([p.cin for p in sel]) * 1e15, sel)
 
 
 def write_curves(curves: Sequence[Curve], path: Path, label: str = "") -> Path:

@@ -333,8 +333,7 @@ def run_points(dut: TwoToneDut, cases: Sequence[tuple[Plan, float]], corner: str
         amp = dut.amp_for_pin(pin)
         n = job_name(f"{dut.name}_{tag}", corner, plan, pin)
         c = ppc or (30 if plan.t_rec > 40e-9 else 40)
-        timeout = 600 + 20 * plan.t_rec * 1e9
-        jobs.append(Job(n, bench_body(dut, plan, amp, c), corner=corner, timeout=timeout))
+        jobs.append(Job(n, bench_body(dut, plan, amp, c), corner=corner))
         meta[n] = (plan, amp)
     res = run_many(jobs, root=root, progress=progress, reuse=True, workers=workers)
     return [reduce(res[j.name], dut, *meta[j.name]) for j in jobs]

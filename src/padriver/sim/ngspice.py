@@ -145,7 +145,10 @@ class Job:
     mismatch: bool = False
     hv: bool = False
     temp: float | None = None  # °C; None keeps the simulator default (27)
-    timeout: float = 600.0
+    max_points: int | None = None  # per analysis; None: MAX_POINTS
+
+    def limit(self) -> int:
+        return MAX_POINTS if self.max_points is None else int(self.max_points)
 
     def deck_text(self) -> str:
         corner, ctemp = split_corner(self.corner)
@@ -156,7 +159,13 @@ class Job:
         lines += corner_lines(corner, self.mismatch, self.hv)
         if temp is not None:
             lines.append(f".temp {temp:g}")
-        lines.append(self.body.strip())
+        # every .control block starts with the point limit: a run that would go on past it
+        # (a chattering source at the minimum step) is stopped and reported, counted in
+        # points, not in seconds
+        for ln in self.body.strip().splitlines():
+            lines.append(ln)
+            if ln.strip().lower() == ".control":
+                lines.append(f"stop after {self.limit()}")
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
@@ -198,6 +207,13 @@ class Result:
 # wall time per run alone for ~40 % more CPU time).
 SPICEINIT_EXTRA = "set num_threads=1\n"
 
+# The most points one analysis may take (ngspice's `stop after`, set in every .control
+# block).  It bounds a run that never ends; it is not a speed limit: a run takes as long as
+# it takes, whatever the machine's load.  The longest legitimate record here, the two-tone
+# long form, takes a few 10^5 points.
+MAX_POINTS = 2_000_000
+_STOPPED = re.compile(r"simulation interrupted|pause requested", re.IGNORECASE)
+
 
 def _prepare(job: Job, root: Path) -> Path:
     kit = kit_dir()
@@ -237,17 +253,14 @@ def run(job: Job, root: Path | None = None, reuse: bool = False) -> Result:
     # OpenMP code in the run's process tree to one thread per run as well
     env["OMP_NUM_THREADS"] = "1"
     env["PDK_ROOT"] = str(pdk_root())
-    try:
-        proc = subprocess.run([exe, "-b", deck.name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=job.timeout)
-    except subprocess.TimeoutExpired as e:
-        part = "".join(x.decode(errors="replace") if isinstance(x, bytes) else (x or "")
-                       for x in (e.stdout, e.stderr))
-        (folder / "ngspice.log").write_text(part)
-        tail = [ln for ln in part.splitlines() if ln.strip()][-5:]
-        raise SimError(f"{job.name}: ngspice did not finish within {job.timeout:g} s", deck, tail)
+    proc = subprocess.run([exe, "-b", deck.name], cwd=folder, env=env, capture_output=True,
+                          text=True)
     log = proc.stdout + "\n" + proc.stderr
     (folder / "ngspice.log").write_text(log)
+    if _STOPPED.search(log):
+        tail = [ln.strip() for ln in log.splitlines() if _STOPPED.search(ln)]
+        raise SimError(f"{job.name}: an analysis reached the point limit ({job.limit()} points)"
+                       " and was stopped", deck, tail)
     # "Warning: singular matrix" alone is the first Newton attempt failing: ngspice then
     # steps gmin/sources, and a real failure ends in "stepping failed" / "timestep too small"
     # Likewise failed gmin/source stepping is recovered when the transient-op fallback then
