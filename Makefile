@@ -90,11 +90,13 @@ drc lvs pex: layout
 	@for s in $(SIZES); do $(PY) -m padriver.flows.signoff $@ --cell $(CELL) --size $$s || exit 1; done
 
 # the output stage's bench on the schematic and on the extraction, per size: the full size at
-# the three device corners with the long sweep, the ci size at tt (what CI runs); then the
-# post-layout rows held against the table at those corners
+# the three device corners, the ci size at tt (what CI runs); then the post-layout rows held
+# against the table at those corners.  The full size sweeps the drive in 3 dB steps like the
+# ci size: each extracted full-size transient takes 13-20 min on one core (869 devices,
+# 72k capacitors), so the 1.5 dB sweep (--long) would add 18 such runs to the 33
 define run_postlayout
 for s in $(SIZES); do \
-  case $$s in full) args="--corners tt,ff,ss --long";; *) args="--corners tt";; esac; \
+  case $$s in full) args="--corners tt,ff,ss";; *) args="--corners tt";; esac; \
   $(PY) -m padriver.benches.postlayout --size $$s $$args \
     --out reports/signoff/postlayout_$$s || exit 1; done
 endef

@@ -260,3 +260,21 @@ def test_one_thread_per_run(tmp_path, monkeypatch):
     assert envs[-1]["OMP_NUM_THREADS"] == "1"
     assert cpu < 1.25 * wall, (cpu, wall)
     assert len(res.vec("v(d)")) > 100
+
+
+def test_save_card_with_thousands_of_vectors_is_written(tmp_path):
+    # the transient benches name their vectors once, on the .save card, and write them with
+    # a bare `write`: an extracted stage has ~1500 device terminals, and naming them on the
+    # write line fails ("write: too many args", no raw file)
+    n = 3000
+    ladder = [f"r{i} n{i} n{i + 1} 1" for i in range(n)]
+    saves = [f"v(n{i})" for i in range(n + 1)]
+    body = "\n".join(["v1 n0 0 sin(0 1 1g)", *ladder, f"r_end n{n} 0 1k",
+                      f".save {' '.join(saves)}", ".tran 100p 1n",
+                      ".control", "run", "write tran.raw", ".endc"])
+    res = run(Job("ladder", body), root=tmp_path)
+    assert res.vec("v(n1500)").size > 5 and res.vec(f"v(n{n})").size > 5
+    named = body.replace("write tran.raw", f"write tran.raw {' '.join(saves)}")
+    with pytest.raises(SimError, match="wrote no raw file"):
+        run(Job("ladder_named", named), root=tmp_path)
+

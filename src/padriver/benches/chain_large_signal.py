@@ -217,7 +217,7 @@ def bench_body(netlist: str, devs, f: float, pin: float, s: Settings) -> str:
         f".save {' '.join(saves)}",
         # save from one window before the analysed two: the SOA peaks see three windows
         f".tran {T / s.ppp:.6g} {tstop:.12g} {max(0.0, t0 - w * T):.12g} {T / s.ppp:.6g}",
-        ".control", "run", f"write tran.raw {' '.join(saves)}", ".endc"])
+        ".control", "run", "write tran.raw", ".endc"])  # the .save card's vectors
 
 
 @dataclasses.dataclass

@@ -119,7 +119,7 @@ def bench_body(dut: Dut, f: float, load: str, amp: float, periods: int = 30,
         dut.text, dut.instance(), *bias, *src, *choke, load,
         f".save {' '.join(saves)}",
         f".tran {T / ppp:.6g} {tstop:.6g} {tstart:.6g} {T / ppp:.6g}",
-        ".control", "run", f"write tran.raw {' '.join(saves)}", ".endc"])
+        ".control", "run", "write tran.raw", ".endc"])  # the .save card's vectors
 
 
 @dataclasses.dataclass

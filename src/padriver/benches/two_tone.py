@@ -224,7 +224,7 @@ def bench_body(dut: TwoToneDut, plan: Plan, amp: float, ppc: int = 40, ramp: flo
         dut.text, dut.instance(), *bias, *src, *load,
         f".save {' '.join(saves)}",
         f".tran {tmax:.6g} {tstop:.6g} {max(0.0, t_set - 2 * tmax):.6g} {tmax:.6g}",
-        ".control", "run", f"write tran.raw {' '.join(saves)}", ".endc"])
+        ".control", "run", "write tran.raw", ".endc"])  # the .save card's vectors
 
 
 # --- one run reduced ---------------------------------------------------------------------

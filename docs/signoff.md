@@ -40,6 +40,24 @@ its extraction and leaves the result file that `flows/ci_check.py` holds at tt.
    pmos carries less than the schematic's C plus its wiring.  `tests/test_signoff.py` holds
    these figures against the kit's models.
 
+5. **Saving every device terminal.**  The bench's SOA rows need the peak voltages of every
+   extracted device, so the transient saves each device terminal (~1500 vectors at the
+   full size).  Named on the `write` line as well, they exceed ngspice's argument limit
+   ("write: too many args", no raw file, after the whole transient had run).  The benches
+   name them once, on the `.save` card, and write with a bare `write tran.raw`
+   (`tests/test_runner.py` runs 3000 vectors both ways).
+
+## Run time of the full size
+
+The full-size extraction (13807 R and 72198 C after TICER, 869 device fingers) takes about
+80 minutes of kpex on one core, most of it kpex's own capacitance distribution.  Each
+full-size extracted transient then takes 13-20 minutes on one core (SPARSE; KLU stops at
+the first time point with "Timestep too small", as on the unreduced ci netlist), against
+under a second for the schematic.  So `make postlayout` runs the full size with the 3 dB
+drive steps of CI (33 transients at tt/ff/ss), and no run is bounded by wall time: each
+ngspice analysis has a counted point limit (`sim/ngspice.py`, `MAX_POINTS`), so a run that
+never ends is stopped and reported, and a slow machine only takes longer.
+
 ## The two sizes
 
 CI lays out about one tenth of the widths (`OutputStageParams` at the `ci` size, even finger
