@@ -102,7 +102,7 @@ for s in $(SIZES); do \
 endef
 define check_postlayout
 for s in $(SIZES); do \
-  case $$s in full) args="";; *) args="--corner tt";; esac; \
+  case $$s in full) args="--corner tt --corner ff --corner ss";; *) args="--corner tt";; esac; \
   $(PY) -m padriver check reports/signoff/postlayout_$$s --bench postlayout $$args \
     --open-failures spec/open_failures.json || exit 1; done
 endef
