@@ -199,11 +199,12 @@ delta = extracted - schematic.
 
 ## Post-layout rows on the full size (`padriver check reports/signoff/postlayout_full --bench postlayout --corner tt --corner ff --corner ss`)
 
+(Added by hand after the run of 2026-12-17; the next `make signoff` rewrites this file.)
 27 pass, 3 fail: `stage_gain_ss` (>= 8.1 dB, lowest G_chain over 2/4/6 GHz) measures 6.69 / 6.46 /
-7.19 dB at tt / ff / ss, lowest at 6 GHz (schematic 9.61 / 9.13 / 10.05 dB at 6 GHz).  The ci
+7.19 dB at tt / ff / ss, lowest at 6 GHz (schematic 9.61 / 9.47 / 10.05 dB at 6 GHz).  The ci
 size passes (8.23 dB at tt).  What the extraction adds at the full size: the differential
-input resistance at 6 GHz falls from 1123 to 241 ohm (tt), i.e. about 12 ohm of gate-feed
-series resistance per side in front of ~600 fF, against ~3 ohm in the schematic; at the ci
+input resistance at 6 GHz falls from 1123 to 241 ohm (tt), i.e. about 16 ohm of series
+resistance per side in front of ~600 fF (15.5 ohm at 4 GHz), against ~3.5 ohm in the schematic; at the ci
 size it falls only from 566 to 402 ohm (normalised).  The full-size rows are 3.7x longer and
 the gate feed does not scale with them.  Psat, Psat - OP1dB, PAE and every SOA row pass at all
 three corners.  Open: the full-size gate feed (strap both row ends, or a TopMetal gate bus
