@@ -270,8 +270,8 @@ def test_save_card_with_thousands_of_vectors_is_written(tmp_path):
     ladder = [f"r{i} n{i} n{i + 1} 1" for i in range(n)]
     saves = [f"v(n{i})" for i in range(n + 1)]
     body = "\n".join(["v1 n0 0 sin(0 1 1g)", *ladder, f"r_end n{n} 0 1k",
-                      f".save {' '.join(saves)}", ".tran 100p 1n",
-                      ".control", "run", "write tran.raw", ".endc"])
+                      *ng.tran_saving(saves, ".tran 100p 1n")])
+    assert "\nwrite tran.raw\n" in body
     res = run(Job("ladder", body), root=tmp_path)
     assert res.vec("v(n1500)").size > 5 and res.vec(f"v(n{n})").size > 5
     named = body.replace("write tran.raw", f"write tran.raw {' '.join(saves)}")

@@ -54,7 +54,8 @@ from typing import Sequence
 import numpy as np
 
 from ..gen import chain as ch
-from ..sim.ngspice import BUILD, REPO, Job, default_workers, run_many, usable_cores
+from ..sim.ngspice import (BUILD, REPO, Job, default_workers, run_many, tran_saving,
+                           usable_cores)
 from ..sim.spice_text import cards
 from ..spec.results import result, write_results
 from . import chain_benches as cb
@@ -206,7 +207,6 @@ def bench_body(netlist: str, devs, f: float, pin: float, s: Settings) -> str:
     # full precision in w: a 6-digit 2*pi*f drifts the phase by ~0.002 deg/ns at 4 GHz
     env = f"(time < {tr!r} ? 0.5 * (1 - cos({math.pi / tr!r} * time)) : 1)"
     saves = ["v(src)", "v(rfout)", "i(vdd)"] + soa.save_list(devs, "", _flat_ports(devs))
-    saves = list(dict.fromkeys(x.lower() for x in saves))
     return "\n".join([
         netlist.strip(),
         f"xchip rfin rfout vdd 0 {ch.SUBCKT}",
@@ -214,10 +214,9 @@ def bench_body(netlist: str, devs, f: float, pin: float, s: Settings) -> str:
         f"bsrc src 0 v = {amp!r} * {env} * sin({2 * math.pi * f!r} * time)",
         f"rs src rfin {RS:g}",
         f"rl rfout 0 {RL:g}",
-        f".save {' '.join(saves)}",
         # save from one window before the analysed two: the SOA peaks see three windows
-        f".tran {T / s.ppp:.6g} {tstop:.12g} {max(0.0, t0 - w * T):.12g} {T / s.ppp:.6g}",
-        ".control", "run", "write tran.raw", ".endc"])  # the .save card's vectors
+        *tran_saving(saves, f".tran {T / s.ppp:.6g} {tstop:.12g} "
+                            f"{max(0.0, t0 - w * T):.12g} {T / s.ppp:.6g}")])
 
 
 @dataclasses.dataclass

@@ -31,7 +31,7 @@ import numpy as np
 
 from ..gen.chain import IQ_OUT
 from ..gen.netlist import spice
-from ..sim.ngspice import BUILD, Job, run_many
+from ..sim.ngspice import BUILD, Job, run_many, tran_saving
 from . import fft, soa
 
 VDD = 1.2
@@ -114,12 +114,9 @@ def bench_body(dut: Dut, f: float, load: str, amp: float, periods: int = 30,
     saves += [f"i(v{n})" for n in dut.supplies]
     saves += soa.save_list(dut.devices, "xdut", dut.ports)
     saves += list(extra_save)
-    saves = list(dict.fromkeys(s.lower() for s in saves))
     return "\n".join([
         dut.text, dut.instance(), *bias, *src, *choke, load,
-        f".save {' '.join(saves)}",
-        f".tran {T / ppp:.6g} {tstop:.6g} {tstart:.6g} {T / ppp:.6g}",
-        ".control", "run", "write tran.raw", ".endc"])  # the .save card's vectors
+        *tran_saving(saves, f".tran {T / ppp:.6g} {tstop:.6g} {tstart:.6g} {T / ppp:.6g}")])
 
 
 @dataclasses.dataclass

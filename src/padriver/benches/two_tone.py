@@ -61,7 +61,7 @@ from typing import Callable, Sequence
 
 import numpy as np
 
-from ..sim.ngspice import BUILD, Job, run_many
+from ..sim.ngspice import BUILD, Job, run_many, tran_saving
 from . import fft, soa
 from .chain_benches import SPEC_CORNERS
 from . import loadpull as lp
@@ -219,12 +219,10 @@ def bench_body(dut: TwoToneDut, plan: Plan, amp: float, ppc: int = 40, ramp: flo
         saves += ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(nx)"]
     saves += [f"i(v{n})" for n in dut.supplies if n in dut.bias]
     saves += soa.save_list(dut.devices, "xdut", dut.ports)
-    saves = list(dict.fromkeys(s.lower() for s in saves))
     return "\n".join([
         dut.text, dut.instance(), *bias, *src, *load,
-        f".save {' '.join(saves)}",
-        f".tran {tmax:.6g} {tstop:.6g} {max(0.0, t_set - 2 * tmax):.6g} {tmax:.6g}",
-        ".control", "run", "write tran.raw", ".endc"])  # the .save card's vectors
+        *tran_saving(saves, f".tran {tmax:.6g} {tstop:.6g} "
+                            f"{max(0.0, t_set - 2 * tmax):.6g} {tmax:.6g}")])
 
 
 # --- one run reduced ---------------------------------------------------------------------

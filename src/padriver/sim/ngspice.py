@@ -16,6 +16,7 @@ import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
+from typing import Sequence
 
 import numpy as np
 
@@ -213,6 +214,16 @@ SPICEINIT_EXTRA = "set num_threads=1\n"
 # long form, takes a few 10^5 points.
 MAX_POINTS = 2_000_000
 _STOPPED = re.compile(r"simulation interrupted|pause requested", re.IGNORECASE)
+
+
+def tran_saving(saves: Sequence[str], tran: str) -> list[str]:
+    """The end of a transient deck: a .save card with `saves` (lower-cased, each once), the
+    `.tran` card, and a control block that writes tran.raw.  The write is bare: it stores
+    exactly the .save card's vectors, and naming them again on the write line fails past
+    ngspice's argument limit (an extracted stage's ~1500 device terminals: "write: too many
+    args", no raw file)."""
+    saves = list(dict.fromkeys(s.lower() for s in saves))
+    return [f".save {' '.join(saves)}", tran, ".control", "run", "write tran.raw", ".endc"]
 
 
 def _prepare(job: Job, root: Path) -> Path:
