@@ -4,15 +4,26 @@ the schematic (`padriver.gen.output_stage`): change a width and both views follo
 Floor plan (y up; x = 0 is the mirror axis):
 
     ptap ring ─────────────────────────────────────────────────────────────────────────
-    ccomp      vdd rcompt    [ outp TopMetal2 across; outn TopMetal1 over B ]     rcas  ccas
-    (cmim)         rcompb    cascode row   A | B B | A   gates strapped on top (gcas)  (cmim)
+    ccomp      vdd rcompt    gcas bus (Metal2-5) over the strap, to the riser ──── rcas  ccas
+    (cmim)         rcompb    [ outp TopMetal2 across; outn TopMetal1 over B ]            (cmim)
+                             cascode row   A | B B | A   gates strapped on top (gcas)
                              mid sheets    A | B | A (Metal2-4), A halves joined on Metal5
                              CS row        A | B B | A   sources up into the vss band
                              ptap strip (closes the ring across; latch-up tie near the rows)
-                   rbp       inp / inn buses (Metal3)                         rbn
+                   rbp       inp / inn buses (Metal3) under the gate plates:          rbn
+                             Metal4-5  inp plate | inn plate | inp plate  (per slot)
                              [ ntap ring, n-well at vdd: comp pmos A B B A, S/D = vcomp ]
+                             inp feeder (TopMetal1) ─── risers (Metal5) up into the A plates
                              vg (Metal3) ──────────────────────────────────────────────
-    ─────────────────────────────────────────────────────────────────────────────────────
+    ────────────────────────── inp pin (TopMetal1) | inn pin (Metal5 trunk up) ────────────
+
+Gate feed (what sets the full-size gain at 6 GHz): every CS gate strap drops to its Metal3
+bus every CS_DROP_PITCH; each slot carries a Metal4-5 plate of its own gate net joined to
+that bus along its length, and the pins feed the plates at their centres (inn straight up,
+inp through the TopMetal1 feeder to both A plates).  The first layout fed 0.8 µm Metal3 buses
+from their ends: ~12 ohm in series with each full-size gate (R-only extraction), 6.5-7.2 dB
+of gain at 6 GHz against 9.5-10.1 on the schematic.  The cascode gates likewise reach their
+cap through a Metal2-5 bus, not the 0.3 µm Metal1 strap alone (~100 ohm over the full row).
 
 A = side p (inp, midp, outp), B = side n.  Every pair is an A|BB|A row of unit devices
 (units of ng/2 fingers): common centroid, and the layout geometry is mirror-symmetric about
@@ -57,6 +68,15 @@ SLOT_GAP = 3.0  # µm between islands: TopMetal1 bands (1.64 µm space) and shee
 # Metal2; cap plates to the ring).  Every via is a node of the extracted resistor network.
 BAND_SPACE = 0.6
 SPARSE_SPACE = 1.5
+# input feed (µm): gate plates (Metal4-5) over the slots, y range; the inn trunk at
+# +TRUNK_X, the inp pin at -TRUNK_X; inp's TopMetal1 feeder (y range) and its Metal5 risers
+PLATE_Y = (-5.5, -0.45)
+TRUNK_X, TRUNK_W = 3.0, 2.0
+FEED_Y, RISER_W = (-12.0, -8.4), 4.0
+CS_DROP_PITCH = 2.5  # µm of CS gate strap per Metal2 drop to its bus (each a Via1 and a Via2)
+PIN_INSET = 0.8  # pin centre above the cell's bottom edge
+# cascode gate bus (Metal2-5) above the row: its height, its gap to the strap, drop pitch
+GCAS_BUS_H, GCAS_BUS_GAP, GCAS_DROP_PITCH = 2.5, 0.35, 4.0
 
 
 def _um(x: float) -> float:
@@ -307,7 +327,7 @@ def build(p: OutputStageParams):
     def bus_of(net):
         return inp_bus if net == "inp" else inn_bus
 
-    def drop_xs(bar: Box, n_per_um=1 / 6.0):
+    def drop_xs(bar: Box, n_per_um=1 / CS_DROP_PITCH):
         n = max(1, round(bar.w * n_per_um))
         return [pr.g(bar.x1 + bar.w * (k + 0.5) / n) for k in range(n)]
 
@@ -381,8 +401,18 @@ def build(p: OutputStageParams):
     inn_x1 = -inp_x2  # the two buses mirror each other
     b_inp = cv.rect("Metal3", Box(rbp.top.x1 - 0.1, inp_bus[0], inp_x2, inp_bus[1]))
     b_inn = cv.rect("Metal3", Box(inn_x1, inn_bus[0], rbn.top.x2 + 0.1, inn_bus[1]))
-    cv.label("Metal3", "inp", b_inp.x1 + 1.0, b_inp.cy)
-    cv.label("Metal3", "inn", b_inn.x2 - 1.0, b_inn.cy)
+    # Gate plates: over each slot a Metal4-5 plate of that slot's gate net (inp over the A
+    # slots, inn over the B slot), Via3 down to its own bus only; the Metal3 buses alone
+    # (fed at an end) put ~12 ohm in series with each full-size gate, -3 dB at 6 GHz
+    plates = {}
+    for k, sl in enumerate(slots):
+        net = "inn" if k == 1 else "inp"
+        pl_ = Box(sl.x1 - 0.3, PLATE_Y[0], sl.x2 + 0.3, PLATE_Y[1])
+        cv.stack(pl_, "Metal4", "Metal5", space=BAND_SPACE)
+        own = b_inn if net == "inn" else b_inp
+        cv.vias("Via3", Box(max(pl_.x1, own.x1), own.y1, min(pl_.x2, own.x2), own.y2),
+                space=BAND_SPACE)
+        plates[k] = pl_
 
     # --- vcomp divider above the strip (left column) ---------------------------------------
     lcb, lct = _um(r_cb.l), _um(r_ct.l)
@@ -416,6 +446,16 @@ def build(p: OutputStageParams):
     cv.rect("Metal1", Box(cas.islands[0].bars[0][0].x1, gcas_y[0], x_gs, gcas_y[1]))
     gstack = Box(x_gs - 1.0, gcy - 1.0, x_gs + 1.0, gcy + 1.0)
     cv.stack(gstack, "Metal1", "TopMetal1")
+    # a Metal2-5 bus above the strap, fed by drops all along it, carries gcas to the riser:
+    # the 0.3 µm Metal1 strap alone is ~100 ohm over the full-size row
+    gb_y1 = gcas_y[1] + GCAS_BUS_GAP
+    gbus = Box(cas.islands[0].activ.x1, gb_y1, gstack.x2, gb_y1 + GCAS_BUS_H)
+    cv.stack(gbus, "Metal2", "Metal5", space=SPARSE_SPACE,  # vias clear of the riser's
+             vias_in=Box(gbus.x1, gbus.y1, gstack.x1 - 0.5, gbus.y2))
+    for isl_ in cas.islands:
+        for bar, _ in isl_.bars:
+            for x in drop_xs(bar, 1 / GCAS_DROP_PITCH):
+                strap_via(cv, cas, bar, x, gb_y1 + 0.5)
     # vcomp riser to TopMetal1 (ccomp top plate), at the vcomp bar
     vstack = Box(x_vc - 1.0, vbar.y1, x_vc + 1.0, vbar.y1 + 2.0)
     cv.stack(vstack, "Metal2", "TopMetal1")
@@ -443,6 +483,22 @@ def build(p: OutputStageParams):
         cv.stack(side_box, "Metal1", "Metal5", space=SPARSE_SPACE)
         cv.rect("Metal5", Box(min(side, cap.bottom.x1), cap.bottom.y1,
                               max(side + pr.PTAP_W, cap.bottom.x2), cap.bottom.y2))
+    # input feeds from the pins at the cell's bottom edge: inn up a Metal4-5 trunk into the B
+    # plate; inp along a TopMetal1 feeder (under the vss band's 1.64 µm space) to a Metal5
+    # riser into each A plate's centre
+    t = Box(TRUNK_X - TRUNK_W / 2, ring.y1, TRUNK_X + TRUNK_W / 2, PLATE_Y[0] + 0.5)
+    cv.stack(t, "Metal4", "Metal5", space=SPARSE_SPACE,  # vias clear of the plate's
+             vias_in=Box(t.x1, t.y1, t.x2, PLATE_Y[0] - 0.3))
+    cv.label("Metal5", "inn", TRUNK_X, ring.y1 + PIN_INSET)
+    xa = [plates[k].cx for k in (0, 2)]
+    feed = cv.rect("TopMetal1", Box(xa[0] - RISER_W / 2, FEED_Y[0], xa[1] + RISER_W / 2,
+                                    FEED_Y[1]))
+    cv.rect("TopMetal1", Box(-TRUNK_X - TRUNK_W / 2, ring.y1, -TRUNK_X + TRUNK_W / 2,
+                             feed.y2))
+    cv.label("TopMetal1", "inp", -TRUNK_X, ring.y1 + PIN_INSET)
+    for x in xa:
+        r = cv.rect("Metal5", Box(x - RISER_W / 2, feed.y1, x + RISER_W / 2, PLATE_Y[0] + 0.5))
+        cv.vias("TopVia1", Box(r.x1, feed.y1, r.x2, feed.y2))
     # vss band down to the strip: stacks between the CS gate drops, left half mirrored
     xs = _free_xs(xl + 0.5, -0.5, cs_drops, pitch=4.0, half=0.3)
     for x in xs + [-x for x in xs]:
