@@ -49,14 +49,34 @@ its extraction and leaves the result file that `flows/ci_check.py` holds at tt.
 
 ## Run time of the full size
 
-The full-size extraction (13807 R and 72198 C after TICER, 869 device fingers) takes about
-80 minutes of kpex on one core, most of it kpex's own capacitance distribution.  Each
+The first full-size extraction (13807 R and 72198 C after TICER, 869 device fingers) took
+about 80 minutes of kpex on one core, most of it kpex's own capacitance distribution.  The
+layout with the gate plates (16079 R and 87663 C after TICER) took 9555 s, on a machine that
+ran unchanged benches 1.7-1.9x slower that day (`reports/ci_time.md`).  Each
 full-size extracted transient then takes 13-20 minutes on one core (SPARSE; KLU stops at
 the first time point with "Timestep too small", as on the unreduced ci netlist), against
 under a second for the schematic.  So `make postlayout` runs the full size with the 3 dB
 drive steps of CI (33 transients at tt/ff/ss), and no run is bounded by wall time: each
 ngspice analysis has a counted point limit (`sim/ngspice.py`, `MAX_POINTS`), so a run that
 never ends is stopped and reported, and a slow machine only takes longer.
+
+## The gate feed at full size
+
+The first layout fed each side's CS gates from one end of a 0.8 µm Metal3 bus (231 µm at full
+size) with a Metal2 drop every 6 µm. The full size then lost 2.5-2.9 dB of G_chain at 6 GHz:
+6.69/6.46/7.19 dB at tt/ff/ss against 8.1. An R-only extraction (kpex `--mode R`; about a
+minute) found the cause: about 12 Ω in series with each side's ~550 fF of gate. Scaling one
+layer's resistors at a time, in AC, showed where it sat: along the bus, in the vias (9 Ω each
+in kpex's table) and in the drops. The layout now has:
+- a drop every 2.5 µm;
+- over each slot, a Metal4-5 plate of that slot's gate net, joined by Via3 to its own bus
+  only;
+- feeds into the plates' centres: inn by a Metal5 trunk, inp by a TopMetal1 feeder to both A
+  plates.
+
+Each side has about 1.3 Ω left, and the R-only differential R_in at 6 GHz is 766 Ω against
+the schematic's 1123 Ω. The cascode gates' 0.3 µm Metal1 strap (~100 Ω end to end) now has a
+Metal2-5 bus over it.
 
 ## The two sizes
 
