@@ -55,7 +55,7 @@ CI time: `.ci/run` on a fresh clone pinned to 2 cores (`taskset -c 0,1`; the ben
 worker count from the cores the process may use), with an empty HOME, took 1478 s (24.6 min,
 venv build included; pytest 840 s of it, with the output stage's layout, DRC, LVS, extraction,
 planted faults and post-layout bench) while the full-size extraction ran on another core.  The
-last run (commit cb7ad62) took 3328 s (55.5 min), but the gate's unchanged benches ran 1.7-1.9x
+last run (commit 051a50b) took 3328 s (55.5 min), but the gate's unchanged benches ran 1.7-1.9x
 slower in it than before, so the machine was slower, not the CI (`reports/ci_time.md`).
 Every ngspice run is single-threaded (`set num_threads=1`).  `reports/ci_time.md` has each
 measured run.

@@ -13,7 +13,7 @@
 | 2 (`taskset -c 0,1`) | one ngspice thread per run, two-tone short form holding only the im3 point, chain sweep grid grown only as far as a curve needs (commit 7499c97), `scripts/ci_profile.py`, other cores partly loaded | 1392 s = 23.2 min (pytest 685 s, gate 666 s: two-tone 182, Monte Carlo 84, harmonic 252, chain AM-PM 145 s) | tests passed (240 passed, 4 xfailed); the gate then missed the new post-layout rows (fixed next) |
 | 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | the output stage's sign-off in CI: layout, ring assertion, DRC, LVS, extraction, planted faults, post-layout bench on the ci size (commit 663de9a); an extraction on four of the other cores | 1646 s = 27.4 min (pytest 963 s; gate: two-tone 194, Monte Carlo 72, harmonic 228, chain AM-PM 143 s) | passed (252 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass) |
 | 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | the same path with the reduction checks, AC cross-check and pre_layout=0 on extracted MOS (commit bdaa9ce); the full-size extraction (kpex, one core) running beside it | 1478 s = 24.6 min (pytest 840 s; gate: two-tone 162, Monte Carlo 72, harmonic 232, chain AM-PM 135 s) | passed (256 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass) |
-| 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | output stage with the reworked gate feed (commit cb7ad62; ci-size extraction 2074 R / 10806 C); the full-size extraction (kpex, one core) running beside it | 3328 s = 55.5 min (pytest 2162 s; gate: two-tone 304, Monte Carlo 121, harmonic 422, chain AM-PM 241 s) | passed (258 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass) |
+| 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | output stage with the reworked gate feed (commit 051a50b; ci-size extraction 2074 R / 10806 C); the full-size extraction (kpex, one core) running beside it | 3328 s = 55.5 min (pytest 2162 s; gate: two-tone 304, Monte Carlo 121, harmonic 422, chain AM-PM 241 s) | passed (258 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass) |
 
 Each includes building the venv (about 30 s).  The round-5 chain takes longer per drive point
 than the round-4 one (its power-sweep points need more settling doublings; the HD2 bench runs
@@ -39,7 +39,7 @@ well inside the budget: 24.6-27.4 min on 2 cores with the output stage's whole s
 (the ci-size extraction alone is about 2.5 min of kpex, single-threaded; the post-layout bench
 about 2 min on 2 cores).
 
-The cb7ad62 run is 2.25x the bdaa9ce run, and its gate benches are 1.7-1.9x slower than
+The 051a50b run is 2.25x the bdaa9ce run, and its gate benches are 1.7-1.9x slower than
 before (two-tone 304 against 162 s, harmonic 422 against 232 s, chain AM-PM 241 against 135 s).
 Those benches did not change between the two commits; only the output stage's layout did, and
 the gate does not run it.  So this run measured a slower machine, not a longer CI.  Still, it is
