@@ -1099,20 +1099,20 @@ def report(cell: str, out: Path, layout_root: Path | None = None,
             md += [f"Post-layout bench: MISSING (no {table.relative_to(out.parent)})", ""]
         res = out / f"postlayout_{size}" / "results_postlayout.json"
         if res.is_file() and d["postlayout"]:
-            md += _spec_verdict(res, d["postlayout"].get("corners") or [], d)
+            d["spec"], lines = _spec_verdict(res, d["postlayout"].get("corners") or [])
+            md += lines
     out.mkdir(parents=True, exist_ok=True)
     _write_json(out / "signoff.json", _small(data))
     (out / "README.md").write_text("\n".join(md) + "\n")
     return data
 
 
-def _spec_verdict(res: Path, corners: list[str], d: dict) -> list[str]:
+def _spec_verdict(res: Path, corners: list[str]) -> tuple[list[dict], list[str]]:
     """The post-layout rows of spec/spec.json held against the bench's result file at the
-    corners it ran (what `padriver check --bench postlayout` prints), as README lines; the
-    records go into `d['spec']`."""
+    corners it ran (what `padriver check --bench postlayout` prints): the records and their
+    README lines."""
     from ..spec.check import evaluate
     recs = evaluate([str(res)], benches=["postlayout"], corners=corners)
-    d["spec"] = recs
     n = {k: sum(r["status"] == k for r in recs) for k in ("PASS", "FAIL", "MISSING")}
     md = [f"Spec rows on this run (`padriver check {res.parent.name} --bench postlayout`, "
           f"corners {', '.join(corners)}): {n['PASS']} pass, {n['FAIL']} fail, "
@@ -1121,7 +1121,7 @@ def _spec_verdict(res: Path, corners: list[str], d: dict) -> list[str]:
     md += [f"| {r['row']} | {r['corner']} | {r['limit']} | "
            f"{'-' if r['measured'] is None else format(r['measured'], '.4g')} | {r['status']} |"
            for r in recs]
-    return md + [""]
+    return recs, md + [""]
 
 
 def _small(data: dict) -> dict:
