@@ -15,7 +15,7 @@ JOBS   ?= $(shell nproc)
 N      ?= 100
 
 .PHONY: all help hand dc loadpull ampm chain harmonic two-tone mc speedup qsens layout drc lvs pex \
-	postlayout signoff test venv clean
+	postlayout reduction signoff test venv clean
 all: hand dc loadpull ampm two-tone chain harmonic mc signoff
 
 help:
@@ -32,7 +32,8 @@ help:
 	@echo "make layout    output-stage layout (ring assertion included), sizes ci and full -> build/layout/<size>"
 	@echo "make drc / lvs / pex   the kit's DRC and LVS, klayout-pex extraction -> build/signoff/<size>"
 	@echo "make postlayout output stage, schematic vs extracted (full size tt/ff/ss, ci size tt)"
-	@echo "make signoff   all of the above and the report -> reports/signoff"
+	@echo "make reduction the reduced extraction against TICER's netlist, every figure at tt"
+	@echo "make signoff   all of the above (but reduction) and the report -> reports/signoff"
 	@echo "make test      the test suite (CI)"
 
 # The venv is (re)built whenever the pinned requirements change.
@@ -92,8 +93,7 @@ drc lvs pex: layout
 # the output stage's bench on the schematic and on the extraction, per size: the full size at
 # the three device corners, the ci size at tt (what CI runs); then the post-layout rows held
 # against the table at those corners.  The full size sweeps the drive in 3 dB steps like the
-# ci size: each extracted full-size transient takes 13-20 min on one core (869 devices,
-# 72k capacitors), so the 1.5 dB sweep (--long) would add 18 such runs to the 33
+# ci size (docs/signoff.md: run time)
 define run_postlayout
 for s in $(SIZES); do \
   case $$s in full) args="--corners tt,ff,ss";; *) args="--corners tt";; esac; \
@@ -109,6 +109,15 @@ endef
 postlayout: venv
 	$(run_postlayout)
 	$(check_postlayout)
+
+# the reduction after TICER (signoff/reduce.py) held on every figure of the bench at tt: the
+# reduced extraction (its runs reused from `make postlayout`) against TICER's netlist, per
+# size -> reports/signoff/postlayout_<size>/reduction_table.md.  CI holds the ci size
+# (tests/test_postlayout.py); the full size's TICER transients take ~3x the reduced ones'
+reduction: venv
+	@for s in $(SIZES); do \
+	  $(PY) -m padriver.benches.postlayout --size $$s --corners tt --reduction-check \
+	    --out reports/signoff/postlayout_$$s || exit 1; done
 
 # everything at once; the report (reports/signoff/README.md, signoff.json) is written even when
 # a step fails, so that it shows which

@@ -105,6 +105,76 @@ def test_reduced_extraction_matches_the_unreduced(ci_run):
     assert abs(ext["gain_ac_6GHz_db"] - sch["gain_ac_6GHz_db"]) > 0.05
 
 
+@pytest.fixture(scope="module")
+def reduction_ci(ci_run, stage_ci):
+    """The reduction after TICER held on every figure (ci size, tt): the reduced view's runs
+    are ci_run's, reused; TICER's netlist runs the same points."""
+    pex = stage_ci["pex"]
+    return pl.reduction_check("ci", ("tt",), pex, pex.with_name(pex.stem + "_ticer.sp"),
+                              OUT, root=OUT / "sim")
+
+
+def test_reduction_moves_no_figure_past_its_limit(reduction_ci, stage_ci):
+    """signoff/reduce.py against TICER's netlist: every figure of the bench within 0.05 dB,
+    0.1 deg or 0.2 %, while the reduction removed most capacitors."""
+    data = reduction_ci
+    bad = [r for r in data["rows"] if not r["ok"]]
+    assert data["ok"] and not bad, bad
+    figs = {r["figure"] for r in data["rows"]}
+    assert {"gain_t_6GHz_db", "gain_chain_6GHz_db", "psat_dbm", "op1db_dbm", "pae_peak_pct",
+            "ampm_to_op1db_deg", "soa_vds_n", "rin_6GHz_ohm", "cin_6GHz_ff", "vg_v"} <= figs
+    st = json.loads((stage_ci["run"] / "pex.json").read_text())["stats"]
+    assert st["C"] < 0.5 * st["ticer"]["C"] and st["R"] <= st["ticer"]["R"]
+    assert st["C_total"] == pytest.approx(st["ticer"]["C_total"], rel=1e-6, abs=0)
+    print(f"reduction: C {st['ticer']['C']} -> {st['C']}, R {st['ticer']['R']} -> {st['R']}; "
+          f"largest move against its limit: {data['worst']}")
+
+
+@pytest.mark.parametrize("key,ref,lim", [("gain_t_6GHz_db", 8.0, 0.05),
+                                         ("psat_dbm", 15.0, 0.05),
+                                         ("ampm_to_op1db_deg", 2.0, 0.1),
+                                         ("pae_peak_pct", 47.0, 0.094),
+                                         ("soa_vds_n", 1.4, 0.0028),
+                                         ("soa_vds_p", 1e-4, 1e-3),
+                                         ("rin_6GHz_ohm", 420.0, 0.84)])
+def test_reduction_limits_just_past_each_side(key, ref, lim):
+    """Each kind of figure at its limit passes, just past it fails, above and below; one
+    figure past while the others hold fails the verdict."""
+    other = {"vg_v": 0.6, "psat_dbm": 15.0}
+    for sign in (1, -1):
+        at = pl.compare_reduction({"tt": {**other, key: ref + sign * lim * 0.999}},
+                                  {"tt": {**other, key: ref}})
+        past = pl.compare_reduction({"tt": {**other, key: ref + sign * lim * 1.001}},
+                                    {"tt": {**other, key: ref}})
+        assert all(r["ok"] for r in at)
+        assert [r["figure"] for r in past if not r["ok"]] == [key]
+        assert sum(r["ok"] for r in past) == len(past) - 1
+
+
+def test_reduction_worst_is_the_largest_against_its_limit(tmp_path, monkeypatch):
+    """The reported worst figure is the greatest |delta| / limit, in both orders."""
+    figs = [("gain_t_2GHz_db", 0.01), ("gain_t_6GHz_db", 0.04)]
+    for order in (figs, figs[::-1]):
+        red = {"tt": {k: 10.0 + d for k, d in order}}
+        tic = {"tt": {k: 10.0 for k, _ in order}}
+        monkeypatch.setattr(pl, "measure", lambda text, view, setup, corners, pin, root,
+                            _it=iter([red, tic]): next(_it))
+        monkeypatch.setattr(pl.Setup, "for_size", classmethod(lambda cls, size: None))
+        pex = tmp_path / "a.sp"
+        pex.write_text("")
+        data = pl.reduction_check("ci", ("tt",), pex, pex, tmp_path / "out")
+        assert data["worst"]["figure"] == "gain_t_6GHz_db" and data["ok"]
+
+
+def test_reduction_check_refuses_a_missing_or_nonfinite_figure():
+    with pytest.raises(KeyError):
+        pl.compare_reduction({"tt": {"psat_dbm": 15.0}}, {"tt": {}})
+    with pytest.raises(ValueError):
+        pl.compare_reduction({"tt": {"psat_dbm": float("nan")}}, {"tt": {"psat_dbm": 15.0}})
+    with pytest.raises(ValueError):
+        pl.compare_reduction({"tt": {}}, {"tt": {}})
+
+
 def test_result_file_is_what_check_reads(ci_run):
     _, out = ci_run
     f = out / "results_postlayout.json"

@@ -38,12 +38,13 @@ import json
 import math
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import Sequence
 
 import numpy as np
 
-from ..sim.ngspice import BUILD
+from ..sim.ngspice import BUILD, default_workers
 from ..sim.spice_text import cards
 from . import fft
 from . import loadpull as lp
@@ -297,8 +298,8 @@ def measure(text: str, view: str, setup: Setup, corners: Sequence[str] = ("tt",)
     check_view(text, view)
     root = Path(root) if root else OUT / setup.size / view / "sim"
     probe = stage_dut(text, setup)
-    bias: dict[str, dict] = {}
-    for c in corners:
+
+    def bias_of(c: str) -> dict:
         vg = lp.bias_for_current(probe, c, setup.iq, root=root)
         # drain current (full size) at the schematic's bias, from the same DC sweep (read
         # back): the schematic's own is the design Iq by construction
@@ -306,8 +307,13 @@ def measure(text: str, view: str, setup: Setup, corners: Sequence[str] = ("tt",)
         if vg_ref:
             v, i = lp.quiescent_sweep(probe, c, root=root)
             i_ref = float(np.interp(vg_ref[c], v, i))
-        bias[c] = {"vg_v": vg, "iq_ma": setup.iq * setup.ratio * 1e3,
-                   "iq_at_schematic_vg_ma": i_ref * setup.ratio * 1e3}
+        return {"vg_v": vg, "iq_ma": setup.iq * setup.ratio * 1e3,
+                "iq_at_schematic_vg_ma": i_ref * setup.ratio * 1e3}
+
+    # the corners' DC sweeps at once (each is one ngspice run; on the full-size extraction
+    # one takes minutes)
+    with ThreadPoolExecutor(min(len(corners), default_workers())) as ex:
+        bias = dict(zip(corners, ex.map(bias_of, corners)))
 
     def make(c: str) -> lp.Dut:
         return stage_dut(text, setup, vg=bias[c]["vg_v"])
@@ -533,6 +539,90 @@ def run(size: str, corners: Sequence[str], pex: Path | None, out: Path,
     return data
 
 
+# --- the reduction after TICER, held on every figure ---------------------------------------
+
+# signoff/reduce.py (small capacitors merged per net pair, series resistors folded) against
+# TICER's netlist, figure by figure at the same bench points: dB figures within 0.05 dB,
+# phases within 0.1 deg (a 0.05 dB amplitude error is a 0.33 deg one in phase), every other
+# figure within 0.2 % of its value, voltages within 1 mV where that is more (the compensation
+# pmos's peak VDS is a numerical zero, ~0.1 mV: its source and drain are one net; 1 mV is
+# below 0.2 % of every other peak voltage, 1.2-1.5 V)
+REDUCTION_DB, REDUCTION_DEG, REDUCTION_REL, REDUCTION_V = 0.05, 0.1, 2e-3, 1e-3
+
+
+def reduction_limit(key: str, value: float) -> float:
+    """How far a figure may move by the reduction (see REDUCTION_DB)."""
+    if key.endswith(("_db", "_dbm")):
+        return REDUCTION_DB
+    if key.endswith("_deg"):
+        return REDUCTION_DEG
+    if key.startswith("soa_") or key.endswith("_v"):
+        return max(REDUCTION_REL * abs(value), REDUCTION_V)
+    return REDUCTION_REL * abs(value)
+
+
+def compare_reduction(reduced: dict[str, dict], ticer: dict[str, dict]) -> list[dict]:
+    """Every numeric figure of both views per corner: reduced, TICER, delta, limit, ok."""
+    rows = []
+    for c, fr in reduced.items():
+        ft = ticer[c]
+        for key in sorted(k for k, v in fr.items() if isinstance(v, (int, float))
+                          and not isinstance(v, bool) and k != "ratio"):
+            if key not in ft:
+                raise KeyError(f"figure {key} at {c} missing from the TICER view")
+            d = fr[key] - ft[key]
+            lim = reduction_limit(key, ft[key])
+            if not (math.isfinite(d) and math.isfinite(lim)):
+                raise ValueError(f"figure {key} at {c} is not finite: {fr[key]}, {ft[key]}")
+            rows.append({"corner": c, "figure": key, "reduced": fr[key], "ticer": ft[key],
+                         "delta": d, "limit": lim, "ok": abs(d) <= lim})
+    if not rows:
+        raise ValueError("no figure to compare")
+    return rows
+
+
+def reduction_check(size: str, corners: Sequence[str], pex: Path, ticer: Path, out: Path,
+                    pin: Sequence[float] = PIN_SHORT, root: Path | None = None) -> dict:
+    """The bench on the reduced extraction and on TICER's netlist (the reduced view's runs
+    are the main bench's, reused from its run folder), every figure compared; writes
+    reduction.json and reduction_table.md in `out`."""
+    setup = Setup.for_size(size)
+    base = Path(root) if root else OUT / size
+    t0 = time.time()
+    red = measure(Path(pex).read_text(), "extracted", setup, corners, pin,
+                  root=base / "extracted" / "sim")
+    # where `postlayout --pex <ticer> --root <base>/ticer` puts its extracted runs: a TICER
+    # bench run on its own (other cores, while the main bench runs) is reused here
+    tic = measure(Path(ticer).read_text(), "extracted", setup, corners, pin,
+                  root=base / "ticer" / "extracted" / "sim")
+    rows = compare_reduction(red, tic)
+    worst = max(rows, key=lambda r: abs(r["delta"]) / r["limit"] if r["limit"] else
+                (math.inf if r["delta"] else 0.0))
+    data = {"size": size, "corners": list(corners), "pex": _rel(pex), "ticer": _rel(ticer),
+            "limits": {"db": REDUCTION_DB, "deg": REDUCTION_DEG, "rel": REDUCTION_REL,
+                       "v": REDUCTION_V},
+            "seconds": time.time() - t0, "ok": all(r["ok"] for r in rows),
+            "worst": worst, "rows": rows}
+    out.mkdir(parents=True, exist_ok=True)
+    lp.write_json(out / "reduction.json", data)
+    fmt = lambda v: f"{v:.6g}"  # noqa: E731
+    lines = [f"# The reduction after TICER, {size} size, {', '.join(corners)}", "",
+             f"Reduced netlist (`{_rel(pex)}`) against TICER's (`{_rel(ticer)}`), the same "
+             "bench points; delta = reduced - TICER; limit: 0.05 dB on dB figures, 0.1 deg "
+             "on phases, 0.2 % of the value otherwise (voltages: or 1 mV, whichever is more).",
+             "",
+             f"Verdict: {'PASS' if data['ok'] else 'FAIL'}; largest delta against its limit: "
+             f"{worst['figure']} at {worst['corner']}, {fmt(worst['delta'])} "
+             f"(limit {fmt(worst['limit'])}).", "",
+             "| corner | figure | reduced | TICER | delta | limit | ok |",
+             "|---|---|---|---|---|---|---|"]
+    lines += [f"| {r['corner']} | {r['figure']} | {fmt(r['reduced'])} | {fmt(r['ticer'])} | "
+              f"{fmt(r['delta'])} | {fmt(r['limit'])} | {'yes' if r['ok'] else 'NO'} |"
+              for r in rows]
+    (out / "reduction_table.md").write_text("\n".join(lines) + "\n")
+    return data
+
+
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(description="output stage: schematic vs extracted netlist")
@@ -543,6 +633,11 @@ def main(argv=None) -> int:
     ap.add_argument("--out", type=Path, required=True)
     ap.add_argument("--long", action="store_true",
                     help=f"the power sweep every 1.5 dB ({len(PIN_LONG)} points) instead of 3 dB")
+    ap.add_argument("--root", type=Path, default=None,
+                    help="run folders (default build/postlayout/<size>)")
+    ap.add_argument("--reduction-check", action="store_true",
+                    help="instead of the bench: the reduced extraction against TICER's netlist "
+                         "(<pex>_ticer.sp), every figure; exit 1 past a limit")
     ap.add_argument("--schematic-only", action="store_true",
                     help="no extracted view (no result file: the rows are post-layout figures)")
     a = ap.parse_args(argv)
@@ -552,11 +647,24 @@ def main(argv=None) -> int:
         print(f"postlayout: error: no extracted netlist at {pex} (run the signoff flow, give "
               "--pex, or --schematic-only)", file=sys.stderr)
         return 2
+    if a.reduction_check:
+        ticer = pex.with_name(pex.stem + "_ticer.sp")
+        if not ticer.is_file():
+            print(f"postlayout: error: no TICER netlist at {ticer}", file=sys.stderr)
+            return 2
+        try:
+            data = reduction_check(a.size, corners, pex, ticer, a.out,
+                                   PIN_LONG if a.long else PIN_SHORT, root=a.root)
+        except NetlistError as e:
+            print(f"postlayout: error: {e}", file=sys.stderr)
+            return 2
+        print((a.out / "reduction_table.md").read_text())
+        return 0 if data["ok"] else 1
     # the signoff flow's unreduced extraction beside the reduced one, when there is one
     unreduced = None if pex is None else pex.with_name(pex.stem + "_unreduced.sp")
     try:
         data = run(a.size, corners, pex, a.out, PIN_LONG if a.long else PIN_SHORT,
-                   a.schematic_only, unreduced=unreduced if unreduced and
+                   a.schematic_only, root=a.root, unreduced=unreduced if unreduced and
                    unreduced.is_file() else None)
     except NetlistError as e:
         print(f"postlayout: error: {pex}: {e}", file=sys.stderr)

@@ -51,10 +51,13 @@ from pathlib import Path
 
 from ..sim.ngspice import BUILD, REPO, pdk_root, usable_cores
 from ..gen.cdl import MOS_MODELS
-from ..sim.spice_text import statements
+from ..sim.spice_text import KIT_SUBCKT_MODELS, _element, _is_number, _params, si, statements  # noqa: F401
+from ..signoff import kpex_fast, reduce
 
 KIT = "ihp-sg13g2"
-KPEX_VERSION = "0.6.12"  # klayout-pex, pinned: its output format and CLI flags are parsed here
+# klayout-pex, pinned: its output format and CLI flags are parsed here, and the speed
+# patches (signoff/kpex_fast.py) are written against its sources
+KPEX_VERSION = kpex_fast.KPEX_VERSION
 # kpex's own TICER reduction (`--reduce ticer`): nodes whose time constant is at most this are
 # eliminated exactly in R and by their C's redistribution.  0.1 ps is 1/400 of the period at
 # 24 GHz (the fourth harmonic of 6 GHz).  Measured on the ci-size stage: 3152 nodes -> 635
@@ -67,10 +70,6 @@ PEX_VENV = BUILD / "venv-pex"
 # klayout-pex needs Python >= 3.12; the project venv is 3.11
 PEX_PYTHON_CANDIDATES = ("/root/.pyenv/versions/3.12.1/bin/python", "python3.12")
 CONGRATS = "Congratulations! Netlists match."
-# subcircuit models of the kit's ngspice library that layout/LVS netlists write as M/C/R
-# elements but ngspice must call with X (they are .subckt, not .model, in the kit)
-KIT_SUBCKT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
-                     "cap_cmim", "cap_rfcmim", "rppd", "rsil", "rhigh", "sg13_hv_svaricap"}
 # The kit's MOS subcircuits take pre_layout (default 1): with 1 the model carries an allowance
 # for the layout's gate overlap and fringe (lov, dlq, and an outer fringe cfrw divided by ng),
 # which an extraction adds itself.  kpex writes one device per finger (ng=1), and with
@@ -350,58 +349,6 @@ def _all_subckts(text: str) -> dict[str, tuple[list[str], list[str]]]:
         elif cur is not None and not key.startswith("."):
             out[cur][1].append(ln)
     return out
-
-
-_SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-       "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-def si(value: str) -> float:
-    """A SPICE number: 1e-06, 150f, 2.2u, 4meg (trailing unit letters ignored)."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", value.strip())
-    if not m:
-        raise ValueError(f"not a SPICE number: {value!r}")
-    v, suf = float(m.group(1)), m.group(2).lower()
-    for k in ("meg", "t", "g", "k", "m", "u", "n", "p", "f", "a"):
-        if suf.startswith(k):
-            return v * _SI[k]
-    return v
-
-
-def _is_number(tok: str) -> bool:
-    try:
-        si(tok)
-        return True
-    except ValueError:
-        return False
-
-
-def _params(tokens: list[str]) -> dict[str, str]:
-    return {k.lower(): v for k, _, v in (t.partition("=") for t in tokens if "=" in t)}
-
-
-def _element(line: str) -> tuple[str, list[str], str | None, dict[str, str], float | None]:
-    """(kind, nodes, model, params, value) of one element line.  kind: 'R'/'C' for a
-    parasitic with a numeric value, 'dev' for a device (X/M, or C/R with a kit model)."""
-    tok = line.split()
-    head = tok[0][0].upper()
-    # KLayout CDL names a device model as $[rppd]; $SUB=... is a parameter
-    plain = [t[2:-1] if t.startswith("$[") and t.endswith("]") else t
-             for t in tok[1:] if "=" not in t]
-    params = _params(tok[1:])
-    if head in "RC" and len(plain) >= 3 and _is_number(plain[2]) and \
-            not (len(plain) > 3 and plain[3] in KIT_SUBCKT_MODELS):
-        return head, plain[:2], None, params, si(plain[2])
-    if head in "RC" and len(plain) >= 3:
-        # LVS form: `C1 top bot [value] cap_cmim w=.. l=..`, `R1 a b [value] rppd ...`
-        model = next((t for t in plain[2:] if t in KIT_SUBCKT_MODELS), plain[-1])
-        nodes = [t for t in plain[:plain.index(model)] if not _is_number(t)]
-        return "dev", nodes, model, params, None
-    if head == "M" and len(plain) >= 5:
-        return "dev", plain[:4], plain[4], params, None
-    if head == "X":
-        return "dev", plain[:-1], plain[-1] if plain else None, params, None
-    return "dev", plain[:-1], plain[-1] if plain else None, params, None
 
 
 def _cdl_param(params: dict[str, str], key: str, default: float) -> float:
@@ -733,13 +680,34 @@ def check_reduction(reduced: dict, full: dict, rel: float = 1e-3) -> None:
                        f"{reduced['R']} R, {reduced['C']} C")
 
 
-def wrap_pex(extracted_path, subckt: str, ports: list[str], substrate: str | None = None) -> str:
+def check_pair_capacitance(reduced: str, before: str, rel: float = 1e-6) -> None:
+    """The reduced netlist keeps the capacitance between every pair of nets (within `rel`
+    of the larger of the pair's value and 1 aF)."""
+    a, b = (reduce.pair_capacitance(_subckt_body(t)[2]) for t in (reduced, before))
+    bad = [(k, a.get(k, 0.0), b.get(k, 0.0)) for k in sorted(set(a) | set(b))
+           if abs(a.get(k, 0.0) - b.get(k, 0.0)) > rel * max(b.get(k, 0.0), 1e-18)]
+    if bad:
+        k, x, y = bad[0]
+        raise PexError(f"the reduction changed the capacitance between {len(bad)} net pair(s),"
+                       f" e.g. {k[0]}-{k[1]}: {y:.4g} -> {x:.4g} F")
+
+
+def wrapped_names(top: str) -> tuple[str, str, str]:
+    """The wrapped netlists pex_run writes: reduced (what the benches run), TICER only, and
+    kpex's unreduced extraction."""
+    return f"{top}_pex.sp", f"{top}_pex_ticer.sp", f"{top}_pex_unreduced.sp"
+
+
+def wrap_pex(extracted_path, subckt: str, ports: list[str], substrate: str | None = None,
+             c_min: float | None = None) -> str:
     """kpex's netlist as `.SUBCKT <subckt> <ports in schematic order>`: benches use it in
     place of the schematic subcircuit.  kpex orders ports by layout: they are mapped by name
     (case-insensitive).  A substrate port kpex adds when the layout has no tie (sub!/VSUBS)
     is joined to the port `substrate` ("0": global ground, for a cell without a ground
     port); any other port difference is an error.  Device lines
-    become X calls (the kit's MOS, cmim and rppd are ngspice subcircuits)."""
+    become X calls (the kit's MOS, cmim and rppd are ngspice subcircuits).  `c_min`: the
+    body reduced further (signoff/reduce.py: capacitors below c_min merged per net pair,
+    series resistors folded)."""
     path = Path(extracted_path)
     text = path.read_text()
     try:
@@ -771,6 +739,7 @@ def wrap_pex(extracted_path, subckt: str, ports: list[str], substrate: str | Non
     out = [f"* {subckt}: parasitic extraction (klayout-pex {KPEX_VERSION}, 2.5D RC, cmim black "
            f"box) of {path.name}", f"* ports in schematic order; kpex order was: {' '.join(kports)}",
            f".SUBCKT {subckt} {' '.join(ports)}"]
+    lines = []
     for ln in body:
         tok = ln.split()
         tok = [_node(tok[0])] + [t if "=" in t else rename[t] if t in rename else _node(t)
@@ -786,7 +755,11 @@ def wrap_pex(extracted_path, subckt: str, ports: list[str], substrate: str | Non
         if kind == "dev" and model in MOS_MODELS and not any(
                 t.lower().startswith("pre_layout=") for t in tok):
             tok.append(POST_LAYOUT_MOS)
-        out.append(_wrap_line(" ".join(tok)))
+        lines.append(" ".join(tok))
+    if c_min is not None:
+        lines, red = reduce.reduce_body(lines, ports, c_min)
+        out.insert(2, f"* reduced after TICER: {red.line()}")
+    out += [_wrap_line(ln) for ln in lines]
     out.append(f".ENDS {subckt}")
     return "\n".join(out) + "\n"
 
@@ -878,6 +851,20 @@ def _compare_devices(layout: dict, schematic: dict) -> list[str]:
     return bad
 
 
+def kpex_command(kpex: Path, gds: Path, cdl: Path, top: str, out_dir: Path, threads: int,
+                 stock: bool = False) -> list[str]:
+    """The extraction's kpex command line: 2.5D RC, cmim black box, TICER.  By default kpex
+    runs with the speed patches of signoff/kpex_fast.py, by the extraction venv's own Python
+    (same netlist; 16x faster at the full size); `stock`: kpex as installed."""
+    head = [str(kpex)] if stock else [str(kpex.parent / "python"), kpex_fast.__file__]
+    return head + ["extract", "--pdk", KIT, "--gds", str(gds), "--schematic", str(cdl),
+                   "--cell", top, "--2.5D", "--mode", "RC", "--blackbox", "true",
+                   "--cache-lvs", "false", "--out-dir", str(out_dir), "--threads", str(threads),
+                   "--reduce", "ticer", "--reduce-tau", REDUCE_TAU,
+                   # kpex's default level echoes the whole netlist (18k lines at the ci size)
+                   "--log-level", "info"]
+
+
 def pex(gds, cdl, top: str, run_dir, *, threads: int | None = None,
         substrate: str | None = "auto", ports: list[str] | None = None,
         smoke: bool = True) -> Path:
@@ -919,19 +906,14 @@ def pex_run(gds, cdl, top: str, run_dir, *, threads: int | None = None,
             raise PexError(f"nothing to rewrap: no kpex output in {full.parent}")
         if full.stat().st_mtime < gds.stat().st_mtime:
             raise PexError(f"the kpex output in {full.parent} is older than {gds.name}")
-        _clean(run_dir, [f"{top}_pex.sp", f"{top}_pex_unreduced.sp"])
+        _clean(run_dir, wrapped_names(top))
         # kpex's run time: from the flat copy it was given to its last output file
         flat = run_dir / "flat" / gds.name
         dt = raw.stat().st_mtime - flat.stat().st_mtime if flat.is_file() else 0.0
     else:
-        _clean(run_dir, ["kpex", "flat", f"{top}_pex.sp", f"{top}_pex_unreduced.sp",
-                         "kpex.out"])
+        _clean(run_dir, ["kpex", "flat", "kpex.out", *wrapped_names(top)])
         flat = flatten(gds, top, run_dir / "flat" / gds.name)
-        threads = threads or usable_cores()
-        cmd = [str(kpex), "extract", "--pdk", KIT, "--gds", str(flat), "--schematic",
-               str(cdl), "--cell", top, "--2.5D", "--mode", "RC", "--blackbox", "true",
-               "--cache-lvs", "false", "--out-dir", str(out_dir), "--threads", str(threads),
-               "--reduce", "ticer", "--reduce-tau", REDUCE_TAU]
+        cmd = kpex_command(kpex, flat, cdl, top, out_dir, threads or usable_cores())
         rc, out, dt = _run(cmd, run_dir, run_dir / "kpex.out", PexError)
         if rc != 0 or not raw.is_file() or not full.is_file():
             raise PexError(f"kpex failed (exit {rc}{'' if raw.is_file() else ', no netlist'})"
@@ -942,7 +924,6 @@ def pex_run(gds, cdl, top: str, run_dir, *, threads: int | None = None,
     text = raw.read_text()
     stats = extraction_stats(text)
     check_reduction(stats, stats_full)
-    stats["unreduced"] = {k: stats_full[k] for k in ("R", "C", "C_total", "R_total")}
     lay_dev = device_totals(text, inert=False)
     sch_dev = device_totals(sch_text, top)
     bad = _compare_devices(lay_dev, sch_dev)
@@ -954,16 +935,24 @@ def pex_run(gds, cdl, top: str, run_dir, *, threads: int | None = None,
         raise PexError("extracted devices differ from the schematic: " + "; ".join(bad)
                        + (f" (kpex's LVS said: {'; '.join(said[:3])})" if said else ""))
     kpex_match = lvs_log.is_file() and CONGRATS in lvs_log.read_text(errors="replace")
-    wrapped = run_dir / f"{top}_pex.sp"
-    wrapped.write_text(wrap_pex(raw, top, ports, substrate=substrate))
-    # the unreduced extraction, wrapped alike: what the reduction is checked against
-    (run_dir / f"{top}_pex_unreduced.sp").write_text(wrap_pex(full, top, ports,
-                                                              substrate=substrate))
+    # three wraps: the reduced netlist the benches run (TICER, then signoff/reduce.py), and
+    # what each reduction is checked against: TICER's output and kpex's unreduced netlist
+    wrapped, ticer, unreduced = (run_dir / n for n in wrapped_names(top))
+    wrapped.write_text(wrap_pex(raw, top, ports, substrate=substrate, c_min=reduce.C_MIN))
+    ticer.write_text(wrap_pex(raw, top, ports, substrate=substrate))
+    unreduced.write_text(wrap_pex(full, top, ports, substrate=substrate))
+    stats_ticer = stats
+    stats = extraction_stats(wrapped.read_text())
+    check_reduction(stats, stats_ticer)
+    check_pair_capacitance(wrapped.read_text(), ticer.read_text())
+    stats["ticer"] = {k: stats_ticer[k] for k in ("R", "C", "C_total", "R_total")}
+    stats["unreduced"] = {k: stats_full[k] for k in ("R", "C", "C_total", "R_total")}
     op_ok = None
     if smoke:
         smoke_op(wrapped, top, ports, run_dir / "op")
         op_ok = True
     versions = {"kpex": _version([str(kpex), "--version"]),
+                "kpex_patches": f"kpex_fast {', '.join(kpex_fast.SOURCE_SHA256)}",
                 "klayout": _version(["klayout", "-b", "-v"])}
     return PexResult(netlist=wrapped, raw=raw, stats=stats, devices_layout=lay_dev,
                      devices_schematic=sch_dev, kpex_lvs_match=kpex_match, op_ok=op_ok,
@@ -1083,9 +1072,11 @@ def report(cell: str, out: Path, layout_root: Path | None = None,
                         f" pins" + (f"; {r['mismatches'][:3]}" if r.get("mismatches") else ""))
             else:
                 st = r.get("stats") or {}
-                un = st.get("unreduced") or {}
+                un, ti = st.get("unreduced") or {}, st.get("ticer") or {}
                 what = (f"{st.get('R')} R, {st.get('C')} C ({(st.get('C_total') or 0) * 1e15:.1f}"
-                        f" fF) after TICER (tau {REDUCE_TAU}s; before: {un.get('R')} R, "
+                        f" fF) after TICER (tau {REDUCE_TAU}s) and the reduction "
+                        f"(C < {reduce.C_MIN * 1e18:g} aF merged per net pair; TICER alone: "
+                        f"{ti.get('R')} R, {ti.get('C')} C; unreduced: {un.get('R')} R, "
                         f"{un.get('C')} C), {st.get('devices')} devices" if st else
                         r.get("error", ""))
             rows.append(f"| {step.upper()} | {r.get('verdict')} | {what} | "
@@ -1097,6 +1088,18 @@ def report(cell: str, out: Path, layout_root: Path | None = None,
             md += [f"Post-layout bench (`postlayout_{size}/`):", "", body, ""]
         else:
             md += [f"Post-layout bench: MISSING (no {table.relative_to(out.parent)})", ""]
+        red = out / f"postlayout_{size}" / "reduction.json"
+        d["reduction"] = json.loads(red.read_text()) if red.is_file() else None
+        if d["reduction"]:
+            R = d["reduction"]
+            w = R["worst"]
+            md += [f"The reduction after TICER against TICER's netlist (`postlayout_{size}/"
+                   f"reduction_table.md`, {', '.join(R['corners'])}): "
+                   f"{'PASS' if R['ok'] else 'FAIL'} on {len(R['rows'])} figures; largest "
+                   f"against its limit: {w['figure']} {w['delta']:+.4g} (limit {w['limit']:.3g})"
+                   f" at {w['corner']}.", ""]
+        else:
+            md += [f"Reduction check: MISSING (no postlayout_{size}/reduction.json)", ""]
         res = out / f"postlayout_{size}" / "results_postlayout.json"
         if res.is_file() and d["postlayout"]:
             d["spec"], lines = _spec_verdict(res, d["postlayout"].get("corners") or [])
@@ -1130,7 +1133,8 @@ def _small(data: dict) -> dict:
     def walk(o):
         if isinstance(o, dict):
             return {k: walk(v) for k, v in o.items() if k not in ("curve", "gds", "cdl", "lyrdb",
-                                                               "log", "lvsdb", "netlist", "raw")}
+                                                               "log", "lvsdb", "netlist", "raw",
+                                                               "rows")}
         if isinstance(o, list):
             return [walk(v) for v in o]
         return o

@@ -1,0 +1,250 @@
+"""klayout-pex with three run-time speed patches; the extracted netlist stays kpex's own.
+
+Run by the extraction venv's Python (3.12, klayout-pex installed), never imported by the
+project venv's code:
+
+    build/venv-pex/bin/python src/padriver/signoff/kpex_fast.py extract --pdk ... (kpex's CLI)
+    build/venv-pex/bin/python src/padriver/signoff/kpex_fast.py --check   (version and sources)
+
+Why: on the output stage kpex 0.6.12 (2.5D RC) spent 69 % of its time in
+`ExtractionResults.summarize`, which it computes three times per run (CSV writer, netlist
+expander, `check_rc_netlist`), mostly clipping each capacitance's area to the Voronoi cell of
+every candidate node site (`capacitance_distributor.Area.clipped_to_cell`); at the full size
+also in `merged_small_capacitances`, which for each small capacitor scans every large one of
+the same net pair.  The full size took 9555 s.  The patches, each giving kpex's own result
+to the bit:
+
+1. `summarize` computed once per `ExtractionResults` (its three callers only read it).
+2. `merged_small_capacitances` with an index from node to the large capacitors on it: the
+   same candidates in the same order, so `max` picks the same one.
+3. `Area.clipped_to_cell` clips in kpex's order (the candidate list's) but skips each clip
+   that cannot cut: one whose half-plane holds the part's bounding box (margin NOOP_MARGIN,
+   far above rounding); and it stops at the first site farther in x than twice the
+   distance from the cell's site to the box's farthest corner (kpex's candidate lists are
+   sorted by x; checked, else no stop): such a site is nearer to no point of the part.  A
+   skipped clip would have returned its contour unchanged (`clip` copies every vertex when
+   none is outside), so the clips that run, in the same order, give the same vertices.
+   The clips that run use kpex's arithmetic with each vertex's side computed once.
+
+Clipping nearest site first instead took 407 s at the full size but is not exact: the
+vertices come out rounded otherwise, and a symmetric layout's mirrored capacitors, exactly
+equal in kpex, a few ulp apart; kpex's merge then moved a small capacitor to the other
+mirror (2 of 17092 elements of the ci stage 1.7 % off).
+
+The patches are written against klayout-pex KPEX_VERSION and the sources of the functions
+they replace (SOURCE_SHA256): another version, or a changed function, stops the run with
+exit 2 before anything is extracted.  tests/test_kpex_fast.py holds the patched functions
+against kpex's own on random inputs and the patched netlist against the stock one, element
+for element within 0.1 %, on a tiny cell and on the ci-size stage.
+"""
+from __future__ import annotations
+
+import bisect
+import hashlib
+import inspect
+import math
+import sys
+from collections import defaultdict
+
+KPEX_VERSION = "0.6.12"
+# sha256 of inspect.getsource() of each replaced function in KPEX_VERSION
+SOURCE_SHA256 = {
+    "ExtractionResults.summarize":
+        "d12caec60a2c7d8746fcacf78447b00f292124951995bfbb57abf67520031496",
+    "merged_small_capacitances":
+        "658ebc861be254ff6d1a8e94627c5227558f3eec6829effe8e456e608e3b2ead",
+    "Area.clipped_to_cell":
+        "ad030b407bead57f6c6c264cfa36787aa4d139a43acf6d976ba383fb56619a20",
+}
+# DBU (nm) of margin on the skip distance: keeps a skipped clip a no-op under rounding
+SKIP_MARGIN = 1.0
+# DBU of margin on the no-op test of a clip: far above the rounding of coordinates of
+# 1e5 DBU (1e-11 DBU), far below any layout dimension
+NOOP_MARGIN = 1e-3
+
+
+class PatchError(RuntimeError):
+    pass
+
+
+def _targets():
+    from klayout_pex.rcx25 import capacitance_distributor as cd
+    from klayout_pex.rcx25 import extraction_results as er
+    return {"ExtractionResults.summarize": (er.ExtractionResults, "summarize"),
+            "merged_small_capacitances": (er, "merged_small_capacitances"),
+            "Area.clipped_to_cell": (cd.Area, "clipped_to_cell")}
+
+
+def source_digests() -> dict[str, str]:
+    """sha256 of the installed sources of the functions the patches replace."""
+    out = {}
+    for name, (owner, attr) in _targets().items():
+        fn = getattr(owner, attr)
+        fn = getattr(fn, "__padriver_original__", fn)
+        out[name] = hashlib.sha256(inspect.getsource(fn).encode()).hexdigest()
+    return out
+
+
+def check() -> None:
+    """Refuse any klayout-pex other than the one the patches were written for."""
+    from klayout_pex.version import __version__
+    if __version__ != KPEX_VERSION:
+        raise PatchError(f"kpex_fast: written for klayout-pex {KPEX_VERSION}, found "
+                         f"{__version__}: re-check the patched functions and update "
+                         "KPEX_VERSION and SOURCE_SHA256")
+    bad = [n for n, h in source_digests().items() if SOURCE_SHA256.get(n) != h]
+    if bad:
+        raise PatchError(f"kpex_fast: klayout-pex {__version__} has other sources of "
+                         f"{', '.join(bad)} than the patches were written for")
+
+
+# --- the patched functions -----------------------------------------------------------------
+
+def _summarize_once(original):
+    def summarize(self):
+        cached = self.__dict__.get("_padriver_summary")
+        if cached is None:
+            cached = self.__dict__["_padriver_summary"] = original(self)
+        return cached
+    summarize.__padriver_original__ = original
+    return summarize
+
+
+def _merged_small_capacitances(original, NetCoupleKey):
+    def merged_small_capacitances(capacitances, net_by_node, min_capacitance):
+        keys_by_nets = defaultdict(list)
+        for key in sorted(capacitances):
+            nets = NetCoupleKey(net_by_node.get(key.net1, key.net1),
+                                net_by_node.get(key.net2, key.net2)).normed()
+            keys_by_nets[nets].append(key)
+        merged = {}
+        for keys in keys_by_nets.values():
+            large = ([k for k in keys if capacitances[k] >= min_capacitance]
+                     or [max(keys, key=capacitances.get)])
+            for key in large:
+                merged[key] = capacitances[key]
+            # the large capacitors on each node, by their place in `large`, so that the
+            # neighbours below keep the stock order and max() picks the same one
+            on_node = defaultdict(list)
+            for i, k in enumerate(large):
+                on_node[k.net1].append(i)
+                if k.net2 != k.net1:
+                    on_node[k.net2].append(i)
+            largest = max(large, key=capacitances.get)
+            for key in keys:
+                if key in merged:
+                    continue
+                idx = sorted(set(on_node.get(key.net1, ())) | set(on_node.get(key.net2, ())))
+                target = (max((large[i] for i in idx), key=capacitances.get) if idx
+                          else largest)
+                merged[target] += capacitances[key]
+        return merged
+    merged_small_capacitances.__padriver_original__ = original
+    return merged_small_capacitances
+
+
+def _clip(contour, nx, ny, c):
+    """kpex's `clip` (Sutherland-Hodgman, the part where nx*x + ny*y <= c) with the same
+    arithmetic in the same order, each vertex's side computed once instead of twice."""
+    d = [nx * x + ny * y - c for x, y in contour]
+    clipped = []
+    p, dp = contour[-1], d[-1]
+    for q, dq in zip(contour, d):
+        if (dp > 0.0) != (dq > 0.0):
+            s = dp / (dp - dq)
+            clipped.append((p[0] + s * (q[0] - p[0]), p[1] + s * (q[1] - p[1])))
+        if dq <= 0.0:
+            clipped.append(q)
+        p, dp = q, dq
+    return clipped
+
+
+def _box(contours):
+    xs = [x for c, _ in contours for x, _ in c]
+    ys = [y for c, _ in contours for _, y in c]
+    return (min(xs), min(ys), max(xs), max(ys)) if xs else None
+
+
+def _clipped_to_cell(original, Area):
+    last = [None, None]  # the last site list seen and its x coordinates (None: not sorted)
+
+    def xs_of(sites):
+        # kpex passes one candidate list, sorted by x (NodeSites.candidates), for every site
+        # of a part: its x list is made once
+        if last[0] is not sites:
+            xs = [s.x for s in sites]
+            last[0], last[1] = sites, xs if all(a <= b for a, b in zip(xs, xs[1:])) else None
+        return last[1]
+
+    def reach_of(box, sx, sy):
+        # twice the distance from the site to the box's farthest corner (>= twice the part's
+        # radius): a site farther than that is nearer to no point of the part
+        return 2.0 * math.hypot(max(sx - box[0], box[2] - sx),
+                                max(sy - box[1], box[3] - sy)) + SKIP_MARGIN
+
+    def clipped_to_cell(self, sites, index, origin):
+        sx, sy = sites[index].x - origin.x, sites[index].y - origin.y
+        contours = self.contours
+        box = _box(contours)
+        if box is None:
+            return Area(contours)
+        reach = reach_of(box, sx, sy)
+        xs = xs_of(sites)
+        start = 0 if xs is None else bisect.bisect_left(xs, sites[index].x - reach)
+        for j in range(start, len(sites)):
+            if j == index:
+                continue
+            ox, oy = sites[j].x - origin.x, sites[j].y - origin.y
+            nx, ny = ox - sx, oy - sy
+            if xs is not None and nx > reach:
+                break  # sorted by x: this site and every later one lie beyond the part
+            c = (ox * ox + oy * oy - sx * sx - sy * sy) / 2.0
+            # the half-plane's largest left side over the part's box, against c with a
+            # margin far above rounding: below it, no vertex is outside, the clip a no-op
+            top = nx * (box[2] if nx > 0.0 else box[0]) + ny * (box[3] if ny > 0.0 else box[1])
+            if top < c - NOOP_MARGIN * (abs(nx) + abs(ny)):
+                continue
+            contours = [(clipped, sign) for contour, sign in contours
+                        if len(clipped := _clip(contour, nx, ny, c)) >= 3]
+            box = _box(contours)
+            if box is None:
+                break  # nothing left to clip
+            reach = reach_of(box, sx, sy)
+        return Area(contours)
+    clipped_to_cell.__padriver_original__ = original
+    return clipped_to_cell
+
+
+def apply() -> None:
+    """Check the installed klayout-pex, then patch it in this process."""
+    check()
+    from klayout_pex.rcx25 import capacitance_distributor as cd
+    from klayout_pex.rcx25 import extraction_results as er
+    er.ExtractionResults.summarize = _summarize_once(er.ExtractionResults.summarize)
+    er.merged_small_capacitances = _merged_small_capacitances(er.merged_small_capacitances,
+                                                              er.NetCoupleKey)
+    cd.Area.clipped_to_cell = _clipped_to_cell(cd.Area.clipped_to_cell, cd.Area)
+
+
+def main(argv: list[str]) -> int:
+    if argv[:1] == ["--digests"]:  # what SOURCE_SHA256 holds for the installed version
+        for name, h in source_digests().items():
+            print(f"{name} {h}")
+        return 0
+    try:
+        apply()
+    except PatchError as e:
+        print(e, file=sys.stderr)
+        return 2
+    if argv[:1] == ["--check"]:
+        from klayout_pex.version import __version__
+        print(f"kpex_fast: klayout-pex {__version__}, patches apply")
+        return 0
+    from klayout_pex.__main__ import main as kpex_main
+    sys.argv = ["kpex"] + argv
+    kpex_main()
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main(sys.argv[1:]))
