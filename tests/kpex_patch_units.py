@@ -48,6 +48,12 @@ def clip_cases(rng: random.Random, n: int):
             x, y = rng.randint(-5000, 5000), rng.randint(-5000, 5000)
             region.insert(kdb.Box(x, y, x + rng.randint(50, 4000), y + rng.randint(50, 4000)))
         region.merge()
+        # holes and split parts, as plates with via cut-outs give: several contours each
+        for _ in range(rng.randint(0, 6)):
+            b = region.bbox()
+            x = rng.randint(b.left, max(b.left, b.right - 60))
+            y = rng.randint(b.bottom, max(b.bottom, b.top - 60))
+            region -= kdb.Region(kdb.Box(x, y, x + rng.randint(20, 600), y + rng.randint(20, 600)))
         sites = [cd.NodeSite(rng.uniform(-20000, 20000), rng.uniform(-20000, 20000), f"s{i}")
                  for i in range(rng.randint(2, 40))]
         # sorted by x as kpex's candidate lists are, or not (the patch must not rely on it)

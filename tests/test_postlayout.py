@@ -160,6 +160,7 @@ def test_reduction_worst_is_the_largest_against_its_limit(tmp_path, monkeypatch)
         monkeypatch.setattr(pl, "measure", lambda text, view, setup, corners, pin, root,
                             _it=iter([red, tic]): next(_it))
         monkeypatch.setattr(pl.Setup, "for_size", classmethod(lambda cls, size: None))
+        monkeypatch.setattr(pl, "check_view", lambda text, view: None)
         pex = tmp_path / "a.sp"
         pex.write_text("")
         data = pl.reduction_check("ci", ("tt",), pex, pex, tmp_path / "out")
@@ -173,6 +174,17 @@ def test_reduction_check_refuses_a_missing_or_nonfinite_figure():
         pl.compare_reduction({"tt": {"psat_dbm": float("nan")}}, {"tt": {"psat_dbm": 15.0}})
     with pytest.raises(ValueError):
         pl.compare_reduction({"tt": {}}, {"tt": {}})
+
+
+def test_reduction_check_without_its_input_is_an_error(stage_ci, tmp_path, capsys):
+    """No TICER netlist beside the given one, or an empty one: exit 2 with one line."""
+    pex = tmp_path / "x_pex.sp"
+    pex.write_text(stage_ci["pex"].read_text())
+    args = ["--size", "ci", "--reduction-check", "--pex", str(pex), "--out", str(tmp_path / "o"),
+            "--root", str(tmp_path / "r")]
+    assert pl.main(args) == 2 and "no TICER netlist" in capsys.readouterr().err
+    (tmp_path / "x_pex_ticer.sp").write_text("")
+    assert pl.main(args) == 2 and "reduction check" in capsys.readouterr().err
 
 
 def test_result_file_is_what_check_reads(ci_run):

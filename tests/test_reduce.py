@@ -1,5 +1,5 @@
 """The reduction after TICER (signoff/reduce.py) on small known netlists, and the sign-off
-flow's checks of it (flows/signoff.py: check_pair_capacitance, check_reduction)."""
+flow's check of it (flows/signoff.py: check_pair_capacitance)."""
 from __future__ import annotations
 
 import pytest
@@ -57,23 +57,11 @@ def test_pairs_of_nets_keep_their_capacitance():
     assert len(rd.pair_capacitance(body)) == 3
 
 
-def test_series_and_dead_end_resistors_fold():
-    # p - n1 - n2 - q in series (no C, no device on n1, n2): one R of the sum; n3 hangs off
-    # n2 by R4 with nothing else: gone; the port and the device node stay
-    body = ["R1 p n1 1", "R2 n1 n2 2", "R3 n2 q 3", "R4 n2 n3 7", "Xd q p 0 0 sg13_lv_nmos",
-            "C1 p 0 20e-18"]
-    out, red = rd.reduce_body(body, ["p"])
-    rs = [ln.split() for ln in out if ln.startswith("R")]
-    assert len(rs) == 1 and sorted(rs[0][1:3]) == ["p", "q"]
-    assert float(rs[0][3]) == pytest.approx(6.0)
-    assert red.r_before == 4 and red.r_after == 1 and red.nodes_after == 3
-
-
-def test_a_node_with_a_capacitor_or_device_is_kept():
+def test_resistors_and_devices_stay():
     body = ["R1 p n1 1", "R2 n1 q 2", "C1 n1 0 20e-18", "R3 q n2 1", "R4 n2 r 1",
             "Xd n2 r 0 0 sg13_lv_nmos", "C2 r 0 20e-18"]
     out, red = rd.reduce_body(body, ["p", "q"])
-    assert red.r_after == 4 and out == body
+    assert out == body and red.r == 4 and red.nodes == 6
 
 
 def test_untouched_lines_stay_as_written():

@@ -541,7 +541,7 @@ def run(size: str, corners: Sequence[str], pex: Path | None, out: Path,
 
 # --- the reduction after TICER, held on every figure ---------------------------------------
 
-# signoff/reduce.py (small capacitors merged per net pair, series resistors folded) against
+# signoff/reduce.py (capacitors below 10 aF merged per net pair) against
 # TICER's netlist, figure by figure at the same bench points: dB figures within 0.05 dB,
 # phases within 0.1 deg (a 0.05 dB amplitude error is a 0.33 deg one in phase), every other
 # figure within 0.2 % of its value, voltages within 1 mV where that is more (the compensation
@@ -586,14 +586,17 @@ def reduction_check(size: str, corners: Sequence[str], pex: Path, ticer: Path, o
     """The bench on the reduced extraction and on TICER's netlist (the reduced view's runs
     are the main bench's, reused from its run folder), every figure compared; writes
     reduction.json and reduction_table.md in `out`."""
+    red_text, tic_text = Path(pex).read_text(), Path(ticer).read_text()
+    for text in (red_text, tic_text):
+        check_view(text, "extracted")  # both, before any simulation
     setup = Setup.for_size(size)
     base = Path(root) if root else OUT / size
     t0 = time.time()
-    red = measure(Path(pex).read_text(), "extracted", setup, corners, pin,
+    red = measure(red_text, "extracted", setup, corners, pin,
                   root=base / "extracted" / "sim")
     # where `postlayout --pex <ticer> --root <base>/ticer` puts its extracted runs: a TICER
     # bench run on its own (other cores, while the main bench runs) is reused here
-    tic = measure(Path(ticer).read_text(), "extracted", setup, corners, pin,
+    tic = measure(tic_text, "extracted", setup, corners, pin,
                   root=base / "ticer" / "extracted" / "sim")
     rows = compare_reduction(red, tic)
     worst = max(rows, key=lambda r: abs(r["delta"]) / r["limit"] if r["limit"] else
@@ -655,8 +658,8 @@ def main(argv=None) -> int:
         try:
             data = reduction_check(a.size, corners, pex, ticer, a.out,
                                    PIN_LONG if a.long else PIN_SHORT, root=a.root)
-        except NetlistError as e:
-            print(f"postlayout: error: {e}", file=sys.stderr)
+        except (NetlistError, KeyError, ValueError) as e:
+            print(f"postlayout: error: reduction check: {e}", file=sys.stderr)
             return 2
         print((a.out / "reduction_table.md").read_text())
         return 0 if data["ok"] else 1

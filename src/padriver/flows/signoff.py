@@ -706,8 +706,7 @@ def wrap_pex(extracted_path, subckt: str, ports: list[str], substrate: str | Non
     is joined to the port `substrate` ("0": global ground, for a cell without a ground
     port); any other port difference is an error.  Device lines
     become X calls (the kit's MOS, cmim and rppd are ngspice subcircuits).  `c_min`: the
-    body reduced further (signoff/reduce.py: capacitors below c_min merged per net pair,
-    series resistors folded)."""
+    body reduced further (signoff/reduce.py: capacitors below c_min merged per net pair)."""
     path = Path(extracted_path)
     text = path.read_text()
     try:

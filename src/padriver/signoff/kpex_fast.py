@@ -17,14 +17,16 @@ to the bit:
 1. `summarize` computed once per `ExtractionResults` (its three callers only read it).
 2. `merged_small_capacitances` with an index from node to the large capacitors on it: the
    same candidates in the same order, so `max` picks the same one.
-3. `Area.clipped_to_cell` clips in kpex's order (the candidate list's) but skips each clip
-   that cannot cut: one whose half-plane holds the part's bounding box (margin NOOP_MARGIN,
-   far above rounding); and it stops at the first site farther in x than twice the
-   distance from the cell's site to the box's farthest corner (kpex's candidate lists are
-   sorted by x; checked, else no stop): such a site is nearer to no point of the part.  A
-   skipped clip would have returned its contour unchanged (`clip` copies every vertex when
-   none is outside), so the clips that run, in the same order, give the same vertices.
-   The clips that run use kpex's arithmetic with each vertex's side computed once.
+3. `Area.clipped_to_cell` clips in kpex's order (the candidate list's) but leaves out what
+   cannot change a vertex: a contour whose bounding box lies inside the half-plane stays as
+   it is (kpex's `clip` copies every vertex when none is outside), one whose box lies
+   outside is dropped (kpex's gives no vertex), a site whose half-plane holds the whole
+   part's box is passed over, and the loop stops at the first site farther in x than twice
+   the distance from the cell's site to the part box's farthest corner (nearer to no point
+   of the part; kpex's candidate lists are sorted by x, checked, else no stop).  The box
+   tests carry a margin (NOOP_MARGIN) far above rounding.  The clips that run, in the same
+   order, use kpex's arithmetic with each vertex's side computed once, so they give the
+   same vertices.  A part's boxes are made once for all its sites.
 
 Clipping nearest site first instead took 407 s at the full size but is not exact: the
 vertices come out rounded otherwise, and a symmetric layout's mirrored capacitors, exactly
@@ -43,6 +45,7 @@ import bisect
 import hashlib
 import inspect
 import math
+import operator
 import sys
 from collections import defaultdict
 
@@ -145,8 +148,14 @@ def _merged_small_capacitances(original, NetCoupleKey):
 
 def _clip(contour, nx, ny, c):
     """kpex's `clip` (Sutherland-Hodgman, the part where nx*x + ny*y <= c) with the same
-    arithmetic in the same order, each vertex's side computed once instead of twice."""
+    arithmetic in the same order, each vertex's side computed once instead of twice, and
+    the two cases without a crossing answered at once (all inside: the same vertices; all
+    outside: none)."""
     d = [nx * x + ny * y - c for x, y in contour]
+    if max(d) <= 0.0:
+        return list(contour)
+    if min(d) > 0.0:
+        return []
     clipped = []
     p, dp = contour[-1], d[-1]
     for q, dq in zip(contour, d):
@@ -159,10 +168,19 @@ def _clip(contour, nx, ny, c):
     return clipped
 
 
-def _box(contours):
-    xs = [x for c, _ in contours for x, _ in c]
-    ys = [y for c, _ in contours for _, y in c]
-    return (min(xs), min(ys), max(xs), max(ys)) if xs else None
+_Y = operator.itemgetter(1)
+
+
+def _box(contour):
+    """Bounding box of a contour (min/max in C: points compare by x first)."""
+    return min(contour)[0], min(contour, key=_Y)[1], max(contour)[0], max(contour, key=_Y)[1]
+
+
+def _union(boxes):
+    if not boxes:
+        return None
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
 def _clipped_to_cell(original, Area):
@@ -182,10 +200,19 @@ def _clipped_to_cell(original, Area):
         return 2.0 * math.hypot(max(sx - box[0], box[2] - sx),
                                 max(sy - box[1], box[3] - sy)) + SKIP_MARGIN
 
+    part = [None, None, None]  # the last part seen, its contours' boxes and their union
+
+    def boxes_of(area):
+        # kpex clips one part to the cell of each of its sites in turn: its boxes are made once
+        if part[0] is not area:
+            boxes = [_box(contour) for contour, _ in area.contours]
+            part[0], part[1], part[2] = area, boxes, _union(boxes)
+        return part[1], part[2]
+
     def clipped_to_cell(self, sites, index, origin):
         sx, sy = sites[index].x - origin.x, sites[index].y - origin.y
         contours = self.contours
-        box = _box(contours)
+        boxes, box = boxes_of(self)
         if box is None:
             return Area(contours)
         reach = reach_of(box, sx, sy)
@@ -199,14 +226,25 @@ def _clipped_to_cell(original, Area):
             if xs is not None and nx > reach:
                 break  # sorted by x: this site and every later one lie beyond the part
             c = (ox * ox + oy * oy - sx * sx - sy * sy) / 2.0
-            # the half-plane's largest left side over the part's box, against c with a
-            # margin far above rounding: below it, no vertex is outside, the clip a no-op
-            top = nx * (box[2] if nx > 0.0 else box[0]) + ny * (box[3] if ny > 0.0 else box[1])
-            if top < c - NOOP_MARGIN * (abs(nx) + abs(ny)):
-                continue
-            contours = [(clipped, sign) for contour, sign in contours
-                        if len(clipped := _clip(contour, nx, ny, c)) >= 3]
-            box = _box(contours)
+            # the half-plane's left side over a box, against c with a margin far above
+            # rounding: a box inside leaves its contour as it is, one outside drops it
+            margin = NOOP_MARGIN * (abs(nx) + abs(ny))
+            hi_x, lo_x = (2, 0) if nx > 0.0 else (0, 2)
+            hi_y, lo_y = (3, 1) if ny > 0.0 else (1, 3)
+            if nx * box[hi_x] + ny * box[hi_y] < c - margin:
+                continue  # the whole part inside: no clip changes anything
+            kept, kept_boxes = [], []
+            for (contour, sign), b in zip(contours, boxes):
+                if nx * b[hi_x] + ny * b[hi_y] < c - margin:
+                    kept.append((contour, sign))  # kpex's clip: the same vertices
+                    kept_boxes.append(b)
+                elif nx * b[lo_x] + ny * b[lo_y] > c + margin:
+                    continue  # kpex's clip: no vertex, the contour dropped
+                elif len(clipped := _clip(contour, nx, ny, c)) >= 3:
+                    kept.append((clipped, sign))
+                    kept_boxes.append(_box(clipped))
+            contours, boxes = kept, kept_boxes
+            box = _union(boxes)
             if box is None:
                 break  # nothing left to clip
             reach = reach_of(box, sx, sy)

@@ -1,20 +1,17 @@
-"""The extracted netlist made leaner after kpex's TICER: small capacitors merged per net pair,
-then series resistor chains and dead-end resistors folded.
+"""The extracted netlist made leaner after kpex's TICER: small capacitors merged per net pair.
 
 After TICER the full-size output stage still has 87663 capacitors, most of them a few aF
 between two nodes of two nets that already share a larger one; each is a matrix entry the
 transient pays for at every time step (13-20 min per extracted full-size transient).
 
-1. **Small capacitors** (below C_MIN = 10 aF): kpex's own rule for its 1 aF floor
-   (`merged_small_capacitances`), applied again at 10 aF.  Per pair of nets (a net: the
-   nodes its parasitic resistors join), the capacitors of at least C_MIN stay (the largest
-   one, if all are small); each smaller one is added to the largest staying one on one of its
-   own nodes, else to the largest of the pair.  The capacitance between each pair of nets is
-   kept exactly; what moves is where along the net a few aF sit (at most the distance of a
-   neighbouring node).
-2. **Series resistors**: a node that no device, port or capacitor touches and that joins
-   exactly two resistors is removed, the two becoming one of their sum; a resistor whose far
-   node touches nothing else carries no current and goes.  Both exact.
+Capacitors below C_MIN = 10 aF go by kpex's own rule for its 1 aF floor
+(`merged_small_capacitances`), applied again at 10 aF: per pair of nets (a net: the nodes its
+parasitic resistors join), the capacitors of at least C_MIN stay (the largest one, if all are
+small); each smaller one is added to the largest staying one on one of its own nodes, else to
+the largest of the pair.  The capacitance between each pair of nets is kept exactly; what
+moves is where along the net a few aF sit (at most to a neighbouring node).  The resistors
+stay as TICER left them: no node without capacitance joins two resistors alone there (none
+at either size, so a series fold would remove nothing).
 
 Measured effect on every post-layout figure: reports/signoff (tests/test_postlayout.py holds
 it on the ci size).
@@ -33,15 +30,12 @@ C_MIN = 10e-18  # F
 class Reduction:
     c_before: int
     c_after: int
-    r_before: int
-    r_after: int
-    nodes_before: int
-    nodes_after: int
+    r: int
+    nodes: int
 
     def line(self) -> str:
         return (f"C {self.c_before} -> {self.c_after} (below {C_MIN * 1e18:g} aF merged per "
-                f"net pair), R {self.r_before} -> {self.r_after}, nodes {self.nodes_before} "
-                f"-> {self.nodes_after} (series and dead-end resistors folded)")
+                f"net pair), R {self.r}, nodes {self.nodes}")
 
 
 @dataclasses.dataclass
@@ -127,68 +121,20 @@ def _merge_small_caps(els: list[_El], net: dict[str, str], c_min: float) -> set[
     return gone
 
 
-def _fold_resistors(els: list[_El], gone: set[int], pinned: set[str]) -> None:
-    """Series and dead-end resistors folded (see the module note), in place."""
-    touches: dict[str, set[int]] = defaultdict(set)
-    for i, e in enumerate(els):
-        if i not in gone:
-            for n in e.nodes:
-                touches[n].add(i)
-    work = [n for n in touches if n not in pinned]
-    while work:
-        n = work.pop()
-        if n in pinned or not touches.get(n):
-            continue
-        ids = touches[n]
-        if any(els[i].kind != "R" for i in ids) or len(ids) > 2:
-            continue
-        if len(ids) == 1:  # a dead end: no current flows in it
-            (i,) = ids
-            (far,) = [m for m in els[i].nodes if m != n] or [n]
-            gone.add(i)
-            touches[n].discard(i)
-            touches[far].discard(i)
-            work.append(far)
-            continue
-        i, j = sorted(ids)
-        a = next(m for m in els[i].nodes if m != n)
-        b = next(m for m in els[j].nodes if m != n)
-        if a == b:  # two resistors in parallel to one node: a dead end as well
-            for k in (i, j):
-                gone.add(k)
-                touches[a].discard(k)
-            touches[n].clear()
-            work.append(a)
-            continue
-        els[i].nodes = [a, b]
-        els[i].value += els[j].value
-        els[i].changed = True
-        gone.add(j)
-        touches[n].clear()
-        touches[b].discard(j)
-        touches[b].add(i)
-
-
 def reduce_body(body: list[str], ports: list[str],
                 c_min: float = C_MIN) -> tuple[list[str], Reduction]:
     """The reduced subcircuit body (element statements, same order, same names) and its
-    counts.  `ports`: the subcircuit's ports (never removed)."""
+    counts.  `ports`: the subcircuit's ports."""
     els = _parse(body)
     net = _nets(els)
-    count = lambda kind, skip=(): sum(1 for i, e in enumerate(els)  # noqa: E731
-                                      if e.kind == kind and i not in skip)
-    nodes = lambda skip=(): len({n for i, e in enumerate(els) if i not in skip  # noqa: E731
-                                 for n in e.nodes})
-    before = (count("C"), count("R"), nodes())
+    n_c = sum(e.kind == "C" for e in els)
     gone = _merge_small_caps(els, net, c_min)
-    pinned = set(ports) | {"0"} | {n for e in els if e.kind == "dev" for n in e.nodes}
-    _fold_resistors(els, gone, pinned)
     out = []
     for i, e in enumerate(els):
         if i in gone:
             continue
         out.append(f"{e.name} {e.nodes[0]} {e.nodes[1]} {e.value:.9g}" if e.changed
                    else e.text)
-    red = Reduction(before[0], count("C", gone), before[1], count("R", gone), before[2],
-                    nodes(gone))
+    red = Reduction(n_c, n_c - len(gone), sum(e.kind == "R" for e in els),
+                    len({n for e in els for n in e.nodes}))
     return out, red

@@ -8,7 +8,7 @@ The path, for `pa_output_stage` now and for the driver, the bias and `pa_core` l
 | LVS netlist | `padriver.gen.cdl` from the same Hdl21 generator as the simulation netlist, plus the layout's dummy fingers | — | a device with no LVS form |
 | DRC | the kit's `run_drc.py`, full deck, `--no_density` | no item in the report (`*.lyrdb`, read with an XML parser) | no report, a report for another cell, exit 1 with no item |
 | LVS | the kit's `run_lvs.py`, deep mode | exit 0 **and** "Congratulations! Netlists match." in the log **and** the layout's pins equal the schematic's ports | exit ≠ 0 (its summary may still say PASS), no log, no verdict in the log |
-| extraction | klayout-pex 0.6.12 (`build/venv-pex`, Python 3.12), 2.5D RC, cmim black box, TICER reduction | the unreduced netlist holds R and C with C on every port net; devices add up to the schematic's (MOS W, cmim area, others by count); the reduction keeps the total C; an ngspice operating point of the wrapped netlist | kpex exits ≠ 0 or writes no netlist |
+| extraction | klayout-pex 0.6.12 (`build/venv-pex`, Python 3.12) run through `signoff/kpex_fast.py` (its netlist, faster), 2.5D RC, cmim black box, TICER, then `signoff/reduce.py` (C < 10 aF merged per net pair) | the unreduced netlist holds R and C with C on every port net; devices add up to the schematic's (MOS W, cmim area, others by count); each reduction keeps the total C, and the last every net pair's C; an ngspice operating point of the wrapped netlist | kpex exits ≠ 0 or writes no netlist; another kpex version than the patches were written for |
 | post-layout bench | `padriver.benches.postlayout` | the post-layout rows of `spec/spec.json` (held by the spec gate) | a netlist given as extracted that has no parasitics, other ports, no devices |
 
 `make signoff` runs them all on both sizes and writes `reports/signoff/` (README, signoff.json,
@@ -47,18 +47,61 @@ its extraction and leaves the result file that `flows/ci_check.py` holds at tt.
    name them once, on the `.save` card, and write with a bare `write tran.raw`
    (`tests/test_runner.py` runs 3000 vectors both ways).
 
+## Extraction time: kpex with run-time patches
+
+klayout-pex 0.6.12 as installed took 9555 s on the full-size stage (one core) and 197-274 s on
+the ci size.  Most of it is its capacitance distribution (`ExtractionResults.summarize`),
+computed three times per run, mostly clipping each capacitance's area to the Voronoi cell of
+each nearby node; at the full size also a quadratic scan in its small-capacitor merge.  The
+flow runs kpex through `src/padriver/signoff/kpex_fast.py` (by the extraction venv's Python),
+which patches three functions at run time, no file of the package changed:
+
+1. the distribution computed once (its three callers only read it);
+2. the small-capacitor merge with an index from node to capacitors (same choice);
+3. the Voronoi clipping in kpex's order, skipping each clip whose half-plane holds the
+   contour's bounding box (it would return the contour unchanged) and stopping at the first
+   site beyond reach in x.
+
+Each gives kpex's own result to the bit: the patched netlists equal the stock ones, apart
+from the date line, on the tiny test cell and the ci stage (`tests/test_kpex_fast.py`
+compares them element for element within 0.1 %, and the patched functions against kpex's on
+random inputs, fixed seed).  The wrapper refuses any other kpex version, or sources of the
+patched functions other than those it was written for (exit 2, before extracting).
+kpex's own `--threads` (FasterCap only), `--halo` and TICER's tau gave nothing.
+
+A faster route was measured and not taken: clipping by the nearest sites first (407 s at
+the full size) is the same geometry but rounds the vertices otherwise, and the mirrored
+capacitors of the symmetric layout, exactly equal in kpex, come out a few ulp apart; kpex's
+merge then sends a small capacitor to the other mirror: 2 of 17092 elements of the ci stage
+moved 3 aF (1.7 %), against the 0.1 % the equality holds.
+
+RUNTIME_TABLE
+
+## The reduction after TICER
+
+TICER (kpex's `--reduce ticer`) keeps every node of degree above 5 whatever its time
+constant, so the full size still had 87663 capacitors after it (5440 nodes), most of a few
+aF between two nets that share a larger one.  `src/padriver/signoff/reduce.py` merges each
+capacitor below 10 aF onto the largest one of the same pair of nets on one of its nodes
+(kpex's own rule for its 1 aF floor, applied at 10 aF).  The capacitance between every pair
+of nets is kept exactly, and the flow checks it pair by pair (`check_pair_capacitance`),
+beside the total C and the devices.  The flow writes three netlists: `<top>_pex.sp` (what
+the benches run), `<top>_pex_ticer.sp` (TICER alone) and `<top>_pex_unreduced.sp`.
+
+REDUCTION_TABLE
+
+`make reduction` runs the bench on TICER's netlist at tt and compares every figure with the
+reduced one's (`reports/signoff/postlayout_<size>/reduction_table.md`): 0.05 dB on dB figures,
+0.1 deg on phases, 0.2 % of the value otherwise (voltages: or 1 mV, whichever is more, since
+the compensation pmos's peak VDS is a numerical zero of ~0.1 mV).  CI holds the ci size
+(`tests/test_postlayout.py`).
+
 ## Run time of the full size
 
-The first full-size extraction (13807 R and 72198 C after TICER, 869 device fingers) took
-about 80 minutes of kpex on one core, most of it kpex's own capacitance distribution.  The
-layout with the gate plates (16079 R and 87663 C after TICER) took 9555 s, on a machine that
-ran unchanged benches 1.7-1.9x slower that day (`reports/ci_time.md`).  Each
-full-size extracted transient then takes 13-20 minutes on one core (SPARSE; KLU stops at
-the first time point with "Timestep too small", as on the unreduced ci netlist), against
-under a second for the schematic.  So `make postlayout` runs the full size with the 3 dB
-drive steps of CI (33 transients at tt/ff/ss), and no run is bounded by wall time: each
-ngspice analysis has a counted point limit (`sim/ngspice.py`, `MAX_POINTS`), so a run that
-never ends is stopped and reported, and a slow machine only takes longer.
+Before the patches and the reduction: 9555 s of kpex and 13-20 minutes per extracted
+transient (33 at tt/ff/ss).  Every ngspice analysis has a counted point limit
+(`sim/ngspice.py`, `MAX_POINTS`), never a wall-clock one, so a slow machine only takes
+longer.  The time of each step of `make signoff`, measured: PATH_TABLE
 
 ## The gate feed at full size
 
