@@ -176,6 +176,18 @@ def _box(contour):
     return min(contour)[0], min(contour, key=_Y)[1], max(contour)[0], max(contour, key=_Y)[1]
 
 
+def _cut(box, nx, ny, c):
+    """A box holding the part of `box` where nx*x + ny*y <= c (None: no part): the bounds of
+    that part of the rectangle, widened by a DBU for rounding.  It holds whatever a clip
+    leaves of contours inside `box`, without looking at their vertices."""
+    x0, y0, x1, y1 = box
+    part = _clip([(x0, y0), (x1, y0), (x1, y1), (x0, y1)], nx, ny, c)
+    if len(part) < 3:
+        return None
+    xs, ys = zip(*part)
+    return min(xs) - 1.0, min(ys) - 1.0, max(xs) + 1.0, max(ys) + 1.0
+
+
 def _union(boxes):
     if not boxes:
         return None
@@ -244,9 +256,11 @@ def _clipped_to_cell(original, Area):
                     kept.append((clipped, sign))
                     kept_boxes.append(_box(clipped))
             contours, boxes = kept, kept_boxes
-            box = _union(boxes)
-            if box is None:
+            if not contours:
                 break  # nothing left to clip
+            # the part's box after the clip, in constant time (the contours' own boxes are
+            # exact; this one may be a little larger, which only skips less)
+            box = _cut(box, nx, ny, c) or _union(boxes)
             reach = reach_of(box, sx, sy)
         return Area(contours)
     clipped_to_cell.__padriver_original__ = original

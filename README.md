@@ -33,7 +33,7 @@ it is missing. `make help` lists the single targets (`make hand` for the hand an
 | `reports/ampm/` | C–V of the compensation, C_in against drive, AM-AM/AM-PM against bias with and without the compensation PMOS (output stage: `ampm*`; whole chain: `chain_ampm*`) |
 | `reports/harmonic_termination/` | the chain's Psat and PAE over the band with the designed centre-tap termination and with the tap tied straight to VDD |
 | `reports/chain/` | the chain: the spec table per corner with margins, S-parameters, stability, DC, large signal; `q_sensitivity.*`, the study of the open rows against winding Q (`make qsens`) |
-| `reports/signoff/` | layout sign-off of the output stage (`make signoff`): pictures, area, current density, DRC/LVS/extraction figures, post-layout bench beside the schematic (`postlayout_full/`, `postlayout_ci/`); how the path works: `docs/signoff.md` |
+| `reports/signoff/` | layout sign-off of the output stage (`make signoff`): pictures, area, current density, DRC/LVS/extraction figures, post-layout bench beside the schematic (`postlayout_full/`, `postlayout_ci/`), the reduced extraction against TICER's on every figure (`make reduction`: `postlayout_<size>/reduction_table.md`); how the path works: `docs/signoff.md` |
 | `reports/two_tone/`, `reports/mc/` | IM3 against spacing and drive; mismatch Monte Carlo (HD2 at the centre tap) and the sweep speed-up |
 
 Every bench writes result files that `padriver check` holds against `spec/spec.json`.
@@ -63,7 +63,8 @@ measured run.
 ## Machine tools used
 - ngspice 45 (batch `ngspice -b`), with the kit's PSP103 OSDI models loaded by its `.spiceinit`
 - KLayout 0.30 with the kit's `run_drc.py` / `run_lvs.py`; klayout-pex 0.6.12 in its own
-  Python 3.12 venv (`build/venv-pex`, created by the sign-off flow); OpenVAF, xschem (later releases)
+  Python 3.12 venv (`build/venv-pex`, created by the sign-off flow), run with run-time speed
+  patches that keep its netlist (`src/padriver/signoff/kpex_fast.py`); OpenVAF, xschem (later releases)
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`). If the kit is
   elsewhere: `make PDK_ROOT=/path/to/pdks test` or `export PDK_ROOT=...`. A missing kit or
   simulator is a clear error, never a skipped test.
@@ -75,7 +76,8 @@ measured run.
 | `src/padriver/sim/` | the ngspice runner (run folders, corners, parallel sweeps, raw reader, loud failures); a small linear nodal solver for the network refinement |
 | `src/padriver/gen/` | Hdl21 generators of the blocks and the transformer model |
 | `src/padriver/benches/` | benches: DC, S-parameters/stability, load-pull, power sweep, SOA, AM-PM, two-tone, harmonic termination, Monte Carlo |
-| `src/padriver/flows/` | the chain report, the network refinement and centre-tap choice on the simulated chain, CI's spec gate |
+| `src/padriver/flows/` | the chain report, the network refinement and centre-tap choice on the simulated chain, the sign-off flow (DRC, LVS, extraction), CI's spec gate |
+| `src/padriver/signoff/` | sign-off helpers: klayout-pex with its run-time speed patches (`kpex_fast.py`, run by the extraction venv's Python), the extracted netlist's reduction after TICER (`reduce.py`) |
 | `src/padriver/spec/` | specification table loader and checker |
 | `spec/` | the fixed specification table (`spec.json`) and its review (`REVIEW.md`) |
 | `docs/` | derivations and model justifications |
