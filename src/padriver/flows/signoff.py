@@ -629,23 +629,10 @@ def extraction_problem(text: str, expected: dict | None = None,
     ports, body = max(subs.values(), key=lambda pb: len(pb[1]))
     # a port's net is the port node and every node its parasitic resistors reach: some
     # capacitance must sit on it (kpex puts it on the sub-nodes of the net)
-    parent: dict[str, str] = {}
-
-    def find(n: str) -> str:
-        while parent.setdefault(n, n) != n:
-            parent[n] = parent[parent[n]]
-            n = parent[n]
-        return n
-
-    touched = set()
-    elements = [_element(ln) for ln in body]
-    for kind, nodes, _, _, _ in elements:
-        if kind == "R" and len(nodes) == 2:
-            parent[find(nodes[0])] = find(nodes[1])
-    for kind, nodes, _, _, _ in elements:
-        if kind == "C":
-            touched.update(find(n) for n in nodes)
-    bare = [p for p in ports if find(p) not in touched]
+    elements = [_element(ln)[:2] for ln in body]
+    net = reduce.nets(elements)
+    touched = {net[n] for kind, nodes in elements if kind == "C" for n in nodes}
+    bare = [p for p in ports if net.get(p, p) not in touched]
     if bare:
         return f"no capacitance on port net(s) {', '.join(bare)}"
     return None

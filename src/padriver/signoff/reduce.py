@@ -48,8 +48,9 @@ class _El:
     changed: bool = False
 
 
-def _nets(elements: list[_El]) -> dict[str, str]:
-    """Net (a representative node) of every node: nodes joined by parasitic resistors."""
+def nets(elements) -> dict[str, str]:
+    """The net (a representative node) of every node of `elements`, (kind, nodes) pairs:
+    nodes joined by parasitic resistors (kind 'R') are one net."""
     parent: dict[str, str] = {}
 
     def find(n: str) -> str:
@@ -58,11 +59,11 @@ def _nets(elements: list[_El]) -> dict[str, str]:
             n = parent[n]
         return n
 
-    for e in elements:
-        for n in e.nodes:
+    for kind, nodes in elements:
+        for n in nodes:
             find(n)
-        if e.kind == "R":
-            parent[find(e.nodes[0])] = find(e.nodes[1])
+        if kind == "R" and len(nodes) == 2:
+            parent[find(nodes[0])] = find(nodes[1])
     return {n: find(n) for n in parent}
 
 
@@ -70,7 +71,7 @@ def pair_capacitance(body: list[str]) -> dict[tuple[str, str], float]:
     """Total parasitic capacitance per pair of nets (each net named by its alphabetically
     first node) of a subcircuit body: what the reduction must keep."""
     els = _parse(body)
-    net = _nets(els)
+    net = nets((e.kind, e.nodes) for e in els)
     members: dict[str, list[str]] = defaultdict(list)
     for n, r in net.items():
         members[r].append(n)
@@ -126,7 +127,7 @@ def reduce_body(body: list[str], ports: list[str],
     """The reduced subcircuit body (element statements, same order, same names) and its
     counts.  `ports`: the subcircuit's ports."""
     els = _parse(body)
-    net = _nets(els)
+    net = nets((e.kind, e.nodes) for e in els)
     n_c = sum(e.kind == "C" for e in els)
     gone = _merge_small_caps(els, net, c_min)
     out = []
