@@ -52,11 +52,13 @@ printing the unmet list (`python -m padriver.spec.unmet`: the open rows and ever
 brief not built yet), pass or fail.
 
 CI time: `.ci/run` on a fresh clone pinned to 2 cores (`taskset -c 0,1`; the benches take their
-worker count from the cores the process may use), with an empty HOME, took 1478 s (24.6 min,
-venv build included; pytest 840 s of it, with the output stage's layout, DRC, LVS, extraction,
-planted faults and post-layout bench) while the full-size extraction ran on another core.  The
-last run (commit 051a50b) took 3328 s (55.5 min), but the gate's unchanged benches ran 1.7-1.9x
-slower in it than before, so the machine was slower, not the CI (`reports/ci_time.md`).
+worker count from the cores the process may use), with an empty HOME.  With the extraction
+through kpex's speed patches, the reduced extracted netlist, and the new equality and
+reduction checks (a stock kpex run and a TICER bench on the ci size): 2093 s (34.9 min,
+commit 5593568; pytest 1323 s) and 2822 s (47.0 min, commit 879b98d; pytest 2068 s), both
+with the full-size post-layout benches loading the other six cores (memory-bound: every step
+ran slower than on a quiet machine).  Before (commit 051a50b): 3328 s (55.5 min, pytest 2162
+s) on a machine that ran unchanged benches 1.7-1.9x slower than the 1478 s run of bdaa9ce.
 Every ngspice run is single-threaded (`set num_threads=1`).  `reports/ci_time.md` has each
 measured run.
 

@@ -75,7 +75,17 @@ capacitors of the symmetric layout, exactly equal in kpex, come out a few ulp ap
 merge then sends a small capacitor to the other mirror: 2 of 17092 elements of the ci stage
 moved 3 aF (1.7 %), against the 0.1 % the equality holds.
 
-RUNTIME_TABLE
+| size | kpex as installed | through `kpex_fast.py` | same run |
+|---|---|---|---|
+| ci (109 devices) | 197 s (first run today); 223 s on a loaded machine | 52-78 s (versions of the patches, lighter load); 137 s on the loaded machine, back to back with the stock run on the same core | netlist equal to the bit but the date line (`tests/test_kpex_fast.py`) |
+| full (869 devices) | 9555 s (earlier session) | 859-887 s with the machine's eight cores busy; 1389 s with them oversubscribed by ~15 simulation runs (memory-bound: kpex holds 3.4 GB) | R/C counts, total C and the multiset of element values equal across the patched versions |
+
+All on one core (`taskset`).  The full size is still not reproducible from run to run in kpex
+itself: its internal LVS runs KLayout with 22 threads (`thr`), and two extractions of the same
+layout name some nets and order the ports differently (`vdd vg ...` against `vg vdd ...`);
+kpex's small-capacitor merge sorts by node name, so a few aF land on other elements (same R
+and C counts, same total C to 1e-12, R total within 7 ppm after TICER).  The ci size came out
+the same in every run.  The equality is therefore held at the ci size and on the tiny cell.
 
 ## The reduction after TICER
 
@@ -88,7 +98,10 @@ of nets is kept exactly, and the flow checks it pair by pair (`check_pair_capaci
 beside the total C and the devices.  The flow writes three netlists: `<top>_pex.sp` (what
 the benches run), `<top>_pex_ticer.sp` (TICER alone) and `<top>_pex_unreduced.sp`.
 
-REDUCTION_TABLE
+| size | C after TICER | after the reduction | R | nodes | an extracted transient, one core |
+|---|---|---|---|---|---|
+| ci | 10806 | 2291 | 2074 | 699 | 81 s (TICER) -> 14-16 s |
+| full | 87662 | 19658 | 16079 | 5440 | about 3500 s of CPU (TICER, the 2 and 6 GHz small-signal points) -> 550-1130 s (the 33 points at tt/ff/ss, 4 cores busy beside it) |
 
 `make reduction` runs the bench on TICER's netlist at tt and compares every figure with the
 reduced one's (`reports/signoff/postlayout_<size>/reduction_table.md`): 0.05 dB on dB figures,
@@ -96,12 +109,39 @@ reduced one's (`reports/signoff/postlayout_<size>/reduction_table.md`): 0.05 dB 
 the compensation pmos's peak VDS is a numerical zero of ~0.1 mV).  CI holds the ci size
 (`tests/test_postlayout.py`).
 
+Measured (17 December 2026, `make reduction`'s command per size, commit 879b98d's code):
+- ci size, tt: all 37 figures within their limits; the largest against its limit is R_in
+  at 6 GHz, 0.23 Ω of 0.84 Ω; every gain within 0.001 dB, Psat 0.0001 dB, peak PAE 0.001
+  points (`reports/signoff/postlayout_ci/reduction_table.md`).
+- full size: the reduced netlist's AC G_T against kpex's unreduced netlist (TICER and the
+  merge together) within 0.001 dB at 2, 4 and 6 GHz at tt, ff and ss
+  (`reports/signoff/postlayout_full/postlayout_table.md`, rows "G_T from AC").
+  FULL_RESULT
+
 ## Run time of the full size
 
 Before the patches and the reduction: 9555 s of kpex and 13-20 minutes per extracted
 transient (33 at tt/ff/ss).  Every ngspice analysis has a counted point limit
 (`sim/ngspice.py`, `MAX_POINTS`), never a wall-clock one, so a slow machine only takes
-longer.  The time of each step of `make signoff`, measured: PATH_TABLE
+longer.  The time of each step of `make signoff`, measured on this machine
+on 17 December 2026 (commit 879b98d's code; the extraction itself from 7a868bc's, whose
+netlist is the same), one size:
+
+| step | command (`make signoff` runs each) | full size |
+|---|---|---|
+| layout | `python -m padriver.layout.output_stage --size full` | 2.8 s |
+| DRC | `python -m padriver.flows.signoff drc --size full` | 21 s (862 rules, clean) |
+| LVS | `python -m padriver.flows.signoff lvs --size full` | 4.8 s (match 8/8) |
+| extraction | `python -m padriver.flows.signoff pex --size full` | kpex 859-1389 s on one core (see above: load), then the three wraps, the checks and an ngspice op 49 s |
+| post-layout bench | `PADRIVER_JOBS=4 python -m padriver.benches.postlayout --size full --corners tt,ff,ss` | 8379 s = 140 min on 4 cores: 33 extracted transients of 550-1130 s each, 3 DC sweeps at once, the AC check on the reduced and the unreduced netlist (~4 min per corner) |
+| check, report | `padriver check ...`, `python -m padriver.flows.signoff report` | seconds |
+
+About 2.6 hours on 4 cores, over the 2-hour goal.  The bench ran at nice 10 beside the
+TICER bench of the reduction check (11 runs) and two CI runs, a memory-bound load that made
+every run slower (the same extraction took 859 s and 1389 s under two loads); the same
+transients took 550-630 s while the machine was less loaded.  Fewer drive points were not
+tried: each point moves a figure (the three lowest set OP1dB's reference, the top ones Psat,
+PAE and the SOA peaks).
 
 ## The gate feed at full size
 
