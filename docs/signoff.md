@@ -78,7 +78,7 @@ moved 3 aF (1.7 %), against the 0.1 % the equality holds.
 | size | kpex as installed | through `kpex_fast.py` | same run |
 |---|---|---|---|
 | ci (109 devices) | 197 s (first run today); 223 s on a loaded machine | 52-78 s (versions of the patches, lighter load); 137 s on the loaded machine, back to back with the stock run on the same core | netlist equal to the bit but the date line (`tests/test_kpex_fast.py`) |
-| full (869 devices) | 9555 s (earlier session) | 859-887 s with the machine's eight cores busy; 1389 s with them oversubscribed by ~15 simulation runs (memory-bound: kpex holds 3.4 GB) | R/C counts, total C and the multiset of element values equal across the patched versions |
+| full (869 devices) | 9555 s (earlier session) | 859, 887 and 924 s in three runs with the machine's other cores busy (simulations, 5-8 of them); 1389 s with them oversubscribed by ~15 simulation runs (memory-bound: kpex holds 3.4 GB); 1651 s with the first exact version, without the box tests per contour (commit 7a868bc: the extraction `reports/signoff` shows) | R/C counts, total C and the multiset of element values equal across the patched versions |
 
 All on one core (`taskset`).  The full size is still not reproducible from run to run in kpex
 itself: its internal LVS runs KLayout with 22 threads (`thr`), and two extractions of the same
@@ -116,7 +116,11 @@ Measured (17 December 2026, `make reduction`'s command per size, commit 879b98d'
 - full size: the reduced netlist's AC G_T against kpex's unreduced netlist (TICER and the
   merge together) within 0.001 dB at 2, 4 and 6 GHz at tt, ff and ss
   (`reports/signoff/postlayout_full/postlayout_table.md`, rows "G_T from AC").
-  FULL_RESULT
+- full size, tt, the bench on TICER's netlist beside the reduced one (`make reduction`'s
+  command, 11 TICER transients of ~3400-3800 s of CPU each): all 37 figures within their
+  limits; the largest against its limit is R_in at 6 GHz, 0.46 Ω of 1.22 Ω; every gain
+  within 0.0011 dB, Psat 0.0001 dB, OP1dB 0.0001 dB, peak PAE 0.001 points, AM-PM 0.00003
+  deg (`reports/signoff/postlayout_full/reduction_table.md`).
 
 ## Run time of the full size
 
@@ -132,7 +136,7 @@ netlist is the same), one size:
 | layout | `python -m padriver.layout.output_stage --size full` | 2.8 s |
 | DRC | `python -m padriver.flows.signoff drc --size full` | 21 s (862 rules, clean) |
 | LVS | `python -m padriver.flows.signoff lvs --size full` | 4.8 s (match 8/8) |
-| extraction | `python -m padriver.flows.signoff pex --size full` | kpex 859-1389 s on one core (see above: load), then the three wraps, the checks and an ngspice op 49 s |
+| extraction | `python -m padriver.flows.signoff pex --size full` | kpex 859-924 s on one core beside busy cores, 1389 s oversubscribed (see above), then the three wraps, the checks and an ngspice op 49 s |
 | post-layout bench | `PADRIVER_JOBS=4 python -m padriver.benches.postlayout --size full --corners tt,ff,ss` | 8379 s = 140 min on 4 cores: 33 extracted transients of 550-1130 s each, 3 DC sweeps at once, the AC check on the reduced and the unreduced netlist (~4 min per corner) |
 | check, report | `padriver check ...`, `python -m padriver.flows.signoff report` | seconds |
 
