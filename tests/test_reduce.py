@@ -21,7 +21,7 @@ def test_small_capacitor_goes_to_the_largest_on_its_own_node():
     body = ["R1 a.1 a.2 5", "R2 a.2 a.3 5", "C1 a.1 b.2 30e-18", "C2 a.2 b.1 20e-18",
             "C3 a.3 b.1 4e-18", "C4 a.3 b.3 3e-18", "R3 b.1 b.2 1", "R4 b.2 b.3 1",
             "Xm a.3 b.2 0 0 sg13_lv_nmos w=1u l=0.13u"]
-    out, red = rd.reduce_body(body, ["a.1", "b.1"])
+    out, red = rd.reduce_body(body)
     caps = _caps(out)
     assert caps == pytest.approx({"C1": 33 * A, "C2": 24 * A}, rel=1e-9)
     assert red.c_before == 4 and red.c_after == 2
@@ -33,26 +33,26 @@ def test_in_both_orders_the_largest_neighbour_wins():
         vals = {big: 40e-18, small: 15e-18}
         body = [f"C1 a.1 b.1 {vals['C1']}", f"C2 a.1 b.2 {vals['C2']}", "C3 a.1 b.3 2e-18",
                 "R1 b.1 b.2 1", "R2 b.2 b.3 1"]
-        caps = _caps(rd.reduce_body(body, ["a.1", "b.1", "b.2", "b.3"])[0])
+        caps = _caps(rd.reduce_body(body)[0])
         assert caps[big] == pytest.approx(42e-18) and caps[small] == pytest.approx(15e-18)
 
 
 def test_threshold_is_exclusive_below_c_min():
     body = ["C1 a b 20e-18", f"C2 a c {rd.C_MIN}", "C3 a d 9.99e-18", "R1 b c 1", "R2 c d 1"]
-    caps = _caps(rd.reduce_body(body, ["a", "b", "c", "d"])[0])
+    caps = _caps(rd.reduce_body(body)[0])
     assert set(caps) == {"C1", "C2"}  # at C_MIN stays, just below goes
 
 
 def test_a_pair_of_only_small_capacitors_keeps_its_largest():
     body = ["C1 a b 2e-18", "C2 a c 5e-18", "R1 b c 1"]
-    caps = _caps(rd.reduce_body(body, ["a", "b", "c"])[0])
+    caps = _caps(rd.reduce_body(body)[0])
     assert caps == pytest.approx({"C2": 7 * A})
 
 
 def test_pairs_of_nets_keep_their_capacitance():
     body = ["R1 a.1 a.2 1", "R2 a.2 a.3 1", "C1 a.1 b 3e-18", "C2 a.2 b 25e-18",
             "C3 a.3 c 4e-18", "C4 a.1 c 1e-18", "C5 a.2 0 2e-18", "C6 a.3 0 50e-18"]
-    out, _ = rd.reduce_body(body, ["a.1", "b", "c"])
+    out, _ = rd.reduce_body(body)
     assert rd.pair_capacitance(out) == pytest.approx(rd.pair_capacitance(body), rel=1e-9)
     assert len(rd.pair_capacitance(body)) == 3
 
@@ -60,13 +60,13 @@ def test_pairs_of_nets_keep_their_capacitance():
 def test_resistors_and_devices_stay():
     body = ["R1 p n1 1", "R2 n1 q 2", "C1 n1 0 20e-18", "R3 q n2 1", "R4 n2 r 1",
             "Xd n2 r 0 0 sg13_lv_nmos", "C2 r 0 20e-18"]
-    out, red = rd.reduce_body(body, ["p", "q"])
+    out, red = rd.reduce_body(body)
     assert out == body and red.r == 4 and red.nodes == 6
 
 
 def test_untouched_lines_stay_as_written():
     body = ["R1 p q 1.23456789012e+00", "C1 p 0 1.234567890123e-15"]
-    assert rd.reduce_body(body, ["p", "q"])[0] == body
+    assert rd.reduce_body(body)[0] == body
 
 
 def _wrapped(body: list[str]) -> str:
@@ -90,4 +90,4 @@ def test_flow_check_catches_a_pair_capacitance_just_past_its_tolerance():
 
 def test_garbled_body_is_an_error():
     with pytest.raises(ValueError):
-        rd.reduce_body(["C1 a 1e-15"], ["a"])  # a capacitor with one node
+        rd.reduce_body(["C1 a 1e-15"])  # a capacitor with one node

@@ -743,7 +743,7 @@ def wrap_pex(extracted_path, subckt: str, ports: list[str], substrate: str | Non
             tok.append(POST_LAYOUT_MOS)
         lines.append(" ".join(tok))
     if c_min is not None:
-        lines, red = reduce.reduce_body(lines, ports, c_min)
+        lines, red = reduce.reduce_body(lines, c_min)
         out.insert(2, f"* reduced after TICER: {red.line()}")
     out += [_wrap_line(ln) for ln in lines]
     out.append(f".ENDS {subckt}")

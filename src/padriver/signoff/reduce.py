@@ -122,10 +122,9 @@ def _merge_small_caps(els: list[_El], net: dict[str, str], c_min: float) -> set[
     return gone
 
 
-def reduce_body(body: list[str], ports: list[str],
-                c_min: float = C_MIN) -> tuple[list[str], Reduction]:
+def reduce_body(body: list[str], c_min: float = C_MIN) -> tuple[list[str], Reduction]:
     """The reduced subcircuit body (element statements, same order, same names) and its
-    counts.  `ports`: the subcircuit's ports."""
+    counts."""
     els = _parse(body)
     net = nets((e.kind, e.nodes) for e in els)
     n_c = sum(e.kind == "C" for e in els)
