@@ -1,16 +1,15 @@
 """kpex's speed patches (signoff/kpex_fast.py): the patched run writes the stock netlist.
 
 Held three ways: the patched functions against kpex's own on random inputs
-(tests/kpex_patch_units.py, in the extraction venv); stock and patched kpex on the same flat
-layout, the tiny cell and the ci-size output stage, netlists compared element for element
-(values within 0.1 %); and the wrapper refusing a klayout-pex it was not written for.
+(tests/kpex_patch_units.py, in the extraction venv); stock and patched kpex on one LVS
+result of the same flat layout, the tiny cell and the ci-size output stage, netlists compared
+element for element (values within 0.1 %); and the wrapper refusing a klayout-pex it was not written for.
 """
 from __future__ import annotations
 
 import os
 import subprocess
 from collections import Counter
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -60,20 +59,31 @@ def differences(a: str, b: str, rel: float = REL) -> list[str]:
     return out
 
 
-def _kpex(flat: Path, cdl: Path, top: str, out: Path, stock: bool) -> tuple[Path, Path]:
+def _kpex(flat: Path, cdl: Path, top: str, out: Path, stock: bool,
+          lvsdb: Path | None = None) -> tuple[Path, Path]:
+    """kpex on `flat` (or on the LVS database `lvsdb` of an earlier run); its unreduced and
+    TICER netlists."""
     kpex = so.ensure_pex_venv()
-    cmd = so.kpex_command(kpex, flat, cdl, top, out, 1, stock=stock)
+    cmd = so.kpex_command(kpex, flat, cdl, top, out, 1, stock=stock, lvsdb=lvsdb)
     proc = subprocess.run(cmd, capture_output=True, text=True, cwd=out.parent)
-    full = out / f"{flat.stem}__{top}" / f"{top}_k25d_pex_netlist.spice"
-    assert proc.returncode == 0 and full.is_file(), so._error_lines(proc.stdout + proc.stderr)
-    return full, full.with_name(f"{top}_k25d_pex_netlist_reduced.spice")
+    found = sorted(out.glob(f"*__{top}/{top}_k25d_pex_netlist.spice"))
+    assert proc.returncode == 0 and len(found) == 1, so._error_lines(proc.stdout + proc.stderr)
+    return found[0], found[0].with_name(f"{top}_k25d_pex_netlist_reduced.spice")
 
 
 def _both(flat: Path, cdl: Path, top: str, d: Path):
-    with ThreadPoolExecutor(2) as ex:
-        runs = [ex.submit(_kpex, flat, cdl, top, d / name, name == "stock")
-                for name in ("stock", "patched")]
-        return [r.result() for r in runs]
+    """Patched kpex on the flat layout, then stock kpex on the patched run's LVS database:
+    one LVS result for both, since kpex's LVS orders the devices differently from run to
+    run and the device-terminal nodes (<net>.P<n>.<layer>) are numbered in that order."""
+    pf, pr = _kpex(flat, cdl, top, d / "patched", stock=False)
+    sf, sr = _kpex(flat, cdl, top, d / "stock", stock=True, lvsdb=_lvsdb(pf, top))
+    return (sf, sr), (pf, pr)
+
+
+def _lvsdb(netlist: Path, top: str) -> Path:
+    db = netlist.with_name(f"{top}.lvsdb.gz")
+    assert db.is_file(), f"kpex left no LVS database beside {netlist}"
+    return db
 
 
 def test_patched_functions_equal_kpex_own():
@@ -108,11 +118,13 @@ def test_patched_kpex_writes_the_stock_netlist_tiny(tmp_path):
 
 def test_patched_kpex_writes_the_stock_netlist_ci(stage_ci, tmp_path):
     """The ci-size output stage as CI extracts it (patched, tests/conftest.py) against stock
-    kpex on the same flat layout."""
+    kpex on the same flat layout's LVS database (that run's, see _both)."""
     run = stage_ci["run"] / "pex"
     flat = run / "flat" / "pa_output_stage.gds"
     patched = run / "kpex" / "pa_output_stage__pa_output_stage"
-    sf, sr = _kpex(flat, stage_ci["cdl"], "pa_output_stage", tmp_path / "stock", stock=True)
+    lvsdb = _lvsdb(patched / "pa_output_stage_k25d_pex_netlist.spice", "pa_output_stage")
+    sf, sr = _kpex(flat, stage_ci["cdl"], "pa_output_stage", tmp_path / "stock", stock=True,
+                   lvsdb=lvsdb)
     for s, name in ((sf, "pa_output_stage_k25d_pex_netlist.spice"),
                     (sr, "pa_output_stage_k25d_pex_netlist_reduced.spice")):
         a, b = s.read_text(), (patched / name).read_text()
@@ -176,4 +188,8 @@ def test_flow_runs_the_patched_kpex():
     stock = so.kpex_command(Path("/v/bin/kpex"), Path("x.gds"), Path("x.cdl"), "x", Path("o"),
                             1, stock=True)
     assert stock[:2] == ["/v/bin/kpex", "extract"] and stock[1:] == cmd[2:]
+    again = so.kpex_command(Path("/v/bin/kpex"), Path("x.gds"), Path("x.cdl"), "x", Path("o"),
+                            1, stock=True, lvsdb=Path("d.lvsdb.gz"))
+    assert "--gds" not in again and "--schematic" not in again
+    assert again[again.index("--lvsdb") + 1] == "d.lvsdb.gz"
     assert so.KPEX_VERSION == kpex_fast.KPEX_VERSION

@@ -838,12 +838,17 @@ def _compare_devices(layout: dict, schematic: dict) -> list[str]:
 
 
 def kpex_command(kpex: Path, gds: Path, cdl: Path, top: str, out_dir: Path, threads: int,
-                 stock: bool = False) -> list[str]:
+                 stock: bool = False, lvsdb: Path | None = None) -> list[str]:
     """The extraction's kpex command line: 2.5D RC, cmim black box, TICER.  By default kpex
     runs with the speed patches of signoff/kpex_fast.py, by the extraction venv's own Python
-    (same netlist; 16x faster at the full size); `stock`: kpex as installed."""
+    (same netlist; 16x faster at the full size); `stock`: kpex as installed.  `lvsdb`: the
+    LVS database of an earlier kpex run in place of its own LVS of `gds` against `cdl`
+    (kpex's LVS runs multi-threaded and lists devices in an order that varies from run to
+    run, and with it the numbering of the device-terminal nodes, <net>.P<n>.<layer>)."""
     head = [str(kpex)] if stock else [str(kpex.parent / "python"), kpex_fast.__file__]
-    return head + ["extract", "--pdk", KIT, "--gds", str(gds), "--schematic", str(cdl),
+    source = (["--lvsdb", str(lvsdb)] if lvsdb is not None
+              else ["--gds", str(gds), "--schematic", str(cdl)])
+    return head + ["extract", "--pdk", KIT, *source,
                    "--cell", top, "--2.5D", "--mode", "RC", "--blackbox", "true",
                    "--cache-lvs", "false", "--out-dir", str(out_dir), "--threads", str(threads),
                    "--reduce", "ticer", "--reduce-tau", REDUCE_TAU,
