@@ -63,8 +63,9 @@ which patches three functions at run time, no file of the package changed:
    site beyond reach in x.
 
 Each gives kpex's own result to the bit: the patched netlists equal the stock ones, apart
-from the date line, on the tiny test cell and the ci stage (`tests/test_kpex_fast.py`
-compares them element for element within 0.1 %, and the patched functions against kpex's on
+from the date line, on the tiny test cell and the ci stage, both runs on one LVS result
+(`tests/test_kpex_fast.py` runs stock kpex on the patched run's LVS database, `--lvsdb`, and
+compares the netlists element for element within 0.1 %, and the patched functions against kpex's on
 random inputs, fixed seed).  The wrapper refuses any other kpex version, or sources of the
 patched functions other than those it was written for (exit 2, before extracting).
 kpex's own `--threads` (FasterCap only), `--halo` and TICER's tau gave nothing.
@@ -84,8 +85,11 @@ All on one core (`taskset`).  The full size is still not reproducible from run t
 itself: its internal LVS runs KLayout with 22 threads (`thr`), and two extractions of the same
 layout name some nets and order the ports differently (`vdd vg ...` against `vg vdd ...`);
 kpex's small-capacitor merge sorts by node name, so a few aF land on other elements (same R
-and C counts, same total C to 1e-12, R total within 7 ppm after TICER).  The ci size came out
-the same in every run.  The equality is therefore held at the ci size and on the tiny cell.
+and C counts, same total C to 1e-12, R total within 7 ppm after TICER).  The ci size did too
+once in CI (commit d9b12cd): the two cmim devices on vss came in the other order, and the
+device-terminal nodes numbered in that order (`vss.P0.Metal5`, `vss.P1.Metal5`) swapped names
+in 101 elements, the same circuit.  The equality is therefore held at the ci size and on the
+tiny cell, with kpex's LVS run once for both.
 
 ## The reduction after TICER
 
