@@ -87,7 +87,7 @@ layout: venv
 	  $(PY) -m padriver.layout.output_stage --size $$s --out build/layout/$$s/ \
 	    --png reports/signoff/$(CELL)_$$s.png || exit 1; done
 
-drc lvs pex: layout
+drc lvs pex balance: layout
 	@for s in $(SIZES); do $(PY) -m padriver.flows.signoff $@ --cell $(CELL) --size $$s || exit 1; done
 
 # the output stage's bench on the schematic and on the extraction, per size: the full size at

@@ -59,5 +59,9 @@ def test_output_stage_cdl_lists_every_schematic_device_and_the_dummies():
     for dev in ("Mmcsp", "Mmcsn", "Mmcasp", "Mmcasn", "Mmcompp", "Mmcompn", "Rrcas", "Rrbp",
                 "Rrbn", "Rrcompt", "Rrcompb", "Cccas", "Cccomp"):
         assert dev in names
-    # one dummy at each end of 3 + 3 + 1 islands
-    assert text.count("mdum_") == len(dummy_devices(p)) == 14
+    # one dummy at each end of 2 + 2 + 1 islands (one island per side in the CS and the
+    # cascode row, one pmos island), each tied to its island's end net: a source net
+    assert text.count("mdum_") == len(dummy_devices(p)) == 10
+    ends = sorted((d["name"], d["g"]) for d in dummy_devices(p))
+    assert [g for _, g in ends] == ["midp", "midp", "midn", "midn", "vcomp", "vcomp",
+                                    "vss", "vss", "vss", "vss"]

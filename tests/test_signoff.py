@@ -11,11 +11,14 @@ from __future__ import annotations
 import json
 import re
 import subprocess
+import textwrap
+import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+import layout_faults as faults
 import signoff_cell as cell
 from padriver.flows import signoff as so
 from padriver.sim.ngspice import Job, run
@@ -58,7 +61,7 @@ def tiny(tmp_path_factory):
 def drc_runs(tiny):
     d = tiny["dir"]
     # both spacing cuts on one copy: one DRC run has to name both rules
-    spaced = _plant(tiny["gds"], d / "spacing.gds", "poly_space")
+    spaced = _plant(tiny["gds"], faults.planted_path(d, "spacing"), "poly_space")
     _plant(spaced, spaced, "m1_space")
     with ThreadPoolExecutor(2) as ex:
         clean = ex.submit(so.drc, tiny["gds"], "tiny", d / "drc_clean")
@@ -69,8 +72,10 @@ def drc_runs(tiny):
 def test_drc_clean_cell_passes(drc_runs):
     r = drc_runs["clean"]
     assert r.clean, r.line()
-    assert r.items == 0 and r.rules_checked > 100  # the full deck ran, not a subset
-    assert r.lyrdb.is_file()
+    assert r.items == 0 and r.rules == so.DRC_RULES  # both decks ran whole, not a subset
+    assert r.rules_checked == sum(so.DRC_RULES.values())
+    assert r.lyrdb.is_file() and r.lyrdb == r.lyrdbs["main"]
+    assert all(p.is_file() for p in r.lyrdbs.values()) and set(r.lyrdbs) == {"main", "antenna"}
     print(r.line())
 
 
@@ -110,13 +115,20 @@ def test_lyrdb_parser_counts_items_per_rule(tmp_path):
 @pytest.fixture(scope="module")
 def lvs_runs(tiny):
     d = tiny["dir"]
-    wide = d / "wide.cdl"  # the netlist's device 10 % wider than drawn
-    wide.write_text(tiny["cdl"].read_text().replace("w=2u", "w=2.2u"))
-    cases = {"clean": (tiny["gds"], tiny["cdl"]), "wide": (tiny["gds"], wide)}
+    text = tiny["cdl"].read_text()
+    wide = faults.planted_netlist(d, "wide", text.replace("w=2u", "w=2.2u"),
+                                  "M1 w=2u -> 2.2u, 10 % wider than drawn")
+    # the kit's LVS pairs pins by name: only the flow's port-order check sees this one
+    swapped = faults.planted_netlist(d, "ports_swapped",
+                                     text.replace(".SUBCKT tiny d g s", ".SUBCKT tiny g d s"),
+                                     "ports d and g swapped in the .SUBCKT line")
+    cases = {"clean": (tiny["gds"], tiny["cdl"]), "wide": (tiny["gds"], wide),
+             "ports_swapped": (tiny["gds"], swapped)}
     for fault in ("ds_short", "open_via", "no_pin"):
-        cases[fault] = (_plant(tiny["gds"], d / f"{fault}.gds", fault), tiny["cdl"])
+        cases[fault] = (_plant(tiny["gds"], faults.planted_path(d, fault), fault), tiny["cdl"])
     with ThreadPoolExecutor(len(cases)) as ex:
-        futs = {k: ex.submit(so.lvs, g, c, "tiny", d / f"lvs_{k}") for k, (g, c) in cases.items()}
+        futs = {k: ex.submit(so.lvs, g, c, "tiny", d / f"lvs_{k}", ports=cell.PORTS)
+                for k, (g, c) in cases.items()}
         return {k: f.result() for k, f in futs.items()}
 
 
@@ -128,7 +140,7 @@ def test_lvs_clean_cell_matches(lvs_runs):
     print(r.line())
 
 
-@pytest.mark.parametrize("fault", ["ds_short", "open_via", "no_pin", "wide"])
+@pytest.mark.parametrize("fault", ["ds_short", "open_via", "no_pin", "wide", "ports_swapped"])
 def test_lvs_catches_planted_fault(lvs_runs, fault):
     r = lvs_runs[fault]
     assert not r.match, r.line()
@@ -154,17 +166,282 @@ def test_lvs_fault_details(lvs_runs):
 
 def test_lvs_crash_is_an_error(tiny, tmp_path):
     # a 2-terminal rppd line makes KLayout's netlist reader fail (exit 1, summary may say PASS)
-    bad = tmp_path / "bad.cdl"
-    bad.write_text(tiny["cdl"].read_text().replace(".ENDS", "R9 d s rppd w=1u l=1u\n.ENDS"))
+    bad = faults.planted_netlist(
+        tmp_path, "rppd_2_terminals",
+        tiny["cdl"].read_text().replace(".ENDS", "R9 d s rppd w=1u l=1u\n.ENDS"),
+        "an rppd line with 2 terminals")
     with pytest.raises(so.LvsError, match="crash|no log|verdict"):
-        so.lvs(tiny["gds"], bad, "tiny", tmp_path / "lvs")
+        so.lvs(tiny["gds"], bad, "tiny", tmp_path / "lvs", ports=cell.PORTS)
 
 
 def test_lvs_subckt_must_be_named_after_the_top_cell(tiny, tmp_path):
-    other = tmp_path / "other.cdl"
-    other.write_text(tiny["cdl"].read_text().replace("tiny", "other"))
+    other = faults.planted_netlist(tmp_path, "other_name",
+                                   tiny["cdl"].read_text().replace("tiny", "other"),
+                                   "the subcircuit renamed 'other'")
     with pytest.raises(so.LvsError, match="no .SUBCKT tiny"):
-        so.lvs(tiny["gds"], other, "tiny", tmp_path / "lvs")
+        so.lvs(tiny["gds"], other, "tiny", tmp_path / "lvs", ports=cell.PORTS)
+
+
+# --- each gate's input removed or garbled: an error (exit 2), never a verdict --------------
+# Stand-ins for the kit's runners write a given (or a real run's, damaged) report, so that
+# every way a run can come back incomplete is held without running the tools.
+
+def _stand_in(folder: Path, name: str, doc: str, body: str) -> Path:
+    """A stub runner script; its first line says it is a deliberate test bug."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{faults.BUG_FILE}{name}"
+    path.write_text(f"# {faults.BUG.upper()}: {doc}\n" + textwrap.dedent(body))
+    return path
+
+
+def _drc_stub(folder: Path, reports: dict, rc: dict | None = None) -> Path:
+    """run_drc.py stand-in: per mode ("main" for --no_density, "antenna" for
+    --antenna_only) it writes reports[mode] (a text, a list of texts, or None: no report)
+    under the runner's report name and exits with rc[mode] (default 0)."""
+    cfg = folder / "drc_stub.json"
+    folder.mkdir(parents=True, exist_ok=True)
+    cfg.write_text(json.dumps({"reports": reports, "rc": rc or {}}))
+    return _stand_in(folder, "run_drc.py", "a stand-in for the kit's run_drc.py", f"""\
+        import json, sys
+        from pathlib import Path
+        a = dict(x.split("=", 1) for x in sys.argv[1:] if "=" in x)
+        mode = "antenna" if "--antenna_only" in sys.argv else "main"
+        cfg = json.loads(Path({str(cfg)!r}).read_text())
+        texts = cfg["reports"].get(mode)
+        texts = [] if texts is None else [texts] if isinstance(texts, str) else texts
+        tag = "antenna" if mode == "antenna" else "full"
+        for i, t in enumerate(texts):
+            name = f"{{Path(a['--path']).stem}}_{{a['--topcell']}}_{{tag}}{{i or ''}}.lyrdb"
+            Path(a["--run_dir"], name).write_text(t)
+        sys.exit(cfg["rc"].get(mode, 0))
+        """)
+
+
+def _lyrdb(top: str | None, n: int, items: tuple[str, ...] = ()) -> str:
+    """A report database of `n` categories (R0..), items in the named ones, for `top`."""
+    cats = "".join(f"<category><name>R{i}</name><categories/></category>" for i in range(n))
+    its = "".join(f"<item><category>'{c}'</category><cell>{top}</cell><values/></item>"
+                  for c in items)
+    head = f"<top-cell>{top}</top-cell>" if top is not None else ""
+    return (f"<?xml version='1.0' encoding='utf-8'?>\n<!-- a stand-in report written by a "
+            f"test -->\n<report-database>{head}<categories>{cats}</categories><cells/>"
+            f"<items>{its}</items></report-database>")
+
+
+def _damaged(text: str, what: str, edit) -> str:
+    """A real report with `edit` applied to its XML root, marked as a deliberate test bug."""
+    root = ET.fromstring(text)
+    edit(root)
+    return (f"<?xml version='1.0' encoding='utf-8'?>\n<!-- {faults.BUG.upper()}: {what} -->\n"
+            + ET.tostring(root, encoding="unicode"))
+
+
+def _set_top(name):
+    def edit(root):
+        el = root.find("top-cell")
+        if name is None:
+            root.remove(el)
+        else:
+            el.text = name
+    return edit
+
+
+def _drop_last_category(root):
+    cats = root.find("categories")
+    cats.remove(cats.findall("category")[-1])
+
+
+@pytest.fixture(scope="module")
+def real_reports(drc_runs):
+    """The clean tiny cell's two real reports, per mode."""
+    return {m: p.read_text() for m, p in drc_runs["clean"].lyrdbs.items()}
+
+
+def _drc_cases(real: dict) -> dict:
+    """name -> (reports per mode, exit codes, what the error must say)."""
+    main, ant = real["main"], real["antenna"]
+    return {
+        "no_report": ({"main": None, "antenna": ant}, {"main": 1}, r"\(main\) crashed.*no report"),
+        "no_antenna_report": ({"main": main, "antenna": None}, {"antenna": 1},
+                              r"\(antenna\) crashed.*no report"),
+        "other_top_cell": ({"main": _damaged(main, "the top cell renamed", _set_top("other")),
+                            "antenna": ant}, {}, r"\(main\) is for cell 'other', not 'tiny'"),
+        "other_top_cell_antenna": ({"main": main, "antenna": _damaged(
+            ant, "the top cell renamed", _set_top("other"))}, {},
+            r"\(antenna\) is for cell 'other'"),
+        "no_top_cell": ({"main": _damaged(main, "no top cell", _set_top(None)),
+                         "antenna": ant}, {}, r"\(main\) is for no top cell"),
+        "fewer_categories": ({"main": _damaged(main, "one category cut off",
+                                               _drop_last_category), "antenna": ant}, {},
+                             rf"lists {so.DRC_RULES['main'] - 1} rule categories.*not the whole"),
+        "fewer_antenna_categories": ({"main": main, "antenna": _damaged(
+            ant, "one category cut off", _drop_last_category)}, {},
+            rf"lists {so.DRC_RULES['antenna'] - 1} rule categories"),
+        "cut_mid_file": ({"main": main[: len(main) // 2], "antenna": ant}, {},
+                         "unreadable DRC report"),
+        "two_reports": ({"main": [main, main], "antenna": ant}, {}, r"left 2 reports"),
+        "exit_1_no_item": ({"main": main, "antenna": ant}, {"antenna": 1},
+                           r"\(antenna\) exited 1 but its report has no item"),
+        "exit_3": ({"main": main, "antenna": ant}, {"main": 3}, r"\(main\) runner exited 3"),
+    }
+
+
+DRC_CASES = ("no_report", "no_antenna_report", "other_top_cell", "other_top_cell_antenna",
+             "no_top_cell", "fewer_categories", "fewer_antenna_categories", "cut_mid_file",
+             "two_reports", "exit_1_no_item", "exit_3")
+
+
+@pytest.mark.parametrize("case", DRC_CASES)
+def test_drc_incomplete_run_is_an_error(case, real_reports, tiny, tmp_path, monkeypatch):
+    reports, rc, msg = _drc_cases(real_reports)[case]
+    stub = _drc_stub(tmp_path / "deck", reports, rc)
+    monkeypatch.setattr(so, "drc_deck", lambda: stub)
+    with pytest.raises(so.DrcError, match=msg):
+        so.drc(tiny["gds"], "tiny", tmp_path / "drc")
+    # and the CLI (make drc, make signoff) exits 2 with the error in its summary
+    out = tmp_path / "cli"
+    assert so.main(["drc", "--cell", "tiny", "--gds", str(tiny["gds"]), "--out", str(out)]) == 2
+    assert json.loads((out / "drc.json").read_text())["verdict"] == "error"
+
+
+def test_drc_stub_reads_the_real_reports_as_clean(real_reports, tiny, tmp_path, monkeypatch):
+    """The stand-in itself with the undamaged reports: the verdict of the real run."""
+    stub = _drc_stub(tmp_path / "deck", dict(real_reports))
+    monkeypatch.setattr(so, "drc_deck", lambda: stub)
+    r = so.drc(tiny["gds"], "tiny", tmp_path / "drc")
+    assert r.clean and r.rules == so.DRC_RULES, r.line()
+
+
+@pytest.mark.parametrize("mode", list(so.DRC_RULES))
+def test_drc_rule_count_limit(mode, tiny, tmp_path, monkeypatch):
+    """Exactly each deck's count passes; one fewer (a deck not checked whole) or one more
+    (a changed deck: count again) is an error, in either mode."""
+    def run(delta: int, items: tuple[str, ...] = ()):
+        reports = {m: _lyrdb("tiny", n + (delta if m == mode else 0), items if m == mode else ())
+                   for m, n in so.DRC_RULES.items()}
+        stub = _drc_stub(tmp_path / f"deck{delta}{len(items)}", reports,
+                         {mode: 1} if items else {})
+        monkeypatch.setattr(so, "drc_deck", lambda: stub)
+        return so.drc(tiny["gds"], "tiny", tmp_path / f"drc{delta}{len(items)}")
+
+    r = run(0)
+    assert r.clean and r.rules == so.DRC_RULES and r.exit_code == 0, r.line()
+    r = run(0, ("R3", "R3"))  # the count does not decide the verdict: items do
+    assert not r.clean and r.violations == {"R3": 2} and r.exit_code == 1
+    with pytest.raises(so.DrcError, match=f"lists {so.DRC_RULES[mode] - 1} rule categories"):
+        run(-1)
+    with pytest.raises(so.DrcError, match="the deck changed"):
+        run(+1)
+
+
+def _lvs_stub(folder: Path, src_log: Path, drop: tuple[str, ...] = (),
+              log_cut: str | None = None, log_add: str = "", rc: int = 0) -> Path:
+    """run_lvs.py stand-in: copies a real run's files (its log `src_log`, and the .lvsdb and
+    extracted netlist beside it) into its run folder under the layout's name, less the
+    suffixes in `drop`, its log cut before the first line holding `log_cut` and `log_add`
+    appended; exits rc."""
+    return _stand_in(folder, "run_lvs.py", "a stand-in for the kit's run_lvs.py", f"""\
+        import sys
+        from pathlib import Path
+        a = dict(x.split("=", 1) for x in sys.argv[1:] if "=" in x)
+        stem, out = Path(a["--layout"]).stem, Path(a["--run_dir"])
+        src = Path({str(src_log)!r})
+        for suffix in (".log", ".lvsdb", "_extracted.cir"):
+            if suffix in {drop!r}:
+                continue
+            text = src.with_name(src.stem + suffix).read_text()
+            if suffix == ".log":
+                cut = {log_cut!r}
+                if cut is not None:
+                    text = text[: text.index(cut)]
+                text = text[: text.rindex(chr(10), 0, len(text)) + 1] + {log_add!r}
+            (out / (stem + suffix)).write_text(text)
+        print("Comparison mode: PASS (netlists match).")  # what the runner's summary may say
+        sys.exit({rc})
+        """)
+
+
+LVS_CASES = {
+    "no_log": (dict(drop=(".log",)), "wrote no log"),
+    "log_without_verdict": (dict(log_cut="Starting SG13G2 LVS Comparison"),
+                            "no comparison verdict"),
+    "log_with_both_verdicts": (dict(log_add="ERROR : Netlists don't match\n"),
+                               "both comparison verdicts"),
+    "no_lvsdb": (dict(drop=(".lvsdb",)), "wrote no database"),
+    "no_extracted_netlist": (dict(drop=("_extracted.cir",)), "no extracted netlist"),
+    "crash_saying_pass": (dict(rc=1), r"crashed \(exit 1\)"),
+}
+
+
+@pytest.mark.parametrize("case", list(LVS_CASES))
+def test_lvs_incomplete_run_is_an_error(case, lvs_runs, tiny, tmp_path, monkeypatch):
+    kw, msg = LVS_CASES[case]
+    stub = _lvs_stub(tmp_path / "deck", lvs_runs["clean"].log, **kw)
+    monkeypatch.setattr(so, "lvs_deck", lambda: stub)
+    with pytest.raises(so.LvsError, match=msg):
+        so.lvs(tiny["gds"], tiny["cdl"], "tiny", tmp_path / "lvs", ports=cell.PORTS)
+    out = tmp_path / "cli"
+    assert so.main(["lvs", "--cell", "tiny", "--gds", str(tiny["gds"]), "--cdl",
+                    str(tiny["cdl"]), "--out", str(out), "--ports", ",".join(cell.PORTS)]) == 2
+    assert json.loads((out / "lvs.json").read_text())["verdict"] == "error"
+
+
+def test_lvs_stub_reads_the_real_run_as_a_match(lvs_runs, tiny, tmp_path, monkeypatch):
+    """The stand-in itself with the real run's files untouched: a match."""
+    stub = _lvs_stub(tmp_path / "deck", lvs_runs["clean"].log)
+    monkeypatch.setattr(so, "lvs_deck", lambda: stub)
+    r = so.lvs(tiny["gds"], tiny["cdl"], "tiny", tmp_path / "lvs", ports=cell.PORTS)
+    assert r.match and r.port_order_ok, r.line()
+
+
+def test_lvs_port_order_is_checked(lvs_runs):
+    """Two ports swapped in the .SUBCKT line: the kit's LVS still says match (pins pair by
+    name), the flow's port-order check fails it and names both orders."""
+    r = lvs_runs["ports_swapped"]
+    assert r.congratulations and not r.missing_pins and not r.extra_pins  # the kit: "match"
+    assert not r.match and not r.port_order_ok
+    both = ("(g d s vss)", "(d g s vss)")
+    assert all(o in r.line() for o in both), r.line()
+    assert all(o in r.mismatches[0] for o in both), r.mismatches
+    assert lvs_runs["clean"].port_order_ok
+
+
+def test_port_order_rule():
+    assert so.port_order_mismatch(["inp", "inn"], ["INP", "inn"]) is None  # SPICE: any case
+    why = so.port_order_mismatch(["inn", "inp", "vdd"], ["inp", "inn", "vdd"])
+    assert "(inn inp vdd)" in why and "(inp inn vdd)" in why
+    assert so.port_order_mismatch(["a", "b"], ["a", "b", "c"])  # a port short is no match
+
+
+def test_lvs_needs_a_port_order(tiny, tmp_path, capsys):
+    with pytest.raises(so.LvsError, match="no port order"):
+        so.lvs(tiny["gds"], tiny["cdl"], "tiny", tmp_path / "lvs", ports=[])
+    # the CLI knows the order of pa_output_stage (its generator); another cell needs --ports
+    assert so.main(["lvs", "--cell", "tiny", "--gds", str(tiny["gds"]), "--cdl",
+                    str(tiny["cdl"]), "--out", str(tmp_path / "cli")]) == 2
+    assert "no port order" in capsys.readouterr().err
+
+
+def test_cli_port_order_fault_is_a_failed_verdict(lvs_runs, tiny, tmp_path, monkeypatch):
+    """A swapped port order is a verdict (exit 1), not an error: the run was complete."""
+    stub = _lvs_stub(tmp_path / "deck", lvs_runs["clean"].log)
+    monkeypatch.setattr(so, "lvs_deck", lambda: stub)
+    out = tmp_path / "cli"
+    assert so.main(["lvs", "--cell", "tiny", "--gds", str(tiny["gds"]), "--cdl",
+                    str(tiny["cdl"]), "--out", str(out), "--ports", "g,d,s,vss"]) == 1
+    s = json.loads((out / "lvs.json").read_text())
+    assert s["verdict"] == "fail" and not s["port_order_ok"] and "(d g s vss)" in s["mismatches"][0]
+
+
+def test_cli_step_crash_exits_2(tiny, tmp_path, monkeypatch, capsys):
+    """Any exception inside a step (not only the runners' own errors) is no verdict."""
+    def boom(*a, **k):
+        raise ValueError("deliberate test bug: a step that crashes")
+    monkeypatch.setattr(so, "drc", boom)
+    out = tmp_path / "cli"
+    assert so.main(["drc", "--cell", "tiny", "--gds", str(tiny["gds"]), "--out", str(out)]) == 2
+    assert "DRC: ERROR ValueError" in capsys.readouterr().err
+    assert json.loads((out / "drc.json").read_text())["verdict"] == "error"
 
 
 # --- missing tools and kit ----------------------------------------------------------------
@@ -174,7 +451,7 @@ def test_missing_kit_is_a_clear_error(tiny, tmp_path, monkeypatch):
     with pytest.raises(so.DrcError, match="kit DRC runner not found.*nokit"):
         so.drc(tiny["gds"], "tiny", tmp_path / "drc")
     with pytest.raises(so.LvsError, match="kit LVS runner not found.*nokit"):
-        so.lvs(tiny["gds"], tiny["cdl"], "tiny", tmp_path / "lvs")
+        so.lvs(tiny["gds"], tiny["cdl"], "tiny", tmp_path / "lvs", ports=cell.PORTS)
 
 
 def test_missing_tools_are_clear_errors(tiny, tmp_path, monkeypatch):
@@ -183,7 +460,7 @@ def test_missing_tools_are_clear_errors(tiny, tmp_path, monkeypatch):
         so.drc(tiny["gds"], "tiny", tmp_path / "drc")
     monkeypatch.setenv("PYTHON_EXE", str(tmp_path / "nopython"))
     with pytest.raises(so.LvsError, match="not an executable"):
-        so.lvs(tiny["gds"], tiny["cdl"], "tiny", tmp_path / "lvs")
+        so.lvs(tiny["gds"], tiny["cdl"], "tiny", tmp_path / "lvs", ports=cell.PORTS)
     monkeypatch.undo()
     monkeypatch.setenv("PATH", str(tmp_path))  # no klayout on PATH
     with pytest.raises(so.DrcError, match="klayout executable not found"):
@@ -199,13 +476,16 @@ def test_missing_extractor_python_is_a_clear_error(tmp_path, monkeypatch):
 
 def test_extractor_crash_is_an_error(tiny, tmp_path):
     # a 2-terminal rppd line: the LVS inside kpex cannot read the schematic and kpex fails
-    bad = tmp_path / "bad.cdl"
-    bad.write_text(tiny["cdl"].read_text().replace(".ENDS", "R9 d s rppd w=1u l=1u\n.ENDS"))
+    bad = faults.planted_netlist(
+        tmp_path, "rppd_2_terminals",
+        tiny["cdl"].read_text().replace(".ENDS", "R9 d s rppd w=1u l=1u\n.ENDS"),
+        "an rppd line with 2 terminals")
     with pytest.raises(so.PexError, match="kpex failed"):
         so.pex_run(tiny["gds"], bad, "tiny", tmp_path / "pex", threads=1, smoke=False)
     # and a cell the layout does not have fails before kpex runs
-    other = tmp_path / "other.cdl"
-    other.write_text(tiny["cdl"].read_text().replace("tiny", "nocell"))
+    other = faults.planted_netlist(tmp_path, "nocell",
+                                   tiny["cdl"].read_text().replace("tiny", "nocell"),
+                                   "the subcircuit renamed 'nocell'")
     with pytest.raises(so.PexError, match="no cell nocell"):
         so.pex_run(tiny["gds"], other, "nocell", tmp_path / "pex2", threads=1, smoke=False)
 
@@ -220,12 +500,15 @@ def test_cli_one_line_error_without_layout(tmp_path, capsys):
 
 def test_cli_lvs_writes_summary_and_exit_status(tiny, lvs_runs, tmp_path, capsys):
     out = tmp_path / "so"
+    ports = ["--ports", ",".join(cell.PORTS)]
     assert so.main(["lvs", "--cell", "tiny", "--gds", str(tiny["gds"]), "--cdl",
-                    str(tiny["cdl"]), "--out", str(out)]) == 0
+                    str(tiny["cdl"]), "--out", str(out), *ports]) == 0
     s = json.loads((out / "lvs.json").read_text())
     assert s["verdict"] == "match" and s["run_time"] > 0 and "klayout" in s["versions"]
-    assert so.main(["lvs", "--cell", "tiny", "--gds", str(tiny["dir"] / "ds_short.gds"),
-                    "--cdl", str(tiny["cdl"]), "--out", str(out)]) == 1
+    assert s["port_order_ok"] and s["ports"] == list(cell.PORTS)
+    assert so.main(["lvs", "--cell", "tiny", "--gds",
+                    str(faults.planted_path(tiny["dir"], "ds_short")),
+                    "--cdl", str(tiny["cdl"]), "--out", str(out), *ports]) == 1
     assert json.loads((out / "lvs.json").read_text())["verdict"] == "fail"
     lines = capsys.readouterr()
     assert "LVS: MATCH" in lines.out and "LVS: FAIL" in lines.err
@@ -376,7 +659,7 @@ def test_output_stage_ci_signs_off(stage_ci):
     s = stage_ci["summary"]
     print({k: (v["verdict"], v.get("run_time")) for k, v in s.items()})
     assert s["drc"]["verdict"] == "clean" and s["drc"]["items"] == 0
-    assert s["drc"]["rules_checked"] > 100
+    assert s["drc"]["rules"] == so.DRC_RULES  # the main deck and the antenna deck, whole
     assert s["lvs"]["verdict"] == "match"
     assert sorted(p.lower() for p in s["lvs"]["layout_pins"]) == sorted(PORTS)
     assert s["pex"]["verdict"] == "ok" and s["pex"]["op_ok"] is True

@@ -9,7 +9,9 @@ build/chain_ls/test_short (power sweep, PAE, AM-PM, SOA).  This flow adds the tw
 forms; they read back the power-sweep runs pytest left for the designed chain), then prints
 the table: row, corner, brief figure, limit, measured value, margin.  The post-layout rows
 (the output stage's extraction, ci size, tt: build/postlayout/test, left by
-tests/test_postlayout.py) are held in a second table; `make signoff` holds them at full size.  Any failing or missing row
+tests/test_postlayout.py) are held in a second table; `make signoff` holds them at full size.
+The layout row (layout_pair_balance: the signoff flow's balance step on the ci-size
+extraction, build/signoff/ci/pa_output_stage/balance) is held in a third.  Any failing or missing row
 fails the gate, except rows listed in spec/open_failures.json (shown as "FAIL (open)"; a listed
 row that passes is an error, so the list cannot go stale).
 """
@@ -33,6 +35,11 @@ FROM_PYTEST = (BUILD / "chain" / "test_short", BUILD / "chain_ls" / "test_short"
 POSTLAYOUT = BUILD / "postlayout" / "test"
 POSTLAYOUT_BENCH = "postlayout"
 POSTLAYOUT_CORNERS = ("tt",)
+# the layout rows (balance of the differential halves), written by the signoff flow's balance
+# step on the ci-size extraction (tests/conftest.py runs it); geometry: typical extraction
+LAYOUT = BUILD / "signoff" / "ci" / "pa_output_stage" / "balance"
+LAYOUT_BENCH = "layout_balance"
+LAYOUT_CORNERS = ("tt",)
 MC_SAMPLES = 30
 # transient length of the HD2 bench on the chain: its bias network settles with a ~12 ns time
 # constant (docs/chain.md), and with the round-5 tap the 40-period default (10 ns at 4 GHz)
@@ -53,7 +60,7 @@ def _timed(name: str, fn, argv: list[str]) -> int:
 
 
 def main() -> int:
-    missing = [str(p) for p in (*FROM_PYTEST, POSTLAYOUT) if not p.is_dir()]
+    missing = [str(p) for p in (*FROM_PYTEST, POSTLAYOUT, LAYOUT) if not p.is_dir()]
     if missing:
         print(f"ci_check: error: no results from the pytest chain benches in {', '.join(missing)}"
               " (run pytest first: make test)", file=sys.stderr)
@@ -77,7 +84,8 @@ def main() -> int:
     if rc:
         return rc
     print("\n== specification table, CI corners ==")
-    chain_benches = sorted({b for r in load_table() for b in r.benches} - {POSTLAYOUT_BENCH})
+    chain_benches = sorted({b for r in load_table() for b in r.benches}
+                           - {POSTLAYOUT_BENCH, LAYOUT_BENCH})
     rc_chain = check_files([*map(str, FROM_PYTEST), str(CI / "two_tone"), str(CI / "mc")],
                            benches=chain_benches, corners=[*SHORT_CORNERS, "tt_mc"],
                            open_failures=str(OPEN_FAILURES))
@@ -85,7 +93,10 @@ def main() -> int:
           f"{', '.join(POSTLAYOUT_CORNERS)} ==")
     rc_post = check_files([str(POSTLAYOUT)], benches=[POSTLAYOUT_BENCH],
                           corners=list(POSTLAYOUT_CORNERS), open_failures=str(OPEN_FAILURES))
-    return max(rc_chain, rc_post)
+    print("\n== layout rows: the ci-size output stage's extraction, balance of its halves ==")
+    rc_layout = check_files([str(LAYOUT)], benches=[LAYOUT_BENCH], corners=list(LAYOUT_CORNERS),
+                            open_failures=str(OPEN_FAILURES))
+    return max(rc_chain, rc_post, rc_layout)
 
 
 if __name__ == "__main__":

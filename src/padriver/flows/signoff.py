@@ -13,10 +13,14 @@ verdict (tool or kit missing, a crash).  A crash is never reported as a "fail" o
 Why the checks are this strict (measured, /work/shared/KIT-NOTES.md):
 - run_drc.py exits 1 both for violations and for a crash; only a *.lyrdb tells them apart,
   and the verdict is "no item", not a count.  The full deck runs with --no_density (density
-  and fill rules belong to a finished tile); --disable_extra_rules is never used.
+  and fill rules belong to a finished tile), then the antenna deck (--antenna_only; the
+  default run skips it); --disable_extra_rules is never used.  Each report must be for the
+  top cell asked for and list its deck's every rule category (DRC_RULES): an empty or cut
+  report would otherwise read as clean.
 - run_lvs.py exits 0 on a mismatch and 1 on a crash whose summary may still say PASS: a match
-  needs exit 0, "Congratulations! Netlists match." in the log, and the layout's pins (the
-  ports of the LVS-extracted netlist) equal to the schematic subcircuit's ports.
+  needs exit 0, "Congratulations! Netlists match." in the log, the .lvsdb, the layout's pins
+  (the ports of the LVS-extracted netlist) equal to the schematic subcircuit's ports, and
+  the subcircuit's port order equal to the generator's (the kit pairs pins by name only).
 - kpex needs Python 3.12 (its own venv), orders ports by layout, may report "Netlists don't
   match" from its internal LVS (which does not merge fingers) and still exit 0; so its output
   is checked here: devices against the schematic, R and C present.  What the wrapped netlist
@@ -70,6 +74,7 @@ PEX_VENV = BUILD / "venv-pex"
 # klayout-pex needs Python >= 3.12; the project venv is 3.11
 PEX_PYTHON_CANDIDATES = ("/root/.pyenv/versions/3.12.1/bin/python", "python3.12")
 CONGRATS = "Congratulations! Netlists match."
+NO_MATCH = "ERROR : Netlists don't match"
 # The kit's MOS subcircuits take pre_layout (default 1): with 1 the model carries an allowance
 # for the layout's gate overlap and fringe (lov, dlq, and an outer fringe cfrw divided by ng),
 # which an extraction adds itself.  kpex writes one device per finger (ng=1), and with
@@ -210,37 +215,57 @@ def _error_lines(text: str, n: int = 3) -> str:
 
 # --- DRC ---------------------------------------------------------------------------------
 
+# The kit's DRC in two runs of run_drc.py, each with its own report (build/.../drc/<mode>/):
+# "main" with --no_density (the main deck and sg13g2_maximal, merged by the runner), and
+# "antenna" with --antenna_only (rule_decks/antenna.drc).  Measured on the tiny test cell and
+# both sizes of the output stage (KLayout 0.30.8, this kit, Dec 2026): one run with
+# --antenna reported the same 893 categories and items but took 30 s against 22 + 4 s for the
+# two runs (ci size, 3 cores), and a second run keeps each deck's report and count apart.
+DRC_MODES = {"main": ("--no_density",), "antenna": ("--antenna_only",)}
+# Rule categories each mode's report holds: counted with parse_lyrdb on those runs (the same
+# on every layout: a category is listed whether or not it has items).  antenna: Ant.a, Ant.c,
+# Ant.b/Ant.e per metal (7 layers), Ant.d/Ant.f per via (6), Ant.g, Ant.h, Ant.i.  Any other
+# count means the run did not check the whole deck (the runner's merge skips a deck that
+# crashed) or the deck changed (measure again): no verdict either way.
+DRC_RULES = {"main": 862, "antenna": 31}
+
+
 @dataclasses.dataclass
 class DrcResult:
     clean: bool
     violations: dict[str, int]  # rule -> number of items (only rules with items)
-    rules_checked: int
+    rules_checked: int          # all modes together
     examples: dict[str, str]    # rule -> first reported spot (cell: shape)
-    lyrdb: Path
-    exit_code: int
+    lyrdb: Path                 # the main report
+    exit_code: int              # the highest of the runs' exit codes
     run_time: float
     versions: dict[str, str]
+    rules: dict[str, int] = dataclasses.field(default_factory=dict)     # mode -> categories
+    lyrdbs: dict[str, Path] = dataclasses.field(default_factory=dict)   # mode -> report
 
     @property
     def items(self) -> int:
         return sum(self.violations.values())
 
     def line(self) -> str:
+        per_mode = " + ".join(f"{m} {n}" for m, n in self.rules.items())
         if self.clean:
-            return (f"DRC: CLEAN ({self.rules_checked} rules, 0 items, {self.run_time:.1f} s)")
+            return (f"DRC: CLEAN ({per_mode} rules, 0 items, {self.run_time:.1f} s)")
         worst = ", ".join(f"{r} x{n}" for r, n in sorted(self.violations.items()))
-        return f"DRC: FAIL {self.items} items in {len(self.violations)} rules: {worst}"
+        return (f"DRC: FAIL {self.items} items in {len(self.violations)} rules ({per_mode} "
+                f"rules checked): {worst}")
 
     def summary(self) -> dict:
         d = dataclasses.asdict(self)
         d.update(step="drc", verdict="clean" if self.clean else "fail", items=self.items,
-                 lyrdb=str(self.lyrdb))
+                 lyrdb=str(self.lyrdb), lyrdbs={m: str(p) for m, p in self.lyrdbs.items()})
         return d
 
 
 def parse_lyrdb(path: Path) -> tuple[int, dict[str, int], dict[str, str], str]:
     """(categories, {rule: items}, {rule: first spot}, top cell) from a KLayout report
-    database, read with an XML parser.  Items name their category as 'RULE' (quoted)."""
+    database, read with an XML parser.  Items name their category as 'RULE' (quoted);
+    categories are counted by distinct name."""
     try:
         root = ET.parse(path).getroot()
     except (ET.ParseError, OSError) as e:
@@ -267,44 +292,65 @@ def parse_lyrdb(path: Path) -> tuple[int, dict[str, int], dict[str, str], str]:
         if cat not in examples:
             vals = [v.text or "" for v in it.iter("value")]
             examples[cat] = f"{(it.findtext('cell') or '').strip()}: {vals[0] if vals else ''}"
-    return len(rules), counts, examples, (root.findtext("top-cell") or "").strip()
+    return len(set(rules)), counts, examples, (root.findtext("top-cell") or "").strip()
+
+
+def _drc_mode(mode: str, py: str, deck: Path, gds: Path, top: str, run_dir: Path):
+    """One run of the kit's runner: (exit code, categories, items, examples, report, time)."""
+    _clean(run_dir, ["*.lyrdb", "*.log", "*.out"])
+    cmd = [py, str(deck), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
+           *DRC_MODES[mode]]
+    rc, out, dt = _run(cmd, run_dir, run_dir / "run_drc.out", DrcError)
+    reports = sorted(run_dir.glob("*.lyrdb"))
+    if not reports:
+        raise DrcError(f"DRC ({mode}) crashed (exit {rc}, no report in {run_dir}): "
+                       f"{_error_lines(out)}")
+    if len(reports) > 1:  # the runner merges its partial reports into one; it did not
+        raise DrcError(f"DRC ({mode}) left {len(reports)} reports, not one merged report: "
+                       f"{', '.join(r.name for r in reports)}")
+    if rc not in (0, 1):
+        raise DrcError(f"DRC ({mode}) runner exited {rc}: {_error_lines(out)}")
+    rep = reports[0]
+    n, counts, examples, cell = parse_lyrdb(rep)
+    if cell != top:
+        raise DrcError(f"DRC report {rep.name} ({mode}) is for "
+                       + (f"cell {cell!r}" if cell else "no top cell") + f", not {top!r}")
+    if n != DRC_RULES[mode]:
+        raise DrcError(f"DRC report {rep.name} ({mode}) lists {n} rule categories, the deck "
+                       f"has {DRC_RULES[mode]}: "
+                       + ("not the whole deck was checked" if n < DRC_RULES[mode] else
+                          "the deck changed (count its categories again: signoff.DRC_RULES)"))
+    if rc == 1 and not counts:
+        # exit 1 is the runner's "violations" status; with no item it failed some other way
+        raise DrcError(f"DRC ({mode}) exited 1 but its report has no item: {_error_lines(out)}")
+    return rc, n, counts, examples, rep, dt
 
 
 def drc(gds, top: str, run_dir) -> DrcResult:
-    """The kit's full DRC deck without density (--no_density) on `top` of `gds`."""
+    """The kit's DRC on `top` of `gds`: the full deck without density (--no_density), then
+    the antenna deck (--antenna_only), each in its own folder under `run_dir`.  Clean means
+    both reports, each for `top` with its deck's every category (DRC_RULES), have no item."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     _inputs(gds, top, DrcError)
     deck = drc_deck()
     py = python_exe(DrcError)
     _klayout_check(DrcError)
-    _clean(run_dir, ["*.lyrdb", "*.log"])
-    cmd = [py, str(deck), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
-           "--no_density"]
-    rc, out, dt = _run(cmd, run_dir, run_dir / "run_drc.out", DrcError)
-    reports = sorted(run_dir.glob("*.lyrdb"))
-    if not reports:
-        raise DrcError(f"DRC crashed (exit {rc}, no report in {run_dir}): {_error_lines(out)}")
-    if rc not in (0, 1):
-        raise DrcError(f"DRC runner exited {rc}: {_error_lines(out)}")
-    rules, counts, examples = 0, {}, {}
-    for rep in reports:  # one full report normally; add up if the deck ever splits it
-        n, c, ex, cell = parse_lyrdb(rep)
-        if cell and cell != top:
-            raise DrcError(f"DRC report {rep.name} is for cell {cell!r}, not {top!r}")
-        rules += n
+    _clean(run_dir, ["*.lyrdb", "*.log", "*.out"])  # an earlier single-run layout's reports
+    codes, rules, counts, examples, reports, dt = {}, {}, {}, {}, {}, 0.0
+    for mode in DRC_MODES:
+        rc, n, c, ex, rep, t = _drc_mode(mode, py, deck, gds, top, run_dir / mode)
+        codes[mode], rules[mode], reports[mode] = rc, n, rep
+        dt += t
         for k, v in c.items():
             counts[k] = counts.get(k, 0) + v
         for k, v in ex.items():
             examples.setdefault(k, v)
-    if rc == 1 and not counts:
-        # exit 1 is the runner's "violations" status; with no item it failed some other way
-        raise DrcError(f"DRC exited 1 but its report has no item: {_error_lines(out)}")
-    versions = {"klayout": _version(["klayout", "-b", "-v"]),
-                "drc_deck_sha": _sha(deck, deck.parent / "ihp-sg13g2.drc")
-                if (deck.parent / "ihp-sg13g2.drc").is_file() else _sha(deck)}
-    return DrcResult(clean=not counts, violations=counts, rules_checked=rules,
-                     examples=examples, lyrdb=reports[0], exit_code=rc, run_time=round(dt, 2),
-                     versions=versions)
+    decks = [deck] + [p for p in (deck.parent / "ihp-sg13g2.drc",
+                                  deck.parent / "rule_decks" / "antenna.drc") if p.is_file()]
+    versions = {"klayout": _version(["klayout", "-b", "-v"]), "drc_deck_sha": _sha(*decks)}
+    return DrcResult(clean=not counts, violations=counts, rules_checked=sum(rules.values()),
+                     examples=examples, lyrdb=reports["main"], exit_code=max(codes.values()),
+                     run_time=round(dt, 2), versions=versions, rules=rules, lyrdbs=reports)
 
 
 # --- netlist text helpers ----------------------------------------------------------------
@@ -398,14 +444,16 @@ class LvsResult:
     extra_pins: list[str]       # layout pins that are no schematic port
     mismatches: list[str]       # what the cross-reference says (devices, nets, pins)
     log: Path
-    lvsdb: Path | None
+    lvsdb: Path
     run_time: float
     versions: dict[str, str]
+    ports: list[str] = dataclasses.field(default_factory=list)  # the order asked for
+    port_order_ok: bool = False  # the schematic's .SUBCKT order is `ports`
 
     def line(self) -> str:
         pins = f"{len(self.layout_pins)}/{len(self.schematic_ports)} pins"
         if self.match:
-            return f"LVS: MATCH ({pins}, {self.run_time:.1f} s)"
+            return f"LVS: MATCH ({pins}, port order, {self.run_time:.1f} s)"
         why = []
         if not self.congratulations:
             why.append("netlists do not match")
@@ -413,13 +461,17 @@ class LvsResult:
             why.append("no layout pin for " + ",".join(self.missing_pins))
         if self.extra_pins:
             why.append("extra layout pins " + ",".join(self.extra_pins))
-        first = f"; {self.mismatches[0]}" if self.mismatches else ""
+        if not self.port_order_ok:
+            why.append(port_order_mismatch(self.schematic_ports, self.ports)
+                       or "port order not checked")
+        rest = [m for m in self.mismatches if m not in why]
+        first = f"; {rest[0]}" if rest else ""
         return f"LVS: FAIL ({pins}): {'; '.join(why)}{first}"
 
     def summary(self) -> dict:
         d = dataclasses.asdict(self)
         d.update(step="lvs", verdict="match" if self.match else "fail", log=str(self.log),
-                 lvsdb=str(self.lvsdb) if self.lvsdb else None)
+                 lvsdb=str(self.lvsdb))
         return d
 
 
@@ -439,7 +491,8 @@ _XREF_SCRIPT = textwrap.dedent(r'''
     def dev(d):
         if d is None:
             return "-"
-        ps = " ".join(f"{q.name}={d.parameter(q.name):.4g}" for q in d.device_class().parameter_definitions()
+        # 6 digits: a size just past the compare's tolerance shows (W=44 vs W=44.0001)
+        ps = " ".join(f"{q.name}={d.parameter(q.name):.6g}" for q in d.device_class().parameter_definitions()
                       if q.name in ("W", "L", "R", "C", "A", "P") and d.parameter(q.name))
         return f"{d.device_class().name} {nm(d)} ({ps})"
     short, opens, devs, pins, nets, circs = [], [], [], [], [], []
@@ -451,6 +504,10 @@ _XREF_SCRIPT = textwrap.dedent(r'''
         for p in x.each_device_pair(cp):
             if p.status() not in ok:
                 devs.append(f"device: layout {dev(p.first())} vs schematic {dev(p.second())}")
+            elif p.status() == X.MatchWithWarning:
+                # paired by its nets, its parameters differ (a W or L past the tolerance)
+                devs.append(f"device parameters: layout {dev(p.first())} vs schematic "
+                            f"{dev(p.second())}")
         unpaired = 0
         for p in x.each_net_pair(cp):
             a, b = p.first(), p.second()
@@ -493,10 +550,38 @@ def lvs_details(lvsdb: Path) -> list[str]:
         return [f"(cross-reference unreadable: {e})"]
 
 
-def lvs(gds, cdl, top: str, run_dir) -> LvsResult:
-    """The kit's LVS (deep mode) of `top` in `gds` against subcircuit `top` of `cdl`."""
+def _lvs_verdict(text: str, log: Path) -> bool:
+    """The comparison's verdict in the kit's LVS log: exactly one of its two lines
+    (sg13g2.lvs writes "INFO : Congratulations! Netlists match." or "ERROR : Netlists don't
+    match"); neither (a truncated log, a crash before the comparison) or both is no verdict."""
+    match, nomatch = CONGRATS in text, NO_MATCH in text
+    if match == nomatch:
+        raise LvsError(f"LVS log {log} has " + ("both comparison verdicts" if match else
+                                                "no comparison verdict")
+                       + f": {_error_lines(text)}")
+    return match
+
+
+def port_order_mismatch(schematic: list[str], ports: list[str]) -> str | None:
+    """Why the schematic's .SUBCKT port order is not `ports` (compared by name, case-blind
+    as SPICE is), or None.  The kit's LVS pairs top-level pins by name, so two ports swapped
+    in the .SUBCKT line still "match"; everything that instantiates the cell by position
+    (benches, extraction wrapper) needs this order."""
+    if [p.lower() for p in schematic] == [p.lower() for p in ports]:
+        return None
+    return (f"port order: schematic .SUBCKT ({' '.join(schematic)}) vs expected "
+            f"({' '.join(ports)})")
+
+
+def lvs(gds, cdl, top: str, run_dir, *, ports) -> LvsResult:
+    """The kit's LVS (deep mode) of `top` in `gds` against subcircuit `top` of `cdl`, and
+    that subcircuit's port order against `ports` (the generator's, which benches and the
+    extraction wrapper instantiate by position): a different order fails the match."""
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     _inputs(gds, top, LvsError, cdl)
+    ports = list(ports or [])
+    if not ports:
+        raise LvsError(f"no port order given for {top} (lvs(..., ports=[...]))")
     try:
         sch_ports = subckt_ports(cdl.read_text(), top)
     except KeyError:
@@ -515,10 +600,10 @@ def lvs(gds, cdl, top: str, run_dir) -> LvsResult:
         raise LvsError(f"LVS crashed (exit {rc}): {_error_lines(out)}")
     if not log.is_file():
         raise LvsError(f"LVS wrote no log {log.name} (exit {rc}): {_error_lines(out)}")
-    text = log.read_text(errors="replace")
-    congrats = CONGRATS in text
-    if not congrats and "Netlists don't match" not in text:
-        raise LvsError(f"LVS log {log} has no comparison verdict: {_error_lines(text)}")
+    congrats = _lvs_verdict(log.read_text(errors="replace"), log)
+    lvsdb = run_dir / f"{gds.stem}.lvsdb"
+    if not lvsdb.is_file():  # the comparison's database: without it the run did not finish
+        raise LvsError(f"LVS wrote no database {lvsdb.name} (exit {rc})")
     extracted = run_dir / f"{gds.stem}_extracted.cir"
     if not extracted.is_file():
         raise LvsError(f"LVS wrote no extracted netlist {extracted.name}")
@@ -530,17 +615,18 @@ def lvs(gds, cdl, top: str, run_dir) -> LvsResult:
     lower_ports = {p.lower() for p in sch_ports}
     missing = [p for p in sch_ports if p.lower() not in lower_pins]
     extra = [p for p in pins if p.lower() not in lower_ports]
-    lvsdb = run_dir / f"{gds.stem}.lvsdb"
-    ok = congrats and len(pins) == len(sch_ports) and not missing and not extra
-    details = [] if ok or not lvsdb.is_file() else lvs_details(lvsdb)
+    order = port_order_mismatch(sch_ports, ports)
+    same = congrats and len(pins) == len(sch_ports) and not missing and not extra
+    ok = same and order is None
+    details = ([order] if order else []) + ([] if same else lvs_details(lvsdb))
     versions = {"klayout": _version(["klayout", "-b", "-v"]),
                 "lvs_deck_sha": _sha(deck, deck.parent / "sg13g2.lvs")
                 if (deck.parent / "sg13g2.lvs").is_file() else _sha(deck)}
     return LvsResult(match=ok, exit_code=rc, congratulations=congrats,
                      schematic_ports=sch_ports, layout_pins=pins, missing_pins=missing,
-                     extra_pins=extra, mismatches=details, log=log,
-                     lvsdb=lvsdb if lvsdb.is_file() else None, run_time=round(dt, 2),
-                     versions=versions)
+                     extra_pins=extra, mismatches=details, log=log, lvsdb=lvsdb,
+                     run_time=round(dt, 2), versions=versions, ports=ports,
+                     port_order_ok=order is None)
 
 
 # --- extraction --------------------------------------------------------------------------
@@ -977,7 +1063,9 @@ def smoke_op(netlist: Path, subckt: str, ports: list[str], folder: Path,
 
 # --- CLI ---------------------------------------------------------------------------------
 
-STEPS = ("drc", "lvs", "pex")
+STEPS = ("drc", "lvs", "pex", "balance")
+# cells whose differential halves the balance step checks (signoff/balance.py PAIRS)
+BALANCED_CELLS = ("pa_output_stage",)
 
 
 def _write_json(path: Path, data: dict) -> None:
@@ -990,15 +1078,29 @@ def _step(name: str, fn, out_json: Path, base: dict):
     t0 = time.monotonic()
     try:
         res = fn()
-    except SignoffError as e:
-        msg = str(e).splitlines()[0]
-        _write_json(out_json, {**base, "step": name, "verdict": "error", "error": str(e),
+    except Exception as e:  # noqa: BLE001 -- any crash of a step is no verdict (exit 2)
+        text = str(e) if isinstance(e, SignoffError) else f"{type(e).__name__}: {e}"
+        msg = (text.splitlines() or [type(e).__name__])[0]
+        _write_json(out_json, {**base, "step": name, "verdict": "error", "error": text,
                                "run_time": round(time.monotonic() - t0, 2)})
         return 2, f"{name.upper()}: ERROR {msg}"
     data = {**base, **res.summary()}
     _write_json(out_json, data)
     ok = data["verdict"] in ("clean", "match", "ok")
     return (0 if ok else 1), res.line()
+
+
+def balance_step(cell: str, run_dir: Path):
+    """The balance of the differential halves on the extraction pex wrote (signoff/balance.py;
+    spec row layout_pair_balance); an error for a cell without known pairs."""
+    from ..signoff import balance as bal
+    if cell not in BALANCED_CELLS:
+        raise SignoffError(f"no differential pairs known for cell {cell} (balance: "
+                           f"{', '.join(BALANCED_CELLS)})")
+    try:
+        return bal.run(run_dir / "pex" / f"{cell}_pex.sp", run_dir / "balance", subckt=cell)
+    except bal.BalanceError as e:
+        raise SignoffError(f"balance: {e}") from None
 
 
 REPORT_SIZES = ("ci", "full")
@@ -1056,8 +1158,16 @@ def report(cell: str, out: Path, layout_root: Path | None = None,
                 rows.append(f"| {step.upper()} | MISSING | not run |")
                 continue
             if step == "drc":
-                what = (f"{r.get('rules_checked')} rules, {r.get('items')} items"
+                modes = r.get("rules") or {}
+                what = ((" + ".join(f"{m} {n}" for m, n in modes.items()) if modes
+                         else str(r.get("rules_checked"))) + f" rules, {r.get('items')} items"
                         + (f": {r.get('violations')}" if r.get("violations") else ""))
+            elif step == "balance":
+                w = r.get("worst") or {}
+                what = (f"greatest mismatch {w.get('mismatch_pct')} % ({w.get('pair')}, "
+                        f"{w.get('term')}) against {r.get('limit_pct')} % "
+                        "(layout_pair_balance; `balance/balance_table.md` in the run folder)"
+                        if w else r.get("error", r.get("reason", "")))
             elif step == "lvs":
                 what = (f"{len(r.get('layout_pins') or [])}/{len(r.get('schematic_ports') or [])}"
                         f" pins" + (f"; {r['mismatches'][:3]}" if r.get("mismatches") else ""))
@@ -1124,6 +1234,7 @@ def _small(data: dict) -> dict:
     def walk(o):
         if isinstance(o, dict):
             return {k: walk(v) for k, v in o.items() if k not in ("curve", "gds", "cdl", "lyrdb",
+                                                               "lyrdbs",
                                                                "log", "lvsdb", "netlist", "raw",
                                                                "rows")}
         if isinstance(o, list):
@@ -1142,6 +1253,8 @@ def main(argv=None) -> int:
     ap.add_argument("--cdl", help="schematic (default build/layout/<size>/<cell>.cdl)")
     ap.add_argument("--out", help="run folder (default build/signoff/<size>/<cell>)")
     ap.add_argument("--threads", type=int, default=None, help="kpex threads (default: cores)")
+    ap.add_argument("--ports", help="LVS: the cell's port order, comma-separated, for a cell "
+                    "without a generator (pa_output_stage: padriver.gen.output_stage.PORTS)")
     ap.add_argument("--rewrap", action="store_true",
                     help="pex: check and wrap the last kpex output again without re-running it")
     a = ap.parse_args(argv)
@@ -1164,8 +1277,9 @@ def main(argv=None) -> int:
     cdl = Path(a.cdl) if a.cdl else layout / f"{a.cell}.cdl"
     out = Path(a.out) if a.out else BUILD / "signoff" / a.size / a.cell
     base = {"cell": a.cell, "size": a.size, "gds": str(gds), "cdl": str(cdl)}
-    steps = list(STEPS) if a.step == "all" else [a.step]
-    need = [gds] + ([cdl] if steps != ["drc"] else [])
+    steps = ([s for s in STEPS if s != "balance" or a.cell in BALANCED_CELLS]
+             if a.step == "all" else [a.step])
+    need = ([gds] + ([cdl] if steps != ["drc"] else [])) if steps != ["balance"] else []
     missing = next((p for p in need if not p.is_file()), None)
     if missing is not None:
         print(f"signoff: ERROR {missing} not found (generate the layout first: python -m "
@@ -1175,8 +1289,21 @@ def main(argv=None) -> int:
     if a.cell == "pa_output_stage":  # the benches instantiate it by the generator's order
         from ..gen.output_stage import PORTS
         ports = list(PORTS)
+    given = [p for p in (a.ports or "").split(",") if p]
+    if given and ports is not None and given != ports:
+        print(f"signoff: ERROR --ports {','.join(given)} is not the generator's order of "
+              f"{a.cell} ({','.join(ports)})", file=sys.stderr)
+        return 2
+
+    def lvs_job():
+        # the order the cell is instantiated by; without one the order is unchecked: no verdict
+        order = ports or given
+        if not order:
+            raise LvsError(f"no port order for cell {a.cell}: give --ports (comma-separated)")
+        return lvs(gds, cdl, a.cell, out / "lvs", ports=order)
+
     jobs = {"drc": lambda: drc(gds, a.cell, out / "drc"),
-            "lvs": lambda: lvs(gds, cdl, a.cell, out / "lvs"),
+            "lvs": lvs_job,
             "pex": lambda: pex_run(gds, cdl, a.cell, out / "pex", threads=a.threads,
                                    ports=ports, rewrap=a.rewrap)}
     results: dict[str, tuple[int, str]] = {}
@@ -1194,6 +1321,15 @@ def main(argv=None) -> int:
                 results["pex"] = (1, "PEX: SKIPPED (LVS did not match)")
             else:
                 results["pex"] = _step("pex", jobs["pex"], out / "pex.json", base)
+        if "balance" in steps:
+            if "pex" in steps and results["pex"][0] != 0:
+                _write_json(out / "balance.json", {**base, "step": "balance",
+                                                   "verdict": "skipped",
+                                                   "reason": "no extraction"})
+                results["balance"] = (1, "BALANCE: SKIPPED (no extraction)")
+            else:
+                results["balance"] = _step("balance", lambda: balance_step(a.cell, out),
+                                           out / "balance.json", base)
         if fut is not None:
             results["drc"] = fut.result()
     for s in STEPS:

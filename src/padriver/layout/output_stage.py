@@ -1,36 +1,48 @@
 """Layout of `pa_output_stage` (IHP SG13G2), generated from the same `OutputStageParams` as
 the schematic (`padriver.gen.output_stage`): change a width and both views follow.
 
-Floor plan (y up; x = 0 is the mirror axis):
+Floor plan (y up; x = 0 is the mirror axis: the n side is the p side's mirror image):
 
     ptap ring ─────────────────────────────────────────────────────────────────────────
     ccomp      vdd rcompt    gcas bus (Metal2-5) over the strap, to the riser ──── rcas  ccas
-    (cmim)         rcompb    [ outp TopMetal2 across; outn TopMetal1 over B ]            (cmim)
-                             cascode row   A | B B | A   gates strapped on top (gcas)
-                             mid sheets    A | B | A (Metal2-4), A halves joined on Metal5
-                             CS row        A | B B | A   sources up into the vss band
+    (cmim)         rcompb    [ outp TopMetal1 over A  |  outn TopMetal1 over B ]  (TM2 jumper)
+                             cascode row   A A | B B   gates strapped on top (gcas)
+                             mid sheets    A   |   B   (Metal2-4)
+                             CS row        A A | B B   sources up into the vss band
                              ptap strip (closes the ring across; latch-up tie near the rows)
-                   rbp       inp / inn buses (Metal3) under the gate plates:          rbn
-                             Metal4-5  inp plate | inn plate | inp plate  (per slot)
-                             [ ntap ring, n-well at vdd: comp pmos A B B A, S/D = vcomp ]
-                             inp feeder (TopMetal1) ─── risers (Metal5) up into the A plates
+                   rbp       inp bus | inn bus (Metal3) under the gate plates:        rbn
+                             Metal4-5  inp plate | inn plate
+                             [ ntap ring, n-well at vdd: comp pmos A A B B, S/D = vcomp ]
+                             inp feeder (TopMetal1) | inn feeder, each to a Metal5 riser
                              vg (Metal3) ──────────────────────────────────────────────
-    ────────────────────────── inp pin (TopMetal1) | inn pin (Metal5 trunk up) ────────────
+    ────────────────────────────── inp pin (TopMetal1) | inn pin (TopMetal1) ──────────
 
 Gate feed (what sets the full-size gain at 6 GHz): every CS gate strap drops to its Metal3
 bus every CS_DROP_PITCH; each slot carries a Metal4-5 plate of its own gate net joined to
-that bus along its length, and the pins feed the plates at their centres (inn straight up,
-inp through the TopMetal1 feeder to both A plates).  The first layout fed 0.8 µm Metal3 buses
-from their ends: ~12 ohm in series with each full-size gate (R-only extraction), 6.5-7.2 dB
-of gain at 6 GHz against 9.5-10.1 on the schematic.  The cascode gates likewise reach their
-cap through a Metal2-5 bus, not the 0.3 µm Metal1 strap alone (~100 ohm over the full row).
+that bus along its length, and each pin feeds its plate at the plate's centre (a TopMetal1
+trunk and feeder, a Metal5 riser).  The first layout fed 0.8 µm Metal3 buses from their
+ends: ~12 ohm in series with each full-size gate (R-only extraction), 6.5-7.2 dB of gain at
+6 GHz against 9.5-10.1 on the schematic.  The cascode gates likewise reach their cap through
+a Metal2-5 bus, not the 0.3 µm Metal1 strap alone (~100 ohm over the full row); the bus
+joins the cap's TopMetal1 plate over a TopMetal2 jumper (antenna rule Ant.b: the plate is
+not on the gates' net while TopMetal1 is etched).
 
-A = side p (inp, midp, outp), B = side n.  Every pair is an A|BB|A row of unit devices
-(units of ng/2 fingers): common centroid, and the layout geometry is mirror-symmetric about
-x = 0 (each side's units sit in mirror positions).  Each island has one dummy finger at each
-end (gate = source = drain = the island's end net, so it never conducts; listed in the LVS
-netlist from `dummy_devices`).  The CS islands sit in the same slots as their cascode
-islands, so each mid node is a short vertical sheet.
+A = side p (inp, midp, outp), B = side n.  Each pair is one island per side, two units of
+ng/2 fingers sharing the middle column, the B island the A island's mirror image; so each
+side's devices, dummies and wiring are the other's mirror image, and the two halves load
+their nets alike (spec row layout_pair_balance, signoff/balance.py: extracted wiring C,
+diffusion and gate area per net within 0.7 % at the ci size).  The common-centroid A|BB|A
+rows of the first layouts joined the two A units across the middle (a Metal5 bridge, outp
+on TopMetal2 over outn) and put the one dummy beside a drain on side p only: 14-23 % apart
+in wiring C (inp, mid, out) and 23 % in outp/outn diffusion.  What mirror symmetry gives up
+is the cancelling of a linear gradient across the row (common centroid); the halves sit
+side by side, 3 µm apart at the centre.  Both island ends are sources (midp/midn in the
+cascode row, vss in the CS row); each island has one dummy finger at each end (gate =
+source = drain = the end net, so it never conducts; listed in the LVS netlist from
+`dummy_devices`).  Wiring of a common net that reaches one side only (the vcomp riser and
+its Metal2 bar, the vdd Metal4 run under the inp riser) has a stub of the same shape on the
+other side.  The CS islands sit in the same slots as their cascode islands, so each mid
+node is a short vertical sheet.
 
 Current density (`current_density(p)` computes it for any size; the CLI writes it to
 <out>/pa_output_stage.json).  Assumed: peak drain current per side = the device's current at
@@ -43,8 +55,8 @@ TopMetal1 15, TopMetal2 16 mA/µm, Cont 0.3 mA, Via1-4 0.4 mA, TopVia1 1.4 mA.  
     and a column of 5 Via1 (2.0 mA) carry the peak;
   - its Metal2 stub to the mid sheet (0.36 µm in the row, 0.72 mA; 0.78 µm beyond it,
     1.56 mA) carries the mean, not the peak (pitch-bound: 0.51 µm gate pitch);
-  - outputs: half a side (64.5 mA peak) reaches the centre in a 4.5 µm band: outp on
-    TopMetal2 14.3 mA/µm (limit 16), outn on TopMetal1 14.3 mA/µm (limit 15);
+  - outputs: each side's band (TopMetal1, 4.5 µm) has its pin at its centre, so half a side
+    (64.5 mA peak) flows each way: 14.3 mA/µm (limit 15);
   - vss: both sides (258 mA peak) in an 8.5 µm TopMetal1 + TopMetal2 band: 30.4 mA/µm
     (limit 31); TopVia1 rows 396 mA (full) / 53 mA (ci).
 The ci size meets the same limits with the minimum bands (2.5 µm).
@@ -94,7 +106,8 @@ def _half(ng: int, what: str) -> int:
 
 
 def row_islands(p: OutputStageParams) -> dict[str, list[Island]]:
-    """The islands of each row, left to right: A | B B | A (A = side p)."""
+    """The islands of each row, left to right: A A | B B (A = side p; the n side mirrors
+    the p side about x = 0)."""
     if not comp_divided(p):
         raise NotImplementedError("layout covers the divided compensation node (0 < v_comp "
                                   "< VDD_NOM, w_comp > 0)")
@@ -103,9 +116,11 @@ def row_islands(p: OutputStageParams) -> dict[str, list[Island]]:
     k_cp = _half(_fingers(p.w_comp, p, p.l_comp), "comp pmos")
 
     def pair(k, gp, gn, sp, dp, sn, dn, hv=False):
+        # side p left, side n its mirror image: each island's two units share the middle
+        # column and both ends are sources, so the dummies load the two sides alike
         a = Unit("A", k, gp, sp, dp, drain_dummy_on_gate=hv)
         b = Unit("B", k, gn, sn, dn, drain_dummy_on_gate=hv)
-        return [Island((a,)), Island((b, b)), Island((a,), mirror=True)]
+        return [Island((a, a)), Island((b, b), mirror=True)]
 
     ua = Unit("A", k_cp, "inp", "vcomp", "vcomp")
     ub = Unit("B", k_cp, "inn", "vcomp", "vcomp")
@@ -113,8 +128,8 @@ def row_islands(p: OutputStageParams) -> dict[str, list[Island]]:
         "cs": pair(k_cs, "inp", "inn", "vss", "midp", "vss", "midn"),
         # the outputs swing to ~2 VDD: a dummy beside a drain gets the cascode gate bias
         "cas": pair(k_cas, "gcas", "gcas", "midp", "outp", "midn", "outn", hv=True),
-        # S/D all on vcomp: the whole pmos row shares one diffusion
-        "comp": [Island((ua, ub, ub, ua))],
+        # S/D all on vcomp: the whole pmos row shares one diffusion, side p on the left
+        "comp": [Island((ua, ua, ub, ub))],
     }
 
 
@@ -150,9 +165,9 @@ def current_density(p: OutputStageParams) -> dict:
     col_cs = 2 * i_pk / ng_cs  # a shared S/D column serves two fingers
     col_cas = 2 * i_pk / _fingers(p.w_cas, p, p.l)
     geo = pr.mos_geometry("nmos", _um(p.l))
-    w_a = pr.island_width(plan_island(row_islands(p)["cas"][0]), geo)  # one A island
+    w_a = pr.island_width(plan_island(row_islands(p)["cas"][0]), geo)  # one side's island
     w_row = sum(pr.island_width(plan_island(i), geo) for i in row_islands(p)["cas"]) \
-        + 2 * SLOT_GAP
+        + SLOT_GAP
     tv1 = int(math.floor((w_a - 0.84 + 0.42) / 0.84))  # one TopVia1 row over a band
     tv1_vss = int(math.floor((w_row - 0.84 + 0.42) / 0.84))
 
@@ -172,11 +187,11 @@ def current_density(p: OutputStageParams) -> dict:
         # Cont and Via1 alternate along the column: its Metal1 carries about one via's share
         "S/D column Metal1 0.29 um (between Cont and Via1)":
             (col_cs / geom["vias_per_column"], pr.I_MAX_NARROW_MA["Metal1"]),
-        # each A island carries half a side; the outp band brings it to the centre
-        "out band Via3/Via4 arrays, one A island": (i_pk / 2, band_vias(w_a) * via["Via3"]),
-        "out band TopVia1 row, one A island": (i_pk / 2, tv1 * via["TopVia1"]),
-        f"outp TopMetal2 {h_out} um (half a side)": (i_pk / 2, h_out * lim["TopMetal2"]),
-        f"outn TopMetal1 {h_out} um (half a side)": (i_pk / 2, h_out * lim["TopMetal1"]),
+        # a side's island: its band's via arrays carry the side; the band, half of it each
+        # way to the pin at its centre
+        "out band Via3/Via4 arrays, one side": (i_pk, band_vias(w_a) * via["Via3"]),
+        "out band TopVia1 row, one side": (i_pk, tv1 * via["TopVia1"]),
+        f"outp/outn TopMetal1 {h_out} um (half a side)": (i_pk / 2, h_out * lim["TopMetal1"]),
         "vss band Via3/Via4 arrays (both sides)": (2 * i_pk, band_vias(w_row + 1.0)
                                                    * via["Via3"]),
         "vss band TopVia1 row (both sides)": (2 * i_pk, tv1_vss * via["TopVia1"]),
@@ -223,26 +238,25 @@ def build(p: OutputStageParams):
     h_out, h_vss = sizes["h_out"], sizes["h_vss"]
     geo_n, geo_p = pr.mos_geometry("nmos", l), pr.mos_geometry("pmos", lc)
 
-    # --- x plan: three slots, each holding one CS island under one cascode island ---------
+    # --- x plan: two slots, p side left, n side its mirror image; each holds one CS island
+    # under one cascode island --------------------------------------------------------------
     w_cs = [pr.island_width(plan_island(i), geo_n) for i in isl["cs"]]
     w_cas = [pr.island_width(plan_island(i), geo_n) for i in isl["cas"]]
     slot_w = [max(a, b) for a, b in zip(w_cs, w_cas)]
-    # the middle slot is centred on x = 0 and the outer ones mirror each other
-    half_mid = slot_w[1] / 2
-    slot_x1 = [-half_mid - SLOT_GAP - slot_w[0], -half_mid, half_mid + SLOT_GAP]
-    slots = [Box(x, 0, x + w, 1) for x, w in zip(slot_x1, slot_w)]
+    slots = [Box(-SLOT_GAP / 2 - slot_w[0], 0, -SLOT_GAP / 2, 1),
+             Box(SLOT_GAP / 2, 0, SLOT_GAP / 2 + slot_w[1], 1)]
 
     def centred(w, s):
-        # left edge on the pitch-friendly grid, mirrored for the right slot
-        return pr.g(s.cx - w / 2)
+        # left edge on the grid; the right slot's island is the left one's mirror image
+        x = pr.g(-abs(s.cx) - w / 2)
+        return x if s.cx < 0 else pr.g(-x - w)
 
     # --- y plan (µm, CS Activ bottom at 0) -----------------------------------------------
     y_cs = 0.0
     sheet = (wf + 0.6, wf + 2.6)  # mid sheets, Metal2-4
-    bridge_a = (wf + 1.1, wf + 2.1)  # Metal5 joining the two A sheets
     y_cas = wf + 3.2
     strip = (-1.6, -1.0)  # ptap strip
-    inp_bus, inn_bus = (-2.9, -2.1), (-4.0, -3.2)  # Metal3
+    bus_y = (-2.9, -2.1)  # Metal3 input buses, inp left and inn right of x = 0
     y_pt = -4.7  # pmos Activ top
     y_pb = y_pt - wf
 
@@ -272,19 +286,16 @@ def build(p: OutputStageParams):
         else:
             column_vias(cv, cas, x, to_y=sheet[1] - 0.3)
 
-    # mid sheets (one per slot) and the Metal5 bridge between the two A sheets
+    # mid sheets (one per slot)
     sheets = []
     for a, b in zip(cs.islands, cas.islands):
         sb = Box(min(a.activ.x1, b.activ.x1), sheet[0], max(a.activ.x2, b.activ.x2), sheet[1])
         cv.stack(sb, "Metal2", "Metal4", space=SPARSE_SPACE)
         sheets.append(sb)
-    br = cv.rect("Metal5", Box(sheets[0].x1, bridge_a[0], sheets[2].x2, bridge_a[1]))
-    for sb in (sheets[0], sheets[2]):
-        cv.vias("Via4", Box(sb.x1, br.y1, sb.x2, br.y2), space=SPARSE_SPACE)
 
     # vss band over the CS row: Metal3 down to the ptap strip, Metal4-5 over the Activ,
     # TopMetal1-2 h_vss tall
-    xl, xr = slots[0].x1 - 0.5, slots[2].x2 + 0.5
+    xl, xr = slots[0].x1 - 0.5, slots[-1].x2 + 0.5
     act_band = Box(xl, y_cs + 0.05, xr, y_cs + wf - 0.05)
     # Metal4-5 at least 1.9 µm tall (a TopVia1 row with its enclosures), grown away from the
     # mid sheets when the fingers are shorter
@@ -294,16 +305,13 @@ def build(p: OutputStageParams):
     cv.vias("Via3", act_band, space=BAND_SPACE)
     cv.stack(m45, "Metal4", "Metal5", space=BAND_SPACE)
     vss_tm1 = cv.rect("TopMetal1", Box(xl, y_cs + wf - 0.05 - h_vss, xr, y_cs + wf - 0.05))
-    # TopMetal2 wider than 5 µm along the outp band needs 5 µm to it (TM2.bR)
     tm2_top = y_cs + wf - 0.05
-    if max(h_vss, h_out) > 5.0:
-        tm2_top = min(tm2_top, y_cas + 0.05 - 5.05)
     vss_tm = cv.rect("TopMetal2", Box(xl, tm2_top - h_vss, xr, tm2_top))
     cv.vias("TopVia1", m45)
     cv.vias("TopVia2", Box(xl, max(vss_tm.y1, vss_tm1.y1), xr, min(vss_tm.y2, vss_tm1.y2)))
     cv.label("TopMetal2", "vss", 0.0, vss_tm.cy)
 
-    # out bands over the cascode row (per slot) and the outp TopMetal2 across
+    # out bands over the cascode row, one per side, its pin at its centre
     out_tm = []
     for b in cas.islands:
         ab = cv.rect("Metal3", Box(b.activ.x1, y_cas + 0.05, b.activ.x2, y_cas + wf - 0.05))
@@ -313,11 +321,8 @@ def build(p: OutputStageParams):
         tb = cv.rect("TopMetal1", Box(ab.x1, ab.y1, ab.x2, ab.y1 + h_out))
         cv.vias("TopVia1", m45)
         out_tm.append(tb)
-    outp = cv.rect("TopMetal2", Box(out_tm[0].x1, out_tm[0].y1, out_tm[2].x2, out_tm[0].y2))
-    for tb in (out_tm[0], out_tm[2]):
-        cv.vias("TopVia2", tb)
-    cv.label("TopMetal2", "outp", 0.0, outp.cy)
-    cv.label("TopMetal1", "outn", 0.0, out_tm[1].cy)
+    for tb, net in zip(out_tm, ("outp", "outn")):
+        cv.label("TopMetal1", net, pr.g(tb.cx), tb.cy)
 
     # --- gates --------------------------------------------------------------------------
     # cascode: one Metal1 strap along the whole row (all gcas), extended to the right side
@@ -325,7 +330,7 @@ def build(p: OutputStageParams):
 
     # CS gate drops (Metal2) from each island strap to its input bus (Metal3)
     def bus_of(net):
-        return inp_bus if net == "inp" else inn_bus
+        return bus_y
 
     def drop_xs(bar: Box, n_per_um=1 / CS_DROP_PITCH):
         n = max(1, round(bar.w * n_per_um))
@@ -339,8 +344,9 @@ def build(p: OutputStageParams):
                 d = strap_via(cv, cs, bar, x, bus[0])
                 cv.vias("Via2", Box(d.x1, bus[0], d.x2, bus[1]))
                 cs_drops.append(d)
+    gate_drops = list(cs_drops)
     # pmos gate drops up to the buses, clear of the CS drops coming down; placed on the
-    # left half and mirrored (a bar on the axis gets a mirrored pair)
+    # left half (inp) and mirrored onto the right (inn)
     for bar, net in comp.islands[0].bars:
         bus = bus_of(net)
         if bar.cx > 0.01:
@@ -357,6 +363,7 @@ def build(p: OutputStageParams):
             for b, xx in [(bar, x)] + [(m, -x) for m, _ in mirror]:
                 d = strap_via(cv, comp, b, xx, bus[1])
                 cv.vias("Via2", Box(d.x1, bus[0], d.x2, bus[1]))
+                gate_drops.append(d)
 
     # --- pmos S/D: one Metal1 comb below the row (ties the dummies too), Metal2 out ------
     pact = comp.islands[0].activ
@@ -370,7 +377,7 @@ def build(p: OutputStageParams):
 
     # --- x of the side columns ------------------------------------------------------------
     x_left = min(sheets[0].x1, xl, nwell.x1)
-    x_right = max(sheets[2].x2, xr, nwell.x2)
+    x_right = max(sheets[-1].x2, xr, nwell.x2)
     r_bias, r_cas = rppd_params(p.r_bias), rppd_params(p.r_cas, 2e-6)
     r_top, r_bot = comp_divider(p)
     r_ct, r_cb = rppd_params(r_top), rppd_params(r_bot)
@@ -381,7 +388,8 @@ def build(p: OutputStageParams):
     x_r2 = pr.g(-x_r - wb)  # right resistor column mirrors the left one
 
     # vcomp: Metal2 bar under the comb, out to the riser
-    vbar = cv.rect("Metal2", Box(x_vc - 0.3, y_pb - 0.38, pact.x2, y_pb - 0.02))
+    # (out to the mirror of the riser too: inn sees the vcomp wiring inp sees)
+    vbar = cv.rect("Metal2", Box(x_vc - 0.3, y_pb - 0.38, -x_vc + 0.3, y_pb - 0.02))
     cv.vias("Via1", Box(pact.x1 + 0.1, vbar.y1, pact.x2 - 0.1, vbar.y2))
 
     # --- bias resistors (below the strip) and the vg line ---------------------------------
@@ -389,21 +397,22 @@ def build(p: OutputStageParams):
     y0b = head_y - 0.28 - lb
     rbp = pr.rppd(cv, wb, lb, x_r, y0b)
     rbn = pr.rppd(cv, wb, lb, x_r2, y0b)
-    for r, bus in ((rbp, inp_bus), (rbn, inn_bus)):
+    for r, bus in ((rbp, bus_y), (rbn, bus_y)):
         _head_stack(cv, r.top, "Metal3")
         cv.rect("Metal3", Box(r.top.x1 - 0.1, r.top.y1 - 0.1, r.top.x2 + 0.1, bus[1]))
         _head_stack(cv, r.bottom, "Metal3")
     vg = cv.rect("Metal3", Box(rbp.bottom.x1 - 0.1, rbp.bottom.cy - 0.3,
                                rbn.bottom.x2 + 0.1, rbp.bottom.cy + 0.3))
     cv.label("Metal3", "vg", 0.0, vg.cy)
-    # input buses: inp from rbp to the right A island, inn from the centre to rbn
-    inp_x2 = max(d.x2 for d in cs_drops) + 0.3
-    inn_x1 = -inp_x2  # the two buses mirror each other
-    b_inp = cv.rect("Metal3", Box(rbp.top.x1 - 0.1, inp_bus[0], inp_x2, inp_bus[1]))
-    b_inn = cv.rect("Metal3", Box(inn_x1, inn_bus[0], rbn.top.x2 + 0.1, inn_bus[1]))
-    # Gate plates: over each slot a Metal4-5 plate of that slot's gate net (inp over the A
-    # slots, inn over the B slot), Via3 down to its own bus only; the Metal3 buses alone
-    # (fed at an end) put ~12 ohm in series with each full-size gate, -3 dB at 6 GHz
+    # input buses: inp from rbp to its last drop left of x = 0, inn its mirror image
+    inp_x2 = max(d.x2 for d in gate_drops if d.cx < 0) + 0.1
+    if inp_x2 > -0.15:
+        raise ValueError(f"an inp gate drop reaches x = {inp_x2:.2f}: the buses would meet")
+    b_inp = cv.rect("Metal3", Box(rbp.top.x1 - 0.1, bus_y[0], inp_x2, bus_y[1]))
+    b_inn = cv.rect("Metal3", Box(-inp_x2, bus_y[0], rbn.top.x2 + 0.1, bus_y[1]))
+    # Gate plates: over each slot a Metal4-5 plate of that slot's gate net, Via3 down to its
+    # own bus only; the Metal3 buses alone (fed at an end) put ~12 ohm in series with each
+    # full-size gate, -3 dB at 6 GHz
     plates = {}
     for k, sl in enumerate(slots):
         net = "inn" if k == 1 else "inp"
@@ -431,6 +440,10 @@ def build(p: OutputStageParams):
     vdd_y = (ntap_outer.y1, ntap_outer.y1 + pr.NTAP_W)
     cv.stack(Box(ntap_outer.x1, vdd_y[0], ntap_outer.x1 + 1.0, vdd_y[1]), "Metal1", "Metal4")
     cv.rect("Metal4", Box(x_vdd - 0.3, vdd_y[0], ntap_outer.x1 + 1.0, vdd_y[1]))
+    # its mirror image on the right, a stub: it passes under the inn riser as this one
+    # passes under the inp riser
+    cv.stack(Box(ntap_outer.x2 - 1.0, vdd_y[0], ntap_outer.x2, vdd_y[1]), "Metal1", "Metal4")
+    cv.rect("Metal4", Box(ntap_outer.x2 - 1.0, vdd_y[0], -x_vdd + 0.3, vdd_y[1]))
     _head_stack(cv, rct.top, "Metal4")
     cv.rect("Metal4", Box(x_vdd - 0.3, vdd_y[0], x_vdd + 0.3, rct.top.y2 + 0.1))
     cv.rect("Metal4", Box(x_vdd - 0.3, rct.top.y1 - 0.1, rct.top.x2 + 0.1, rct.top.y2 + 0.1))
@@ -442,6 +455,10 @@ def build(p: OutputStageParams):
     x_rc = max(x_rc, x_right + 2.5)
     rcas = pr.rppd(cv, wc, lcas, x_rc, gcy - 0.28 - lcas)
     cv.label("Metal1", "vcas", rcas.bottom.cx, rcas.bottom.cy)
+    # the vcomp riser's mirror image, a stub up from vbar: inn's bus crosses it as inp's
+    # crosses the riser (stopped short of rcas)
+    cv.rect("Metal2", Box(-x_vc - 0.3, vbar.y1, -x_vc + 0.3,
+                          min(yj + 0.25, rcas.footprint.y1 - 0.5)))
     x_gs = rcas.body.x2 + 2.5  # gcas riser to TopMetal1 (ccas top plate)
     cv.rect("Metal1", Box(cas.islands[0].bars[0][0].x1, gcas_y[0], x_gs, gcas_y[1]))
     gstack = Box(x_gs - 1.0, gcy - 1.0, x_gs + 1.0, gcy + 1.0)
@@ -470,10 +487,17 @@ def build(p: OutputStageParams):
     ccomp = pr.cmim(cv, ccw, ccl, x_vdd - 0.3 - 1.0 - 0.6 - ccw, y_cap)
     ccas = pr.cmim(cv, caw, cal, gstack.x2 + 2.5, y_cap)
     cv.rect("TopMetal1", Box(ccomp.top.x2 - 0.1, vstack.y1, vstack.x2, vstack.y2))
-    cv.rect("TopMetal1", Box(gstack.x1, gstack.y1, ccas.top.x1 + 0.1, gstack.y2))
+    # gcas reaches ccas's TopMetal1 plate over a TopMetal2 jumper: joined on TopMetal1 the
+    # plate counts against the cascode gates while TopMetal1 is etched, and at the ci size it
+    # is over 200 times their area (Ant.b_TopMetal1/2, no diode on this net)
+    cv.stack(Box(gstack.x1, gstack.y1, gstack.x2, gstack.y2), "TopMetal1", "TopMetal2")
+    land = Box(ccas.top.x1 + 0.2, gstack.y1, ccas.top.x1 + 0.2 + (gstack.x2 - gstack.x1),
+               gstack.y2)
+    cv.rect("TopMetal2", Box(gstack.x1, gstack.y1, land.x2, gstack.y2))
+    cv.vias("TopVia2", land)
 
     # --- ptap ring around everything, strip across, caps' bottom plates to it --------------
-    y_high = max(outp.y2, out_tm[1].y2, rct.footprint.y2, ccomp.bottom.y2, ccas.bottom.y2,
+    y_high = max(*(t.y2 for t in out_tm), rct.footprint.y2, ccomp.bottom.y2, ccas.bottom.y2,
                  rcas.footprint.y2) + 1.0
     ring = Box(ccomp.bottom.x1 - 1.0 - pr.PTAP_W, y_low - pr.PTAP_W,
                ccas.bottom.x2 + 1.0 + pr.PTAP_W, y_high + pr.PTAP_W)
@@ -483,21 +507,17 @@ def build(p: OutputStageParams):
         cv.stack(side_box, "Metal1", "Metal5", space=SPARSE_SPACE)
         cv.rect("Metal5", Box(min(side, cap.bottom.x1), cap.bottom.y1,
                               max(side + pr.PTAP_W, cap.bottom.x2), cap.bottom.y2))
-    # input feeds from the pins at the cell's bottom edge: inn up a Metal4-5 trunk into the B
-    # plate; inp along a TopMetal1 feeder (under the vss band's 1.64 µm space) to a Metal5
-    # riser into each A plate's centre
-    t = Box(TRUNK_X - TRUNK_W / 2, ring.y1, TRUNK_X + TRUNK_W / 2, PLATE_Y[0] + 0.5)
-    cv.stack(t, "Metal4", "Metal5", space=SPARSE_SPACE,  # vias clear of the plate's
-             vias_in=Box(t.x1, t.y1, t.x2, PLATE_Y[0] - 0.3))
-    cv.label("Metal5", "inn", TRUNK_X, ring.y1 + PIN_INSET)
-    xa = [plates[k].cx for k in (0, 2)]
-    feed = cv.rect("TopMetal1", Box(xa[0] - RISER_W / 2, FEED_Y[0], xa[1] + RISER_W / 2,
-                                    FEED_Y[1]))
-    cv.rect("TopMetal1", Box(-TRUNK_X - TRUNK_W / 2, ring.y1, -TRUNK_X + TRUNK_W / 2,
-                             feed.y2))
-    cv.label("TopMetal1", "inp", -TRUNK_X, ring.y1 + PIN_INSET)
-    for x in xa:
-        r = cv.rect("Metal5", Box(x - RISER_W / 2, feed.y1, x + RISER_W / 2, PLATE_Y[0] + 0.5))
+    # input feeds from the pins at the cell's bottom edge (inp at -TRUNK_X, inn at +TRUNK_X):
+    # a TopMetal1 trunk up to a TopMetal1 feeder, along it to a Metal5 riser into its plate's
+    # centre; the inn feed is the inp feed's mirror image
+    for sign, net, k in ((-1, "inp", 0), (1, "inn", 1)):
+        xt, xc = sign * TRUNK_X, plates[k].cx
+        xs_ = sorted((xt - sign * TRUNK_W / 2, xc + sign * RISER_W / 2))
+        feed = cv.rect("TopMetal1", Box(xs_[0], FEED_Y[0], xs_[1], FEED_Y[1]))
+        cv.rect("TopMetal1", Box(xt - TRUNK_W / 2, ring.y1, xt + TRUNK_W / 2, feed.y2))
+        cv.label("TopMetal1", net, xt, ring.y1 + PIN_INSET)
+        r = cv.rect("Metal5", Box(xc - RISER_W / 2, feed.y1, xc + RISER_W / 2,
+                                  PLATE_Y[0] + 0.5))
         cv.vias("TopVia1", Box(r.x1, feed.y1, r.x2, feed.y2))
     # vss band down to the strip: stacks between the CS gate drops, left half mirrored
     xs = _free_xs(xl + 0.5, -0.5, cs_drops, pitch=4.0, half=0.3)
