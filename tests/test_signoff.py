@@ -697,3 +697,51 @@ def test_post_layout_flag_makes_fingers_the_schematic_device(model, tmp_path):
         assert cgg["c"] == pytest.approx(cgg["a"], rel=0.05, abs=0)
     else:  # the compensation pmos: 28.7 vs 38.5 fF, the kit's pmos allowance is larger
         assert 0.6 * cgg["a"] < cgg["c"] < 0.85 * cgg["a"]
+
+
+# --- an extraction needs its LVS match, and pex_run checks what kpex wrote ---------------
+
+def test_cli_pex_alone_needs_a_matching_lvs_of_this_layout(tiny, tmp_path, capsys):
+    """`signoff pex` without `lvs` in the same run: no LVS result, a failed one, or one older
+    than the layout is an error (exit 2) and kpex never runs."""
+    out = tmp_path / "run"
+    args = ["pex", "--cell", "tiny", "--gds", str(tiny["gds"]), "--cdl", str(tiny["cdl"]),
+            "--out", str(out)]
+    assert so.main(args) == 2
+    assert "no LVS result" in json.loads((out / "pex.json").read_text())["error"]
+    out.mkdir(exist_ok=True)
+    (out / "lvs.json").write_text(json.dumps({"verdict": "fail"}))
+    assert so.main(args) == 2
+    assert "did not match" in json.loads((out / "pex.json").read_text())["error"]
+    (out / "lvs.json").write_text(json.dumps({"verdict": "match"}))
+    import os
+    old = tiny["gds"].stat().st_mtime - 60
+    os.utime(out / "lvs.json", (old, old))
+    assert so.main(args) == 2
+    assert "older than" in json.loads((out / "pex.json").read_text())["error"]
+    assert not (out / "pex" / "kpex").exists()
+    capsys.readouterr()
+
+
+def test_pex_run_refuses_a_kpex_output_without_parasitics(tiny, tmp_path, monkeypatch):
+    """A stand-in kpex (a deliberate test bug) that writes the devices but no R or C: the
+    flow's own check of kpex's output, not kpex's exit code, refuses it."""
+    stub = tmp_path / "stub_kpex.py"
+    stub.write_text(textwrap.dedent('''\
+        # DELIBERATE TEST BUG: a stand-in for kpex that writes an extraction without
+        # parasitics (what a broken extractor or a stripped netlist would give)
+        import sys
+        from pathlib import Path
+        a = sys.argv
+        out = Path(a[a.index("--out-dir") + 1]) / "tiny__tiny"
+        out.mkdir(parents=True, exist_ok=True)
+        body = (".SUBCKT tiny d g s b\\n"
+                "X1 d g s b sg13_lv_nmos w=1e-06 l=1.3e-07\\n.ENDS tiny\\n")
+        for name in ("tiny_k25d_pex_netlist.spice", "tiny_k25d_pex_netlist_reduced.spice"):
+            (out / name).write_text(body)
+    '''))
+    real = so.kpex_command
+    monkeypatch.setattr(so, "kpex_command", lambda *a, **k: [so.sys.executable, str(stub)]
+                        + real(*a, **k)[2:])
+    with pytest.raises(so.PexError, match="parasitic|no R|no C|resist|capacit"):
+        so.pex_run(tiny["gds"], tiny["cdl"], "tiny", tmp_path / "pex", threads=1, smoke=False)

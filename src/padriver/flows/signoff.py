@@ -1090,6 +1090,23 @@ def _step(name: str, fn, out_json: Path, base: dict):
     return (0 if ok else 1), res.line()
 
 
+def lvs_precondition(lvs_json: Path, gds: Path, cdl: Path) -> str | None:
+    """Why an extraction may not run on its own (`pex` step without `lvs`): no LVS summary in
+    the run folder, one that did not match, or one older than the layout or schematic."""
+    if not lvs_json.is_file():
+        return f"no LVS result {lvs_json} (run lvs first: the extraction needs a match)"
+    try:
+        d = json.loads(lvs_json.read_text())
+    except ValueError:
+        return f"unreadable LVS result {lvs_json}"
+    if d.get("verdict") != "match":
+        return f"the last LVS did not match ({d.get('verdict')}): no extraction"
+    newest = max(Path(p).stat().st_mtime for p in (gds, cdl) if Path(p).is_file())
+    if lvs_json.stat().st_mtime < newest:
+        return f"the last LVS ({lvs_json.name}) is older than the layout or schematic"
+    return None
+
+
 def balance_step(cell: str, run_dir: Path):
     """The balance of the differential halves on the extraction pex wrote (signoff/balance.py;
     spec row layout_pair_balance); an error for a cell without known pairs."""
@@ -1314,7 +1331,14 @@ def main(argv=None) -> int:
         if "lvs" in steps:
             results["lvs"] = _step("lvs", jobs["lvs"], out / "lvs.json", base)
         if "pex" in steps:
-            if "lvs" in steps and results["lvs"][0] != 0:
+            # an extraction stands on a layout that matches its schematic: run alone, the
+            # last LVS of this run folder must have matched, on this very layout
+            why = None if "lvs" in steps else lvs_precondition(out / "lvs.json", gds, cdl)
+            if why:
+                _write_json(out / "pex.json", {**base, "step": "pex", "verdict": "error",
+                                               "error": why})
+                results["pex"] = (2, f"PEX: ERROR {why}")
+            elif "lvs" in steps and results["lvs"][0] != 0:
                 # an extraction of a layout that does not match its schematic means nothing
                 _write_json(out / "pex.json", {**base, "step": "pex", "verdict": "skipped",
                                                "reason": "LVS did not match"})

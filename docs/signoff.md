@@ -8,7 +8,7 @@ The path, for `pa_output_stage` now and for the driver, the bias and `pa_core` l
 | LVS netlist | `padriver.gen.cdl` from the same Hdl21 generator as the simulation netlist, plus the layout's dummy fingers | — | a device with no LVS form |
 | DRC | the kit's `run_drc.py` twice: full deck with `--no_density`, then the antenna deck with `--antenna_only` (the default run skips antenna rules) | no item in either report (`*.lyrdb`, read with an XML parser) | a run without its one report, a report for another top cell or none, a report with another number of rule categories than its deck's (main 862, antenna 31: `signoff.DRC_RULES`, counted on the tiny cell and both stage sizes), exit 1 with no item, any other exit |
 | LVS | the kit's `run_lvs.py`, deep mode | exit 0 **and** "Congratulations! Netlists match." in the log **and** the layout's pins equal the schematic's ports **and** the schematic's `.SUBCKT` port order is the generator's (`gen.output_stage.PORTS`; the kit pairs pins by name, so a swap reads "match" there) | exit ≠ 0 (its summary may still say PASS), no log, no verdict or both verdicts in the log, no `.lvsdb`, no extracted netlist, no port order given |
-| extraction | klayout-pex 0.6.12 (`build/venv-pex`, Python 3.12) run through `signoff/kpex_fast.py` (its netlist, faster), 2.5D RC, cmim black box, TICER, then `signoff/reduce.py` (C < 10 aF merged per net pair) | the unreduced netlist holds R and C with C on every port net; devices add up to the schematic's (MOS W, cmim area, others by count); each reduction keeps the total C, and the last every net pair's C; an ngspice operating point of the wrapped netlist | kpex exits ≠ 0 or writes no netlist; another kpex version than the patches were written for |
+| extraction | klayout-pex 0.6.12 (`build/venv-pex`, Python 3.12) run through `signoff/kpex_fast.py` (its netlist, faster), 2.5D RC, cmim black box, TICER, then `signoff/reduce.py` (C < 10 aF merged per net pair) | the unreduced netlist holds R and C with C on every port net; devices add up to the schematic's (MOS W, cmim area, others by count); each reduction keeps the total C, and the last every net pair's C; an ngspice operating point of the wrapped netlist | kpex exits ≠ 0 or writes no netlist (or one without R and C: `tests/test_signoff.py` runs a stand-in kpex that writes one); another kpex version than the patches were written for; run alone (`signoff pex`), no LVS match of this layout in the run folder (no `lvs.json`, not a match, or older than the GDS or CDL) |
 | balance | `signoff/balance.py` on the wrapped (reduced) extraction; step `balance` of the flow | each differential pair (inp/inn, midp/midn, outp/outn) within the spec row `layout_pair_balance` (5 %, relative to the pair's mean) in each term: wiring C on the net (to every other net), S/D diffusion area (as/ad), gate area on it; the greatest mismatch is the row's figure (`balance/results_layout_balance.json`, held by the spec gate) | no extraction, no `.ENDS` (cut off), no vss port, a mid net not found as the nmos gated by its input, a term the pair must have (wiring C; gate area of the inputs; diffusion of mid and out) zero on both sides, a device without w/l, a cell without known pairs |
 | post-layout bench | `padriver.benches.postlayout` | the post-layout rows of `spec/spec.json` (held by the spec gate) | a netlist given as extracted that has no parasitics, other ports, no devices |
 
