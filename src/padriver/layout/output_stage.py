@@ -80,8 +80,9 @@ SLOT_GAP = 3.0  # µm between islands: TopMetal1 bands (1.64 µm space) and shee
 # Metal2; cap plates to the ring).  Every via is a node of the extracted resistor network.
 BAND_SPACE = 0.6
 SPARSE_SPACE = 1.5
-# input feed (µm): gate plates (Metal4-5) over the slots, y range; the inn trunk at
-# +TRUNK_X, the inp pin at -TRUNK_X; inp's TopMetal1 feeder (y range) and its Metal5 risers
+# input feed (µm): gate plates (Metal4-5) over the slots, y range; the pins' TopMetal1
+# trunks at -TRUNK_X (inp) and +TRUNK_X (inn); the TopMetal1 feeders (y range) and their
+# Metal5 risers into the plates' centres
 PLATE_Y = (-5.5, -0.45)
 TRUNK_X, TRUNK_W = 3.0, 2.0
 FEED_Y, RISER_W = (-12.0, -8.4), 4.0

@@ -163,12 +163,61 @@ in kpex's table) and in the drops. The layout now has:
 - a drop every 2.5 µm;
 - over each slot, a Metal4-5 plate of that slot's gate net, joined by Via3 to its own bus
   only;
-- feeds into the plates' centres: inn by a Metal5 trunk, inp by a TopMetal1 feeder to both A
-  plates.
+- feeds into the plates' centres (since the mirror layout below: each pin by a TopMetal1
+  trunk and feeder to a Metal5 riser into its own plate; before it, inn by a Metal5 trunk
+  and inp by a TopMetal1 feeder to both A plates).
 
 Each side has about 1.3 Ω left, and the R-only differential R_in at 6 GHz is 766 Ω against
 the schematic's 1123 Ω. The cascode gates' 0.3 µm Metal1 strap (~100 Ω end to end) now has a
 Metal2-5 bus over it.
+
+## The antenna rule and the balanced halves
+
+**Antenna.**  The kit's antenna deck runs only when asked (`--antenna`/`--antenna_only`); the
+flow now runs it after the main deck on both sizes (`signoff.DRC_MODES`).  On the ci size it
+found 92 items, Ant.b_TopMetal1 and Ant.b_TopMetal2 on the 46 cascode gates: their net has no
+diffusion (a cmim plate and an rppd besides the gates), and the cumulative metal area over the
+gate area passed 200 once the cap's TopMetal1 plate joined in.  The layout now joins the gcas
+bus to the cap's plate over a TopMetal2 jumper (the bus's stack goes up to TopMetal2 and lands
+on the plate through TopVia2): while TopMetal1 is etched the plate is not on the gates' net.
+0 items at both sizes; the full size had none before either (larger gate area).
+
+**Balance.**  The first layouts were common-centroid rows, A | B B | A per pair (A = side p).
+That joins the two A units across the middle (a Metal5 bridge between the A mid sheets, outp
+on TopMetal2 over outn, inp on a TopMetal1 feeder to both A plates) and, with an odd number of
+fingers per unit, puts the only dummy finger beside a drain on side p (ci: two dummies on
+outp, none on outn).  The balance check (`signoff/balance.py`, spec row
+`layout_pair_balance`: each pair's wiring C, diffusion area and gate area within 5 % of their
+mean) on the ci extraction of that layout:
+
+| pair | wiring C p / n | mismatch | diffusion p / n | mismatch |
+|---|---|---|---|---|
+| inp/inn | 28.76 / 23.08 fF | 21.9 % | - | - |
+| midp/midn | 31.30 / 27.31 fF | 13.6 % | 16.56 / 16.56 µm² | 0 % |
+| outp/outn | 21.93 / 17.37 fF | 23.2 % | 10.48 / 8.36 µm² | 22.5 % |
+
+The stage is now laid out as two mirror images about x = 0: one island per side and row (two
+units sharing the middle column, both island ends sources, so the dummies sit on midp/midn and
+vss alike), the B island the A island's mirror image, each side's mid sheet, output band
+(TopMetal1, pin at its centre), input bus, plate and feed its own.  Two common nets reach one
+side only, and each got a stub of the same shape on the other side: the vcomp riser and its
+Metal2 bar (crossing the inp bus; 0.60 fF more on inp than inn without the stub) and the vdd
+Metal4 run under the inp riser (0.66 fF).  Measured (`python -m padriver.flows.signoff all
+--size ci|full`, commit 93199b1's layout):
+
+| size | in: wiring C | mid: wiring C | out: wiring C | diffusion, gate area | worst |
+|---|---|---|---|---|---|
+| ci | 17.17 / 17.06 fF (0.62 %) | 26.32 / 26.38 fF (0.23 %) | 16.93 / 16.94 fF (0.10 %) | equal | 0.62 % |
+| full | 144.8 / 144.7 fF (0.06 %) | 242.6 / 242.7 fF (0.02 %) | 171.1 / 171.2 fF (0.04 %) | equal | 0.06 % |
+
+What the mirror layout gives up is common centroid's cancelling of a linear gradient across
+the row; the two halves sit side by side with 3 µm between them at the centre.  It also has 4
+dummy fingers fewer (865 devices at full size, 105 at ci, against 869 and 109).
+
+The planted cases: `tests/test_balance.py` holds each pair and term, each side, just past
+and just inside the limit on small netlists and on copies of the ci extraction, and one layout
+copy (`tests/layout_faults.py` `widen`) with outp's output band 1.5 µm taller and inn's trunk
+4.7 µm wider, extracted like the design: out 5.82 %, in 5.11 %, mid untouched 0.21 %.
 
 ## The two sizes
 

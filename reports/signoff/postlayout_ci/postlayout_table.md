@@ -5,33 +5,33 @@ delta = extracted - schematic.
 | corner | figure | unit | schematic | extracted | delta |
 |---|---|---|---|---|---|
 | tt | gate bias at the design Iq | V | 0.596 | 0.597 | 0.001 |
-| tt | drain current at the schematic's vg (full size) | mA | 12.000 | 11.879 | -0.121 |
-| tt | G_T small signal, 2 GHz | dB | 10.838 | 10.247 | -0.591 |
-| tt | G_T small signal, 4 GHz | dB | 10.323 | 8.710 | -1.614 |
-| tt | G_T small signal, 6 GHz | dB | 9.004 | 6.483 | -2.522 |
-| tt | G_T from AC (check), 2 GHz | dB | 10.816 | 10.233 | -0.583 |
-| tt | G_T from AC (check), 4 GHz | dB | 10.315 | 8.711 | -1.604 |
-| tt | G_T from AC (check), 6 GHz | dB | 9.006 | 6.493 | -2.513 |
-| tt | G_T from AC, unreduced extraction, 2 GHz | dB | - | 10.233 | - |
-| tt | G_T from AC, unreduced extraction, 4 GHz | dB | - | 8.711 | - |
-| tt | G_T from AC, unreduced extraction, 6 GHz | dB | - | 6.493 | - |
-| tt | G_chain small signal, 2 GHz | dB | 8.495 | 8.438 | -0.057 |
-| tt | G_chain small signal, 4 GHz | dB | 9.110 | 8.827 | -0.283 |
-| tt | G_chain small signal, 6 GHz | dB | 9.028 | 8.285 | -0.743 |
-| tt | C_in per side, 2 GHz (full size) | fF | 602.308 | 905.942 | 303.634 |
-| tt | C_in per side, 4 GHz (full size) | fF | 600.582 | 901.263 | 300.681 |
-| tt | C_in per side, 6 GHz (full size) | fF | 594.784 | 890.389 | 295.605 |
-| tt | R_in differential, 2 GHz (full size) | ohm | 963.073 | 908.213 | -54.860 |
-| tt | R_in differential, 4 GHz (full size) | ohm | 760.226 | 629.335 | -130.891 |
-| tt | R_in differential, 6 GHz (full size) | ohm | 565.977 | 420.436 | -145.541 |
-| tt | Psat, 4 GHz (full size) | dBm | 15.977 | 15.416 | -0.561 |
-| tt | OP1dB, 4 GHz (full size) | dBm | 15.084 | 14.815 | -0.269 |
-| tt | Psat - OP1dB, 4 GHz | dB | 0.894 | 0.601 | -0.292 |
-| tt | peak PAE, 4 GHz | % | 50.861 | 46.913 | -3.948 |
-| tt | AM-PM up to OP1dB, 4 GHz | deg | 2.298 | 4.553 | 2.255 |
-| tt | peak VGS (abs) nmos, 4 GHz sweep | V | 1.471 | 1.351 | -0.120 |
-| tt | peak VGD (abs) nmos, 4 GHz sweep | V | 1.352 | 1.351 | -0.002 |
-| tt | peak VDS (abs) nmos, 4 GHz sweep | V | 1.439 | 1.393 | -0.047 |
-| tt | peak VGS (abs) pmos, 4 GHz sweep | V | 1.349 | 1.208 | -0.141 |
-| tt | peak VGD (abs) pmos, 4 GHz sweep | V | 1.349 | 1.208 | -0.141 |
+| tt | drain current at the schematic's vg (full size) | mA | 12.000 | 11.869 | -0.131 |
+| tt | G_T small signal, 2 GHz | dB | 10.838 | 10.511 | -0.326 |
+| tt | G_T small signal, 4 GHz | dB | 10.323 | 9.445 | -0.878 |
+| tt | G_T small signal, 6 GHz | dB | 9.004 | 7.616 | -1.389 |
+| tt | G_T from AC (check), 2 GHz | dB | 10.816 | 10.495 | -0.321 |
+| tt | G_T from AC (check), 4 GHz | dB | 10.315 | 9.443 | -0.872 |
+| tt | G_T from AC (check), 6 GHz | dB | 9.006 | 7.623 | -1.383 |
+| tt | G_T from AC, unreduced extraction, 2 GHz | dB | - | 10.495 | - |
+| tt | G_T from AC, unreduced extraction, 4 GHz | dB | - | 9.443 | - |
+| tt | G_T from AC, unreduced extraction, 6 GHz | dB | - | 7.623 | - |
+| tt | G_chain small signal, 2 GHz | dB | 8.495 | 8.423 | -0.071 |
+| tt | G_chain small signal, 4 GHz | dB | 9.110 | 8.889 | -0.221 |
+| tt | G_chain small signal, 6 GHz | dB | 9.028 | 8.518 | -0.511 |
+| tt | C_in per side, 2 GHz (full size) | fF | 602.308 | 758.103 | 155.795 |
+| tt | C_in per side, 4 GHz (full size) | fF | 600.582 | 754.709 | 154.127 |
+| tt | C_in per side, 6 GHz (full size) | fF | 594.784 | 746.059 | 151.275 |
+| tt | R_in differential, 2 GHz (full size) | ohm | 963.073 | 918.858 | -44.215 |
+| tt | R_in differential, 4 GHz (full size) | ohm | 760.226 | 649.863 | -110.364 |
+| tt | R_in differential, 6 GHz (full size) | ohm | 565.977 | 438.884 | -127.093 |
+| tt | Psat, 4 GHz (full size) | dBm | 15.977 | 15.624 | -0.353 |
+| tt | OP1dB, 4 GHz (full size) | dBm | 15.084 | 14.864 | -0.219 |
+| tt | Psat - OP1dB, 4 GHz | dB | 0.894 | 0.760 | -0.134 |
+| tt | peak PAE, 4 GHz | % | 50.861 | 48.658 | -2.203 |
+| tt | AM-PM up to OP1dB, 4 GHz | deg | 2.298 | 4.196 | 1.898 |
+| tt | peak VGS (abs) nmos, 4 GHz sweep | V | 1.471 | 1.408 | -0.063 |
+| tt | peak VGD (abs) nmos, 4 GHz sweep | V | 1.352 | 1.408 | 0.055 |
+| tt | peak VDS (abs) nmos, 4 GHz sweep | V | 1.439 | 1.405 | -0.035 |
+| tt | peak VGS (abs) pmos, 4 GHz sweep | V | 1.349 | 1.268 | -0.081 |
+| tt | peak VGD (abs) pmos, 4 GHz sweep | V | 1.349 | 1.268 | -0.081 |
 | tt | peak VDS (abs) pmos, 4 GHz sweep | V | 0.000 | 0.000 | 0.000 |
