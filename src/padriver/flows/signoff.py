@@ -1183,7 +1183,7 @@ def report(cell: str, out: Path, layout_root: Path | None = None,
                 w = r.get("worst") or {}
                 what = (f"greatest mismatch {w.get('mismatch_pct')} % ({w.get('pair')}, "
                         f"{w.get('term')}) against {r.get('limit_pct')} % "
-                        "(layout_pair_balance; `balance/balance_table.md` in the run folder)"
+                        "(layout_pair_balance; per pair and term below)"
                         if w else r.get("error", r.get("reason", "")))
             elif step == "lvs":
                 what = (f"{len(r.get('layout_pins') or [])}/{len(r.get('schematic_ports') or [])}"
@@ -1200,6 +1200,16 @@ def report(cell: str, out: Path, layout_root: Path | None = None,
             rows.append(f"| {step.upper()} | {r.get('verdict')} | {what} | "
                         f"{r.get('run_time', '-')} |")
         md += ["| step | verdict | figures | run time s |", "|---|---|---|---|", *rows, ""]
+        bal = d.get("balance") or {}
+        if bal.get("pairs"):
+            from ..signoff.balance import UNITS
+            md += [f"Balance of the differential halves on the extraction (spec row "
+                   f"{bal.get('row')}, limit {bal.get('limit_pct')} % of the pair's mean):", "",
+                   "| pair | term | p side | n side | mismatch |", "|---|---|---|---|---|"]
+            md += [f"| {q['p']}/{q['n']} | {t} | {v[0]:.4g} {UNITS[t]} | {v[1]:.4g} {UNITS[t]} | "
+                   f"{q['mismatch_pct'][t]:.3f} % |"
+                   for q in bal["pairs"] for t, v in q["values"].items()]
+            md.append("")
         table = out / f"postlayout_{size}" / "postlayout_table.md"
         if table.is_file():
             body = table.read_text().split("\n", 1)[1].strip()

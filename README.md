@@ -47,12 +47,18 @@ Every other row must pass, and a listed row that starts passing fails the gate u
 removed from the list. Limits are never moved to pass.
 
 After the chain's table, the gate holds the post-layout rows (the output stage's extraction,
-ci size, tt; `make signoff` holds them at full size, tt/ff/ss), and `make test` ends by
+ci size, tt; `make signoff` holds them at full size, tt/ff/ss), then the layout row (the
+balance of the output stage's differential halves on the ci extraction, `layout_pair_balance`;
+`make signoff` checks both sizes), and `make test` ends by
 printing the unmet list (`python -m padriver.spec.unmet`: the open rows and every part of the
 brief not built yet), pass or fail.
 
 CI time: `.ci/run` on a fresh clone pinned to 2 cores (`taskset -c 0,1`; the benches take their
-worker count from the cores the process may use), with an empty HOME.  With the extraction
+worker count from the cores the process may use), with an empty HOME.  With the sign-off gates
+of the mirror-image output stage (antenna deck, rule counts, port order, LVS damages, the
+balance check with a widened-wire layout copy extracted in CI): 1941 s (32.4 min, commit
+93199b1; pytest 1290 s, 357 passed), with the full-size post-layout bench on four other
+cores.  With the extraction
 through kpex's speed patches, the reduced extracted netlist, and the new equality and
 reduction checks (a stock kpex run and a TICER bench on the ci size): 2093 s (34.9 min,
 commit 5593568; pytest 1323 s) and 2822 s (47.0 min, commit 879b98d; pytest 2068 s), both

@@ -139,10 +139,11 @@ netlist is the same), one size:
 | step | command (`make signoff` runs each) | full size |
 |---|---|---|
 | layout | `python -m padriver.layout.output_stage --size full` | 2.8 s |
-| DRC | `python -m padriver.flows.signoff drc --size full` | 21 s (862 rules, clean) |
-| LVS | `python -m padriver.flows.signoff lvs --size full` | 4.8 s (match 8/8) |
+| DRC | `python -m padriver.flows.signoff drc --size full` | 21 s (862 rules, clean); since the antenna deck joined (mirror layout, commit 93199b1): 27.9 s beside light load, 52.9 s beside the CI run (862 + 31 rules, clean) |
+| LVS | `python -m padriver.flows.signoff lvs --size full` | 4.8 s (match 8/8); 5.5-9.7 s with the port order (mirror layout) |
+| balance | `python -m padriver.flows.signoff balance --size full` | under a second (worst 0.06 %) |
 | extraction | `python -m padriver.flows.signoff pex --size full` | kpex 859-924 s on one core beside busy cores, 1389 s oversubscribed (see above), then the three wraps, the checks and an ngspice op 49 s |
-| post-layout bench | `PADRIVER_JOBS=4 python -m padriver.benches.postlayout --size full --corners tt,ff,ss` | 8379 s = 140 min on 4 cores: 33 extracted transients of 550-1130 s each, 3 DC sweeps at once, the AC check on the reduced and the unreduced netlist (~4 min per corner) |
+| post-layout bench | `PADRIVER_JOBS=4 python -m padriver.benches.postlayout --size full --corners tt,ff,ss` | 8379 s = 140 min on 4 cores: 33 extracted transients of 550-1130 s each, 3 DC sweeps at once, the AC check on the reduced and the unreduced netlist (~4 min per corner); the mirror layout (commit 93199b1's layout, 865 devices, 15735 R / 18232 C): 4293 s = 72 min on 4 cores at nice 5, beside one CI run and the ci-size benches, extracted part 3930 s |
 | check, report | `padriver check ...`, `python -m padriver.flows.signoff report` | seconds |
 
 About 2.6 hours on 4 cores, over the 2-hour goal.  The bench ran at nice 10 beside the
@@ -213,6 +214,39 @@ Metal4 run under the inp riser (0.66 fF).  Measured (`python -m padriver.flows.s
 What the mirror layout gives up is common centroid's cancelling of a linear gradient across
 the row; the two halves sit side by side with 3 µm between them at the centre.  It also has 4
 dummy fingers fewer (865 devices at full size, 105 at ci, against 869 and 109).
+
+**Post-layout figures on the mirror layout, beside the previous layout's.**  Full size:
+`PADRIVER_JOBS=4 python -m padriver.benches.postlayout --size full --corners tt,ff,ss --out
+reports/signoff/postlayout_full` on the extraction of `python -m padriver.flows.signoff all
+--size full` (commit 93199b1's layout); before: the same command on commit 879b98d's layout
+(`reports/signoff/postlayout_full` at commit 75e1d3b).  Extracted figures:
+
+| figure | unit | tt before | tt now | ff before | ff now | ss before | ss now |
+|---|---|---|---|---|---|---|---|
+| G_chain 2 GHz | dB | 9.19 | 9.18 | 8.94 | 8.93 | 10.2 | 10.2 |
+| G_chain 4 GHz | dB | 9.33 | 9.37 | 8.74 | 8.76 | 9.85 | 9.88 |
+| G_chain 6 GHz (stage_gain_ss, >= 8.1) | dB | 8.63 | 8.74 | 8.49 | 8.58 | 9.08 | 9.19 |
+| G_T 6 GHz (transient) | dB | 7.10 | 7.88 | 6.84 | 7.61 | 7.60 | 8.39 |
+| G_T 6 GHz (AC check) | dB | 7.11 | 7.89 | 6.85 | 7.61 | 7.61 | 8.40 |
+| C_in per side, 4 GHz | fF | 816 | 717 | 835 | 735 | 805 | 706 |
+| R_in differential, 6 GHz | ohm | 609 | 615 | 595 | 599 | 632 | 640 |
+| Psat 4 GHz (>= 13.3) | dBm | 15.63 | 15.75 | 15.84 | 15.97 | 15.38 | 15.49 |
+| OP1dB 4 GHz | dBm | 14.88 | 14.92 | 15.48 | 15.43 | 14.23 | 14.07 |
+| Psat - OP1dB (<= 3) | dB | 0.75 | 0.83 | 0.36 | 0.53 | 1.15 | 1.42 |
+| peak PAE (>= 32.1) | % | 48.8 | 50.1 | 47.5 | 48.6 | 48.6 | 50.3 |
+| AM-PM to OP1dB | deg | 4.16 | 3.86 | 4.55 | 4.27 | 3.58 | 3.27 |
+| peak VGS nmos (<= 1.65) | V | 1.42 | 1.46 | 1.35 | 1.39 | 1.49 | 1.53 |
+| peak VDS nmos (<= 2.0) | V | 1.43 | 1.43 | 1.33 | 1.34 | 1.48 | 1.48 |
+
+All 30 post-layout rows pass at the three corners (`padriver check
+reports/signoff/postlayout_full --bench postlayout --corner tt --corner ff --corner ss`).  The
+input carries about 100 fF less per side (the TopMetal1 feeder across the whole row and the
+Metal5 bridge are gone), which is most of the 0.8 dB of G_T at 6 GHz; Psat - OP1dB grows by
+0.1-0.3 dB and the peak VGS by 0.04 V.  Ci size, tt (`reports/signoff/postlayout_ci`, before:
+at commit 75e1d3b): G_chain 8.44/8.83/8.29 -> 8.42/8.89/8.52 dB at 2/4/6 GHz, G_T 6 GHz 6.48
+-> 7.62 dB, C_in 901 -> 755 fF, Psat 15.42 -> 15.62 dBm, PAE 46.9 -> 48.7 %, Psat - OP1dB
+0.60 -> 0.76 dB; the reduction check: 37 figures within their limits (largest against its
+limit: R_in 6 GHz, 0.13 of 0.88 ohm).
 
 The planted cases: `tests/test_balance.py` holds each pair and term, each side, just past
 and just inside the limit on small netlists and on copies of the ci extraction, and one layout
