@@ -9,7 +9,7 @@ Run with the kit's KLayout Python ($PYTHON_EXE, which has klayout.db), not the p
 
 The cell: one sg13_lv_nmos (w=2u l=0.13u ng=2, SG13_dev PCell) with its two gate fingers
 strapped by a poly bar + Cont + Metal1 below, the two sources joined by a Metal1 bar above,
-the drain lifted to Metal2 through one Via1, and a drawn ptap ring (KIT-NOTES recipe) as vss.
+the drain lifted to Metal2 through one Via1, and a drawn ptap ring (the kit and tool notes' recipe) as vss.
 Pins are labels on the text datatype (8/25, 10/25).  Every coordinate the tests plant faults
 at is exported in FAULTS so the tests and this drawing cannot drift apart.
 """

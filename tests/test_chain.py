@@ -1,8 +1,9 @@
 """The assembled chain: short form of padriver.flows.chain_report (tt, ss, ss@125C, ff@-40C:
 DC op, S-parameters/stability of pa_chain and pa_core, gamma_opt_out of pa_outnet).  Every row
-the short form measures must pass the checker.  A row the design does not meet yet is listed,
-with its measured figure and what limits it, in spec/open_failures.json: its test is a strict
-xfail (it fails the suite the moment the row passes, so the list cannot go stale)."""
+the short form measures must pass the checker at each of these corners, or, where the
+(row, corner) is listed in spec/open_failures.json (the design does not meet it yet), fail it by
+no more than its best figure minus the row's resolution: the test fails when the figure
+regresses past that, and when a listed (row, corner) starts passing (the entry is stale)."""
 from __future__ import annotations
 
 import pytest
@@ -47,16 +48,19 @@ def test_no_s22_row_and_gamma_opt_measured(report):
     assert "gamma_opt_out" in rows
 
 
-from padriver.spec.open import row_params
+from padriver.spec.open import held
+
+ROWS = ("vdd", "idd_q", "iref_variation", "stab_mu_dm", "stab_mu_cm", "gain_ss", "s11",
+        "gamma_opt_out")
 
 
-@pytest.mark.parametrize("row", row_params(["vdd", "idd_q", "iref_variation", "stab_mu_dm",
-                                            "stab_mu_cm", "gain_ss", "s11", "gamma_opt_out"]))
-def test_checker_passes(report, row):
-    recs = [r for r in report["checks"] if r["row"] == row]
-    assert {r["corner"] for r in recs} == set(chain_report.cb.SHORT_CORNERS)
-    bad = [f"{r['corner']}: {r['measured']} vs {r['limit']} ({r['status']})" for r in recs
-           if r["status"] != "PASS"]
+@pytest.mark.parametrize("corner", chain_report.cb.SHORT_CORNERS)
+@pytest.mark.parametrize("row", ROWS)
+def test_checker_holds(report, row, corner):
+    """The row at this corner passes its limit, or holds its open-list entry's ratchet."""
+    recs = [dict(r) for r in report["checks"] if r["row"] == row and r["corner"] == corner]
+    assert len(recs) == 1, f"{row} at {corner}: {len(recs)} checker records"
+    bad = held(recs)
     assert not bad, bad
 
 

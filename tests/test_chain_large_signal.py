@@ -1,7 +1,9 @@
 """Large-signal benches of the whole chain, short form (tt, ss, ss@125C, ff@-40C at 2, 4 and
 6 GHz): power sweep to IP1dB + 10 dB, PAE, AM-PM, SOA of every device chain_devices lists.
-Every row the bench measures must pass the checker at these corners; a row the design does not
-meet yet is listed in spec/open_failures.json and runs as a strict xfail."""
+Every row the bench measures must pass the checker at each of these corners or, where the
+(row, corner) is listed in spec/open_failures.json, fail it by no more than its best figure minus
+the row's resolution; a regression past that, or a listed (row, corner) that passes (a stale
+entry), fails the test."""
 from __future__ import annotations
 
 import math
@@ -13,7 +15,7 @@ from padriver.benches import chain_large_signal as cls
 from padriver.benches import fft
 from padriver.gen import chain as ch
 from padriver.sim.ngspice import BUILD
-from padriver.spec.open import row_params
+from padriver.spec.open import held
 
 OUT = BUILD / "chain_ls" / "test_short"
 ROWS = ("vdd", "psat", "psat_minus_op1db", "pae_peak", "am_pm", "soa_vgs_n", "soa_vgd_n",
@@ -59,10 +61,11 @@ def test_ampm_and_p1db_helpers():
     assert cls.amp_for_pin(0.0) == pytest.approx(math.sqrt(8 * 50 * 1e-3))
 
 
-@pytest.mark.parametrize("row", row_params(list(ROWS)))
-def test_checker_passes(checks, row):
-    recs = [r for r in checks if r["row"] == row]
-    assert {r["corner"] for r in recs} == set(cls.SHORT_CORNERS)
-    bad = [f"{r['corner']}: {r['measured']} vs {r['limit']} ({r['status']}, {r.get('where')})"
-           for r in recs if r["status"] != "PASS"]
+@pytest.mark.parametrize("corner", cls.SHORT_CORNERS)
+@pytest.mark.parametrize("row", ROWS)
+def test_checker_holds(checks, row, corner):
+    """The row at this corner passes its limit, or holds its open-list entry's ratchet."""
+    recs = [dict(r) for r in checks if r["row"] == row and r["corner"] == corner]
+    assert len(recs) == 1, f"{row} at {corner}: {len(recs)} checker records"
+    bad = held(recs)
     assert not bad, bad

@@ -1,5 +1,9 @@
 """Mismatch Monte Carlo: seed reproducibility of the engine and of the centre-tap HD2 bench,
-zero spread without mismatch, failing samples named, and the HD2 figure against its limit."""
+zero spread without mismatch, failing samples named, and the HD2 figure against its limit;
+the chain's short form (CI's spec row hd2_ct at tt_mc) held against the open list."""
+import json
+import math
+
 import numpy as np
 import pytest
 
@@ -93,3 +97,81 @@ def test_hd2_bench_no_mismatch_zero_spread(dut):
                      drive=DRIVE, sat=False)
     for k in r.keys:
         assert r.stats(k)["sigma"] == 0.0, k
+
+
+# --- the chain's short form (CI): spec row hd2_ct at tt_mc ---------------------------------
+
+def hold_hd2_ct(folder, open_path=None) -> float:
+    """The short form's hd2_ct at tt_mc, held by the spec checker (a missing, cut or
+    non-finite result file raises SpecError) against its limit and the open list (through
+    padriver.spec.open.held: a listed (row, corner) must fail its limit by no more than its
+    best figure plus the resolution; passing while listed, regressing or missing fails)."""
+    from padriver.spec.check import evaluate
+    from padriver.spec.open import OPEN_FAILURES, held
+    recs = evaluate([str(folder)], benches=["mc_hd2"], corners=["tt_mc"])
+    assert [(r["row"], r["corner"]) for r in recs] == [("hd2_ct", "tt_mc")], recs
+    bad = held(recs, open_path or OPEN_FAILURES)
+    assert not bad, bad
+    v = recs[0]["measured"]
+    assert isinstance(v, float) and math.isfinite(v), v
+    return v
+
+
+def test_chain_hd2_ct_short_form():
+    """CI's short form of the mismatch Monte Carlo on the chain (30 samples from the fixed
+    seed, 100 periods) -> build/mc/test_short/results.json, which the spec gate reads."""
+    (mc.SHORT_OUT / "results.json").unlink(missing_ok=True)  # the file must be this run's
+    assert mc.main(mc.short_argv()) == 0
+    rec = json.loads((mc.SHORT_OUT / "hd2_chain_stats.json").read_text())
+    assert (rec["n"], rec["base_seed"], rec["corner"]) == (mc.SHORT_N, mc.BASE_SEED, "tt_mc")
+    hold_hd2_ct(mc.SHORT_OUT)
+
+
+# an open list of its own for the garbles: hd2_ct open at tt_mc, best -10.54 dBc, 0.1 dB
+GARBLE_BEST, GARBLE_RES = -10.54, 0.1
+
+
+def _open_list(path, best=GARBLE_BEST, res=GARBLE_RES):
+    path.write_text(json.dumps({"about": "garble test", "rows": {"hd2_ct": {
+        "resolution": {"value": res, "why": "test"}, "why": "test",
+        "corners": {"tt_mc": {"best": best, "where": "test", "why": "test"}}}}}))
+    return path
+
+
+def _hd2_results(folder, value=None, corner="tt_mc", text=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    if text is None:
+        text = json.dumps({"bench": "mc_hd2:chain", "results": [
+            {"row": "hd2_ct", "corner": corner, "value": value, "where": "garbled"}]})
+    (folder / "results.json").write_text(text)
+    return folder
+
+
+@pytest.mark.parametrize("garble", ["nan", "cut", "no_entry", "other_corner", "empty_folder",
+                                    "no_folder", "regressed", "passes", "open_list_cut"])
+def test_hold_hd2_ct_fails_on_garbled_input(tmp_path, garble):
+    from padriver.spec.table import SpecError
+    listed = _open_list(tmp_path / "open.json")
+    good = _hd2_results(tmp_path / "good", GARBLE_BEST + 0.5 * GARBLE_RES)
+    assert hold_hd2_ct(good, listed) == GARBLE_BEST + 0.5 * GARBLE_RES
+    folder = tmp_path / garble
+    if garble == "nan":
+        _hd2_results(folder, text=json.dumps({"bench": "mc_hd2:chain", "results": [
+            {"row": "hd2_ct", "corner": "tt_mc", "value": float("nan")}]}))
+    elif garble == "cut":
+        _hd2_results(folder, text=(good / "results.json").read_text()[:40])
+    elif garble == "no_entry":
+        _hd2_results(folder, text=json.dumps({"bench": "mc_hd2:chain", "results": []}))
+    elif garble == "other_corner":
+        _hd2_results(folder, GARBLE_BEST, corner="tt")
+    elif garble == "empty_folder":
+        folder.mkdir()
+    elif garble == "regressed":
+        _hd2_results(folder, GARBLE_BEST + 2 * GARBLE_RES)
+    elif garble == "passes":
+        _hd2_results(folder, HD2_CT_MAX_DBC - 1.0)
+    elif garble == "open_list_cut":
+        folder = good
+        listed.write_text(listed.read_text()[:-30])
+    with pytest.raises((AssertionError, SpecError)):
+        hold_hd2_ct(folder, listed)

@@ -33,7 +33,7 @@ def test_table_validates_and_holds_the_brief_rows():
               "im3": ("max", -25.0), "stab_mu_dm": ("min", 1.0), "stab_mu_cm": ("min", 1.0)}
     for name, (kind, lim) in expect.items():
         assert (rows[name].kind, rows[name].limit) == (kind, lim), name
-        assert rows[name].brief, name
+        assert rows[name].requested, name
         assert {"tt", "ff", "ss"} <= set(rows[name].corners), name
     assert rows["stab_mu_dm"].strict and rows["stab_mu_cm"].strict
     # safe operating area against the process specification (sec. 2.1/2.2)
@@ -199,26 +199,64 @@ def test_corner_restriction(capsys):
     assert check_files(files, benches=["dc"], corners=["nonesuch"]) == 2
 
 
-def test_open_failures_listed_rows_do_not_gate_but_others_do(capsys, tmp_path):
-    opened = str(CASES / "open_failures_gain.json")
+def _sparams_with_gain(tmp_path, gains: dict) -> str:
+    src = json.loads((CASES / "results_pass_sparams.json").read_text())
+    for r in src["results"]:
+        if r["row"] == "gain_ss" and r["corner"] in gains:
+            r["value"] = gains[r["corner"]]
+    p = tmp_path / "results_gain.json"
+    p.write_text(json.dumps(src))
+    return str(p)
+
+
+def test_open_list_holds_each_listed_corner_to_its_best(capsys, tmp_path):
+    opened = str(CASES / "open_failures_gain.json")  # gain_ss: tt best 9.0, ss@125C best 8.0
     fail = [str(CASES / "results_fail_pin_sweep.json")]
     # a failing row that is not listed still fails the check
     assert check_files(fail, benches=["pin_sweep"], open_failures=opened) == 1
     capsys.readouterr()
-    # a listed row that fails is shown as an open failure and does not gate
-    low = tmp_path / "results_low_gain.json"
-    src = json.loads((CASES / "results_pass_sparams.json").read_text())
-    for r in src["results"]:
-        if r["row"] == "gain_ss":
-            r["value"] = 9.0
-    low.write_text(json.dumps(src))
-    assert check_files([str(low)], benches=["sparams"], open_failures=opened) == 0
-    assert "FAIL (open)" in capsys.readouterr().out
-    # a listed row that now passes everywhere makes the list stale: an error
-    assert check_files([str(CASES / "results_pass_sparams.json")], benches=["sparams"],
-                       open_failures=opened) == 1
-    assert "listed open" in capsys.readouterr().out
-    # an unknown row in the list is malformed input
-    bad = tmp_path / "open.json"
-    bad.write_text('{"rows": {"no_such_row": "x"}}')
-    assert check_files([str(low)], benches=["sparams"], open_failures=str(bad)) == 2
+    # listed corners at their best: FAIL (open), printed with their best; the check holds
+    low = _sparams_with_gain(tmp_path, {"tt": 9.0, "ss@125C": 8.0})
+    assert check_files([low], benches=["sparams"], open_failures=opened) == 0
+    out = capsys.readouterr().out
+    assert sum(l.rstrip().endswith("FAIL (open)") for l in out.splitlines()) == 4
+    assert any(l.startswith("gain_ss ") and " tt " in l and " 9 " in l and ">= 8.95 dB" in l
+               for l in out.splitlines())
+    # within the resolution below best still holds; past it is a regression
+    assert check_files([_sparams_with_gain(tmp_path, {"tt": 8.95, "ss@125C": 8.0})],
+                       benches=["sparams"], open_failures=opened) == 0
+    capsys.readouterr()
+    assert check_files([_sparams_with_gain(tmp_path, {"tt": 8.94, "ss@125C": 8.0})],
+                       benches=["sparams"], open_failures=opened) == 1
+    bad = [l for l in capsys.readouterr().out.splitlines() if l.rstrip().endswith("REGRESSED")]
+    assert bad and all(l.startswith("gain_ss") and " tt " in l for l in bad)
+    # a corner of the listed row that is not listed is held to the limit
+    assert check_files([_sparams_with_gain(tmp_path, {"tt": 9.0, "ss@125C": 8.0, "ss": 14.9})],
+                       benches=["sparams"], open_failures=opened) == 1
+    fails = [l for l in capsys.readouterr().out.splitlines() if l.rstrip().endswith(" FAIL")]
+    assert len(fails) == 1 and fails[0].startswith("gain_ss ") and " ss " in fails[0]
+    # a listed corner that meets its limit is a stale entry: an error, one line naming it
+    assert check_files([_sparams_with_gain(tmp_path, {"ss@125C": 8.0})], benches=["sparams"],
+                       open_failures=opened) == 2
+    cap = capsys.readouterr()
+    assert "STALE" in cap.out
+    err = cap.err.strip().splitlines()
+    assert len(err) == 1 and "gain_ss at tt" in err[0] and "remove" in err[0]
+    # an improvement past the resolution is noted (raise best), not a failure
+    assert check_files([_sparams_with_gain(tmp_path, {"tt": 9.5, "ss@125C": 8.0})],
+                       benches=["sparams"], open_failures=opened) == 0
+    assert "raise its best" in capsys.readouterr().out
+
+
+def test_open_list_in_json_output(capsys, tmp_path):
+    low = _sparams_with_gain(tmp_path, {"tt": 9.0, "ss@125C": 7.9})
+    opened = str(CASES / "open_failures_gain.json")
+    assert check_files([low], benches=["sparams"], open_failures=opened, json_out=True) == 1
+    d = json.loads(capsys.readouterr().out)
+    assert d["pass"] is False
+    assert all("requested" in r and "brief" not in r for r in d["checks"])
+    got = {(o["row"], o["corner"]): o for o in d["open"]}
+    assert set(got) == {("gain_ss", "tt"), ("gain_ss", "ss@125C")}
+    assert got["gain_ss", "tt"]["status"] == "FAIL (open)" and got["gain_ss", "tt"]["best"] == 9.0
+    assert got["gain_ss", "ss@125C"]["status"] == "REGRESSED"
+    assert got["gain_ss", "ss@125C"]["allowed"] == pytest.approx(7.95)

@@ -97,7 +97,7 @@ def test_lvs_reports_both_widths_of_a_mis_sized_device(runs, stage_ci):
 def netlist_runs(stage_ci, tmp_path_factory):
     """LVS of the stage's own layout against copies of its LVS netlist, each run once: an
     undamaged copy, and one fault each that only LVS can see.  The deck sets no tolerance for
-    MOS, so KLayout's relative ~1e-6 applies (KIT-NOTES): 44 -> 44.0001 um is just past it."""
+    MOS, so KLayout's relative ~1e-6 applies (kit and tool notes, LVS): 44 -> 44.0001 um is just past it."""
     d = tmp_path_factory.mktemp("stage_netlist_faults")
     text = stage_ci["cdl"].read_text()
     lines = text.splitlines(keepends=True)

@@ -135,7 +135,8 @@ def build_parser():
     s.add_argument("--corner", action="append", default=None,
                    help="check only at this corner (repeatable; e.g. CI's short set)")
     s.add_argument("--open-failures", default=None,
-                   help="list of rows the design does not meet yet (spec/open_failures.json)")
+                   help="open list: (row, corner) entries the design does not meet yet, each "
+                        "held to its best figure (spec/open_failures.json)")
     s.add_argument("--json", action="store_true")
     s.set_defaults(func=cmd_check)
     s = sub.add_parser("report-hand", help="write the hand-analysis report with its plots")

@@ -64,6 +64,20 @@ REPORTS = REPO / "reports" / "mc"
 BUILD_MC = BUILD / "mc"
 BASE_SEED = 1000  # sample i uses seed BASE_SEED + i
 
+# CI's short form on the chain (spec row hd2_ct at tt_mc): 30 samples from BASE_SEED, 100 RF
+# periods (the chain's bias network settles with a ~12 ns time constant, docs/chain.md).
+# tests/test_montecarlo.py runs it; its result file is left in SHORT_OUT for the spec gate.
+SHORT_N = 30
+SHORT_PERIODS = 100
+SHORT_OUT = BUILD_MC / "test_short"
+SHORT_ROOT = BUILD_MC / "test_short_sim"
+
+
+def short_argv(out: Path = SHORT_OUT, root: Path = SHORT_ROOT) -> list[str]:
+    """Command line of CI's short form (for `main`)."""
+    return ["--n", str(SHORT_N), "--seed", str(BASE_SEED), "--dut", "chain",
+            "--out", str(out), "--root", str(root), "--periods", str(SHORT_PERIODS)]
+
 
 class McError(RuntimeError):
     """Monte Carlo samples that failed; `failed` lists their job names."""

@@ -177,10 +177,10 @@ def _readme(out: Path, d, s: dict):
          "Design notes: [docs/chain.md](../../docs/chain.md). Load-pull contours of the "
          "stages: [reports/loadpull](../loadpull/).", "",
          "## Specification rows measured here", "",
-         "| row | corner | brief | limit | measured | margin | status | where |",
+         "| row | corner | requested | limit | measured | margin | status | where |",
          "|---|---|---|---|---|---|---|---|"]
     for r in s["checks"]:
-        L.append(f"| {r['row']} | {r['corner']} | {r['brief'] or '-'} | {r['limit']} | "
+        L.append(f"| {r['row']} | {r['corner']} | {r['requested'] or '-'} | {r['limit']} | "
                  f"{_fmt(r['measured'], 4)} | {_fmt(r['margin'])} | {r['status']} | "
                  f"{r.get('where', '')} |")
     L += ["", f"Large-signal rows: {s['large_signal']}.", "",

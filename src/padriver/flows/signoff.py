@@ -10,7 +10,8 @@ and one JSON summary per step beside them (<step>.json: verdict, counts, run tim
 Exit status: 0 every step passed, 1 a verdict failed (violations, mismatch), 2 a run gave no
 verdict (tool or kit missing, a crash).  A crash is never reported as a "fail" or a "pass".
 
-Why the checks are this strict (measured, /work/shared/KIT-NOTES.md):
+Why the checks are this strict (measured; the kit and tool notes, sections DRC, LVS and
+Extraction):
 - run_drc.py exits 1 both for violations and for a crash; only a *.lyrdb tells them apart,
   and the verdict is "no item", not a count.  The full deck runs with --no_density (density
   and fill rules belong to a finished tile), then the antenna deck (--antenna_only; the

@@ -2,9 +2,10 @@
 
 The kit's LVS wants MOS as `M` lines with the model name (an `X` call fails), rppd with three
 terminals and its `$SUB`/`$[rppd]` annotations, cmim as a value-first `C` line with the top
-plate first (KIT-NOTES, LVS).  The text converted is `padriver.gen.netlist.spice(module)`,
-so the LVS netlist and the simulated netlist are the same circuit; the layout's dummy
-devices, which the schematic does not carry, are appended from the layout's own rule.
+plate first (kit and tool notes, section LVS).  The text converted is
+`padriver.gen.netlist.spice(module)`, so the LVS netlist and the simulated netlist are the
+same circuit; the layout's dummy devices, which the schematic does not carry, are appended
+from the layout's own rule.
 """
 from __future__ import annotations
 

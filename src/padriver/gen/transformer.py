@@ -39,7 +39,7 @@ MU0 = 4e-7 * math.pi
 EPS0 = 8.8541878128e-12
 F_BAND_CENTRE = 4e9  # Hz: frequency at which RTP/RTS (skin effect) are evaluated
 
-# --- SG13G2 back-end facts (SG13G2_os_process_spec.pdf, Rev 1.2, tables 2.x / 2.16) -----
+# --- SG13G2 back-end facts (SG13G2 Process Specification Rev 1.2, tables 2.x / 2.16) ----
 RSH_TM2 = 11e-3  # ohm/sq, RSTM2 target (7.5 .. 14.5)
 RSH_TM1 = 18e-3  # ohm/sq, RSTM1 target (15 .. 21)
 T_TM2 = 3.0e-6  # m, TTM2

@@ -1,6 +1,7 @@
 """The specification table (spec/spec.json): load it and refuse anything malformed.
 
-Each row: name, description, condition, brief (the brief's figure as text, or null), limit
+Each row: name, description, condition, brief (the specification's requested figure as text,
+or null; read into Row.requested, printed as "requested"), limit
 ({"min": x} or {"max": x}, optionally "strict": true for a strict inequality), unit, bench
 (one bench name or a list: any of them may measure the row), corners, reason.
 """
@@ -39,7 +40,7 @@ class Row:
     name: str
     description: str
     condition: str
-    brief: str | None
+    requested: str | None   # spec.json field "brief": the requested figure as text
     kind: str            # "min" or "max"
     limit: float
     strict: bool
@@ -87,7 +88,7 @@ def _row(src: str, i: int, d: object) -> Row:
     if not isinstance(d["unit"], str):
         raise bad("'unit' must be text (empty for a ratio)")
     if d["brief"] is not None and (not isinstance(d["brief"], str) or not d["brief"].strip()):
-        raise bad("'brief' must be the brief's figure as text, or null")
+        raise bad("'brief' must be the requested figure as text, or null")
     lim = d["limit"]
     if not isinstance(lim, dict):
         raise bad("'limit' must be {\"min\": x} or {\"max\": x}")

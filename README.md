@@ -40,18 +40,25 @@ Every bench writes result files that `padriver check` holds against `spec/spec.j
 
 ## Status of the design
 `make test` ends with the spec gate (`python -m padriver.flows.ci_check`): the whole table at
-CI's corners (tt, ss, ss@125C, ff@-40C, and the Monte Carlo), each row with the brief's figure, the
-limit, the measured value and the margin. Rows the chain does not meet yet are listed, with the
-measured figure and what limits it, in `spec/open_failures.json`; they print as `FAIL (open)`.
-Every other row must pass, and a listed row that starts passing fails the gate until it is
-removed from the list. Limits are never moved to pass.
+CI's corners (tt, ss, ss@125C, ff@-40C, and the Monte Carlo), each row with the requested
+figure, the limit, the measured value and the margin. The (row, corner) pairs the chain does not
+meet yet are listed one by one in `spec/open_failures.json`, each with its best figure (CI's
+own, at CI's corners), where it was measured, what limits it, and its row's resolution (the
+bench's repeatability). A listed pair prints as `FAIL (open)` while its figure stays within
+best minus the resolution; past that it is `REGRESSED` and fails the gate. Every other
+(row, corner), including the unlisted corners of a listed row, must pass, and a listed pair
+that meets its limit is an error until it is removed from the list. Limits are never moved to
+pass.
 
 After the chain's table, the gate holds the post-layout rows (the output stage's extraction,
 ci size, tt; `make signoff` holds them at full size, tt/ff/ss), then the layout row (the
 balance of the output stage's differential halves on the ci extraction, `layout_pair_balance`;
 `make signoff` checks both sizes), and `make test` ends by
 printing the unmet list (`python -m padriver.spec.unmet`: the open rows and every part of the
-brief not built yet), pass or fail.
+specification not built yet), pass or fail.  Each part in `spec/unmet.json` names its gate, the
+test (a pytest node) or the bench and rows whose pass retires it: a part whose gate already
+exists in the suite but is still listed as not built, a gate named with a wrong file or test,
+and a required part missing from the list are errors (exit 2).
 
 CI time: `.ci/run` on a fresh clone pinned to 2 cores (`taskset -c 0,1`; the benches take their
 worker count from the cores the process may use), with an empty HOME.  With the sign-off gates

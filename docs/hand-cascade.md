@@ -2,9 +2,10 @@
 
 Code: `src/padriver/hand/cascade.py`, `src/padriver/hand/centretap.py`,
 `src/padriver/benches/fft.py`. Tests: `tests/test_cascade.py`, `tests/test_centretap.py`,
-`tests/test_cascade_spice.py`. Source: the thesis in `/work/shared/refs/000_*.txt`,
-sections 4.2–4.3 and 5.2.1. The equation text did not survive extraction, so the forms
-below are derived again here and checked against the numbers the thesis quotes.
+`tests/test_cascade_spice.py`. Source: the reference thesis (*Power amplifiers for
+next-generation WLAN*), sections 4.2–4.3 and 5.2.1. The equation text did not survive
+extraction, so the forms below are derived again here and checked against the numbers the
+thesis quotes.
 
 ## PAE of a driver plus an output stage (eq. 5.1)
 

@@ -91,13 +91,14 @@ A differential amplifier is two circuits: the differential half circuit that car
 signal and the common-mode circuit that the differential checks never excite. The
 common-mode circuit sees different impedances at the same nodes — transformer centre taps,
 supply and bias lines, the tail or source node — and a common-mode loop through these can
-have gain and oscillate while Sdd looks perfectly stable. The reference thesis
-(refs/000_*.txt, the 60 GHz PA chapter, around line 4771) makes this point in practice: it
+have gain and oscillate while Sdd looks perfectly stable. The reference thesis (*Power
+amplifiers for next-generation WLAN*, section 5.4, the 60 GHz PA with synthesized TMNs)
+makes this point in practice: it
 feeds the gate bias through resistors and the secondary winding rather than through the
 transformer centre taps: "the common mode stability of the PA is improved by keeping the
 center-taps of transformers floating in the PA's inter-stage matching networks" — the
 centre-tap impedance only exists in the common mode. (Its differential stability comes from
-Cgd neutralization, around line 4752.) So the driver must have μ > 1 in both modes over 0.1–20 GHz.
+Cgd neutralization, same section.) So the driver must have μ > 1 in both modes over 0.1–20 GHz.
 
 Strictly, the mixed-mode 4-port is unconditionally stable only if every passive
 termination of all four mixed-mode ports is stable; the separate Sdd and Scc tests are

@@ -16,8 +16,8 @@
 | 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | output stage with the reworked gate feed (commit 051a50b; ci-size extraction 2074 R / 10806 C); the full-size extraction (kpex, one core) running beside it | 3328 s = 55.5 min (pytest 2162 s; gate: two-tone 304, Monte Carlo 121, harmonic 422, chain AM-PM 241 s) | passed (258 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass) |
 | 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | kpex through its speed patches and the reduction after TICER (commit 5593568; ci-size extraction 2074 R / 2291 C, the stock kpex run and the TICER bench added as equality and reduction checks); the full-size post-layout bench (4 workers, nice 10) and its TICER bench (11 workers, nice 19) on the machine beside it | 2093 s = 34.9 min (pytest 1323 s; gate: two-tone 172, Monte Carlo 72, harmonic 300, chain AM-PM 183 s) | passed (285 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass) |
 | 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | the same with the final patches (commit 879b98d); the same benches beside it, the TICER one until minute 30, and two extractions and four stock/patched ci extractions on the other cores: memory-bound, every step ran slower than in the run above | 2822 s = 47.0 min (pytest 2068 s; gate: two-tone 201, Monte Carlo 76, harmonic 256, chain AM-PM 156 s) | passed (285 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass) |
-| 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | the kpex equality tests on one LVS result (commit a96a3f2, resubmitting issue 21 after the CI failure at d9b12cd); the ci-size tests of the next change and two extractions on the other cores | 2141 s = 35.7 min (pytest 1456 s; gate: two-tone 158, Monte Carlo 75, harmonic 242, chain AM-PM 160 s) | passed (285 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass) |
-| 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | the sign-off gates of issue 22 (commit 93199b1): DRC with the antenna deck and rule counts, LVS port order and the W/L/port-swap damages, the mirror-image output stage, the balance check with one widened-wire layout copy extracted in CI; the full-size post-layout bench (4 workers, nice 5) beside it | 1941 s = 32.4 min (pytest 1290 s; gate: two-tone 168, Monte Carlo 75, harmonic 227, chain AM-PM 135 s) | passed (357 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass; layout 1 pass) |
+| 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | the kpex equality tests on one LVS result (commit a96a3f2, after the CI failure at d9b12cd); the ci-size tests of the next change and two extractions on the other cores | 2141 s = 35.7 min (pytest 1456 s; gate: two-tone 158, Monte Carlo 75, harmonic 242, chain AM-PM 160 s) | passed (285 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass) |
+| 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | the sign-off gates that bite (commit 93199b1): DRC with the antenna deck and rule counts, LVS port order and the W/L/port-swap damages, the mirror-image output stage, the balance check with one widened-wire layout copy extracted in CI; the full-size post-layout bench (4 workers, nice 5) beside it | 1941 s = 32.4 min (pytest 1290 s; gate: two-tone 168, Monte Carlo 75, harmonic 227, chain AM-PM 135 s) | passed (357 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass; layout 1 pass) |
 
 Each includes building the venv (about 30 s).  The round-5 chain takes longer per drive point
 than the round-4 one (its power-sweep points need more settling doublings; the HD2 bench runs

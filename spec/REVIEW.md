@@ -85,7 +85,7 @@ the driver; at the 15 % PAE floor the chain may draw 67 mW at Psat.
 gain by about ±1 dB.
 
 **Safe operating area (soa_vgs/vgd/vds, nmos and pmos)** — added.  Limits from the SG13G2
-Process Specification Rev 1.2 (`pdftotext -layout SG13G2_os_process_spec.pdf`):
+Process Specification Rev 1.2:
 sec. 2.1 NMOS, p. 7: "VGS ≤ 1,65 V @ 125°C"; p. 8: BVDSSN013 min 2.0 V (typ 2.7);
 sec. 2.2 PMOS, p. 8: same VGS limit, BVDSSP013 −2.2 V (max, i.e. |BVDSS| ≥ 2.2 V), both for
 W×L = 10×0.13 µm² measured per Attachment A.f1 (p. 21: VGS = VBS = 0, ID = ±10 nA/µm).
