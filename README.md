@@ -65,7 +65,9 @@ worker count from the cores the process may use), with an empty HOME.  With the 
 of the mirror-image output stage (antenna deck, rule counts, port order, LVS damages, the
 balance check with a widened-wire layout copy extracted in CI): 1941 s (32.4 min, commit
 93199b1; pytest 1290 s, 357 passed), with the full-size post-layout bench on four other
-cores.  With the extraction
+cores; with the spec gate per (row, corner) and its generated cases: 1903 s (31.7 min,
+commit 4cc1154; pytest 1333 s, 885 passed, no xfail), the full-size reduction check on six
+other cores.  With the extraction
 through kpex's speed patches, the reduced extracted netlist, and the new equality and
 reduction checks (a stock kpex run and a TICER bench on the ci size): 2093 s (34.9 min,
 commit 5593568; pytest 1323 s) and 2822 s (47.0 min, commit 879b98d; pytest 2068 s), both

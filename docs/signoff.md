@@ -126,6 +126,12 @@ Measured (17 December 2026, `make reduction`'s command per size, commit 879b98d'
   limits; the largest against its limit is R_in at 6 GHz, 0.46 Ω of 1.22 Ω; every gain
   within 0.0011 dB, Psat 0.0001 dB, OP1dB 0.0001 dB, peak PAE 0.001 points, AM-PM 0.00003
   deg (`reports/signoff/postlayout_full/reduction_table.md`).
+- Again on the mirror layout (commit 93199b1's layout; `PADRIVER_JOBS=6 python -m
+  padriver.benches.postlayout --size full --corners tt --reduction-check`, 3670 s on 6 cores
+  at nice 5 beside two CI runs): all 37 figures within their limits; largest against its
+  limit R_in at 6 GHz, 0.37 Ω of 1.23 Ω; gains within 0.0009 dB, Psat and OP1dB 0.0001 dB,
+  peak PAE 0.001 points, AM-PM 0.0002 deg.  Ci size, tt: 37 within, largest R_in at 6 GHz,
+  0.13 Ω of 0.88 Ω.
 
 ## Run time of the full size
 

@@ -18,6 +18,8 @@
 | 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | the same with the final patches (commit 879b98d); the same benches beside it, the TICER one until minute 30, and two extractions and four stock/patched ci extractions on the other cores: memory-bound, every step ran slower than in the run above | 2822 s = 47.0 min (pytest 2068 s; gate: two-tone 201, Monte Carlo 76, harmonic 256, chain AM-PM 156 s) | passed (285 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass) |
 | 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | the kpex equality tests on one LVS result (commit a96a3f2, after the CI failure at d9b12cd); the ci-size tests of the next change and two extractions on the other cores | 2141 s = 35.7 min (pytest 1456 s; gate: two-tone 158, Monte Carlo 75, harmonic 242, chain AM-PM 160 s) | passed (285 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass) |
 | 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | the sign-off gates that bite (commit 93199b1): DRC with the antenna deck and rule counts, LVS port order and the W/L/port-swap damages, the mirror-image output stage, the balance check with one widened-wire layout copy extracted in CI; the full-size post-layout bench (4 workers, nice 5) beside it | 1941 s = 32.4 min (pytest 1290 s; gate: two-tone 168, Monte Carlo 75, harmonic 227, chain AM-PM 135 s) | passed (357 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass; layout 1 pass) |
+| 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | the sign-off gates' reports and the pex precondition (commit 57bb580); the full-size reduction check (6 workers, nice 5) beside it | 1851 s = 30.9 min (pytest 1235 s; gate: two-tone 156, Monte Carlo 68, harmonic 222, chain AM-PM 134 s) | passed (359 passed, 4 xfailed; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass; layout 1 pass) |
+| 2 (`taskset -c 0,1`), empty HOME, `bash .ci/run` | the spec gate per (row, corner) with its ratchet, generated cases, the unmet list retired by gates, hd2_ct in pytest (the Monte Carlo short form moved from the gate into tests/test_montecarlo.py) (commit 4cc1154); the full-size reduction check (6 workers, nice 5) beside it | 1903 s = 31.7 min (pytest 1333 s; gate: two-tone 157, harmonic 234, chain AM-PM 140 s) | passed (885 passed, no xfail; chain table 65 pass, 0 fail, 12 FAIL (open); post-layout 10 pass; layout 1 pass) |
 
 Each includes building the venv (about 30 s).  The round-5 chain takes longer per drive point
 than the round-4 one (its power-sweep points need more settling doublings; the HD2 bench runs

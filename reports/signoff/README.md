@@ -241,7 +241,7 @@ delta = extracted - schematic.
 | ss | peak VGD (abs) pmos, 4 GHz sweep | V | 1.371 | 1.267 | -0.105 |
 | ss | peak VDS (abs) pmos, 4 GHz sweep | V | 0.000 | 0.000 | 0.000 |
 
-The reduction after TICER against TICER's netlist (`postlayout_full/reduction_table.md`, tt): PASS on 37 figures; largest against its limit: rin_6GHz_ohm +0.4606 (limit 1.22) at tt.
+The reduction after TICER against TICER's netlist (`postlayout_full/reduction_table.md`, tt): PASS on 37 figures; largest against its limit: rin_6GHz_ohm +0.3679 (limit 1.23) at tt.
 
 Spec rows on this run (`padriver check postlayout_full --bench postlayout`, corners tt, ff, ss): 30 pass, 0 fail, 0 missing
 
