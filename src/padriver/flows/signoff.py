@@ -56,7 +56,7 @@ from pathlib import Path
 
 from ..sim.ngspice import BUILD, REPO, pdk_root, usable_cores
 from ..gen.cdl import MOS_MODELS
-from ..sim.spice_text import KIT_SUBCKT_MODELS, _element, _is_number, _params, si, statements  # noqa: F401
+from ..sim.spice_text import KIT_SUBCKT_MODELS, _element, _is_number, _params, si, statements, subckt_body  # noqa: F401
 from ..signoff import kpex_fast, reduce
 
 KIT = "ihp-sg13g2"
@@ -367,21 +367,6 @@ def subckt_ports(text: str, name: str | None = None) -> list[str]:
     raise KeyError(f"no .SUBCKT {name or ''} in the netlist".replace("  ", " "))
 
 
-def _subckt_body(text: str, name: str | None = None) -> tuple[str, list[str], list[str]]:
-    """(name, ports, element lines) of one subcircuit."""
-    lines = statements(text)
-    for i, ln in enumerate(lines):
-        tok = ln.split()
-        if tok[0].lower() == ".subckt" and (name is None or tok[1].lower() == name.lower()):
-            body = []
-            for b in lines[i + 1:]:
-                if b.split()[0].lower() == ".ends":
-                    return tok[1], [t for t in tok[2:] if "=" not in t], body
-                body.append(b)
-            raise KeyError(f".SUBCKT {tok[1]} has no .ENDS")
-    raise KeyError(f"no .SUBCKT {name or ''} in the netlist")
-
-
 def _all_subckts(text: str) -> dict[str, tuple[list[str], list[str]]]:
     """{name: (ports, element lines)} of every subcircuit (not nested)."""
     out, cur = {}, None
@@ -413,7 +398,7 @@ def device_totals(text: str, name: str | None = None,
     w*l*m (um^2), of one subcircuit's devices.  inert=False leaves out MOS devices whose
     terminals are all on one net (tied dummies: the kit's LVS does not extract them, so the
     LVS netlist comments them out, while the extraction keeps them)."""
-    _, _, body = _subckt_body(text, name)
+    _, _, body = subckt_body(text, name)
     out: dict[str, dict[str, float]] = {}
     for ln in body:
         kind, nodes, model, p, _ = _element(ln)
@@ -757,7 +742,7 @@ def check_reduction(reduced: dict, full: dict, rel: float = 1e-3) -> None:
 def check_pair_capacitance(reduced: str, before: str, rel: float = 1e-6) -> None:
     """The reduced netlist keeps the capacitance between every pair of nets (within `rel`
     of the larger of the pair's value and 1 aF)."""
-    a, b = (reduce.pair_capacitance(_subckt_body(t)[2]) for t in (reduced, before))
+    a, b = (reduce.pair_capacitance(subckt_body(t)[2]) for t in (reduced, before))
     bad = [(k, a.get(k, 0.0), b.get(k, 0.0)) for k in sorted(set(a) | set(b))
            if abs(a.get(k, 0.0) - b.get(k, 0.0)) > rel * max(b.get(k, 0.0), 1e-18)]
     if bad:
@@ -784,7 +769,7 @@ def wrap_pex(extracted_path, subckt: str, ports: list[str], substrate: str | Non
     path = Path(extracted_path)
     text = path.read_text()
     try:
-        name, kports, body = _subckt_body(text)
+        name, kports, body = subckt_body(text)
     except KeyError as e:
         raise PexError(f"{path}: {e}") from None
     want = {p.lower(): p for p in ports}

@@ -26,10 +26,9 @@ import argparse
 import dataclasses
 import json
 import sys
-from collections import defaultdict
 from pathlib import Path
 
-from ..sim.spice_text import _element, si, statements
+from ..sim.spice_text import _element, si, subckt_body
 from .reduce import nets
 
 # the output stage's differential pairs: (term name, p side, n side)
@@ -82,25 +81,13 @@ def mismatch_pct(p: float, n: float, required: bool = True) -> float:
 
 def _subckt_lines(text: str, subckt: str | None) -> tuple[list[str], list[str]]:
     """(ports, element statements) of `subckt` (the first one when None)."""
-    ports, body, inside, ended = None, [], False, False
-    for ln in statements(text):
-        tok = ln.split()
-        low = tok[0].lower()
-        if low == ".subckt":
-            if ports is None and (subckt is None or tok[1].lower() == subckt.lower()):
-                ports, inside = [t for t in tok[2:] if "=" not in t], True
-            continue
-        if low == ".ends":
-            ended = ended or inside
-            inside = False
-            continue
-        if inside and not low.startswith("."):
-            body.append(ln)
-    if ports is None:
-        raise BalanceError(f"no .SUBCKT {subckt or ''} in the netlist".replace("  ", " "))
-    if not ended:
-        raise BalanceError(f"subcircuit {subckt or ''} has no .ENDS: the netlist is cut off"
-                           .replace("  ", " "))
+    try:
+        _, ports, body = subckt_body(text, subckt)
+    except KeyError as e:
+        why = e.args[0]
+        raise BalanceError(f"{why}: the netlist is cut off" if "no .ENDS" in why
+                           else why) from None
+    body = [ln for ln in body if not ln.startswith(".")]
     if not body:
         raise BalanceError(f"subcircuit {subckt or ''} has no element".replace("  ", " "))
     return ports, body

@@ -35,6 +35,22 @@ def cards(text: str) -> list[list[str]]:
     return [re.sub(r"\s*=\s*", "=", s).lower().split() for s in statements(text)]
 
 
+def subckt_body(text: str, name: str | None = None) -> tuple[str, list[str], list[str]]:
+    """(name, ports, statements between its .SUBCKT and .ENDS lines) of subcircuit `name`
+    (the first one when None); KeyError when there is none or it has no .ENDS."""
+    lines = statements(text)
+    for i, ln in enumerate(lines):
+        tok = ln.split()
+        if tok[0].lower() == ".subckt" and (name is None or tok[1].lower() == name.lower()):
+            body = []
+            for b in lines[i + 1:]:
+                if b.split()[0].lower() == ".ends":
+                    return tok[1], [t for t in tok[2:] if "=" not in t], body
+                body.append(b)
+            raise KeyError(f".SUBCKT {tok[1]} has no .ENDS")
+    raise KeyError(f"no .SUBCKT {name or ''} in the netlist")
+
+
 # --- element lines ----------------------------------------------------------------------
 
 _SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
