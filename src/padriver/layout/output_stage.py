@@ -329,32 +329,28 @@ def build(p: OutputStageParams):
     # cascode: one Metal1 strap along the whole row (all gcas), extended to the right side
     gcas_y = cas.strap_y
 
-    # CS gate drops (Metal2) from each island strap to its input bus (Metal3)
-    def bus_of(net):
-        return bus_y
-
+    # CS gate drops (Metal2) from each island strap to its input bus (Metal3; both buses on
+    # bus_y, inp left of x = 0 and inn right of it)
     def drop_xs(bar: Box, n_per_um=1 / CS_DROP_PITCH):
         n = max(1, round(bar.w * n_per_um))
         return [pr.g(bar.x1 + bar.w * (k + 0.5) / n) for k in range(n)]
 
     cs_drops = []
     for isl_ in cs.islands:
-        for bar, net in isl_.bars:
+        for bar, _ in isl_.bars:
             for x in drop_xs(bar):
-                bus = bus_of(net)
-                d = strap_via(cv, cs, bar, x, bus[0])
-                cv.vias("Via2", Box(d.x1, bus[0], d.x2, bus[1]))
+                d = strap_via(cv, cs, bar, x, bus_y[0])
+                cv.vias("Via2", Box(d.x1, bus_y[0], d.x2, bus_y[1]))
                 cs_drops.append(d)
     gate_drops = list(cs_drops)
     # pmos gate drops up to the buses, clear of the CS drops coming down; placed on the
     # left half (inp) and mirrored onto the right (inn)
-    for bar, net in comp.islands[0].bars:
-        bus = bus_of(net)
+    for bar, _ in comp.islands[0].bars:
         if bar.cx > 0.01:
             continue
         xs = set()
         for x in drop_xs(bar):
-            x = _clear_x(x, bar, [d for d in cs_drops if d.y1 < bus[1]], 0.2)
+            x = _clear_x(x, bar, [d for d in cs_drops if d.y1 < bus_y[1]], 0.2)
             xs.add(x)
             if abs(bar.cx) < 0.01 and abs(x) > 0.4:
                 xs.add(-x)
@@ -362,8 +358,8 @@ def build(p: OutputStageParams):
                   and b is not bar]
         for x in sorted(xs):
             for b, xx in [(bar, x)] + [(m, -x) for m, _ in mirror]:
-                d = strap_via(cv, comp, b, xx, bus[1])
-                cv.vias("Via2", Box(d.x1, bus[0], d.x2, bus[1]))
+                d = strap_via(cv, comp, b, xx, bus_y[1])
+                cv.vias("Via2", Box(d.x1, bus_y[0], d.x2, bus_y[1]))
                 gate_drops.append(d)
 
     # --- pmos S/D: one Metal1 comb below the row (ties the dummies too), Metal2 out ------
@@ -398,9 +394,9 @@ def build(p: OutputStageParams):
     y0b = head_y - 0.28 - lb
     rbp = pr.rppd(cv, wb, lb, x_r, y0b)
     rbn = pr.rppd(cv, wb, lb, x_r2, y0b)
-    for r, bus in ((rbp, bus_y), (rbn, bus_y)):
+    for r in (rbp, rbn):
         _head_stack(cv, r.top, "Metal3")
-        cv.rect("Metal3", Box(r.top.x1 - 0.1, r.top.y1 - 0.1, r.top.x2 + 0.1, bus[1]))
+        cv.rect("Metal3", Box(r.top.x1 - 0.1, r.top.y1 - 0.1, r.top.x2 + 0.1, bus_y[1]))
         _head_stack(cv, r.bottom, "Metal3")
     vg = cv.rect("Metal3", Box(rbp.bottom.x1 - 0.1, rbp.bottom.cy - 0.3,
                                rbn.bottom.x2 + 0.1, rbp.bottom.cy + 0.3))

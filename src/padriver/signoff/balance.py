@@ -112,19 +112,19 @@ def loads(text: str, subckt: str | None = None) -> dict[str, dict[str, float]]:
     vss = by_name.get("vss")
     if vss is None:
         raise BalanceError("no vss port: the mid nets cannot be told apart from it")
-    nmos = [(n, pr) for k, n, m, pr, _ in els
+    nmos = [n for k, n, m, _, _ in els
             if k == "dev" and m and "nmos" in m.lower() and len(n) >= 4]
     # the mid net of a side: the source/drain net (not vss) of the nmos its input gates (the
     # compensation pmos it also gates sit on vcomp)
-    for _, p_in, n_in in (PAIRS[0],):
-        for side_in, mid in ((p_in, "midp"), (n_in, "midn")):
-            g = by_name.get(side_in)
-            found = {rep(x) for nodes, _ in nmos if rep(nodes[1]) == g
-                     for x in (nodes[0], nodes[2]) if rep(x) != vss}
-            if len(found) != 1:
-                raise BalanceError(f"{mid}: the nmos gated by {side_in} reach "
-                                   f"{len(found)} nets other than vss, not one")
-            named[found.pop()] = mid
+    _, p_in, n_in = PAIRS[0]
+    for side_in, mid in ((p_in, "midp"), (n_in, "midn")):
+        g = by_name.get(side_in)
+        found = {rep(x) for nodes in nmos if rep(nodes[1]) == g
+                 for x in (nodes[0], nodes[2]) if rep(x) != vss}
+        if len(found) != 1:
+            raise BalanceError(f"{mid}: the nmos gated by {side_in} reach "
+                               f"{len(found)} nets other than vss, not one")
+        named[found.pop()] = mid
     out = {name: dict.fromkeys(TERMS, 0.0) for name in named.values()}
     for kind, nodes, model, params, value in els:
         if kind == "C" and len(nodes) == 2:
