@@ -16,7 +16,7 @@ PASS = sorted(str(p) for p in CASES.glob("results_pass_*.json"))
 
 # --- the table itself --------------------------------------------------------------------
 
-def test_table_validates_and_holds_the_brief_rows():
+def test_table_validates_and_holds_the_requested_rows():
     rows = {r.name: r for r in load_table()}
     raw = json.loads(DEFAULT_TABLE.read_text())["rows"]
     for d in raw:
@@ -27,7 +27,7 @@ def test_table_validates_and_holds_the_brief_rows():
         assert all(valid_corner(c) for c in d["corners"]), d["name"]
         benches = [d["bench"]] if isinstance(d["bench"], str) else d["bench"]
         assert benches and all(b.strip() for b in benches), d["name"]
-    # the brief's starting rows, with its figures
+    # the specification's starting rows, with their requested figures
     expect = {"vdd": ("max", 1.2), "gain_ss": ("min", 15.0), "psat": ("min", 10.0),
               "pae_peak": ("min", 15.0), "psat_minus_op1db": ("max", 3.0), "am_pm": ("max", 10.0),
               "im3": ("max", -25.0), "stab_mu_dm": ("min", 1.0), "stab_mu_cm": ("min", 1.0)}

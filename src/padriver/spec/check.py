@@ -171,7 +171,7 @@ def evaluate(paths: list[str], table: str | None = None, benches=None, corners=N
             if corners is not None and c not in corners:
                 continue
             es = measured.get((r.name, c), [])
-            # "requested": the specification's requested figure as text (spec.json field "brief")
+            # "requested": the specification's requested figure as text
             rec = {"row": r.name, "corner": c, "requested": r.requested, "limit": r.limit_text(),
                    "kind": r.kind, "limit_value": r.limit, "unit": r.unit}
             if not es:

@@ -1,6 +1,6 @@
 """The specification table (spec/spec.json): load it and refuse anything malformed.
 
-Each row: name, description, condition, brief (the specification's requested figure as text,
+Each row: name, description, condition, requested (the specification's requested figure as text,
 or null; read into Row.requested, printed as "requested"), limit
 ({"min": x} or {"max": x}, optionally "strict": true for a strict inequality), unit, bench
 (one bench name or a list: any of them may measure the row), corners, reason.
@@ -16,7 +16,7 @@ from pathlib import Path
 from ..sim.ngspice import MOS_CORNERS, REPO
 
 DEFAULT_TABLE = REPO / "spec" / "spec.json"
-FIELDS = ("name", "description", "condition", "brief", "limit", "unit", "bench", "corners", "reason")
+FIELDS = ("name", "description", "condition", "requested", "limit", "unit", "bench", "corners", "reason")
 _NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 # tt | tt@125C | ff@-40C | tt_mc
 _CORNER = re.compile(r"^(?P<mos>[a-z]{2})(?:@(?P<temp>-?\d+(?:\.\d+)?)C|_mc)?$")
@@ -40,7 +40,7 @@ class Row:
     name: str
     description: str
     condition: str
-    requested: str | None   # spec.json field "brief": the requested figure as text
+    requested: str | None   # the requested figure as text
     kind: str            # "min" or "max"
     limit: float
     strict: bool
@@ -87,8 +87,9 @@ def _row(src: str, i: int, d: object) -> Row:
             raise bad(f"'{f}' must be non-empty text")
     if not isinstance(d["unit"], str):
         raise bad("'unit' must be text (empty for a ratio)")
-    if d["brief"] is not None and (not isinstance(d["brief"], str) or not d["brief"].strip()):
-        raise bad("'brief' must be the requested figure as text, or null")
+    if d["requested"] is not None and (not isinstance(d["requested"], str)
+                                       or not d["requested"].strip()):
+        raise bad("'requested' must be the requested figure as text, or null")
     lim = d["limit"]
     if not isinstance(lim, dict):
         raise bad("'limit' must be {\"min\": x} or {\"max\": x}")
@@ -115,7 +116,7 @@ def _row(src: str, i: int, d: object) -> Row:
             raise bad(f"unknown corner {c!r}")
     if len(set(corners)) != len(corners):
         raise bad("'corners' lists a corner twice")
-    return Row(name, d["description"], d["condition"], d["brief"], kind, float(value), strict,
+    return Row(name, d["description"], d["condition"], d["requested"], kind, float(value), strict,
                d["unit"], tuple(benches), tuple(corners), d["reason"])
 
 

@@ -8,7 +8,7 @@ stack of the output stage.  Figures are per µm of gate width.  Checks of the fi
 saturation currents (4.31/5.26/3.43 mA per 10 µm) equal the kit's, and lie in the process
 specification's IDSN013 window (380–600 µA/µm); tests/test_spec.py asserts both.
 
-**Outcome: every figure of the brief is confirmed; no limit of the brief is revised.  One added row was revised before the table was fixed (gamma_opt_out, below).**  Rows were added
+**Outcome: every requested figure is confirmed; no requested limit is revised.  One added row was revised before the table was fixed (gamma_opt_out, below).**  Rows were added
 (return losses, Iq, bias-current spread, safe operating area, centre-tap HD2), each with its
 reason in the table.
 
@@ -36,7 +36,7 @@ more than the MOS corner (row `iref_variation`).
 
 ## Row by row
 
-**vdd ≤ 1.2 V** — confirmed (brief).  A condition: each bench reports the VDD of its deck.
+**vdd ≤ 1.2 V** — confirmed (requested).  A condition: each bench reports the VDD of its deck.
 
 **gain_ss ≥ 15 dB** — confirmed.  Estimate: a transformer-coupled stage driving an equal
 stage is gain-bandwidth limited; a critically coupled double-tuned interstage over BW = 4 GHz
@@ -50,7 +50,7 @@ One driver stage plus the output stage is enough.
 
 **gamma_opt_out ≤ −10 dB** — revised here from the first draft's |S22| ≤ −6 dB: a load-line-matched cascode output has |S22| near 0 dB by design (drains ≈ 12 kΩ per side against Ropt ≈ 110 Ω differential), and pulling it to −6 dB would take a shunt resistor that burns about a third of the output power.  The figure that sets Psat and PAE across the band is the mismatch between the load the output network presents and the load-pull Zopt; −10 dB follows the hand synthesis and its Bode–Fano check (reports/hand) and costs at most 0.46 dB.  S22 is still reported by the S-parameter bench, as information.
 
-**stab_mu_dm > 1, stab_mu_cm > 1 (0.1–20 GHz)** — the brief's "stability factor > 1"
+**stab_mu_dm > 1, stab_mu_cm > 1 (0.1–20 GHz)** — the requested "stability factor > 1"
 defined for a differential chain: mixed-mode S-parameters; the differential-mode two-port
 (Sdd) must have μ > 1 (equivalent to Rollett K > 1 with |Δ| < 1, and needs no second test),
 and the common-mode two-port (Scc) likewise — it holds the loops through centre taps and bias
@@ -64,7 +64,7 @@ Rdiff = (2Vpk)²/(2P) = 87/78/95 Ω between the drains, transformer 1:n with n =
 for a 50 Ω load, class-B peak current 41/43/39 mA per side, so ≈ 200 µm per side (ss) at full
 drive.  The ss figures set the width; ss at 125 °C is the row's worst case.
 
-**psat_minus_op1db ≤ 3 dB** — the brief's OP1dB ≥ Psat − 3 dB as a measurable row; confirmed
+**psat_minus_op1db ≤ 3 dB** — the requested OP1dB ≥ Psat − 3 dB as a measurable row; confirmed
 (class AB with a cascode compresses softly; it must be measured, not estimated).
 
 **pae_peak ≥ 15 %** — confirmed.  Transformer loss at the optimum termination,
@@ -74,7 +74,7 @@ Output stage PAE = ηD·10^(−IL/10)·(1 − 1/G) with G = 6 dB: 25/24/26 %.  C
 `hand/cascade.py`) with a class-A driver at 15 %: 21.5/20.6/22.2 %.  About 6 points of margin,
 which the input-transformer loss at the band edges and layout losses will use.
 
-**am_pm ≤ 10°, im3 ≤ −25 dBc at 6 dB back-off** — confirmed (brief); nothing in hand analysis
+**am_pm ≤ 10°, im3 ≤ −25 dBc at 6 dB back-off** — confirmed (requested); nothing in hand analysis
 argues for a change.  The nonlinear Cgg (1.38 → 1.48 fF/µm from rest to driver density, and more
 at full drive) is the AM-PM source; the benches must measure it.
 
