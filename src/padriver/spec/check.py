@@ -61,7 +61,7 @@ def _no_constant(name: str):
     raise _NotFinite(name)
 
 
-def _read_json(path: Path, what: str):
+def read_json(path: Path, what: str):
     src = str(path)
     try:
         text = path.read_text()
@@ -81,7 +81,7 @@ def _read_json(path: Path, what: str):
 
 def _load_results(path: Path, rows: dict[str, Row]) -> tuple[str, list[tuple[str, str, Entry]]]:
     src = str(path)
-    data = _read_json(path, "result file")
+    data = read_json(path, "result file")
     if not isinstance(data, dict):
         raise SpecError(f"{src}: a result file must be an object with 'bench' and 'results'")
     for k in ("bench", "results"):
@@ -269,7 +269,7 @@ def load_open_list(path: str | Path, table: str | Path | None = None) -> dict[st
     row and corner known, numbers finite, every best failing its limit.  SpecError (one
     line) on a missing, truncated or malformed list."""
     path = Path(path)
-    data = _read_json(path, "open list")
+    data = read_json(path, "open list")
     src = f"{path}: open list"
     _keys(data, {"about", "rows"}, set(), src)
     _text(data, "about", src)

@@ -55,12 +55,11 @@ from __future__ import annotations
 
 import argparse
 import ast
-import json
 import re
 import sys
 from pathlib import Path
 
-from .check import load_open_failures
+from .check import read_json, load_open_failures
 from .open import OPEN_FAILURES
 from .table import SpecError, load_table
 
@@ -109,12 +108,7 @@ def load(path: Path = UNMET, required=REQUIRED_PARTS) -> dict[str, list[dict]]:
     """The list, checked for form and against the required parts:
     {"unbuilt": [entry, ...], "built": [entry, ...]}.  Raises SpecError."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as e:
-        _fail(f"{path}: cannot read the unmet list ({e.strerror or e})")
-    except json.JSONDecodeError as e:
-        _fail(f"{path}: the unmet list is not valid JSON (line {e.lineno}: {e.msg})")
+    data = read_json(path, "unmet list")
     if not isinstance(data, dict) or not {"unbuilt", "built"} <= set(data) <= _TOP:
         _fail(f"{path}: expected {{\"about\", \"unbuilt\": [entry, ...], "
               "\"built\": [entry, ...]}}")
