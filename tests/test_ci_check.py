@@ -129,7 +129,7 @@ def test_a_regressed_open_entry_fails_the_gate(tmp_path, capsys):
     p = f["chain"] / "results_pin_sweep.json"
     d = json.loads(p.read_text())
     for r in d["results"]:
-        if (r["row"], r["corner"]) == ("psat", "ss"):
+        if (r["row"], r["corner"]) == ("psat", "ss@125C"):
             r["value"] -= 1.0
     p.write_text(json.dumps(d))
     assert _hold(f) == 1

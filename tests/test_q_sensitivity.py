@@ -14,8 +14,13 @@ from padriver.gen import chain as ch
 from padriver.sim.ngspice import BUILD
 
 
-def _winding_values(text: str) -> dict[str, list[float]]:
-    """{element letter + subckt: values} of every R, C, L line inside the transformer
+def test_scale_one_is_the_design():
+    d = ch.design()
+    assert ch.chain_netlist(qs.scaled(d, 1.0)) == ch.chain_netlist(d)
+
+
+def _elements(text: str) -> dict[tuple[str, str], float]:
+    """{(subckt, element name): value} of every R, C, L line inside the transformer
     subcircuits (tmn_*)."""
     out, sub = {}, None
     for ln in text.splitlines():
@@ -27,27 +32,32 @@ def _winding_values(text: str) -> dict[str, list[float]]:
         elif s[0].upper() == ".ENDS":
             sub = None
         elif sub and s[0][0].upper() in "RCL" and len(s) >= 4:
-            out.setdefault(f"{s[0][0].upper()}:{sub}", []).append(float(s[3]))
+            out[(sub, s[0].upper())] = float(s[3])
     return out
 
 
-def test_scale_one_is_the_design():
-    d = ch.design()
-    assert ch.chain_netlist(qs.scaled(d, 1.0)) == ch.chain_netlist(d)
-
-
 def test_scale_divides_series_loss_only():
+    """Every winding's loss element (the ladder's R and its sections' L) is halved; the
+    winding inductors change by exactly half the ladder inductance they make up for at
+    4 GHz; every C and the centre-tap strap stay."""
     d = ch.design()
-    a = _winding_values(ch.chain_netlist(d))
-    b = _winding_values(ch.chain_netlist(qs.scaled(d, 2.0)))
+    a = _elements(ch.chain_netlist(d))
+    b = _elements(ch.chain_netlist(qs.scaled(d, 2.0)))
     assert a.keys() == b.keys()
-    for key in a:
-        kind, sub = key.split(":")
-        for x, y in zip(a[key], b[key]):
-            if kind == "R" and not (sub == "tmn_out" and x == pytest.approx(d.tap.r_tap)):
-                assert y == pytest.approx(x / 2, rel=1e-6), key  # winding series loss
-            else:
-                assert y == pytest.approx(x, rel=1e-9, abs=0), key  # L, C and the tap trace kept
+    halved = kept = mains = 0
+    for (sub, name), x in a.items():
+        y = b[(sub, name)]
+        strap = sub == "tmn_out" and "TAP" in name
+        if not strap and (name[0] == "R" or (name[0] == "L" and "S" in name[2:])):
+            assert y == pytest.approx(x / 2, rel=1e-6), (sub, name)  # winding series loss
+            halved += 1
+        elif name in ("LP", "LS", "LPA", "LPB"):
+            assert y > x, (sub, name)  # less ladder inductance to make up for
+            mains += 1
+        else:
+            assert y == pytest.approx(x, rel=1e-9, abs=0), (sub, name)  # C, the tap strap
+            kept += 1
+    assert halved > 30 and mains == 8 and kept > 10
     # the stages and every other device are untouched
     strip = lambda t: re.sub(r"\.SUBCKT tmn_.*?\.ENDS[^\n]*", "", t, flags=re.S)  # noqa: E731
     assert strip(ch.chain_netlist(qs.scaled(d, 2.0))) == strip(ch.chain_netlist(d))

@@ -129,6 +129,10 @@ def _entry(d):
     return d["rows"]["gain_ss"]["corners"]["tt"]
 
 
+# one recorded attempt on a row, as the open list keeps them (round, change, figures, where)
+_ATTEMPT = {"round": "8", "change": "windings as skin-effect ladders",
+            "figures": {"tt": 9.1, "ss@125C": 7.9}, "where": "CI short form"}
+
 BAD_LISTS = {
     "missing": None,
     "empty_file": "",
@@ -158,6 +162,17 @@ BAD_LISTS = {
     "best_meets_the_limit": _edited(lambda d: _entry(d).__setitem__("best", 15.0)),
     "no_corners": _edited(lambda d: d["rows"]["gain_ss"].__setitem__("corners", {})),
     "old_format": json.dumps({"about": "x", "rows": {"gain_ss": "reason text"}}),
+    "attempts_empty": _edited(lambda d: d["rows"]["gain_ss"].__setitem__("attempts", [])),
+    "attempt_without_change": _edited(lambda d: d["rows"]["gain_ss"].__setitem__(
+        "attempts", [{k: v for k, v in _ATTEMPT.items() if k != "change"}])),
+    "attempt_unknown_key": _edited(lambda d: d["rows"]["gain_ss"].__setitem__(
+        "attempts", [dict(_ATTEMPT, verdict="met")])),
+    "attempt_figure_nan": _edited(lambda d: d["rows"]["gain_ss"].__setitem__(
+        "attempts", [dict(_ATTEMPT, figures={"tt": float("nan")})])),
+    "attempt_corner_not_the_rows": _edited(lambda d: d["rows"]["gain_ss"].__setitem__(
+        "attempts", [dict(_ATTEMPT, figures={"tt_mc": 9.5})])),
+    "attempt_no_figures": _edited(lambda d: d["rows"]["gain_ss"].__setitem__(
+        "attempts", [dict(_ATTEMPT, figures={})])),
 }
 
 
@@ -172,6 +187,20 @@ def test_malformed_open_list_is_an_error(tmp_path, capsys, case):
         load_open_list(p)
     with pytest.raises(SpecError):  # what the chain tests use: no empty list, no skip
         held([], p)
+
+
+def test_recorded_attempts_load(tmp_path):
+    """A row's attempts (each with its figures per corner, met or not) load and are
+    counted in the unmet list's line; they do not change any verdict."""
+    from padriver.spec.check import load_open_failures
+    p = tmp_path / "open_failures.json"
+    p.write_text(_edited(lambda d: d["rows"]["gain_ss"].__setitem__(
+        "attempts", [_ATTEMPT, dict(_ATTEMPT, round="9")])))
+    rows = load_open_list(p)
+    assert [a.round for a in rows["gain_ss"].attempts] == ["8", "9"]
+    assert rows["gain_ss"].attempts[0].figures == {"tt": 9.1, "ss@125C": 7.9}
+    assert "2 recorded attempt(s), last: round 9" in load_open_failures(p)["gain_ss"]
+    assert check_files([_low_gain(tmp_path)], benches=["sparams"], open_failures=str(p)) == 0
 
 
 def test_committed_open_list_loads():

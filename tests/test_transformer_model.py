@@ -40,11 +40,16 @@ write ac.raw v(p1) v(p2) v(s1) v(s2)
 
 
 def _z_expected(f, e, with_c=True):
-    """Differential Z11 and Z21 of the model from two-port algebra (independent of SPICE)."""
+    """Differential Z11 and Z21 of the model from two-port algebra (independent of SPICE):
+    each winding's series impedance is its skin ladder's plus jw times its inductor, which
+    is LTP (n^2 LTP) less the ladder's inductance at 4 GHz; the mutual is k n LTP."""
     w = 2 * np.pi * f
     l1, l2 = e["ltp"], e["n"] ** 2 * e["ltp"]
     m = e["k"] * math.sqrt(l1 * l2)
-    z11w, z22w, z12w = e["rtp"] + 1j * w * l1, e["rts"] + 1j * w * l2, 1j * w * m
+    lp, ls = e["ladder_p"], e["ladder_s"]
+    z11w = lp.z(f) + 1j * w * (l1 - lp.dl(F_BAND_CENTRE))
+    z22w = ls.z(f) + 1j * w * (l2 - ls.dl(F_BAND_CENTRE))
+    z12w = 1j * w * m
     if not (with_c and e["cts"] > 0):
         zin, z21 = z11w, z12w
     else:
@@ -68,6 +73,16 @@ def sims():
         _bench(transformer_from_geometry("xfmr_full", g), "xfmr_full", ct=False),
         _bench(transformer_ct_subckt("xfmr_ct", k12=0.5, **lossless_c), "xfmr_ct", ct=True),
     ]
+    # the skin ladders without winding C: in AC at 2/4/6 GHz, and at DC (1 A through the
+    # primary, the secondary floating on 1 GOhm)
+    ladders = dict(lossless_c, rtp=e["ladder_p"], rts=e["ladder_s"])
+    for name, ct in (("xfmr_lad", False), ("xfmr_ct_lad", True)):
+        sub = (transformer_ct_subckt(name, k12=0.5, **ladders) if ct
+               else transformer_subckt(name, **ladders))
+        jobs.append(_bench(sub, name, ct))
+        jobs.append(Job(name + "_dc", _bench(sub, name, ct).body
+                        .replace("DC 0 AC 1", "DC 1 AC 0")
+                        .replace("ac lin 3 2G 6G\nwrite ac.raw", "op\nwrite dc.raw")))
     return e, run_many(jobs, root=ROOT)
 
 
@@ -137,6 +152,43 @@ def test_centre_tap_variant_consistent(sims):
     np.testing.assert_allclose(np.imag(z21) / w / (e["n"] * e["ltp"]), e["k"], rtol=1e-3)
 
 
+@pytest.mark.parametrize("name", ["xfmr_lad", "xfmr_ct_lad"])
+def test_skin_ladder_dc_and_band(sims, name):
+    """With the skin ladders (no winding C): DC sees R_dc of the primary track; at 2, 4 and
+    6 GHz Re Z11 is the derived R(f) (skin factor / derating at that frequency), held by
+    the fit to 0.1 %; at 4 GHz the inductance and the mutual are LTP and k n LTP exactly
+    (the inductors are shortened by the ladder's own inductance there)."""
+    from padriver.gen import transformer as tf
+    e, res = sims
+    g = WindingGeometry()
+    rsh, thick, _ = tf._METAL[g.primary_metal]
+    rdc = res[name + "_dc"]
+    v = float(np.real(rdc.vec("v(p1)", "dc.raw") - rdc.vec("v(p2)", "dc.raw"))[0])
+    assert v == pytest.approx(e["rdc_p"], rel=1e-4)  # 1 A: volts = ohms
+    assert e["rdc_p"] < 0.5 * e["rtp"]  # the fixed 4 GHz R would have been > 2x
+    f, z11, z21 = _z(res[name])
+    want = [tf._winding_r(rsh, thick, e["len_p"], e["len_overlap"], g.width, x, g.q_derate)
+            for x in f]
+    np.testing.assert_allclose(np.real(z11), want, rtol=1e-3)
+    assert np.real(z11)[0] < e["rtp"] < np.real(z11)[2]  # R rises with f through the band
+    i4 = int(np.argmin(abs(f - F_BAND_CENTRE)))
+    w4 = 2 * np.pi * f[i4]
+    assert np.imag(z11[i4]) / w4 == pytest.approx(e["ltp"], rel=1e-3)
+    assert np.imag(z21[i4]) / w4 / (e["n"] * e["ltp"]) == pytest.approx(e["k"], rel=1e-3)
+
+
+def test_ladder_fit_record():
+    """The fit of every ladder of the reference geometry: within 1 % over its band, exact
+    (1e-4) at 2/4/6 GHz, R_dc at DC, and no section below zero."""
+    e = estimate_parasitics(WindingGeometry())
+    for side in ("p", "s"):
+        lad, rec = e["ladder_" + side], e["ladder_fit_" + side]
+        assert rec["max_rel_err"] < 0.01 and rec["max_rel_err_exact"] < 1e-4
+        assert lad.r_dc == pytest.approx(e["rdc_" + side], rel=1e-12)
+        assert float(np.real(lad.z(1.0)[0])) == pytest.approx(lad.r_dc, rel=1e-6)
+        assert all(r > 0 and lx > 0 for r, lx in lad.sections)
+
+
 def test_rejects_bad_values():
     with pytest.raises(ValueError):
         transformer_subckt("x", ltp=1e-9, k=1.0, n=1)
@@ -171,18 +223,19 @@ def test_srf_of_lumped_model_matches_spice_free_resonance():
 
 
 def test_winding_loss_follows_temperature():
-    """RTP/RTS carry the kit's TopMetal sheet-resistance coefficients (TC1RSTM1/2, about
-    TNOM 27 C) with the skin depth following the resistivity: ngspice's winding R at -40 and
-    125 C (Re Z11 at 1 MHz, where the reactance is negligible) equals the model's R at that
-    temperature, rises with temperature, and rises less than the DC law."""
+    """The ladder's resistors carry the kit's TopMetal sheet-resistance coefficient
+    (TC1RSTM1/2, about TNOM 27 C), its inductors none, so the skin depth follows the
+    resistivity: ngspice's winding R at 4 GHz (Re Z11, no winding C) at -40, 27 and 125 C
+    equals the skin law's R at that temperature within the fit (2 %), rises with
+    temperature, and rises less than the DC law."""
     from padriver.gen import transformer as tf
     g = WindingGeometry()
     e = estimate_parasitics(g)
-    sub = transformer_subckt("xfmr_t", ltp=e["ltp"], k=e["k"], n=e["n"], rtp=e["rtp"],
-                             rts=e["rts"], tcp=e["tcp"], tcs=e["tcs"])
+    sub = transformer_subckt("xfmr_t", ltp=e["ltp"], k=e["k"], n=e["n"], rtp=e["ladder_p"],
+                             rts=e["ladder_s"])
     jobs = []
     for t in (-40.0, 27.0, 125.0):
-        body = _bench(sub, "xfmr_t", ct=False).body.replace("ac lin 3 2G 6G", "ac lin 1 1Meg 1Meg")
+        body = _bench(sub, "xfmr_t", ct=False).body.replace("ac lin 3 2G 6G", "ac lin 1 4G 4G")
         jobs.append(Job(f"xfmr_t{t:g}".replace("-", "m"), body, temp=t))
     res = run_many(jobs, root=ROOT)
     rsh, thick, _ = tf._METAL[g.primary_metal]
@@ -193,7 +246,7 @@ def test_winding_loss_follows_temperature():
         got[t] = float(np.real(z11[0]))
         want = tf._winding_r(rsh, thick, len_p, e["len_overlap"], g.width, F_BAND_CENTRE,
                              g.q_derate, tf.TC1_RSH[g.primary_metal], t - tf.T_NOM)
-        assert got[t] == pytest.approx(want, rel=2e-3), (t, got[t], want)
+        assert got[t] == pytest.approx(want, rel=0.02 if t != 27.0 else 1e-3), (t, got[t], want)
     assert got[-40.0] < got[27.0] < got[125.0]
     dc_law = 1 + tf.TC1_RSH[g.primary_metal] * (125.0 - 27.0)
     assert 1.15 < got[125.0] / got[27.0] < dc_law

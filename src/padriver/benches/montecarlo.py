@@ -282,7 +282,8 @@ def output_stage_dut(xf: OutputXfmr = OutputXfmr(), tap: TapNetwork = TapNetwork
                         k=xf.k)
     e = estimate_parasitics(g)
     xtext = transformer_ct_subckt("pa_xfmr_out", e["ltp"], e["k"], e["n"], k12=xf.k12,
-                                  rtp=e["rtp"], ctp=e["ctp"], rts=e["rts"], cts=e["cts"])
+                                  rtp=e["ladder_p"], ctp=e["ctp"], rts=e["ladder_s"],
+                                  cts=e["cts"])
     half = R_LOAD / 2
     net = [stage.instance(),
            # current probes at the primary ends and in the tap branch

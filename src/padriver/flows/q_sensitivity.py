@@ -41,13 +41,17 @@ ROOT = BUILD / "q_sensitivity"
 
 
 def scaled(d: ch.ChainDesign, s: float) -> ch.ChainDesign:
-    """The same chain with every winding's RTP and RTS divided by s (Q times s)."""
+    """The same chain with every winding's series loss divided by s (Q times s): RTP, RTS
+    and their skin-effect ladders (each ladder's impedance / s at every frequency, so its
+    internal inductance too; the winding inductors still give LTP at 4 GHz)."""
     if not s > 0:
         raise ValueError(f"Q scale must be positive, got {s}")
 
     def net(n):
-        return dataclasses.replace(n, par={**n.par, "rtp": n.par["rtp"] / s,
-                                           "rts": n.par["rts"] / s})
+        p = n.par
+        return dataclasses.replace(n, par={**p, "rtp": p["rtp"] / s, "rts": p["rts"] / s,
+                                           "ladder_p": p["ladder_p"].scaled(s),
+                                           "ladder_s": p["ladder_s"].scaled(s)})
     return dataclasses.replace(d, tin=net(d.tin), tis=net(d.tis), tout=net(d.tout))
 
 

@@ -49,7 +49,12 @@ IQ_OUT = 12e-3  # A, output stage (reports/loadpull: Zopt measured at this Iq)
 # driver cascode gate below VDD (gen/driver.py): sets the saturated driver's drain swing and so
 # the output gates' peak VGS at full drive; at VDD the output CS reached 1.669 V at ss (27 C)
 DRIVER_V_CAS = 1.1
-IQ_DRV = 16e-3  # A, driver (256 um per side; 18 mA left idd_q at 30.2 mA at ff@-40C with the 12 mA output stage)
+# A, driver (256 um per side).  Round 8: 16 -> 12.5 mA.  With the windings' DC resistance at
+# R_dc (skin-effect ladders) the driver drains sit ~36 mV higher and the saturated driver
+# swung the output gates to 1.676 V at ff@-40C (4 GHz, over the 1.65 V row) while the chain
+# compressed softer at 2 GHz (Psat - OP1dB 3.17 dB at tt); at 12.5 mA: 1.640 V and 2.97 dB,
+# the output stage's bias (and its post-layout rows) unchanged (docs/chain.md, round 8)
+IQ_DRV = 12.5e-3
 DRIVER_W_CS = 256e-6  # m per side (gain at 2 GHz +2 dB over 128 um; 6 GHz saturates)
 DRIVER_W_CAS = 192e-6  # m per side (kept: its drain C loads the inter-stage)
 # output stage per side: twice the round-3 150/224 um so that its Zopt falls from ~111 to
@@ -72,7 +77,8 @@ OUT_V_COMP = 1.0
 DENSITY_TRIM_OUT = 1.0
 # driver: with its cascode gate at DRIVER_V_CAS (1.1 V) the common-source VDS is ~0.40 V at tt
 # against the replica's ~0.65 V, and the stage ran 5 % below its round-5 current (14.07
-# against 14.78 mA at tt); 1.05 restores that current (and the idd_q margin it had)
+# against 14.78 mA at tt); 1.05 restores that current (and the idd_q margin it had).  Kept
+# in round 8 at 12.5 mA: the driver then runs at 11.7 mA at tt (0.94 x)
 DENSITY_TRIM_DRV = 1.05
 # how flows/tap_select.py marks the centre tap it chose in the design cache
 TAP_MEASURED = "chain power sweep"

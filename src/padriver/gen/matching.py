@@ -186,9 +186,11 @@ class Network:
         return self.par["q"][F_Q]["qp"], self.par["q"][F_Q]["qs"]
 
     def subckt(self, with_cps: bool = True) -> str:
-        """Windings with the geometry's parasitics at the synthesised LTP, k, n."""
+        """Windings with the geometry's parasitics at the synthesised LTP, k, n; their
+        loss as the geometry's skin-effect ladders (R_dc at DC, R_ac(f) over the band)."""
         e = self.par
-        kw = dict(ltp=self.ltp, k=self.k, n=self.n, rtp=e["rtp"], ctp=e["ctp"], rts=e["rts"],
+        kw = dict(ltp=self.ltp, k=self.k, n=self.n, rtp=e["ladder_p"], ctp=e["ctp"],
+                  rts=e["ladder_s"],
                   cts=e["cts"], cps=e["cps"] if with_cps else 0.0, tcp=e["tcp"], tcs=e["tcs"])
         if self.centre_tap:
             return transformer_ct_subckt(self.name, k12=0.5, **kw)
@@ -240,13 +242,13 @@ def _port_c(e, se: bool, primary: bool) -> float:
 
 def loaded(f, ltp, k, n, e, y_src, y_load, se_primary=False, se_secondary=False):
     """Exact nodal solution of the lumped transformer model (transformer.model_y: the
-    geometry's RTP, RTS, CTP, CTS and CPS as the subcircuit places them) with the admittance
+    geometry's skin ladders, CTP, CTS and CPS as the subcircuit places them) with the admittance
     y_src across the primary port and y_load across the secondary port (arrays over f; a
     single-ended side has its second terminal grounded).  Unit current into the primary
     port.  Returns (Z seen into the primary port with y_src excluded, V across the secondary
     port)."""
     f = np.atleast_1d(np.asarray(f, dtype=float))
-    y = tf.model_y(f, ltp, k, n, e["rtp"], e["ctp"], e["rts"], e["cts"], e["cps"])
+    y = tf.model_y(f, ltp, k, n, e["ladder_p"], e["ctp"], e["ladder_s"], e["cts"], e["cps"])
     keep = [0, 2] + ([] if se_primary else [1])
     keep = sorted(keep + ([] if se_secondary else [3]))
     idx = {node: i for i, node in enumerate(keep)}
@@ -461,6 +463,10 @@ class CentreTap:
 
 
 L_TAP_Q = 10.0  # trace Q at 8 GHz for its series R (TM2 strap; conservative)
+F_TAP_Q = 8e9  # Hz, where L_TAP_Q holds
+# the strap's track: TopMetal2, 10 um wide (it carries both output devices' current, up to
+# ~70 mA at full drive: 7 mA/um against the layer's 16 mA/um); its length follows from Ltap
+TAP_STRAP_WIDTH = 10e-6
 BAND2 = (4e9, 12e9)  # 2nd-harmonic band of the 2-6 GHz fundamental
 
 
@@ -471,7 +477,7 @@ def centre_tap(net: Network, c_drain: float, r_out: float, l_tap: float, c_tap: 
     parallel resonances."""
     l_ph = net.ltp / (2 * 1.5)  # k12 = 0.5
     f = np.linspace(BAND2[0], BAND2[1], 81)
-    rt = 2 * math.pi * 8e9 * l_tap / L_TAP_Q
+    rt = 2 * math.pi * F_TAP_Q * l_tap / L_TAP_Q
     z = ct.z2nd(f, l_ph, 0.5, c_drain, l_tap, c_tap, rt, net.par["rtp"] / 2)
     frac = float(np.mean(ct.in_target(z, r_out)))
     res = ct.parallel_resonances(ct.l_cm(l_ph, 0.5), c_drain, l_tap, c_tap)
@@ -511,10 +517,14 @@ def output_transformer_subckt(net: Network, tap: CentreTap | None, name: str = "
         trace = ["* centre tap tied straight to vdd (no 2nd-harmonic termination)",
                  f"RTAP ct vdd {R_TAP_STRAIGHT:g}"]
     else:
-        # the strap is TopMetal2: its R follows temperature like the windings'
-        trace = [f"* centre-tap trace: Ltap={tap.l_tap:.6g} H with Rtap={tap.r_tap:.6g} ohm",
-                 tf.resistor_line("RTAP", "ct", "xt", tap.r_tap, strip_tc("TM2")),
-                 f"LTAP xt vdd {tap.l_tap:.9g}"]
+        # the strap is a TopMetal2 strip: R_dc at DC (it carries the output stage's
+        # current), its stated Rtap at 8 GHz, the skin law between (strap_ladder); the
+        # inductor is shortened by what the ladder adds at 8 GHz, so Ltap holds there
+        lad, _ = tf.strap_ladder(tap.l_tap, tap.r_tap, F_TAP_Q, TAP_STRAP_WIDTH)
+        trace = [f"* centre-tap trace: Ltap={tap.l_tap:.6g} H with Rtap={tap.r_tap:.6g} ohm "
+                 f"at 8 GHz (skin-effect ladder, R_dc {lad.r_dc:.4g} ohm)",
+                 *lad.lines("TAP", "ct", "xt"),
+                 f"LTAP xt vdd {tap.l_tap - lad.dl(F_TAP_Q):.9g}"]
     return inner + "\n".join([f".SUBCKT {name} p1 p2 ct vdd s1 s2", trace[0],
                               f"X1 p1 p2 ct s1 s2 {name}_core", *trace[1:],
                               f".ENDS {name}", ""])

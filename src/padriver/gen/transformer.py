@@ -15,12 +15,12 @@ Model (all values differential, the convention of padriver.hand.tmn):
     CPS       optional primary-to-secondary (inter-winding) capacitance, CPS/2 at each end
               (p1-s1 and p2-s2); 0 by default because the hand TMN does not carry it.
 
-RTP/RTS follow temperature (tc1/tc2 about TNOM from the kit's TopMetal sheet-resistance
-coefficients, the skin depth growing with the resistivity); they are fixed at the band
-centre, 4 GHz: DC resistance plus the skin-effect increase at 4 GHz (see
-`estimate_parasitics` and docs/transformer-parasitics.md).  At 2 GHz the
-model therefore overstates the loss and at 6 GHz understates it by the skin-effect ratio
-sqrt(f/4 GHz) on the AC part; the derating for substrate loss covers the 6 GHz side.
+RTP/RTS are skin-effect ladders (`SkinLadder`, `fit_ladder`): R_dc at DC, the derived
+R(f) = R_dc x skin factor / Q derating over the band (exact at 2, 4, 6 GHz), the winding
+inductors shortened by the ladder's inductance at 4 GHz so that L and M hold there (see
+`estimate_parasitics` and docs/transformer-parasitics.md).  Every ladder resistor carries
+the metal's sheet-resistance coefficient, which scales the skin law with temperature
+exactly.  A plain float RTP/RTS (fixed at every frequency, tcp/tcs) is still accepted.
 
 Centre-tapped variant: the primary is two halves p1-ct and ct-p2 of inductance
 L_PH = LTP / (2 (1 + k12)) each, coupled to each other with k12 (aiding for differential
@@ -160,16 +160,25 @@ def _winding_length(turns: float, d_out: float, width: float, spacing: float, sh
     return length
 
 
+def _loss_z(r, f) -> np.ndarray:
+    """A winding's series loss over f as model_y places it: a float R (at least 1 uohm, as
+    the subcircuit writes it) or a SkinLadder, less the inductance its subcircuit takes off
+    the winding inductor (its 4 GHz value), so that the winding's total is LTP there."""
+    if isinstance(r, SkinLadder):
+        return r.z(f) - 2j * np.pi * np.asarray(f) * r.dl(F_BAND_CENTRE)
+    return np.full(np.shape(f), max(r, 1e-6), complex)
+
+
 def model_y(f, ltp, k, n, rtp, ctp, rts, cts, cps) -> np.ndarray:
     """Nodal admittance matrix [f, 4, 4] of the lumped model (transformer_subckt) over its
     terminals p1 p2 s1 s2 (ground is the reference): winding branches p1->p2 and s1->s2 with
-    RTP/RTS and the coupled inductances, 2 CTP / 2 CTS from every terminal to ground, CPS/2
+    RTP/RTS (floats or skin ladders, `_loss_z`) and the coupled inductances, 2 CTP / 2 CTS from every terminal to ground, CPS/2
     from p1 to s1 and from p2 to s2."""
     f = np.atleast_1d(np.asarray(f, dtype=float))
     s = 2j * np.pi * f
     z = np.empty((len(f), 2, 2), complex)
-    z[:, 0, 0] = max(rtp, 1e-6) + s * ltp
-    z[:, 1, 1] = max(rts, 1e-6) + s * n * n * ltp
+    z[:, 0, 0] = _loss_z(rtp, f) + s * ltp
+    z[:, 1, 1] = _loss_z(rts, f) + s * n * n * ltp
     z[:, 0, 1] = z[:, 1, 0] = s * k * n * ltp
     yb = np.linalg.inv(z)
     a = np.array([[1, 0], [-1, 0], [0, 1], [0, -1]], float)
@@ -221,6 +230,124 @@ def _winding_r(rsh, t, length, partnered, width, f, derate, tc1=0.0, dt=0.0):
         / derate
 
 
+# --- skin-effect ladder: DC sees R_dc, RF sees R_ac(f) --------------------------------------
+# Corner frequencies R_i / (2 pi L_i) of the R||L sections (fixed, so that the section
+# resistances are a linear non-negative least-squares fit), the fit band, and the points the
+# fit holds to the derived value (weighted LADDER_EXACT_W times the rest).  The band is
+# 1-12 GHz (the fundamental and its 2nd harmonic) widened by the temperature scaling: at T
+# the ladder's impedance is s Z27(f / s) with s = R_sh(T) / R_sh(27 C) in 0.75 .. 1.37 over
+# the spec's -40 .. 125 C, so f / s must stay inside the fitted range.
+LADDER_POLES = tuple(float(x) for x in np.geomspace(0.25e9, 50e9, 12))
+LADDER_BAND = (0.7e9, 17e9)
+LADDER_EXACT = (2e9, 4e9, 6e9)
+LADDER_EXACT_W = 300.0
+
+
+@dataclasses.dataclass(frozen=True)
+class SkinLadder:
+    """Series impedance of a winding: r_dc + sum_i (R_i || L_i).  At DC the inductors short
+    every section (R = r_dc); at high frequency each section adds R_i.  Every resistor
+    carries the metal's linear sheet-resistance coefficient tc1, inductors none: then
+    Z_T(f) = s Z_27(f / s), s = 1 + tc1 dT, which is exactly how R_dc F(f) scales with the
+    resistivity (the skin depth depends on rho / f), so the ladder keeps the skin law's
+    temperature dependence at every frequency."""
+
+    r_dc: float
+    sections: tuple  # ((R_i, L_i), ...)
+    tc1: float = 0.0
+
+    def z(self, f, dt: float = 0.0) -> np.ndarray:
+        f = np.atleast_1d(np.asarray(f, float))
+        sc = 1 + self.tc1 * dt
+        jw = 2j * np.pi * f
+        z = np.full(f.shape, self.r_dc * sc, complex)
+        for r, lx in self.sections:
+            z += (r * sc) * jw * lx / (r * sc + jw * lx)
+        return z
+
+    def scaled(self, s: float) -> "SkinLadder":
+        """The ladder with its impedance divided by s at every frequency (every R and L / s)."""
+        return SkinLadder(self.r_dc / s, tuple((r / s, lx / s) for r, lx in self.sections),
+                          self.tc1)
+
+    def dl(self, f) -> float:
+        """Inductance the sections add at f (their internal inductance), H."""
+        return float(np.imag(self.z(f)[0]) / (2 * np.pi * f))
+
+    def lines(self, tag: str, a: str, b: str, scale: float = 1.0) -> list[str]:
+        """SPICE lines from node a to node b: the DC resistor R<tag>, then the sections
+        R<tag>S<i> || L<tag>S<i>, every value times `scale` (0.5 for a half winding)."""
+        tc = (self.tc1, 0.0)
+        nodes = [a] + [f"sk{tag.lower()}{i}" for i in range(len(self.sections))] + [b]
+        out = [resistor_line(f"R{tag}", nodes[0], nodes[1], self.r_dc * scale, tc)]
+        for i, (r, lx) in enumerate(self.sections, 1):
+            out += [resistor_line(f"R{tag}S{i}", nodes[i], nodes[i + 1], r * scale, tc),
+                    f"L{tag}S{i} {nodes[i]} {nodes[i + 1]} {_f(lx * scale)}"]
+        return out
+
+
+def fit_ladder(r_of_f, r_dc: float, tc1: float = 0.0, poles=LADDER_POLES,
+               band=LADDER_BAND, exact=LADDER_EXACT) -> tuple[SkinLadder, dict]:
+    """SkinLadder whose real part follows r_of_f(f) over `band` (relative error, least
+    squares with non-negative section resistances; `exact` points weighted LADDER_EXACT_W)
+    with r_dc at DC.  Returns the ladder and its fit record (worst relative error over the
+    band and at the exact points, the added inductance at 2/4/6 GHz)."""
+    from scipy.optimize import nnls
+    f = np.unique(np.concatenate([np.geomspace(band[0], band[1], 60), exact]))
+    want = np.array([r_of_f(x) for x in f])
+    w = np.where(np.isin(f, exact), LADDER_EXACT_W, 1.0) / want
+    x2 = (f[:, None] / np.asarray(poles)[None, :]) ** 2
+    a = x2 / (1 + x2)  # Re of a section of unit R at f
+    r, _ = nnls(a * w[:, None], (want - r_dc) * w)
+    secs = tuple((float(ri), float(ri / (2 * np.pi * fp))) for ri, fp in zip(r, poles)
+                 if ri > 1e-9 * r_dc)
+    lad = SkinLadder(r_dc, secs, tc1)
+    got = np.real(lad.z(f))
+    err = got / want - 1
+    ex = np.isin(f, exact)
+    rec = {"band_hz": list(band), "max_rel_err": float(np.max(np.abs(err))),
+           "max_rel_err_exact": float(np.max(np.abs(err[ex]))),
+           "r_at": {f"{x / 1e9:g}": float(np.real(lad.z(x)[0])) for x in (0.1e9, 1e9, *exact, 12e9)},
+           "want_at": {f"{x / 1e9:g}": float(r_of_f(x)) for x in (1e9, *exact, 12e9)},
+           "dl_nH": {f"{x / 1e9:g}": lad.dl(x) * 1e9 for x in (0.1e9, *exact)}}
+    return lad, rec
+
+
+def strap_length(l: float, width: float, thick: float) -> float:
+    """Length [m] of a straight strip of width x thick with self-inductance l [H] (Grover's
+    rectangular bar: L = 2e-7 len (ln(2 len / (w + t)) + 0.5 + (w + t) / (3 len)))."""
+    def ind(x):
+        return 2e-7 * x * (math.log(2 * x / (width + thick)) + 0.5 + (width + thick) / (3 * x))
+    lo, hi = width + thick, 1.0
+    for _ in range(200):  # bisection: ind() rises with the length
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if ind(mid) < l else (lo, mid)
+    return math.sqrt(lo * hi)
+
+
+def strap_ladder(l: float, r_at: float, f_at: float, width: float,
+                 metal: str = "TM2") -> tuple[SkinLadder, dict]:
+    """Skin ladder of a straight strap of inductance l on `metal`: R_dc of the strip (its
+    length from strap_length); above DC the two-face skin law's excess over R_dc, scaled so
+    that R(f_at) = r_at (the strap's stated loss there, a conservative Q: the scale covers
+    the loss the skin law leaves out, and like it vanishes towards DC)."""
+    rsh, t, _ = _METAL[metal]
+    length = strap_length(l, width, t)
+    rdc = rsh * length / width
+
+    def excess(f):
+        return r_ac_factor(t, skin_depth(rsh * t, f), 2) - 1
+
+    scale = (r_at / rdc - 1) / excess(f_at)
+    if scale < 1:
+        raise ValueError(f"strap: stated R {r_at:.3g} ohm at {f_at / 1e9:g} GHz is below the "
+                         f"skin law's {rdc * (1 + excess(f_at)):.3g} ohm")
+    lad, rec = fit_ladder(lambda f: rdc * (1 + scale * excess(f)), rdc, TC1_RSH[metal],
+                          exact=(4e9, f_at, 12e9))
+    rec.update(length_um=length * 1e6, width_um=width * 1e6, r_dc=rdc, loss_scale=scale)
+    return lad, rec
+
+
 def tc_fit(r_of_dt) -> tuple[float, float]:
     """(tc1, tc2) of R(T) = R(T_NOM) (1 + tc1 dT + tc2 dT^2), exact at T_NOM and at both
     T_FIT ends, for `r_of_dt(dT)` (the SPICE resistor form, reference TNOM)."""
@@ -263,6 +390,10 @@ def estimate_parasitics(g: WindingGeometry, f_loss: float = F_BAND_CENTRE) -> di
                 _winding_r(rsh_s, t_s, len_s, len_overlap, g.width, f, g.q_derate, tc_s, dt))
 
     rtp, rts = r_at(f_loss)
+    # the series R as a skin-effect ladder: R_dc at DC (no derating: substrate and
+    # proximity loss vanish there), the derived R(f) over the band
+    lad_p, fit_p = fit_ladder(lambda f: r_at(f)[0], rdc_p, tc_p)
+    lad_s, fit_s = fit_ladder(lambda f: r_at(f)[1], rdc_s, tc_s)
     # temperature law of RTP, RTS (SPICE tc1/tc2 about T_NOM)
     tcp = tc_fit(lambda dt: r_at(f_loss, dt)[0])
     tcs = tc_fit(lambda dt: r_at(f_loss, dt)[1])
@@ -300,7 +431,8 @@ def estimate_parasitics(g: WindingGeometry, f_loss: float = F_BAND_CENTRE) -> di
         q[f] = {"qp": w * lp / rp * (1 - (f / srf_p) ** 2),
                 "qs": w * ls / rs * (1 - (f / srf_s) ** 2)}
     return {"ltp": lp, "lts": ls, "n": n, "k": g.k, "rtp": rtp, "rts": rts, "tcp": tcp,
-            "tcs": tcs, "ctp": ctp,
+            "tcs": tcs, "ladder_p": lad_p, "ladder_s": lad_s, "ladder_fit_p": fit_p,
+            "ladder_fit_s": fit_s, "ctp": ctp,
             "cts": cts, "cps": cps, "rdc_p": rdc_p, "rdc_s": rdc_s, "len_p": len_p,
             "len_s": len_s, "len_overlap": len_overlap,
             "metal_p": g.primary_metal, "metal_s": g.secondary_metal,
@@ -340,27 +472,62 @@ def _shunts(lines, node, c, tag):
         lines.append(f"C{tag} {node} 0 {_f(c)}")
 
 
-def transformer_subckt(name: str, ltp: float, k: float, n: float, rtp: float = 0.0,
-                       ctp: float = 0.0, rts: float = 0.0, cts: float = 0.0,
+def _series(lines: list, tag: str, a: str, b: str, r, tc: tuple, scale: float = 1.0):
+    """The winding's series loss from a to b: one resistor (r a float, fixed at its value)
+    or a SkinLadder (R_dc at DC, R_ac(f) over the band)."""
+    if isinstance(r, SkinLadder):
+        lines += r.lines(tag, a, b, scale)
+    else:
+        lines.append(resistor_line(f"R{tag}", a, b, r * scale, tc))
+
+
+def _loss(name, r):
+    """(series element, its 4 GHz R for the comment, the inductance it adds at 4 GHz)."""
+    if isinstance(r, SkinLadder):
+        if not (math.isfinite(r.r_dc) and r.r_dc >= 0):
+            raise ValueError(f"transformer: {name} ladder R_dc={r.r_dc!r} out of range")
+        return r, float(np.real(r.z(F_BAND_CENTRE)[0])), r.dl(F_BAND_CENTRE)
+    r = _check(name, r)
+    return r, r, 0.0
+
+
+def _mains(ltp, n, dlp, dls):
+    """Winding inductors less what the loss ladders add at 4 GHz, so that the model's
+    inductance (and, through the coupling factor, the mutual inductance) at the band centre
+    is LTP, n^2 LTP exactly; raises if a ladder's inductance is not small against it."""
+    lts = n * n * ltp
+    if dlp >= 0.5 * ltp or dls >= 0.5 * lts:
+        raise ValueError(f"transformer: ladder inductance {dlp:.3g}/{dls:.3g} H is not small "
+                         f"against LTP {ltp:.3g} H / LTS {lts:.3g} H")
+    return ltp - dlp, lts - dls
+
+
+def transformer_subckt(name: str, ltp: float, k: float, n: float, rtp=0.0,
+                       ctp: float = 0.0, rts=0.0, cts: float = 0.0,
                        cps: float = 0.0, tcp: tuple = (0.0, 0.0),
                        tcs: tuple = (0.0, 0.0)) -> str:
-    """.SUBCKT name p1 p2 s1 s2 — two coupled windings with series loss and shunt C;
-    tcp/tcs: (tc1, tc2) of RTP/RTS about TNOM (estimate_parasitics' tcp, tcs)."""
+    """.SUBCKT name p1 p2 s1 s2 — two coupled windings with series loss and shunt C.
+    rtp/rts: a resistance fixed at every frequency (with tcp/tcs: (tc1, tc2) about TNOM) or
+    a SkinLadder (estimate_parasitics' ladder_p/ladder_s, its own temperature law); with a
+    ladder the inductors are shortened by its 4 GHz inductance and the coupling raised so
+    that L and M at 4 GHz are those of the plain model."""
     ltp = _check("ltp", ltp, lo_open=True)
     k = _check("k", k, lo_open=True, hi=1.0)
     n = _check("n", n, lo_open=True)
-    rtp, ctp, rts, cts, cps = (_check(nm, v) for nm, v in
-                               (("rtp", rtp), ("ctp", ctp), ("rts", rts), ("cts", cts),
-                                ("cps", cps)))
-    lts = n * n * ltp
+    ctp, cts, cps = (_check(nm, v) for nm, v in (("ctp", ctp), ("cts", cts), ("cps", cps)))
+    (rp, rtp4, dlp), (rs, rts4, dls) = _loss("rtp", rtp), _loss("rts", rts)
+    lp, ls = _mains(ltp, n, dlp, dls)
+    kk = k * n * ltp / math.sqrt(lp * ls)
+    if kk >= 1:
+        raise ValueError(f"transformer: coupling {kk:.4f} >= 1 after the ladder inductance")
     lines = [f".SUBCKT {name} p1 p2 s1 s2",
-             f"* LTP={_f(ltp)} k={_f(k)} n={_f(n)} RTP={_f(rtp)} CTP={_f(ctp)} "
-             f"RTS={_f(rts)} CTS={_f(cts)} CPS={_f(cps)} (losses fixed at 4 GHz)",
-             resistor_line("RP", "p1", "xp", rtp, tcp),
-             f"LP xp p2 {_f(ltp)}",
-             resistor_line("RS", "s1", "xs", rts, tcs),
-             f"LS xs s2 {_f(lts)}",
-             f"KPS LP LS {_f(k)}"]
+             f"* LTP={_f(ltp)} k={_f(k)} n={_f(n)} RTP={_f(rtp4)} CTP={_f(ctp)} "
+             f"RTS={_f(rts4)} CTS={_f(cts)} CPS={_f(cps)} (R at 4 GHz"
+             + ("; skin-effect ladders" if isinstance(rp, SkinLadder) else ", fixed") + ")"]
+    _series(lines, "P", "p1", "xp", rp, tcp)
+    lines.append(f"LP xp p2 {_f(lp)}")
+    _series(lines, "S", "s1", "xs", rs, tcs)
+    lines += [f"LS xs s2 {_f(ls)}", f"KPS LP LS {_f(kk)}"]
     return _close(lines, name, ctp, cts, cps)
 
 
@@ -377,46 +544,50 @@ def _close(lines: list[str], name: str, ctp: float, cts: float, cps: float) -> s
 
 
 def transformer_ct_subckt(name: str, ltp: float, k: float, n: float, k12: float = 0.5,
-                          rtp: float = 0.0, ctp: float = 0.0, rts: float = 0.0,
+                          rtp=0.0, ctp: float = 0.0, rts=0.0,
                           cts: float = 0.0, cps: float = 0.0, tcp: tuple = (0.0, 0.0),
                           tcs: tuple = (0.0, 0.0)) -> str:
     """.SUBCKT name p1 p2 ct s1 s2 — primary split at the centre tap `ct` into two halves
-    coupled with k12; differential LTP and mutual k n LTP equal to transformer_subckt's;
-    tcp/tcs as in transformer_subckt."""
+    coupled with k12; differential LTP and mutual k n LTP equal to transformer_subckt's
+    (at 4 GHz with ladders); rtp/rts and tcp/tcs as in transformer_subckt, half of the
+    primary's loss in each half."""
     ltp = _check("ltp", ltp, lo_open=True)
     k = _check("k", k, lo_open=True, hi=1.0)
     n = _check("n", n, lo_open=True)
     k12 = _check("k12", k12, hi=1.0)
-    rtp, ctp, rts, cts, cps = (_check(nm, v) for nm, v in
-                               (("rtp", rtp), ("ctp", ctp), ("rts", rts), ("cts", cts),
-                                ("cps", cps)))
-    lph = ltp / (2 * (1 + k12))
-    khs = k * math.sqrt((1 + k12) / 2)
+    ctp, cts, cps = (_check(nm, v) for nm, v in (("ctp", ctp), ("cts", cts), ("cps", cps)))
+    (rp, rtp4, dlp), (rs, rts4, dls) = _loss("rtp", rtp), _loss("rts", rts)
+    lp, lts = _mains(ltp, n, dlp, dls)
+    lph = lp / (2 * (1 + k12))
+    # each half's mutual to the secondary is k n LTP / 2
+    khs = k * n * ltp / (2 * math.sqrt(lph * lts))
     if khs >= 1:
         raise ValueError(f"transformer: half-to-secondary coupling {khs:.4f} >= 1 "
                          f"(k={k}, k12={k12})")
-    lts = n * n * ltp
     lines = [f".SUBCKT {name} p1 p2 ct s1 s2",
              f"* LTP={_f(ltp)} k={_f(k)} n={_f(n)} k12={_f(k12)} L_PH={_f(lph)} "
-             f"k_hs={_f(khs)} RTP={_f(rtp)} CTP={_f(ctp)} RTS={_f(rts)} CTS={_f(cts)} "
-             f"CPS={_f(cps)} (losses fixed at 4 GHz)",
-             resistor_line("RPA", "p1", "xa", rtp / 2, tcp),
-             f"LPA xa ct {_f(lph)}",
-             resistor_line("RPB", "ct", "xb", rtp / 2, tcp),
-             f"LPB xb p2 {_f(lph)}",
-             resistor_line("RS", "s1", "xs", rts, tcs),
-             f"LS xs s2 {_f(lts)}",
-             f"KAB LPA LPB {_f(k12)}",
-             f"KAS LPA LS {_f(khs)}",
-             f"KBS LPB LS {_f(khs)}"]
+             f"k_hs={_f(khs)} RTP={_f(rtp4)} CTP={_f(ctp)} RTS={_f(rts4)} CTS={_f(cts)} "
+             f"CPS={_f(cps)} (R at 4 GHz"
+             + ("; skin-effect ladders" if isinstance(rp, SkinLadder) else ", fixed") + ")"]
+    _series(lines, "PA", "p1", "xa", rp, tcp, 0.5)
+    lines.append(f"LPA xa ct {_f(lph)}")
+    _series(lines, "PB", "ct", "xb", rp, tcp, 0.5)
+    lines.append(f"LPB xb p2 {_f(lph)}")
+    _series(lines, "S", "s1", "xs", rs, tcs)
+    lines += [f"LS xs s2 {_f(lts)}",
+              f"KAB LPA LPB {_f(k12)}",
+              f"KAS LPA LS {_f(khs)}",
+              f"KBS LPB LS {_f(khs)}"]
     return _close(lines, name, ctp, cts, cps)
 
 
 def transformer_from_geometry(name: str, g: WindingGeometry, centre_tap: bool = False,
                               k12: float = 0.5, with_cps: bool = False) -> str:
-    """Subcircuit with the parasitics that `estimate_parasitics(g)` gives."""
+    """Subcircuit with the parasitics that `estimate_parasitics(g)` gives (the windings'
+    loss as their skin-effect ladders)."""
     e = estimate_parasitics(g)
-    kw = dict(ltp=e["ltp"], k=e["k"], n=e["n"], rtp=e["rtp"], ctp=e["ctp"], rts=e["rts"],
+    kw = dict(ltp=e["ltp"], k=e["k"], n=e["n"], rtp=e["ladder_p"], ctp=e["ctp"],
+              rts=e["ladder_s"],
               cts=e["cts"], cps=e["cps"] if with_cps else 0.0, tcp=e["tcp"], tcs=e["tcs"])
     if centre_tap:
         return transformer_ct_subckt(name, k12=k12, **kw)

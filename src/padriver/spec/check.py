@@ -231,12 +231,46 @@ class OpenEntry:
 
 
 @dataclass(frozen=True)
+class Attempt:
+    """One recorded design attempt on an open row: which round, what changed, the figure
+    it measured per corner (whether it met the row or not) and the run that measured it."""
+    round: str
+    change: str
+    figures: dict[str, float]   # corner -> figure
+    where: str
+
+
+@dataclass(frozen=True)
 class OpenRow:
     name: str
     resolution: float
     resolution_why: str
     why: str
     entries: dict[str, OpenEntry]   # corner -> entry
+    attempts: tuple[Attempt, ...] = ()
+
+
+def _attempts(d: dict, row, at: str) -> tuple[Attempt, ...]:
+    """The row's optional 'attempts' list: each {round, change, figures {corner: number},
+    where}, every corner one the table checks the row at."""
+    if "attempts" not in d:
+        return ()
+    if not isinstance(d["attempts"], list) or not d["attempts"]:
+        raise SpecError(f"{at}: 'attempts' must be a non-empty list")
+    out = []
+    for i, a in enumerate(d["attempts"]):
+        aw = f"{at}: attempt {i + 1}"
+        _keys(a, {"round", "change", "figures", "where"}, set(), aw)
+        figs = a["figures"]
+        if not isinstance(figs, dict) or not figs:
+            raise SpecError(f"{aw}: 'figures' must be a non-empty object {{corner: number}}")
+        for c in figs:
+            if c not in row.corners:
+                raise SpecError(f"{aw}: corner '{c}' is not one the table checks this row at")
+        out.append(Attempt(_text(a, "round", aw), _text(a, "change", aw),
+                           {c: _number(figs, c, f"{aw} at {c}") for c in figs},
+                           _text(a, "where", aw)))
+    return tuple(out)
 
 
 def _text(d: dict, key: str, where: str) -> str:
@@ -282,7 +316,7 @@ def load_open_list(path: str | Path, table: str | Path | None = None) -> dict[st
         if name not in table_rows:
             raise SpecError(f"{at}: unknown row (not in the specification table)")
         row = table_rows[name]
-        _keys(d, {"resolution", "why", "corners"}, set(), at)
+        _keys(d, {"resolution", "why", "corners"}, {"attempts"}, at)
         res = _keys(d["resolution"], {"value", "why"}, set(), f"{at}: resolution")
         resolution = _number(res, "value", f"{at}: resolution")
         if resolution <= 0:
@@ -309,7 +343,8 @@ def load_open_list(path: str | Path, table: str | Path | None = None) -> dict[st
                 _text(lf, "where", f"{ce}: long_form")
             entries[corner] = OpenEntry(name, corner, row.kind, row.unit, best, resolution,
                                         _text(e, "where", ce), _text(e, "why", ce), long_form)
-        out[name] = OpenRow(name, resolution, res["why"], why, entries)
+        out[name] = OpenRow(name, resolution, res["why"], why, entries,
+                            _attempts(d, row, at))
     return out
 
 
@@ -325,7 +360,9 @@ def load_open_failures(path: str | Path) -> dict[str, str]:
         unit = next(iter(r.entries.values())).unit
         u = f" {unit}" if unit else ""
         best = ", ".join(f"{c} best {e.best:g}{u}" for c, e in r.entries.items())
-        out[name] = f"{best} (resolution {r.resolution:g}{u}): {r.why}"
+        tried = (f"; {len(r.attempts)} recorded attempt(s), last: round {r.attempts[-1].round}"
+                 if r.attempts else "")
+        out[name] = f"{best} (resolution {r.resolution:g}{u}{tried}): {r.why}"
     return out
 
 

@@ -652,3 +652,187 @@ about the same figures:
   the 10 deg row with or without the pmos (10.1-11.2 deg with it, 11.2-12.1 without).
 * **Monte Carlo** (`make mc`, 100 samples): hd2_ct -10.55 dBc mean + 3 sigma; Iq mean + 3 sigma
   29.9 mA.
+
+## Round 8: where the power goes; the windings at DC, the inter-stage, the class-AB depth
+
+### The power budget
+`python -m padriver.benches.power_budget --corner tt --f 4e9 --pin -1` runs one transient of
+the chain in the power sweep's own bench with the netlist copy instrumented by 0 V probes
+on every port of every block, and splits PDC + Pin into what each block takes (time means
+over the sweep's whole-period window).  The budget closes by Kirchhoff's current law (the
+residual is ~1e-14 mW); its Pout and PDC agree with the sweep's own point within 0.004 dB
+and 0.04 % (tests/test_power_budget.py).  `--compare LABEL=budget.json ...` prints records
+side by side.  At tt, at the PAE peak of each frequency (Pin 0 dBm at 2 and 6 GHz, -1 dBm
+at 4 GHz), round-7 design and model ("r7") and the same design with the skin-effect ladder
+("ladder", below), mW:
+
+| term (mW) | r7 2 GHz | r7 4 GHz | r7 6 GHz | ladder 2 GHz | ladder 4 GHz | ladder 6 GHz |
+|---|---|---|---|---|---|---|
+| PAE (%) | 12.43 | 16.97 | 12.18 | 13.74 | 18.71 | 11.49 |
+| Pout (fundamental) | 9.65 | 15.26 | 9.20 | 10.94 | 17.58 | 8.80 |
+| PDC | 69.60 | 85.20 | 67.31 | 72.34 | 89.73 | 67.89 |
+|   output stage (tap) | 43.14 | 60.94 | 42.70 | 45.41 | 65.29 | 43.14 |
+|   driver | 25.62 | 23.42 | 23.77 | 26.08 | 23.60 | 23.90 |
+|   bias | 0.72 | 0.72 | 0.72 | 0.72 | 0.72 | 0.72 |
+| input balun | 0.42 | 0.23 | 0.55 | 0.37 | 0.23 | 0.57 |
+| driver devices | 18.73 | 13.57 | 14.76 | 20.02 | 14.25 | 16.26 |
+| driver RF out | 5.22 | 8.51 | 7.66 | 5.31 | 8.78 | 7.08 |
+| inter-stage network | 4.08 | 4.24 | 6.18 | 2.99 | 3.59 | 5.14 |
+| output-gate shunt | 2.72 | 5.27 | 2.48 | 2.99 | 5.44 | 2.24 |
+| into the output gates | 0.10 | 0.39 | 0.44 | 0.11 | 0.38 | 0.34 |
+| output devices | 20.98 | 25.30 | 18.16 | 25.00 | 31.69 | 21.09 |
+| output-stage RF out | 17.73 | 26.87 | 20.55 | 19.31 | 31.35 | 21.31 |
+| output network | 11.95 | 20.77 | 15.79 | 8.75 | 16.37 | 13.52 |
+| DC I²R, windings and strap | 6.32 | 10.67 | 5.98 | 2.10 | 3.38 | 1.84 |
+
+Read down a column: at 6 GHz, the worst frequency, the driver burns 24 mW to put 7 mW into
+the inter-stage, of which the windings take 5.1 mW (the 5.6 nH winding resonates at 7 GHz),
+the output-gate shunt 2.2 mW and the gates 0.34 mW; the output stage turns 42 mW of DC into
+21 mW at its drains (51 %), and the output network passes 8.8 mW of it to the load (41 %).
+
+### Lever 1: the windings at DC (skin-effect ladder)
+The windings' and the tap strap's series R is now a skin-effect ladder: R_dc at DC, the
+derived R(f) at 2/4/6 GHz (docs/transformer-parasitics.md, "Frequency dependence").  The
+DC I²R of the windings and strap at the 4 GHz PAE peak falls from 10.7 to 3.4 mW, and the
+output stage gains the headroom: at 4 GHz Pout 15.3 → 17.6 mW, PAE 17.0 → 18.7 %.  At
+6 GHz the derived R is 12-16 % above the 4 GHz value the model used at every frequency
+until now, and the chain loses there: the lowest small-signal gain falls 1.4 dB and the
+6 GHz PAE 0.7 points.  The networks were re-refined on the ladder model
+(`python -m padriver.flows.joint_match --generations 40`, 449 s): the objective moved from
+-6.21 to -6.69 by small changes of tmn_in's cmims only; the round-7 networks stay.  CI short
+form, round-7 design, old model → ladder (tt / ss / ss@125C / ff@-40C):
+
+| row | limit | round 7 | ladder |
+|---|---|---|---|
+| psat (dBm) | >= 10 | 10.25 / 9.80 / 8.08 / 11.38 | 10.85 / 10.32 / 8.19 / 12.04 |
+| pae_peak (%) | >= 15 | 12.18 / 11.10 / 5.67 / 15.47 | 11.51 / 10.03 / 4.52 / 15.45 |
+| gain_ss (dB) | >= 15 | 12.52 / 11.99 / 7.51 / 15.61 | 11.14 / 10.66 / 6.26 / 13.98 |
+| psat_minus_op1db (dB) | <= 3 | 2.87 / 3.23 / 3.35 / 3.24 | 3.17 / 3.44 / 3.41 / 3.97 |
+| soa_vgs_n (V) | <= 1.65 | 1.542 / 1.609 / 1.464 / 1.640 | 1.647 / 1.626 / 1.532 / **1.676** |
+
+Psat rises 0.5-0.7 dB everywhere (tt and ss now meet the row); the rest is the 6 GHz loss
+the old model left out, and the extra DC headroom lets the saturated driver swing the output
+gates 36 mV further at ff@-40C, 4 GHz (over the 1.65 V row).
+
+### Lever 2: the inter-stage delivers power to the gates, not to a resistor
+Measured on the round-7 model (CI short form; the full table in the attempts of the open
+list).  The small-signal budget of the driver's output power at tt: 2 GHz windings 45 % /
+shunt 53 % / gates 2 %; 4 GHz 34 / 61 / 5 %; 6 GHz 63 / 30 / 6 %.  Removing the shunt raises
+the gates' share at 6 GHz only to 12 %: there the winding, not the shunt, takes the power.
+
+| candidate | pae_peak (%) | psat (dBm) | gain_ss (dB) | worst SOA |
+|---|---|---|---|---|
+| round 7 (208 ohm shunt) | 12.18 / 11.10 / 5.67 / 15.47 | 10.25 / 9.80 / 8.08 / 11.38 | 12.52 / 11.99 / 7.51 / 15.61 | VGS 1.640 |
+| C1: shunt 300 ohm | 12.59 / 11.53 / 6.17 / 15.80 | 10.63 / 10.31 / 8.42 / 11.54 | 12.95 / 12.42 / 7.98 / 16.09 | **VGS 1.804, pmos 1.686** |
+| C2: no shunt, 53 ohm series rppd, tmn_is re-fitted | 12.92 / 12.03 / 7.05 / 15.82 | 10.87 / 10.57 / 8.64 / 11.54 | 13.51 / 12.91 / 9.14 / 16.13 | **VGS 1.899, VDS 2.177** |
+| C3: C2 + gate limiter, 3 x 70 um diode stacks | 12.33 / 11.30 / 6.27 / 15.28 | 10.77 / 10.47 / 8.34 / 11.38 | 12.60 / 12.15 / 8.18 / 15.29 | **VGS 1.668** |
+| C4: C2 + gate limiter, 3 x 100 um | 12.07 / 10.98 / 5.93 / 15.09 | 10.69 / 10.37 / 8.20 / 11.32 | 12.24 / 11.77 / 7.79 / **14.94** | VGS 1.636 |
+
+The shunt is what holds the output gates' SOA at full drive: the saturated driver's swing
+times the inter-stage's mid-band voltage gain sets the gates' peak VGS, and every network
+with the shunt raised or removed put it over 1.65 V at 4 GHz (and the driver cascode over
+2 V).  A limiter holds the SOA but gives the gain and PAE back and lifts Psat - OP1dB at tt
+to 3.2 dB.  Bounded differential-evolution runs on the linear model (the shunt from 150 ohm
+to open, a series R-C damper across the gates, a series gate R; 40-80 generations each)
+returned the round-7 network, and a 1134-point grid of (LTP, n, cmims, shunt) found no
+buildable inter-stage at a gate/drain ratio <= 0.96: the winding sits at its 7 GHz
+resonance limit.  Stability does not depend on the shunt: mu_dm 1.0004-1.0010 (0.1 GHz) and
+mu_cm 1.09-1.11 (20 GHz) with the shunt at 208, 600, 3000 and 20 000 ohm and open, so no
+damping network is needed for it.  A lower driver current alone leaves PAE flat (16 → 12 mA:
+tt 12.43 / 16.94 / 12.18 → 12.24 / 17.01 / 12.16 % at 2 / 4 / 6 GHz; on the ladder model
+13.74 / 11.50 → 13.46 / 11.19 % at 2 / 6 GHz): the drive the chain needs rises as the driver's
+DC falls.  The round-7 inter-stage and 208 ohm shunt are kept.
+
+### Lever 3: the output stage's class-AB depth
+Round-7 model, CI short form, IQ_OUT from 13 to 7 mA (tt / ss / ss@125C / ff@-40C):
+
+| IQ_OUT (tt measured) | pae_peak (%) | psat (dBm) | gain_ss (dB) | psat - OP1dB (dB) | am_pm (deg) |
+|---|---|---|---|---|---|
+| 13 (12.84) | 12.29 / 11.24 / 5.85 / 15.55 | 10.39 / 9.94 / 8.17 / 11.41 | 12.95 / 12.42 / 7.93 / 16.04 | 3.04 / 3.37 / 3.62 / 3.52 | 2.6 / 2.1 / 2.3 / 3.2 |
+| 12 (11.95) | 12.18 / 11.10 / 5.67 / 15.47 | 10.25 / 9.80 / 8.08 / 11.38 | 12.52 / 11.99 / 7.51 / 15.61 | 2.86 / 3.23 / 3.35 / 3.24 | 2.3 / 2.7 / 3.0 / 2.8 |
+| 11 (11.06) | 12.06 / 10.95 / 5.47 / 15.39 | 10.10 / 9.65 / 8.19 / 11.33 | 12.05 / 11.53 / 7.06 / 15.15 | 2.60 / 3.02 / 2.96 / 2.93 | 2.3 / 3.6 / 3.9 / 2.4 |
+| 10 (10.15) | 11.70 / 10.69 / 5.24 / 15.20 | 9.94 / 9.48 / 8.01 / 11.18 | 11.51 / 11.00 / 6.55 / 14.62 | 2.19 / 2.68 / 2.75 / 2.66 | 3.3 / 4.6 / 5.0 / 1.9 |
+| 8.5 (8.78) | 11.07 / 10.09 / 4.86 / 14.55 | 9.66 / 9.21 / 7.72 / 10.94 | 10.59 / 10.09 / 5.67 / 13.74 | 1.67 / 1.95 / 2.42 / 2.02 | 5.2 / 6.5 / 7.1 / 3.5 |
+| 7 (7.40) | 10.35 / 9.41 / 4.40 / 13.80 | 9.34 / 8.90 / 7.37 / 10.66 | 9.49 / 8.99 / 4.61 / 12.66 | 1.36 / 1.52 / 1.72 / 1.31 | 7.7 / 8.8 / 9.8 / 5.2 |
+
+A deeper class-AB point lowers PAE here: the chain's PAE peak sits near saturation, where
+the quiescent current is a small part of PDC (12 → 7 mA saves 5.3 mW at tt, 2 GHz), while
+the stage's gain falls 3 dB and the drive the chain needs rises with it.  What the bias moves
+is the compression: Psat - OP1dB falls 0.25-0.3 dB per mA.  At 8.5 mA soa_vgs_n fails at ss
+(1.652 V), at 7 mA at ss@125C (1.94 V, driver CS).  **The compensation pmos**, measured
+without it at 12 mA: AM-PM 2.25 / 3.24 / 3.43 / 3.00 deg (with it 2.30 / 2.72 / 3.03 /
+2.82), so at this bias it does not carry the am_pm row; it carries Psat - OP1dB (without
+it 2.96 / 3.50 / 3.69 / 3.13 dB) and costs 0.3-0.7 dB of gain_ss.
+
+### Together
+The ladder alone (lever 1) put the output gates over their SOA at ff@-40C (1.676 V at 4 GHz,
+the extra DC headroom of the driver's drains) and Psat - OP1dB at tt over its row (3.17 dB,
+2 GHz).  The knobs measured to hold both, on the ladder model (CI short form):
+
+| variant | soa_vgs_n ff@-40C (V) | psat_minus_op1db tt (dB) | pae_peak tt (%) | gain_ss tt (dB) | what else |
+|---|---|---|---|---|---|
+| driver cascode gate 1.08 / 1.06 V (ff@-40C and ss, 2 and 4 GHz only) | 1.661 / 1.644 | - | - | - | the driver CS VDS at ss falls to 0.34 / 0.32 V (round 7), below the 0.35 V the design holds |
+| driver cascode gate 1.06 V, output stage 10.5 mA | 1.63 | 3.003 | 11.02 | 10.24 | as above |
+| output gate shunt 190 / 198 ohm, output stage 11 mA | 1.615 / 1.638 | 2.97 / 2.99 | 11.14 / 11.22 | 10.53 / 10.60 | the post-layout stage_gain_ss (8.42 dB at the ci size, 0.32 dB over its row) counts the shunt's power and the stage's 12 mA: estimated -0.4 dB for 190 ohm and -0.5 dB for 11 mA (the chain's gain at 11 mA) |
+| output stage 10.5 mA | 1.66 | 2.84 | 11.21 | - | as above |
+| tmn_is n 1.021 -> 1.000 (driver 12 / 12.5 mA) | 1.648 / 1.653 | 2.70 / 2.82 | 11.24 / 11.30 | 9.77 / 9.97 | VGS rises: the driver drains swing more |
+| driver 14 / 13 / 12 mA | 1.658 / 1.646 / 1.635 | 3.14 / 3.06 / 2.86 | 11.4 / 11.3 / 11.2 | 10.5 / 10.1 / 9.7 | 12 mA: soa_vgs_n 1.67 V at ss (4 GHz) |
+| **driver 12.5 mA (adopted)** | **1.640** | **2.97** | **11.24** | **9.93** | every SOA row and the CS VDS held; the output stage and its post-layout rows unchanged |
+
+The driver at 12.5 mA (`chain.IQ_DRV`; 11.7 mA measured at tt) is adopted: it touches neither
+the output stage nor the bias of the post-layout bench, and it lowers idd_q by 3 mA (24.6 /
+23.2 / 24.3 / 25.5 mA at tt / ss / ss@125C / ff@-40C).  CI short form, round 7 against round 8
+(commit of this round; `python -m padriver.flows.chain_report --short`, 425 s on 2 cores):
+
+| row | limit | round 7 | round 8 |
+|---|---|---|---|
+| pae_peak (%) | >= 15 | 12.18 / 11.10 / 5.67 / 15.47 | 11.24 / 9.71 / 4.12 / 15.50 |
+| psat (dBm) | >= 10 | 10.25 / 9.80 / 8.08 / 11.38 | 10.89 / 10.36 / 8.10 / 11.95 |
+| gain_ss (dB) | >= 15 | 12.52 / 11.99 / 7.51 / 15.61 | 9.93 / 9.49 / 5.16 / 12.74 |
+| psat_minus_op1db (dB) | <= 3 | 2.86 / 3.23 / 3.35 / 3.24 | 2.97 / 3.48 / 3.20 / 3.70 |
+| am_pm (deg) | <= 10 | 2.3 / 2.7 / 3.0 / 2.8 | 3.4 / 4.3 / 4.7 / 3.5 |
+| soa_vgs_n (V) | <= 1.65 | 1.542 / 1.609 / 1.464 / 1.640 | 1.614 / 1.601 / 1.518 / 1.640 |
+| soa_vds_n (V) | <= 2 | 1.728 / 1.688 / 1.634 / 1.889 | 1.977 / 1.746 / 1.696 / 1.921 |
+| soa_vgs_p (V) | <= 1.65 | 1.437 / 1.385 / 1.311 / 1.600 | 1.510 / 1.363 / 1.372 / 1.600 |
+| idd_q (mA) | <= 30 | 27.6 / 26.1 / 27.2 / 28.7 | 24.6 / 23.2 / 24.3 / 25.5 |
+| s11 (dB) | <= -10 | -11.57 / -10.78 / -10.35 / -11.27 | -11.10 / -10.51 / -10.54 / -10.60 |
+
+Psat now meets its row at tt, ss and ff@-40C.  PAE and the small-signal gain are lower: most of
+it is the model (the derived 6 GHz winding loss the old model left out: -0.7 to -1.2 points of
+PAE and -1.4 dB of gain with the round-7 design), the rest the driver's lower current that
+holds the SOA on it (-0.1 to -0.4 points, -1.2 dB).  The targets of this round (pae_peak
+>= 15 % at tt, ss and ff@-40C; +3 points at ss@125C) are not met: only ff@-40C meets the row.
+ff@-40C's gain_ss (15.61 dB on the round-7 model) now fails it (12.74 dB): it joins the open
+list, as the model correction's consequence.  Every attempt of this round is recorded with its
+figures in the open list (spec/open_failures.json, `attempts`).
+
+Power budget at tt, the PAE peak of each frequency, round 7 against round 8 (mW):
+
+| term (mW) | r7 2 GHz | r7 4 GHz | r7 6 GHz | r8 2 GHz | r8 4 GHz | r8 6 GHz |
+|---|---|---|---|---|---|---|
+| PAE (%) | 12.43 | 16.97 | 12.18 | 13.52 | 18.43 | 11.24 |
+| Pout (fundamental) | 9.65 | 15.26 | 9.20 | 10.18 | 16.23 | 8.02 |
+| PDC | 69.60 | 85.20 | 67.31 | 67.95 | 83.75 | 62.48 |
+|   output stage (tap) | 43.14 | 60.94 | 42.70 | 43.88 | 62.05 | 40.71 |
+|   driver | 25.62 | 23.42 | 23.77 | 23.21 | 20.84 | 20.92 |
+|   bias | 0.72 | 0.72 | 0.72 | 0.73 | 0.73 | 0.73 |
+| input balun | 0.42 | 0.23 | 0.55 | 0.38 | 0.23 | 0.56 |
+| driver devices | 18.73 | 13.57 | 14.76 | 18.06 | 12.88 | 14.55 |
+| driver RF out | 5.22 | 8.51 | 7.66 | 4.56 | 7.54 | 5.96 |
+| inter-stage network | 4.08 | 4.24 | 6.18 | 2.53 | 3.17 | 4.30 |
+| output-gate shunt | 2.72 | 5.27 | 2.48 | 2.54 | 4.53 | 1.87 |
+| into the output gates | 0.10 | 0.39 | 0.44 | 0.10 | 0.33 | 0.29 |
+| output devices | 20.98 | 25.30 | 18.16 | 24.80 | 30.92 | 20.42 |
+| output-stage RF out | 17.73 | 26.87 | 20.55 | 18.05 | 29.09 | 19.63 |
+| output network | 11.95 | 20.77 | 15.79 | 8.21 | 15.22 | 12.47 |
+| DC I²R, windings and strap | 6.32 | 10.67 | 5.98 | 1.85 | 2.97 | 1.56 |
+
+Where the PAE goes at 6 GHz in round 8: the output stage's drains deliver 19.6 mW from 40.7 mW
+of DC (48 %), the output network passes 8.0 mW of it to the load (41 %), and the driver's
+20.9 mW put 6.0 mW into the inter-stage, whose windings take 4.3 mW.  Neither the gate shunt
+nor the class-AB depth moves these; the next levers are the output network's efficiency at
+6 GHz (the windings' Q: the conservative model's Q of 6-11 against 10-15 published for
+TopMetal2 transformers), the inter-stage's self-resonance, and the chain's gain (round 9).
+
+The long form (`make chain`) of this design: see "Round 8: the long form" below when it is
+recorded; until then the ff entries of the open list are round 7's.

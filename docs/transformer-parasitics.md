@@ -29,10 +29,11 @@ optional CPS (primary–secondary): CPS/2 p1–s1 and CPS/2 p2–s2
   ngspice).  k12 = 0.5 is the thesis value (`padriver.hand.centretap`); it sets only the
   common-mode (2nd-harmonic) inductance L_PH(1−k12).  RTP is split RTP/2 per half.
 * Hdl21 has no mutual-coupling element, so the subcircuits are SPICE text (f-strings).
-* **Loss is frequency-independent, fixed at 4 GHz (band centre)**: RTP = R_dc × skin factor
-  at 4 GHz ÷ Q derating.  Relative to a √f skin law, the model overstates the loss at 2 GHz
-  and understates it at 6 GHz (TopMetal2 skin factor 1.91 at 2 GHz, 2.37 at 4 GHz, 2.76 at 6 GHz);
-  the 0.8 derating covers that at 6 GHz.
+* **Loss follows frequency (round 8)**: each winding's series loss is a skin-effect ladder
+  (`SkinLadder`, section "Frequency dependence" below): DC sees the track's R_dc, the band
+  sees the derived R(f) = R_dc × skin factor at f ÷ Q derating.  RTP/RTS, the figures in the
+  tables, are that R at 4 GHz.  Until round 7 the model applied the 4 GHz R at every
+  frequency, DC included (2.3–3× R_dc).
 
 ## Back-end data (SG13G2 process specification Rev 1.2, checked with `pdftotext -layout`)
 
@@ -165,9 +166,61 @@ hot corner.  In the chain, ss@125C lost 2.4 dB of small-signal gain (9.9 → 7.4
 ff@−40C gained 1.8 dB (13.8 → 15.6 dB); docs/chain.md, round 7.  The linear model of
 flows/joint_match.py applies the same tc1/tc2 at the corner's temperature (`sim/linear.py`).
 
+## Frequency dependence: the skin-effect ladder (round 8)
+
+A fixed 4 GHz resistance put 2.3–3× the track's DC resistance in the supply path: the
+output primary's centre tap carries the output stage's current, the inter-stage primary's
+the driver's, and the windings dropped 0.13–0.19 V of the 1.2 V headroom at DC and burned
+9–11 mW (docs/chain.md, round 8).  Each winding's series R is now
+
+```
+a ─ R_dc ─ (R_1 ∥ L_1) ─ (R_2 ∥ L_2) ─ … ─ (R_m ∥ L_m) ─ winding inductor ─ b
+```
+
+* **DC**: the inductors short every section: R = R_dc = R_sh · length / width, no derating
+  (substrate and proximity loss vanish at DC).
+* **Fit** (`fit_ladder`): the corner frequencies R_i / (2π L_i) are fixed on a geometric grid
+  (12 from 0.25 to 50 GHz), so Re Z is linear in the R_i; they are fitted by non-negative
+  least squares to the derived R(f) (relative error, 0.7–17 GHz, 2/4/6 GHz weighted 300×),
+  and sections that come out zero are dropped.  The 2, 4 and 6 GHz resistances are the
+  derived ones (to 10⁻⁶).  The band 0.7–17 GHz is 1–12 GHz (the fundamental and its second
+  harmonic) widened by the temperature scaling below.
+* **Inductance**: the sections add their own (internal) inductance, falling with frequency
+  as a skin-effect conductor's does (at high frequency ΔX ≈ ΔR).  The winding inductors are
+  shortened by the ladder's inductance at 4 GHz and the coupling factors raised to match,
+  so that at 4 GHz the model's L and M are exactly those of the plain model; at 2 GHz the
+  winding is 2–8 % more inductive than LTP, at 6 GHz 1–2 % less.  Below the band the added
+  inductance grows (0.9–2.8 nH at 0.1 GHz): the derived R(f) (the one-face bound and the
+  0.8 derating) already rises steeply just above 1 GHz, and a passive R–L network cannot
+  add ΔR at a frequency f with less than ΔR / (π f) of low-frequency inductance.  It is the
+  price of holding the conservative R at 2 GHz; it acts only below the band.
+* **Temperature**: every resistor of the ladder carries the metal's linear coefficient
+  (TC1RSTM1/2), the inductors none.  Then Z_T(f) = s · Z_27(f / s), s = 1 + TC1 ΔT, which is
+  how R_dc · F(f) scales with the resistivity (the skin depth depends on ρ / f), so the
+  ladder carries the skin law's temperature dependence at every frequency and DC follows
+  the DC law.  Over −40…125 C, s runs 0.75…1.37, hence the fit band 0.7–17 GHz.
+  `tests/test_transformer_model.py` checks ngspice's 4 GHz winding R at −40 and 125 C against
+  the skin law at that temperature (within 2 %, the fit's reach).
+* **Centre-tap strap** (`strap_ladder`): a straight TopMetal2 strip, 10 µm wide (both output
+  devices' current, up to ~70 mA: 7 mA/µm against the layer's 16 mA/µm), its length from
+  Grover's rectangular-bar formula for Ltap (513 µm for 0.5 nH); R_dc 0.56 Ω.  Its stated
+  loss (Q = 10 at 8 GHz, 2.51 Ω for 0.5 nH, conservative) is held at 8 GHz; between DC and
+  8 GHz the excess over R_dc follows the two-face skin law (scaled to meet it).
+
+Fit of the chain's windings (`python scripts/ladder_fit.py`, the round-7 networks):
+
+| winding | metal | R_dc (Ω) | ladder R (Ω) at f (GHz) | derived R at the held points | worst fit error 0.7–17 GHz | sections | added L (nH) at f (GHz) |
+|---|---|---|---|---|---|---|---|
+| tmn_in primary | TM1 | 3.98 | 1: 6.80, 2: 7.65, 4: 8.97, 6: 10.04, 12: 12.68 | 2: 7.65, 4: 8.97, 6: 10.04 | 0.16 % | 6 | 0.1: 1.681, 2: 0.236, 4: 0.163, 6: 0.130 |
+| tmn_in secondary | TM2 | 4.47 | 1: 8.16, 2: 9.40, 4: 11.31, 6: 12.89, 12: 16.73 | 2: 9.40, 4: 11.31, 6: 12.89 | 0.12 % | 8 | 0.1: 2.201, 2: 0.350, 4: 0.246, 6: 0.199 |
+| tmn_is primary | TM1 | 6.62 | 1: 11.33, 2: 12.75, 4: 14.94, 6: 16.73, 12: 21.12 | 2: 12.75, 4: 14.94, 6: 16.73 | 0.16 % | 6 | 0.1: 2.801, 2: 0.394, 4: 0.271, 6: 0.217 |
+| tmn_is secondary | TM2 | 4.05 | 1: 8.13, 2: 9.65, 4: 12.00, 6: 13.96, 12: 18.70 | 2: 9.65, 4: 12.00, 6: 13.96 | 0.09 % | 8 | 0.1: 2.438, 2: 0.432, 4: 0.306, 6: 0.249 |
+| tmn_out primary | TM2 | 1.45 | 1: 2.92, 2: 3.47, 4: 4.32, 6: 5.02, 12: 6.72 | 2: 3.47, 4: 4.32, 6: 5.02 | 0.09 % | 8 | 0.1: 0.876, 2: 0.155, 4: 0.110, 6: 0.089 |
+| tmn_out secondary | TM1 | 3.41 | 1: 5.58, 2: 6.19, 4: 7.13, 6: 7.89, 12: 9.75 | 2: 6.19, 4: 7.13, 6: 7.89 | 0.20 % | 7 | 0.1: 1.295, 2: 0.169, 4: 0.116, 6: 0.093 |
+| centre-tap strap (513 x 10 um) | TM2 | 0.56 | 1: 1.17, 4: 1.87, 8: 2.51, 12: 3.04 | 4: 1.87, 8: 2.51 | 0.03 % | 9 | 0.1: 0.350, 4: 0.054, 8: 0.038, 12: 0.030 |
+
 ## What is not in the model
 
 Substrate eddy/displacement loss (50 Ω·cm, 11 µm below TM2: derated instead), proximity
-effect (derated), frequency dependence of R (fixed at 4 GHz; its temperature law is in the
-model, above), the distributed nature of the
-winding (lumped pi, conservative for C), and k from geometry (assumed).
+effect (derated; the derating, like the skin factor, is held at 2/4/6 GHz by the ladder),
+the distributed nature of the winding (lumped pi, conservative for C), and k from geometry (assumed).
