@@ -14,7 +14,7 @@ JOBS   ?= $(shell nproc)
 
 N      ?= 100
 
-.PHONY: all help hand dc loadpull ampm chain harmonic two-tone mc speedup qsens layout drc lvs pex \
+.PHONY: all help hand dc loadpull ampm chain budget harmonic two-tone mc speedup qsens layout drc lvs pex \
 	postlayout reduction signoff test venv clean
 all: hand dc loadpull ampm two-tone chain harmonic mc signoff
 
@@ -24,6 +24,7 @@ help:
 	@echo "make loadpull  stage load-pull at 2/4/6 GHz, tt/ff/ss, and power sweep -> reports/loadpull"
 	@echo "make ampm      C-V, C_in vs drive, AM-AM/AM-PM against bias (stage and chain) -> reports/ampm"
 	@echo "make chain     the chain: DC, S-parameters, stability, large signal -> reports/chain"
+	@echo "make budget    where the power goes: chain power budget at tt, 2/4/6 GHz, each at the long form's PAE peak -> reports/chain/power_budget_*"
 	@echo "make harmonic  chain Psat/PAE with and without the 2nd-harmonic termination -> reports/harmonic_termination"
 	@echo "make two-tone  IM3 against spacing and drive on the chain -> reports/two_tone"
 	@echo "make mc N=100  fixed-seed mismatch Monte Carlo, HD2 at the centre tap -> reports/mc"
@@ -72,6 +73,12 @@ mc: venv
 
 speedup: venv
 	$(PY) scripts/bench_speedup.py
+
+# the chain's power budget per block at tt, 2/4/6 GHz, each at the drive of the PAE peak that
+# the long form (make chain, reports/chain/curves.csv) measured
+budget: venv
+	@for f in 2e9 4e9 6e9; do $(PY) -m padriver.benches.power_budget --corner tt --f $$f \
+	  --peak-pae reports/chain/curves.csv --out "reports/chain/power_budget_<tag>.json" || exit 1; done
 
 # a study, not a bench: what winding Q the gain/Psat/PAE rows need (not part of `make`)
 qsens: venv

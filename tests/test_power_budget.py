@@ -219,3 +219,26 @@ def test_peak_pae_pin():
     with pytest.raises(ValueError):
         pb.peak_pae_pin("tt", 4e9)
     assert math.isfinite(pb.peak_pae_pin("tt", 4e9, s))
+
+
+def test_compare_puts_each_record_in_its_column():
+    """The side-by-side table (power_budget --compare): every term of each record in that
+    record's column, in the order given (known answer on two unequal records, both orders)."""
+    def rec(pout, drv, pae):
+        return {"corner": "tt", "f_ghz": 4.0, "pin_dbm": -1.0, "pae_pct": pae, "pdc_mw": 80.0,
+                "sinks_mw": {"pout_fundamental": pout, "tmn_in": 0.2, "driver_dev": 13.0,
+                             "tis": 4.0, "rgsh": 5.0, "outstage": 25.0, "outnet": 20.0},
+                "supply_split_mw": {"outstage_drains": 60.0, "driver": drv, "bias": 0.7},
+                "driver": {"rf_out_drains_mw": 8.5}, "output_stage": {"rf_in_gates_mw": 0.4,
+                                                                      "rf_out_drains_mw": 27.0},
+                "dc_i2r": [{"p_mw": 1.0}, {"p_mw": 2.5}]}
+    a, b = rec(15.25, 23.4, 16.97), rec(16.23, 20.8, 18.43)
+    for recs, labels in (([a, b], ["A", "B"]), ([b, a], ["B", "A"])):
+        rows = {ln.split("|")[1].strip(): [c.strip() for c in ln.split("|")[2:-1]]
+                for ln in pb.compare(recs, labels).splitlines()}
+        assert rows["term (mW)"] == labels
+        col = {lab: i for i, lab in enumerate(labels)}
+        assert rows["PAE (%)"][col["A"]] == "16.97" and rows["PAE (%)"][col["B"]] == "18.43"
+        assert rows["Pout (fundamental)"][col["B"]] == "16.23"
+        assert rows["driver"][col["A"]] == "23.40"
+        assert rows["DC I²R, windings and strap"] == ["3.50", "3.50"]

@@ -189,6 +189,18 @@ def test_ladder_fit_record():
         assert all(r > 0 and lx > 0 for r, lx in lad.sections)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_fit_error_is_the_largest(order):
+    """Known answer, both orders: errors +1 %, -3 %, +2 % -> 3 % (not the smallest, not the
+    signed largest)."""
+    from padriver.gen.transformer import worst_rel_err
+    want = np.array([10.0, 20.0, 40.0])[::order]
+    got = (np.array([10.1, 19.4, 40.8]))[::order]
+    assert worst_rel_err(got, want) == pytest.approx(0.03, rel=1e-9)
+    with pytest.raises(ValueError):
+        worst_rel_err(got[:2], want)
+
+
 def test_rejects_bad_values():
     with pytest.raises(ValueError):
         transformer_subckt("x", ltp=1e-9, k=1.0, n=1)

@@ -286,6 +286,14 @@ class SkinLadder:
         return out
 
 
+def worst_rel_err(got, want) -> float:
+    """The largest |got / want - 1| over the points (the fit's worst error)."""
+    got, want = np.asarray(got, float), np.asarray(want, float)
+    if got.shape != want.shape or got.size == 0:
+        raise ValueError(f"worst_rel_err: {got.shape} against {want.shape} points")
+    return float(np.max(np.abs(got / want - 1)))
+
+
 def fit_ladder(r_of_f, r_dc: float, tc1: float = 0.0, poles=LADDER_POLES,
                band=LADDER_BAND, exact=LADDER_EXACT) -> tuple[SkinLadder, dict]:
     """SkinLadder whose real part follows r_of_f(f) over `band` (relative error, least
@@ -303,10 +311,9 @@ def fit_ladder(r_of_f, r_dc: float, tc1: float = 0.0, poles=LADDER_POLES,
                  if ri > 1e-9 * r_dc)
     lad = SkinLadder(r_dc, secs, tc1)
     got = np.real(lad.z(f))
-    err = got / want - 1
     ex = np.isin(f, exact)
-    rec = {"band_hz": list(band), "max_rel_err": float(np.max(np.abs(err))),
-           "max_rel_err_exact": float(np.max(np.abs(err[ex]))),
+    rec = {"band_hz": list(band), "max_rel_err": worst_rel_err(got, want),
+           "max_rel_err_exact": worst_rel_err(got[ex], want[ex]),
            "r_at": {f"{x / 1e9:g}": float(np.real(lad.z(x)[0])) for x in (0.1e9, 1e9, *exact, 12e9)},
            "want_at": {f"{x / 1e9:g}": float(r_of_f(x)) for x in (1e9, *exact, 12e9)},
            "dl_nH": {f"{x / 1e9:g}": lad.dl(x) * 1e9 for x in (0.1e9, *exact)}}

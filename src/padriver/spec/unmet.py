@@ -73,7 +73,7 @@ REQUIRED_PARTS = (
     "assert:rf_shield", "pex:pa_core", "postlayout:chain", "pex:corners",
     "fault:fingers_halved", "fault:comp_pmos_removed", "fault:pa_core_layout",
     "view:symbol", "view:lef", "view:verilog_a", "doc:datasheet",
-    "option:hv_cascode", "block:power_detector",
+    "option:hv_cascode", "block:power_detector", "check:soa_long_form",
 )
 
 _TOP = {"about", "unbuilt", "built"}

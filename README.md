@@ -92,7 +92,7 @@ measured run.
 | `src/padriver/hand/` | hand analysis as code: transformer matching (TMN) equations, synthesis, Bode–Fano bound, cascade formulas, centre-tap relations |
 | `src/padriver/sim/` | the ngspice runner (run folders, corners, parallel sweeps, raw reader, loud failures); a small linear nodal solver for the network refinement |
 | `src/padriver/gen/` | Hdl21 generators of the blocks and the transformer model |
-| `src/padriver/benches/` | benches: DC, S-parameters/stability, load-pull, power sweep, SOA, AM-PM, two-tone, harmonic termination, Monte Carlo |
+| `src/padriver/benches/` | benches: DC, S-parameters/stability, load-pull, power sweep, SOA, AM-PM, two-tone, harmonic termination, Monte Carlo, the chain's power budget per block |
 | `src/padriver/flows/` | the chain report, the network refinement and centre-tap choice on the simulated chain, the sign-off flow (DRC, LVS, extraction), CI's spec gate |
 | `src/padriver/signoff/` | sign-off helpers: klayout-pex with its run-time speed patches (`kpex_fast.py`, run by the extraction venv's Python), the extracted netlist's reduction after TICER (`reduce.py`), the balance of the differential halves on the extraction (`balance.py`, spec row `layout_pair_balance`) |
 | `src/padriver/spec/` | specification table loader and checker |

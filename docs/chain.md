@@ -834,5 +834,58 @@ nor the class-AB depth moves these; the next levers are the output network's eff
 6 GHz (the windings' Q: the conservative model's Q of 6-11 against 10-15 published for
 TopMetal2 transformers), the inter-stage's self-resonance, and the chain's gain (round 9).
 
-The long form (`make chain`) of this design: see "Round 8: the long form" below when it is
-recorded; until then the ff entries of the open list are round 7's.
+### The kit's SOA check (`.param SWSOA=1`)
+`python scripts/kit_soa_check.py tt:4:0 ff@-40C:4:9 ss:2:6` runs chain power-sweep points (the
+sweep's own bench) with the PSP models' SOA messages on and reports, per device, the largest
+voltage flagged against the model card's 1.6 V.  Round 8 design; tt 4 GHz at the PAE peak
+(Pin 0 dBm), ff@-40C 4 GHz and ss 2 GHz at the sweep top (IP1dB + 10 dB):
+
+| point | drain-bulk Vdb (cascodes) | Vds | gate-bulk Vgb (compensation pmos) | Vgs |
+|---|---|---|---|---|
+| tt, 4 GHz, 0 dBm | 2.27 V out / 1.95 V driver | - | - | - |
+| ff@-40C, 4 GHz, 9 dBm | 2.55 V out / 2.39 V driver | 1.80 V out cascode | 1.82 V | 1.640 V out CS, 1.603 V pmos |
+| ss, 2 GHz, 6 dBm | 2.45 V out / 2.23 V driver | 1.75 V out / driver cascode | - | - |
+
+Argued, not clean: the card flags every terminal pair above 1.6 V (its header: "Maximum
+drain-source voltage 1.5").  The specification's SOA rows take the process specification's
+limits instead: VGS <= 1.65 V (gate oxide) and VDS <= 2.0 V (BVDSSN013); every Vgs and Vds
+above stays inside them.  Vdb is the drain junction in reverse bias: a transformer-loaded
+cascode drain swings to ~2 VDD by design, and the process specification's n+/p-well junction
+breakdown (BVNPW 12 V) is far above it.  The pmos's Vgb exceeds its Vgs only while its
+channel is inverted (gate below the n-well), where the inversion layer at the source potential
+screens the oxide from the well: the oxide sees Vgs (1.60 V).  No row of the table covers Vdb
+or Vgb; the check was run at these three points only, not over the whole sweep.
+
+### Round 8: the long form, and the SOA it finds
+`make chain` on the adopted design (every spec corner, 2-6 GHz every 0.5 GHz, 2 dB drive
+steps; 1388 s on 6 cores; reports/chain), tt / ff / ss / ss@125C / ff@-40C:
+
+| row | limit | round 7 (long form) | round 8 (long form) |
+|---|---|---|---|
+| gain_ss (dB) | >= 15 | 12.52 / 13.26 / 11.99 / 7.51 / 15.61 | 9.93 / 10.65 / 9.49 / 5.16 / 12.74 |
+| psat (dBm) | >= 10 | 10.33 / 10.61 / 9.91 / 8.22 / 11.41 | 10.97 / 11.10 / 10.39 / 8.17 / 12.08 |
+| psat_minus_op1db (dB) | <= 3 | 2.68 / 2.77 / 3.14 / 3.15 / 3.08 | 2.82 / **3.08** / 3.16 / 3.10 / 3.54 |
+| pae_peak (%) | >= 15 | 12.2 / 12.4 / 11.2 / 5.7 / 15.6 | 11.34 / 12.16 / 9.82 / 4.36 / 15.55 |
+| am_pm (deg) | <= 10 | 4.9 / 5.1 / 5.1 / 3.1 / 6.6 | 5.0 / 5.5 / 4.9 / 4.8 / 6.6 |
+| soa_vgs_n (V) | <= 1.65 | 1.566 / 1.521 / 1.618 / 1.503 / 1.623 | 1.621 / 1.573 / **1.656** / 1.595 / **1.684** |
+| soa_vds_n (V) | <= 2 | 1.80 / 1.82 / 1.78 / 1.68 / 1.97 | 1.93 / 1.96 / 1.89 / 1.70 / **2.10** |
+| soa_vgs_p (V) | <= 1.65 | 1.47 / 1.52 / 1.39 / 1.36 / 1.57 | 1.53 / 1.57 / 1.43 / 1.36 / 1.63 |
+| idd_q (mA) | <= 30 | 27.6 / 29.6 / 26.1 / 27.2 / 28.7 | 24.6 / 26.5 / 23.2 / 24.3 / 25.5 |
+
+**The long form breaks three SOA figures that CI's short form holds**: the output CS's VGS
+at ss (1.656 V) and ff@-40C (1.684 V), 4 GHz, and the driver cascode's VDS at ff@-40C
+(2.095 V, 2.5 GHz), all at the top of the drive sweep.  The lower driver current lowers the
+chain's gain, so IP1dB and with it the sweep top (IP1dB + 10 dB) move 2 dB up: the chain is
+driven harder there (round 7: Pin 8 dBm at ff@-40C, 4 GHz; round 8: 10 dBm), and the long
+form's 2 dB grid and its 2.5 / 3.5 / 4.5 GHz points find peaks the short form's 3 dB grid at
+2 / 4 / 6 GHz does not sample.  The short form cannot hold these (CI measures 1.601 / 1.640 /
+1.921 V there), so the open list cannot carry them: they stand in the unmet list as the part
+`check:soa_long_form`, whose gate (a CI test holding the SOA rows over the long form's
+frequencies and drive grid) is still to be built.  The output gates' swing at full drive needs
+a limit that does not depend on the driver's gain (lever 2 above: a diode-stack limiter held the
+short form's SOA on the no-shunt network); that, with the gain of round 9,
+is the next design step.  Psat - OP1dB at ff (3.08 dB at 2 GHz, 2.77 in round 7) fails its
+row in the long form: the ladders' DC headroom raises Psat more than OP1dB there.
+
+The chain's power budget at tt at each frequency's long-form PAE peak (`make budget`,
+reports/chain/power_budget_tt_*.json) closes within 1e-5 mW at 2, 4 and 6 GHz.
