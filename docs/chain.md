@@ -710,6 +710,14 @@ form, round-7 design, old model → ladder (tt / ss / ss@125C / ff@-40C):
 | psat_minus_op1db (dB) | <= 3 | 2.87 / 3.23 / 3.35 / 3.24 | 3.17 / 3.44 / 3.41 / 3.97 |
 | soa_vgs_n (V) | <= 1.65 | 1.542 / 1.609 / 1.464 / 1.640 | 1.647 / 1.626 / 1.532 / **1.676** |
 
+The baluns' model figures in reports/chain/design.json were re-evaluated on the ladder model
+(tmn_out: worst |Gamma| against Zopt -13.14 dB, worst winding loss 3.05 dB at 6 GHz, against
+2.84 dB on the round-7 model); the top-level loss figures stay the round-7 model's, because the
+post-layout stage rows' limits were derived from them once (stage_psat = 10 dBm + 2.84 dB +
+the -10 dB mismatch term = 13.3 dBm).  On the ladder model the chain would need 13.51 dBm of
+the stage for 10 dBm at the pad at 6 GHz; the limit is not changed, and the 0.21 dB is written
+down here.
+
 Psat rises 0.5-0.7 dB everywhere (tt and ss now meet the row); the rest is the 6 GHz loss
 the old model left out, and the extra DC headroom lets the saturated driver swing the output
 gates 36 mV further at ff@-40C, 4 GHz (over the 1.65 V row).
@@ -882,9 +890,13 @@ form's 2 dB grid and its 2.5 / 3.5 / 4.5 GHz points find peaks the short form's 
 1.921 V there), so the open list cannot carry them: they stand in the unmet list as the part
 `check:soa_long_form`, whose gate (a CI test holding the SOA rows over the long form's
 frequencies and drive grid) is still to be built.  The output gates' swing at full drive needs
-a limit that does not depend on the driver's gain (lever 2 above: a diode-stack limiter held the
-short form's SOA on the no-shunt network); that, with the gain of round 9,
-is the next design step.  Psat - OP1dB at ff (3.08 dB at 2 GHz, 2.77 in round 7) fails its
+a limit that does not depend on the driver's gain.  Measured on the ladder model (CI short
+form), the round-7 driver (16 mA) with two antiparallel stacks of three diode-connected lv nmos
+across the output gates: 3 x 70 um holds soa_vgs_n at 1.57 V and soa_vds_n at 1.84 V with the
+shunt kept, at pae_peak 10.99 / 9.49 / 4.00 / 15.06 % and gain_ss 10.63 / 10.15 / 5.72 /
+13.47 dB, but Psat - OP1dB at tt rises to 3.29 dB (3 x 100 um: 3.33 dB), so it was not
+adopted in this round; a limiter with the gain of round 9 and the compression of round 10 is
+the next design step.  Psat - OP1dB at ff (3.08 dB at 2 GHz, 2.77 in round 7) fails its
 row in the long form: the ladders' DC headroom raises Psat more than OP1dB there.
 
 The chain's power budget at tt at each frequency's long-form PAE peak (`make budget`,
