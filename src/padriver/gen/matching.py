@@ -37,7 +37,7 @@ import numpy as np
 
 from ..hand import centretap as ct
 from . import transformer as tf
-from .transformer import WindingGeometry, estimate_parasitics, strip_tc, \
+from .transformer import WindingGeometry, estimate_parasitics, \
     transformer_ct_subckt, transformer_subckt
 
 F_Q = 4e9

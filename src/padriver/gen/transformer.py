@@ -365,15 +365,6 @@ def tc_fit(r_of_dt) -> tuple[float, float]:
     return y1 / d1 - tc2 * d1, tc2
 
 
-def strip_tc(metal: str, faces: int = 2, f: float = F_BAND_CENTRE) -> tuple[float, float]:
-    """(tc1, tc2) of a single strip of `metal` at f (a trace such as the centre-tap strap)."""
-    rsh, t, _ = _METAL[metal]
-    if faces not in (1, 2):
-        raise ValueError(f"faces must be 1 or 2, got {faces!r}")
-    partnered = 1.0 if faces == 1 else 0.0  # a unit length, all of it one- or two-face
-    return tc_fit(lambda dt: _winding_r(rsh, t, 1.0, partnered, 1.0, f, 1.0, TC1_RSH[metal], dt))
-
-
 def estimate_parasitics(g: WindingGeometry, f_loss: float = F_BAND_CENTRE) -> dict:
     """LTP, n, k, RTP, RTS, CTP, CTS, CPS of the stacked transformer `g` and its Q at
     2, 4, 6 GHz.  Losses are fixed at `f_loss` (the model's RTP/RTS) and divided by

@@ -96,7 +96,8 @@ measured run.
 | `src/padriver/flows/` | the chain report, the network refinement and centre-tap choice on the simulated chain, the sign-off flow (DRC, LVS, extraction), CI's spec gate |
 | `src/padriver/signoff/` | sign-off helpers: klayout-pex with its run-time speed patches (`kpex_fast.py`, run by the extraction venv's Python), the extracted netlist's reduction after TICER (`reduce.py`), the balance of the differential halves on the extraction (`balance.py`, spec row `layout_pair_balance`) |
 | `src/padriver/spec/` | specification table loader and checker |
-| `spec/` | the fixed specification table (`spec.json`) and its review (`REVIEW.md`) |
+| `spec/` | the fixed specification table (`spec.json`) and its review (`REVIEW.md`); the open list (`open_failures.json`: per (row, corner) the best figure, and per row the recorded design attempts) and the unmet list (`unmet.json`) |
+| `scripts/` | helper scripts: CI profile and speed-up, the skin-ladder fit table (`ladder_fit.py`), the kit's own SOA check on chain sweep points (`kit_soa_check.py`) |
 | `docs/` | derivations and model justifications |
 | `reports/` | committed short reports, small CSV/JSON and PNG plots |
 | `tests/` | pytest; `tests/cases/` inputs written by the project; planted faults (deliberate test bugs, never used by the flow): `tests/layout_faults.py`, `tests/signoff_cell.py` |

@@ -663,8 +663,8 @@ over the sweep's whole-period window).  The budget closes by Kirchhoff's current
 residual is ~1e-14 mW); its Pout and PDC agree with the sweep's own point within 0.004 dB
 and 0.04 % (tests/test_power_budget.py).  `--compare LABEL=budget.json ...` prints records
 side by side.  At tt, at the PAE peak of each frequency (Pin 0 dBm at 2 and 6 GHz, -1 dBm
-at 4 GHz), round-7 design and model ("r7") and the same design with the skin-effect ladder
-("ladder", below), mW:
+at 4 GHz), round-7 design and model ("r7": commit 2fa3e76) and the same design with the
+skin-effect ladder ("ladder", below: commit f74de02 with `IQ_DRV = 16e-3`), mW:
 
 | term (mW) | r7 2 GHz | r7 4 GHz | r7 6 GHz | ladder 2 GHz | ladder 4 GHz | ladder 6 GHz |
 |---|---|---|---|---|---|---|
@@ -700,14 +700,15 @@ until now, and the chain loses there: the lowest small-signal gain falls 1.4 dB 
 6 GHz PAE 0.7 points.  The networks were re-refined on the ladder model
 (`python -m padriver.flows.joint_match --generations 40`, 449 s): the objective moved from
 -6.21 to -6.69 by small changes of tmn_in's cmims only; the round-7 networks stay.  CI short
-form, round-7 design, old model → ladder (tt / ss / ss@125C / ff@-40C):
+form (`python -m padriver.flows.chain_report --short`: round 7 on commit 2fa3e76, ladder on
+the same design with the ladders, 404 / 428 s on 2 cores), tt / ss / ss@125C / ff@-40C:
 
 | row | limit | round 7 | ladder |
 |---|---|---|---|
 | psat (dBm) | >= 10 | 10.25 / 9.80 / 8.08 / 11.38 | 10.85 / 10.32 / 8.19 / 12.04 |
 | pae_peak (%) | >= 15 | 12.18 / 11.10 / 5.67 / 15.47 | 11.51 / 10.03 / 4.52 / 15.45 |
 | gain_ss (dB) | >= 15 | 12.52 / 11.99 / 7.51 / 15.61 | 11.14 / 10.66 / 6.26 / 13.98 |
-| psat_minus_op1db (dB) | <= 3 | 2.87 / 3.23 / 3.35 / 3.24 | 3.17 / 3.44 / 3.41 / 3.97 |
+| psat_minus_op1db (dB) | <= 3 | 2.86 / 3.23 / 3.35 / 3.24 | 3.17 / 3.44 / 3.41 / 3.97 |
 | soa_vgs_n (V) | <= 1.65 | 1.542 / 1.609 / 1.464 / 1.640 | 1.647 / 1.626 / 1.532 / **1.676** |
 
 The baluns' model figures in reports/chain/design.json were re-evaluated on the ladder model
@@ -723,8 +724,8 @@ the old model left out, and the extra DC headroom lets the saturated driver swin
 gates 36 mV further at ff@-40C, 4 GHz (over the 1.65 V row).
 
 ### Lever 2: the inter-stage delivers power to the gates, not to a resistor
-Measured on the round-7 model (CI short form; the full table in the attempts of the open
-list).  The small-signal budget of the driver's output power at tt: 2 GHz windings 45 % /
+Measured on the round-7 model (CI short form of commit 2fa3e76 with each candidate's
+design; the figures per row are recorded as attempts in the open list).  The small-signal budget of the driver's output power at tt: 2 GHz windings 45 % /
 shunt 53 % / gates 2 %; 4 GHz 34 / 61 / 5 %; 6 GHz 63 / 30 / 6 %.  Removing the shunt raises
 the gates' share at 6 GHz only to 12 %: there the winding, not the shunt, takes the power.
 
@@ -752,7 +753,8 @@ tt 12.43 / 16.94 / 12.18 → 12.24 / 17.01 / 12.16 % at 2 / 4 / 6 GHz; on the la
 DC falls.  The round-7 inter-stage and 208 ohm shunt are kept.
 
 ### Lever 3: the output stage's class-AB depth
-Round-7 model, CI short form, IQ_OUT from 13 to 7 mA (tt / ss / ss@125C / ff@-40C):
+Round-7 model, CI short form on commit 2fa3e76 with `chain.IQ_OUT` set, 203-278 s each on 3
+cores, IQ_OUT from 13 to 7 mA (tt / ss / ss@125C / ff@-40C):
 
 | IQ_OUT (tt measured) | pae_peak (%) | psat (dBm) | gain_ss (dB) | psat - OP1dB (dB) | am_pm (deg) |
 |---|---|---|---|---|---|
@@ -775,7 +777,8 @@ it 2.96 / 3.50 / 3.69 / 3.13 dB) and costs 0.3-0.7 dB of gain_ss.
 ### Together
 The ladder alone (lever 1) put the output gates over their SOA at ff@-40C (1.676 V at 4 GHz,
 the extra DC headroom of the driver's drains) and Psat - OP1dB at tt over its row (3.17 dB,
-2 GHz).  The knobs measured to hold both, on the ladder model (CI short form):
+2 GHz).  The knobs measured to hold both, on the ladder model (CI short form on commit
+f74de02's code with each variant's constants, 255-425 s each on 2-3 cores):
 
 | variant | soa_vgs_n ff@-40C (V) | psat_minus_op1db tt (dB) | pae_peak tt (%) | gain_ss tt (dB) | what else |
 |---|---|---|---|---|---|
@@ -790,7 +793,8 @@ the extra DC headroom of the driver's drains) and Psat - OP1dB at tt over its ro
 The driver at 12.5 mA (`chain.IQ_DRV`; 11.7 mA measured at tt) is adopted: it touches neither
 the output stage nor the bias of the post-layout bench, and it lowers idd_q by 3 mA (24.6 /
 23.2 / 24.3 / 25.5 mA at tt / ss / ss@125C / ff@-40C).  CI short form, round 7 against round 8
-(commit of this round; `python -m padriver.flows.chain_report --short`, 425 s on 2 cores):
+(`python -m padriver.flows.chain_report --short`, 425 s on 2 cores, on a netlist byte-equal
+to commit ebb23d2's; CI's run of that commit holds the same figures):
 
 | row | limit | round 7 | round 8 |
 |---|---|---|---|
@@ -814,7 +818,8 @@ ff@-40C's gain_ss (15.61 dB on the round-7 model) now fails it (12.74 dB): it jo
 list, as the model correction's consequence.  Every attempt of this round is recorded with its
 figures in the open list (spec/open_failures.json, `attempts`).
 
-Power budget at tt, the PAE peak of each frequency, round 7 against round 8 (mW):
+Power budget at tt, the PAE peak of each frequency, round 7 (commit 2fa3e76) against round 8
+(commit ebb23d2's design) (mW):
 
 | term (mW) | r7 2 GHz | r7 4 GHz | r7 6 GHz | r8 2 GHz | r8 4 GHz | r8 6 GHz |
 |---|---|---|---|---|---|---|
@@ -845,7 +850,7 @@ TopMetal2 transformers), the inter-stage's self-resonance, and the chain's gain 
 ### The kit's SOA check (`.param SWSOA=1`)
 `python scripts/kit_soa_check.py tt:4:0 ff@-40C:4:9 ss:2:6` runs chain power-sweep points (the
 sweep's own bench) with the PSP models' SOA messages on and reports, per device, the largest
-voltage flagged against the model card's 1.6 V.  Round 8 design; tt 4 GHz at the PAE peak
+voltage flagged against the model card's 1.6 V.  Round 8 design (commit ebb23d2); tt 4 GHz at the PAE peak
 (Pin 0 dBm), ff@-40C 4 GHz and ss 2 GHz at the sweep top (IP1dB + 10 dB):
 
 | point | drain-bulk Vdb (cascodes) | Vds | gate-bulk Vgb (compensation pmos) | Vgs |
@@ -865,8 +870,8 @@ screens the oxide from the well: the oxide sees Vgs (1.60 V).  No row of the tab
 or Vgb; the check was run at these three points only, not over the whole sweep.
 
 ### Round 8: the long form, and the SOA it finds
-`make chain` on the adopted design (every spec corner, 2-6 GHz every 0.5 GHz, 2 dB drive
-steps; 1388 s on 6 cores; reports/chain), tt / ff / ss / ss@125C / ff@-40C:
+`make chain` on the adopted design (commit f74de02; every spec corner, 2-6 GHz every 0.5 GHz,
+2 dB drive steps; 1388 s on 6 cores; reports/chain), tt / ff / ss / ss@125C / ff@-40C:
 
 | row | limit | round 7 (long form) | round 8 (long form) |
 |---|---|---|---|

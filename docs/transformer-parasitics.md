@@ -150,8 +150,9 @@ The AC resistance rises less than the DC one, because the skin depth grows with 
 resistivity (δ ∝ √ρ): with the one-face bound, R_ac ∝ √ρ / (1 − e^(−t/δ)).  `estimate_parasitics`
 evaluates RTP and RTS at −40, 27 and 125 C with ρ(T) = ρ0 (1 + TC1 (T − 27 C)) and the skin
 depth of that ρ.  It then writes the SPICE quadratic law through those three points as
-`tc1=`/`tc2=` on each winding resistor (`tc_fit`).  The centre-tap strap (TM2, two-face
-strip) gets its own law (`strip_tc`).
+`tc1=`/`tc2=` on each winding resistor (`tc_fit`; the law of the fixed-R form).  Since round 8
+the skin-effect ladders carry the temperature instead (section "Frequency dependence"), the
+centre-tap strap's included.
 
 | winding | tc1 (1/K) | R(125 C) / R(27 C) | R(−40 C) / R(27 C) |
 |---|---|---|---|
@@ -189,11 +190,12 @@ a ─ R_dc ─ (R_1 ∥ L_1) ─ (R_2 ∥ L_2) ─ … ─ (R_m ∥ L_m) ─ win
   as a skin-effect conductor's does (at high frequency ΔX ≈ ΔR).  The winding inductors are
   shortened by the ladder's inductance at 4 GHz and the coupling factors raised to match,
   so that at 4 GHz the model's L and M are exactly those of the plain model; at 2 GHz the
-  winding is 2–8 % more inductive than LTP, at 6 GHz 1–2 % less.  Below the band the added
+  winding is 1.1–2.6 % more inductive than LTP, at 6 GHz 0.5–1.2 % less.  Below the band the added
   inductance grows (0.9–2.8 nH at 0.1 GHz): the derived R(f) (the one-face bound and the
-  0.8 derating) already rises steeply just above 1 GHz, and a passive R–L network cannot
-  add ΔR at a frequency f with less than ΔR / (π f) of low-frequency inductance.  It is the
-  price of holding the conservative R at 2 GHz; it acts only below the band.
+  0.8 derating) already rises steeply just above 1 GHz, and a ladder of R ∥ L sections
+  cannot add ΔR at a frequency f with less than ΔR / (π f) of DC inductance (each section
+  gives at most π f of Re Z per henry, at its own corner frequency).  It is the price of
+  holding the conservative R at 2 GHz; the bulk of it acts below the band.
 * **Temperature**: every resistor of the ladder carries the metal's linear coefficient
   (TC1RSTM1/2), the inductors none.  Then Z_T(f) = s · Z_27(f / s), s = 1 + TC1 ΔT, which is
   how R_dc · F(f) scales with the resistivity (the skin depth depends on ρ / f), so the
@@ -207,7 +209,7 @@ a ─ R_dc ─ (R_1 ∥ L_1) ─ (R_2 ∥ L_2) ─ … ─ (R_m ∥ L_m) ─ win
   loss (Q = 10 at 8 GHz, 2.51 Ω for 0.5 nH, conservative) is held at 8 GHz; between DC and
   8 GHz the excess over R_dc follows the two-face skin law (scaled to meet it).
 
-Fit of the chain's windings (`python scripts/ladder_fit.py`, the round-7 networks):
+Fit of the chain's windings (`python scripts/ladder_fit.py` on commit f74de02, the round-7 networks):
 
 | winding | metal | R_dc (Ω) | ladder R (Ω) at f (GHz) | derived R at the held points | worst fit error 0.7–17 GHz | sections | added L (nH) at f (GHz) |
 |---|---|---|---|---|---|---|---|
