@@ -147,7 +147,7 @@ def fit_geometry(ltp: float, n: float, k: float, widths=WIDTHS, spacing: float =
                 try:
                     g = WindingGeometry(turns_p=tp, turns_s=ts, d_out=d, width=w,
                                         spacing=spacing, k=min(k, 0.99), primary_metal=metal)
-                    e = estimate_parasitics(g)
+                    e = estimate_parasitics(g, ladders=False)  # screening: no skin fits
                 except ValueError:
                     continue
                 if abs(e["n"] / n - 1) > 0.05 or \
@@ -157,11 +157,11 @@ def fit_geometry(ltp: float, n: float, k: float, widths=WIDTHS, spacing: float =
                     continue
                 q = min(e["q"][F_Q]["qp"], e["q"][F_Q]["qs"])
                 if best is None or q > best[0]:
-                    best = (q, g, e)
+                    best = (q, g)
     if best is None:
         raise ValueError(f"no stacked geometry realises LTP={ltp * 1e9:.3g} nH, n={n:.3g} "
                          f"with d_out <= {d_out_max * 1e6:.0f} um")
-    return best[1], best[2]
+    return best[1], estimate_parasitics(best[1])
 
 
 # --- one network ---------------------------------------------------------------------------

@@ -365,10 +365,13 @@ def tc_fit(r_of_dt) -> tuple[float, float]:
     return y1 / d1 - tc2 * d1, tc2
 
 
-def estimate_parasitics(g: WindingGeometry, f_loss: float = F_BAND_CENTRE) -> dict:
+def estimate_parasitics(g: WindingGeometry, f_loss: float = F_BAND_CENTRE,
+                        ladders: bool = True) -> dict:
     """LTP, n, k, RTP, RTS, CTP, CTS, CPS of the stacked transformer `g` and its Q at
     2, 4, 6 GHz.  Losses are fixed at `f_loss` (the model's RTP/RTS) and divided by
-    `q_derate` for the unmodelled substrate and proximity loss."""
+    `q_derate` for the unmodelled substrate and proximity loss.  ladders=False leaves out
+    the skin-effect ladders and their fits (ladder_p/_s, ladder_fit_p/_s; 60 % of the cost):
+    for screening many geometries, where only L, n, Q and the self-resonances are read."""
     lp = spiral_inductance(g.turns_p, g.d_out, g.width, g.spacing, g.shape)
     ls = spiral_inductance(g.turns_s, g.d_out, g.width, g.spacing, g.shape)
     n = math.sqrt(ls / lp)
@@ -390,8 +393,10 @@ def estimate_parasitics(g: WindingGeometry, f_loss: float = F_BAND_CENTRE) -> di
     rtp, rts = r_at(f_loss)
     # the series R as a skin-effect ladder: R_dc at DC (no derating: substrate and
     # proximity loss vanish there), the derived R(f) over the band
-    lad_p, fit_p = fit_ladder(lambda f: r_at(f)[0], rdc_p, tc_p)
-    lad_s, fit_s = fit_ladder(lambda f: r_at(f)[1], rdc_s, tc_s)
+    lad = {}
+    if ladders:
+        lad["ladder_p"], lad["ladder_fit_p"] = fit_ladder(lambda f: r_at(f)[0], rdc_p, tc_p)
+        lad["ladder_s"], lad["ladder_fit_s"] = fit_ladder(lambda f: r_at(f)[1], rdc_s, tc_s)
     # temperature law of RTP, RTS (SPICE tc1/tc2 about T_NOM)
     tcp = tc_fit(lambda dt: r_at(f_loss, dt)[0])
     tcs = tc_fit(lambda dt: r_at(f_loss, dt)[1])
@@ -429,8 +434,7 @@ def estimate_parasitics(g: WindingGeometry, f_loss: float = F_BAND_CENTRE) -> di
         q[f] = {"qp": w * lp / rp * (1 - (f / srf_p) ** 2),
                 "qs": w * ls / rs * (1 - (f / srf_s) ** 2)}
     return {"ltp": lp, "lts": ls, "n": n, "k": g.k, "rtp": rtp, "rts": rts, "tcp": tcp,
-            "tcs": tcs, "ladder_p": lad_p, "ladder_s": lad_s, "ladder_fit_p": fit_p,
-            "ladder_fit_s": fit_s, "ctp": ctp,
+            "tcs": tcs, **lad, "ctp": ctp,
             "cts": cts, "cps": cps, "rdc_p": rdc_p, "rdc_s": rdc_s, "len_p": len_p,
             "len_s": len_s, "len_overlap": len_overlap,
             "metal_p": g.primary_metal, "metal_s": g.secondary_metal,
@@ -489,6 +493,12 @@ def _loss(name, r):
     return r, r, 0.0
 
 
+def _r_note(r) -> str:
+    """The header comment's word on the series loss (RTP/RTS there are the 4 GHz values)."""
+    return "(R at 4 GHz; skin-effect ladders)" if isinstance(r, SkinLadder) else \
+        "(R at 4 GHz, fixed)"
+
+
 def _mains(ltp, n, dlp, dls):
     """Winding inductors less what the loss ladders add at 4 GHz, so that the model's
     inductance (and, through the coupling factor, the mutual inductance) at the band centre
@@ -520,8 +530,7 @@ def transformer_subckt(name: str, ltp: float, k: float, n: float, rtp=0.0,
         raise ValueError(f"transformer: coupling {kk:.4f} >= 1 after the ladder inductance")
     lines = [f".SUBCKT {name} p1 p2 s1 s2",
              f"* LTP={_f(ltp)} k={_f(k)} n={_f(n)} RTP={_f(rtp4)} CTP={_f(ctp)} "
-             f"RTS={_f(rts4)} CTS={_f(cts)} CPS={_f(cps)} (R at 4 GHz"
-             + ("; skin-effect ladders" if isinstance(rp, SkinLadder) else ", fixed") + ")"]
+             f"RTS={_f(rts4)} CTS={_f(cts)} CPS={_f(cps)} {_r_note(rp)}"]
     _series(lines, "P", "p1", "xp", rp, tcp)
     lines.append(f"LP xp p2 {_f(lp)}")
     _series(lines, "S", "s1", "xs", rs, tcs)
@@ -565,8 +574,7 @@ def transformer_ct_subckt(name: str, ltp: float, k: float, n: float, k12: float 
     lines = [f".SUBCKT {name} p1 p2 ct s1 s2",
              f"* LTP={_f(ltp)} k={_f(k)} n={_f(n)} k12={_f(k12)} L_PH={_f(lph)} "
              f"k_hs={_f(khs)} RTP={_f(rtp4)} CTP={_f(ctp)} RTS={_f(rts4)} CTS={_f(cts)} "
-             f"CPS={_f(cps)} (R at 4 GHz"
-             + ("; skin-effect ladders" if isinstance(rp, SkinLadder) else ", fixed") + ")"]
+             f"CPS={_f(cps)} {_r_note(rp)}"]
     _series(lines, "PA", "p1", "xa", rp, tcp, 0.5)
     lines.append(f"LPA xa ct {_f(lph)}")
     _series(lines, "PB", "ct", "xb", rp, tcp, 0.5)
