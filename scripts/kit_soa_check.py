@@ -21,9 +21,7 @@ MSG = re.compile(r"n\.xchip\.(\S+?)\.nsg13_\w+: PSP103VA: (V\w+)=(-?[\d.eE+-]+) 
 def main(points):
     d = ch.design()
     net = ch.chain_netlist(d)
-    devs = ls.hier_devices(net, ch.SUBCKT, "xchip", {"rfin": "rfin", "rfout": "rfout",
-                                                    "vdd": "vdd", "vss": "0"},
-                           ch.chain_devices(d))
+    devs = ls.chain_soa_devices(net, ch.chain_devices(d))
     jobs = []
     for pt in points:
         c, f, p = pt.split(":")

@@ -29,9 +29,7 @@ REF_ROOT = BUILD / "power_budget" / "test_ref"
 def runs():
     d = ch.design()
     netlist = ch.chain_netlist(d)
-    devs = cls.hier_devices(netlist, ch.SUBCKT, "xchip",
-                            {"rfin": "rfin", "rfout": "rfout", "vdd": "vdd", "vss": "0"},
-                            ch.chain_devices(d))
+    devs = cls.chain_soa_devices(netlist, ch.chain_devices(d))
     shutil.rmtree(REF_ROOT, ignore_errors=True)
 
     def ref():  # the sweep's own point: its bench, its reduce, its settle doubling

@@ -170,6 +170,13 @@ def hier_devices(text: str, top: str, inst: str, top_nets: dict[str, str],
     return out
 
 
+def chain_soa_devices(netlist: str, devices) -> list:
+    """`devices` (chain_devices) of a chain netlist resolved through its hierarchy from the
+    bench's instance xchip, whose ports sit on the bench's nets (vss on ground)."""
+    return hier_devices(netlist, ch.SUBCKT, "xchip",
+                        {"rfin": "rfin", "rfout": "rfout", "vdd": "vdd", "vss": "0"}, devices)
+
+
 def _flat_ports(devs) -> dict[str, str]:
     """soa.node_vector maps a 'port' to v(<net>): with resolved names every net is one."""
     return {n: n for d in devs for n in (d.d, d.g, d.s)}
@@ -364,8 +371,7 @@ def sweep(corners: Sequence[str], freqs: Sequence[float], s: Settings, root: Pat
         d = ch.design()
         netlist = netlist or ch.chain_netlist(d)
         devices = devices if devices is not None else ch.chain_devices(d)
-    devs = hier_devices(netlist, ch.SUBCKT, "xchip",
-                        {"rfin": "rfin", "rfout": "rfout", "vdd": "vdd", "vss": "0"}, devices)
+    devs = chain_soa_devices(netlist, devices)
     private = root is None and not reuse
     if root is None:
         # run folders are named by point, not by design: one folder per netlist (and per
